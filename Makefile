@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------------------
+# Makefile: build, test and sign off both variants
+# ------------------------------------------------------------------------------
+VARIANTS := cs1p0 cs0p5
+PYTHON3  ?= python3.11
+VENV     := .venv
+PY       := $(VENV)/bin/python
+
+export PDK             := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+.PHONY: all check test signoff pending clean
+
+all: $(foreach v,$(VARIANTS),build/$(v)/sca_cell.spice build/$(v)/gds/sca_cell.gds)
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+SOURCES := $(wildcard llascasizer/*.py llascasizer/layout/*.py llascasizer/templates/*.j2)
+
+build/%/sca_cell.spice: specs/hand/%.toml $(SOURCES) $(VENV)/.installed
+	$(PY) -m llascasizer netlist --variant $*
+
+build/%/gds/sca_cell.gds: specs/hand/%.toml $(SOURCES) $(VENV)/.installed
+	$(PY) -m llascasizer layout --variant $*
+
+test: all
+	$(PY) -m pytest -q
+
+signoff: all
+	signoff run signoff/sca_channel.toml -D variant=cs1p0
+	signoff run signoff/sca_channel.toml -D variant=cs0p5
+
+pending:
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+check: all
+	$(MAKE) test
+	$(MAKE) signoff
+	$(MAKE) pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,125 @@
+# ------------------------------------------------------------------------------
+# sizes.py: device sizes of the storage cell
+# ------------------------------------------------------------------------------
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES_DIR = ROOT / "specs" / "hand"
+
+# drawn limits of the lv devices and of one MIM unit
+L_MIN_UM = 0.13
+W_FINGER_MIN_UM = 0.15
+MIM_MIN_UM = 1.14
+MIM_MAX_UM = 75.0
+GRID_UM = 0.005
+
+SWITCHES = {
+    "s1": ("nmos", "pmos"),
+    "s2": ("nmos",),
+    "s3": ("nmos", "pmos"),
+    "s4": ("nmos",),
+}
+
+
+class SizeError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    kind: str
+    w_finger_um: float
+    fingers: int
+    l_um: float
+
+    @property
+    def w_um(self):
+        return self.w_finger_um * self.fingers
+
+
+@dataclass(frozen=True)
+class CellSizes:
+    variant: str
+    units: int
+    unit_um: float
+    switches: dict
+
+    @property
+    def cs_nominal_f(self):
+        """Nominal Cs from the kit's area and fringe terms of cap_cmim."""
+        area = self.unit_um ** 2 * 1.5e-15
+        fringe = 4 * self.unit_um * 40e-18
+        return self.units * (area + fringe)
+
+
+def _number(table, key, where, kind=float):
+    if key not in table:
+        raise SizeError(f"{where}: size '{key}' is missing")
+    value = table[key]
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise SizeError(f"{where}: size '{key}' = {value!r} is not a whole number")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizeError(f"{where}: size '{key}' = {value!r} is not a number")
+    return float(value)
+
+
+def _on_grid(value, key, where):
+    steps = value / GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise SizeError(f"{where}: size '{key}' = {value} um is off the {GRID_UM} um grid")
+
+
+def _mos(table, kind, where):
+    where = f"{where}.{kind}"
+    if not isinstance(table, dict):
+        raise SizeError(f"{where}: table is missing")
+    w = _number(table, "w_finger_um", where)
+    fingers = _number(table, "fingers", where, int)
+    length = _number(table, "l_um", where)
+    if w < W_FINGER_MIN_UM:
+        raise SizeError(f"{where}: w_finger_um = {w} is below {W_FINGER_MIN_UM} um")
+    if length < L_MIN_UM:
+        raise SizeError(f"{where}: l_um = {length} is below {L_MIN_UM} um")
+    if fingers < 1:
+        raise SizeError(f"{where}: fingers = {fingers} is below 1")
+    _on_grid(w, "w_finger_um", where)
+    _on_grid(length, "l_um", where)
+    return Mos(kind, w, fingers, length)
+
+
+def parse(data, variant, where="sizes"):
+    """Validated sizes from the parsed TOML of one variant."""
+    cs = data.get("cs")
+    if not isinstance(cs, dict):
+        raise SizeError(f"{where}: table [cs] is missing")
+    units = _number(cs, "units", f"{where}.cs", int)
+    unit_um = _number(cs, "unit_um", f"{where}.cs")
+    if units < 1:
+        raise SizeError(f"{where}.cs: units = {units} is below 1")
+    if not MIM_MIN_UM <= unit_um <= MIM_MAX_UM:
+        raise SizeError(f"{where}.cs: unit_um = {unit_um} is outside {MIM_MIN_UM} to {MIM_MAX_UM} um")
+    _on_grid(unit_um, "unit_um", f"{where}.cs")
+
+    switches = {}
+    for name, kinds in SWITCHES.items():
+        table = data.get(name)
+        if not isinstance(table, dict):
+            raise SizeError(f"{where}: table [{name}] is missing")
+        switches[name] = {kind: _mos(table.get(kind), kind, f"{where}.{name}") for kind in kinds}
+    return CellSizes(variant, units, unit_um, switches)
+
+
+def load(variant, folder=None):
+    path = Path(folder or SIZES_DIR) / f"{variant}.toml"
+    if not path.is_file():
+        raise SizeError(f"no sizes for variant '{variant}': {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: {error}") from None
+    return parse(data, variant, where=path.name)
