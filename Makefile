@@ -8,8 +8,9 @@ PY       := $(VENV)/bin/python
 
 export PDK             := ihp-sg13g2
 export OMP_NUM_THREADS := 1
+export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all check test signoff pending clean
+.PHONY: all check test hand rate signoff pending clean
 
 all: $(foreach v,$(VARIANTS),build/$(v)/sca_cell.spice build/$(v)/gds/sca_cell.gds)
 
@@ -30,6 +31,14 @@ build/%/gds/sca_cell.gds: specs/hand/%.toml $(SOURCES) $(VENV)/.installed
 test: all
 	$(PY) -m pytest -q
 
+# decks behind doc/hand_calculation.rst
+hand: all
+	bash benches/hand/run
+
+# cost of a transient of 16 extracted cells, doc/simulation_rate.rst
+rate: all
+	bash benches/rate/run
+
 signoff: all
 	signoff run signoff/sca_channel.toml -D variant=cs1p0
 	signoff run signoff/sca_channel.toml -D variant=cs0p5
@@ -40,6 +49,7 @@ pending:
 
 check: all
 	$(MAKE) test
+	$(MAKE) hand
 	$(MAKE) signoff
 	$(MAKE) pending
 

@@ -88,8 +88,8 @@ def _array(start, stop, size, space, centred=True):
         return []
     if count == 1:
         return [start + snap_down((span - size) / 2)] if centred else [start]
-    pitch = snap_down((span - size) / (count - 1))
-    return [start + index * pitch for index in range(count)]
+    # spread the slack evenly, each cut on the grid
+    return [start + snap_down(index * (span - size) / (count - 1)) for index in range(count)]
 
 
 def _cuts(shapes, layer, box, size, space, array_space=None):

@@ -1,0 +1,157 @@
+# ------------------------------------------------------------------------------
+# test_sizes.py: loader of the hand sizes
+# ------------------------------------------------------------------------------
+import math
+import shutil
+import tomllib
+
+import pytest
+
+from llascasizer import VARIANTS
+from llascasizer import sizes as sizemod
+
+SizeError = sizemod.SizeError
+
+MOS_FIELDS = ("w_finger_um", "fingers", "l_um")
+
+
+# ------------------------------------------------------------------------------
+# committed sizes
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_committed_sizes_load(variant):
+    data = tomllib.loads((sizemod.SIZES_DIR / f"{variant}.toml").read_text())
+    cell = sizemod.load(variant)
+
+    assert cell.variant == variant
+    assert cell.units == data["cs"]["units"]
+    assert cell.unit_um == pytest.approx(data["cs"]["unit_um"])
+    assert set(cell.switches) == set(sizemod.SWITCHES)
+    for name, kinds in sizemod.SWITCHES.items():
+        assert set(cell.switches[name]) == set(kinds)
+        for kind in kinds:
+            mos = cell.switches[name][kind]
+            table = data[name][kind]
+            assert mos.kind == kind
+            assert mos.fingers == table["fingers"]
+            assert mos.w_finger_um == pytest.approx(table["w_finger_um"])
+            assert mos.l_um == pytest.approx(table["l_um"])
+            assert mos.w_um == pytest.approx(table["w_finger_um"] * table["fingers"])
+
+
+def test_variant_units():
+    assert sizemod.load("cs1p0").units == 8
+    assert sizemod.load("cs0p5").units == 4
+    assert sizemod.load("cs1p0").unit_um == pytest.approx(9.1)
+
+
+def test_written_copy_loads(sizes_case):
+    assert sizemod.load("cs1p0", sizes_case()) == sizemod.load("cs1p0")
+
+
+# ------------------------------------------------------------------------------
+# missing and garbled input
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("field", [
+    "cs.units", "cs.unit_um",
+    "s1.nmos.w_finger_um", "s1.pmos.fingers", "s2.nmos.l_um",
+    "s3.pmos.w_finger_um", "s4.nmos.fingers",
+])
+def test_missing_size_is_named(sizes_case, field):
+    key = field.split(".")[-1]
+    with pytest.raises(SizeError, match=f"'{key}' is missing"):
+        sizemod.load("cs1p0", sizes_case(field, None))
+
+
+@pytest.mark.parametrize("field, table", [
+    ("cs", r"\[cs\]"), ("s2", r"\[s2\]"), ("s4", r"\[s4\]"),
+    ("s1.pmos", r"s1\.pmos"), ("s3.nmos", r"s3\.nmos"),
+])
+def test_missing_table_is_named(sizes_case, field, table):
+    with pytest.raises(SizeError, match=table):
+        sizemod.load("cs1p0", sizes_case(field, None))
+
+
+@pytest.mark.parametrize("field, value", [
+    ("s1.nmos.w_finger_um", "4.0"),
+    ("s1.nmos.w_finger_um", True),
+    ("s2.nmos.l_um", math.inf),
+    ("s3.pmos.l_um", "0.13u"),
+    ("s1.nmos.fingers", 6.0),
+    ("s1.nmos.fingers", True),
+    ("s4.nmos.fingers", "2"),
+    ("cs.units", 8.0),
+    ("cs.units", False),
+    ("cs.unit_um", "9.1"),
+    ("cs.unit_um", math.inf),
+    ("cs.unit_um", -math.inf),
+])
+def test_garbled_size_is_named(sizes_case, field, value):
+    key = field.split(".")[-1]
+    with pytest.raises(SizeError, match=f"'{key}'"):
+        sizemod.load("cs1p0", sizes_case(field, value))
+
+
+def test_garbled_toml_fails(tmp_path, cases_dir):
+    shutil.copyfile(cases_dir / "garbled.toml", tmp_path / "cs1p0.toml")
+    with pytest.raises(SizeError, match="cs1p0.toml"):
+        sizemod.load("cs1p0", tmp_path)
+
+
+def test_missing_file_names_variant(tmp_path):
+    with pytest.raises(SizeError, match="'cs1p0'"):
+        sizemod.load("cs1p0", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# bounds: just past each one fails, the bound itself passes
+# ------------------------------------------------------------------------------
+BOUNDS = [
+    # field                 past      at
+    ("s1.nmos.w_finger_um", 0.145,    0.15),
+    ("s3.pmos.w_finger_um", 0.145,    0.15),
+    ("s2.nmos.l_um",        0.125,    0.13),
+    ("s1.pmos.l_um",        0.125,    0.13),
+    ("s4.nmos.fingers",     0,        1),
+    ("s1.pmos.fingers",     -1,       1),
+    ("cs.units",            0,        1),
+    ("cs.unit_um",          1.135,    1.14),
+    ("cs.unit_um",          75.005,   75.0),
+]
+
+
+@pytest.mark.parametrize("field, past, at", BOUNDS)
+def test_past_bound_fails(sizes_case, field, past, at):
+    key = field.split(".")[-1]
+    with pytest.raises(SizeError, match=key):
+        sizemod.load("cs1p0", sizes_case(field, past))
+
+
+@pytest.mark.parametrize("field, past, at", BOUNDS)
+def test_at_bound_passes(sizes_case, field, past, at):
+    cell = sizemod.load("cs1p0", sizes_case(field, at))
+    *path, key = field.split(".")
+    item = cell if path == ["cs"] else cell.switches[path[0]][path[1]]
+    assert getattr(item, key) == pytest.approx(at)
+
+
+# off-grid values sit above every minimum, so only the grid can refuse them
+@pytest.mark.parametrize("field, value", [
+    ("s1.nmos.w_finger_um", 4.1234),
+    ("s2.nmos.l_um", 0.1334),
+    ("cs.unit_um", 9.1234),
+    ("s3.pmos.w_finger_um", 2.0025),
+])
+def test_off_grid_fails(sizes_case, field, value):
+    key = field.split(".")[-1]
+    with pytest.raises(SizeError, match=f"'{key}'.*grid"):
+        sizemod.load("cs1p0", sizes_case(field, value))
+
+
+@pytest.mark.parametrize("field, value", [
+    ("s1.nmos.w_finger_um", 4.125),
+    ("s2.nmos.l_um", 0.135),
+    ("cs.unit_um", 9.125),
+])
+def test_on_grid_passes(sizes_case, field, value):
+    sizemod.load("cs1p0", sizes_case(field, value))

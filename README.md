@@ -1,0 +1,57 @@
+# llascasizer
+
+llascasizer sizes, draws and signs off a 40 MHz switched-capacitor analog memory channel (SCA) on IHP SG13G2 at 1.2 V. The channel writes the input into a ring of 16 storage capacitors with bottom-plate sampling and reads a chosen sample back with the capacitor in the feedback loop of the read amplifier. Two variants are built, `cs1p0` (Cs = 1 pF) and `cs0p5` (Cs = 0.5 pF), and both must meet the same specification.
+
+The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The rest of the channel is not built yet, and signoff/pending lists every open item.
+
+## 1. Set-up
+
+A fresh machine needs exactly two commands, from the project's root:
+
+```
+make
+make check
+```
+
+`make` creates a Python 3.11 virtual environment in .venv, installs the package, and builds the netlists and layouts of both variants into build/. `make check` runs `make`, the tests (pytest), `signoff run` of both variants, and prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
+
+## 2. Tools
+
+The table lists the tools that the project calls. They are part of the machine image, and `.ci/run` stops when one is missing.
+
+| tool | used for |
+|---|---|
+| `signoff` | sign-off of DRC, LVS, extraction and the specification rows; only a last line of SIGNOFF PASS is signed off |
+| ngspice | simulation with the kit's models ($PDK_ROOT/ihp-sg13g2) |
+| KLayout | the kit's PCells in the primitive comparison test, and the kit's DRC deck through `signoff` |
+| Magic, Netgen | extraction and LVS through `signoff` |
+| Python 3.11 | the package, with numpy, scipy, pandas, jinja2, spicelib, klayout and pytest from PyPI |
+
+The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found under `$PDK_ROOT`.
+
+## 3. Commands
+
+| command | output |
+|---|---|
+| `llascasizer netlist --variant V` | build/V/sca_cell.spice from specs/hand/V.toml |
+| `llascasizer layout --variant V` | build/V/gds/sca_cell.gds |
+| `make rate` | the simulation rate of 16 extracted cells (doc/simulation_rate.rst) |
+
+## 4. Sign-off
+
+signoff/sca_channel.toml includes the locked specification signoff/sca_channel.limits.toml, which is a copy that is never edited. Each variant is signed off on its own:
+
+```
+signoff run signoff/sca_channel.toml -D variant=cs1p0
+signoff run signoff/sca_channel.toml -D variant=cs0p5
+```
+
+A verdict of SIGNOFF OPEN means that everything that failed is on signoff/pending. No release is made while that list holds a row.
+
+## 5. Documents
+
+| document | subject |
+|---|---|
+| doc/hand_calculation.rst | first sizes of the storage cell |
+| doc/simulation_rate.rst | cost of a transient of the cell row and the CI time budget |
+| doc/design_review.rst | the design review's cases and the test or run that covers each |
