@@ -10,7 +10,7 @@ export PDK             := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all check test hand rate signoff pending clean
+.PHONY: all check test hand review rate signoff pending clean
 
 all: $(foreach v,$(VARIANTS),build/$(v)/sca_cell.spice build/$(v)/gds/sca_cell.gds)
 
@@ -35,9 +35,13 @@ test: all
 hand: all
 	bash benches/hand/run
 
+# decks behind doc/design_review.rst
+review: all
+	bash benches/review/run
+
 # cost of a transient of 16 extracted cells, doc/simulation_rate.rst
 rate: all
-	bash benches/rate/run
+	PYTHON=$(PY) bash benches/rate/run
 
 signoff: all
 	signoff run signoff/sca_channel.toml -D variant=cs1p0
@@ -50,6 +54,8 @@ pending:
 check: all
 	$(MAKE) test
 	$(MAKE) hand
+	$(MAKE) review
+	$(MAKE) rate
 	$(MAKE) signoff
 	$(MAKE) pending
 

@@ -30,8 +30,10 @@ to 1.2 V and 0 V, and the NMOS body is at VSS and the PMOS body at VDD.
 
 S1 and S2 set the track settling, S3 and S4 sit in the feedback path of the
 read amplifier, and S2 and S4 set the pedestal spread. S1 is sized for
-settling alone, because its leakage only moves the signal plate and does not
-change the read value. S2 and S4 are given the smallest whole-finger size
+settling alone. Its leakage does not change the charge of the reference plate
+directly, but it moves both floating plates, and the level of the reference
+plate sets the S2 and S4 leakage that does change the read value (case 2.1 of
+doc/design_review.rst). S2 and S4 are given the smallest whole-finger size
 that meets their share, which keeps the injected charge and the overlap
 capacitance small.
 

@@ -92,6 +92,15 @@ def _array(start, stop, size, space, centred=True):
     return [start + snap_down(index * (span - size) / (count - 1)) for index in range(count)]
 
 
+def _fresh_cell(layout, name):
+    """An empty cell of that name, cleared when it exists already."""
+    if layout.has_cell(name):
+        cell = layout.cell(name)
+        cell.clear()
+        return cell
+    return layout.create_cell(name)
+
+
 def _cuts(shapes, layer, box, size, space, array_space=None):
     xs = _array(box.left, box.right, size, space)
     ys = _array(box.bottom, box.top, size, space)
@@ -128,11 +137,7 @@ def mos(layout, kit, kind, w_finger_um, l_um, fingers, name=None):
 
     layers = Layers(layout, kit)
     name = name or f"{kind}_w{width}_l{length}_f{fingers}"
-    cell = layout.cell(name) if layout.has_cell(name) else None
-    if cell is None:
-        cell = layout.create_cell(name)
-    else:
-        cell.clear()
+    cell = _fresh_cell(layout, name)
     shapes = cell.shapes
     pitch = CONT + 2 * CONT_GATE + length
 
@@ -176,11 +181,7 @@ def cmim(layout, kit, w_um, l_um, name=None):
 
     layers = Layers(layout, kit)
     name = name or f"cmim_w{width}_l{length}"
-    cell = layout.cell(name) if layout.has_cell(name) else None
-    if cell is None:
-        cell = layout.create_cell(name)
-    else:
-        cell.clear()
+    cell = _fresh_cell(layout, name)
     shapes = cell.shapes
 
     mim = db.Box(0, 0, width, length)
@@ -231,11 +232,7 @@ def via_stack(layout, kit, bottom, top, w_um, h_um, name=None):
 
     layers = Layers(layout, kit)
     name = name or f"via_{bottom}_{top}_w{width}_h{height}"
-    cell = layout.cell(name) if layout.has_cell(name) else None
-    if cell is None:
-        cell = layout.create_cell(name)
-    else:
-        cell.clear()
+    cell = _fresh_cell(layout, name)
     shapes = cell.shapes
     plate = db.Box(0, 0, width, height)
     for level in range(low, high + 1):
@@ -272,11 +269,7 @@ def guard_ring(layout, kit, kind, inner, width_um=0.3, name=None):
 
     layers = Layers(layout, kit)
     name = name or f"ring_{kind}_{inner.left}_{inner.bottom}_{inner.right}_{inner.top}_w{width}"
-    cell = layout.cell(name) if layout.has_cell(name) else None
-    if cell is None:
-        cell = layout.create_cell(name)
-    else:
-        cell.clear()
+    cell = _fresh_cell(layout, name)
     shapes = cell.shapes
 
     outer = inner.enlarged(width, width)

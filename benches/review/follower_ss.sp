@@ -1,0 +1,7 @@
+* ------------------------------------------------------------------------------
+* follower_ss.sp: follower VGS over temperature, ss
+* ------------------------------------------------------------------------------
+.lib cornerMOSlv.lib mos_ss
+.option seed=1
+.include follower.inc
+.end

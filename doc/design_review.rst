@@ -1,0 +1,319 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst: review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+================================
+Design review of the SCA channel
+================================
+
+1. First review
+===============
+
+The plan of the channel went through one design review before any design work,
+by reviewers who worked concrete cases by hand and with a few operating points.
+Each finding was fixed in the plan and no limit was eased. Almost none of the
+tests that cover the findings exist yet, so the last column gives the step of
+the order of work that adds each one. Step 1 (storage cell) is the only step
+built so far. It contains the ``sca_cell`` netlist and layout, the hand
+calculation (doc/hand_calculation.rst) and the measured simulation rate
+(doc/simulation_rate.rst).
+
+The table lists the findings with their fix and the test or run that covers
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by (step)
+   * - R1
+     - high
+     - A PMOS pair on a mirror load keeps every device saturated over only
+       0.50 V of input common mode at ss 85 °C (0.41 V with the well at the
+       source), so one end of the 0.10 V to 0.60 V range sits at the knee and
+       costs 0.3 mV to 0.4 mV of INL.
+     - Folded-cascode first stage with the pair's well tied to its common
+       source. The sizer rejects any amplifier device with less than 50 mV of
+       VDS − VDSsat at either end of the range at ss, ff and ss −20 °C. The
+       write output NMOS may enter triode at 0.10 V and carries 0.1 mV of
+       INL.
+     - Sizer test with a design short of margin at one end, which must be
+       rejected (4). inl bench at three corners (5).
+   * - R2
+     - high
+     - With S1 opened before S2, the charge S1 injects onto Cs falls almost
+       linearly with the level (2.2 mV to 0.2 mV for a 15 um gate on 1.1 pF),
+       so the best-fit line removes most of it and spec:inl passes under the
+       fault.
+     - The fault stays on spec:inl and the sizer predicts its INL. A goal
+       holds write.sample_delay_ns between 0.6 ns and 1.6 ns at every corner,
+       and a second entry of the same patch must fail it. A pass is listed as
+       a miss. S1 is never widened and no edge is slowed.
+     - Sizer prediction (3). Goal on the sample delay with the write bench
+       (4). inl bench with and without the patch (5).
+   * - R3
+     - high
+     - A quarter-width read pair at the same tail current loses at most 36 %
+       of gm, so the read still settles in about 93 ns and
+       spec:read_settle passes under the fault. A patch applied before the
+       sizer derives Cc and the bias would leave no trace at all.
+     - The patch changes only the emitted width of the pair and holds the
+       tail current and Cc. The sizer prints the predicted settling of the
+       faulted amplifier. A pass is listed as a miss and the margin is not
+       cut.
+     - read bench with and without the patch at ss, against the sizer
+       prediction (5).
+   * - R4
+     - high
+     - Without an explicit TMAX, ngspice steps no further than the print step
+       (18,046 points for 3.6 us at 0.2 ns), so one variant's sign-off takes
+       about 50 minutes on 2 cores and two variants do not fit in 60 minutes.
+     - Explicit TMAX, coarse print step and ``.meas`` at fixed times. Short
+       forms clock only the writes they need, the 1 us references are quiet
+       runs of their own, and pedestal reads are the reset plus 100 ns. Every
+       budget is restated from the measured rate.
+     - Rate of a 16-cell row in doc/simulation_rate.rst (1, in part). Rate
+       with the column drivers (5), run times in every bench log (6), CI wall
+       time on 2 cores after extraction (9).
+   * - R5
+     - medium
+     - A cell holding one end of the range is connected to a write bus at the
+       other end, and up to 0.55 pC through the return bus makes a follower
+       with a 40 uA source path slew for 13.8 ns and pulls the bus below VSS,
+       where the held cells' S2 leak 3 uV to 9 uV per write.
+     - ret_buf sinks and sources the write charge (a source path of at least
+       200 uA, or class AB), with an optional decoupling capacitor and a
+       stability check in both load states. The budgets carry its slewing
+       term and 220 uA. The write bench steps into a cell holding the
+       opposite end, and the pattern bench inverts on every pass.
+     - write bench in both directions at three corners (4). pattern bench
+       (6). droop bench (12).
+   * - R6
+     - medium
+     - The rms of N samples has a relative standard error of
+       1/sqrt(2(N−1)), so a bench of 8 to 13 samples decides a 10 % kT/C
+       check by its seed, and 16 reads let a 300 uV channel pass the 250 uV
+       limit for about one seed in five.
+     - The kT/C check has a bench of its own with at least 450 samples from
+       many copies of the sized S2 and Cs. The short form of the noise bench
+       reads at least 64 samples and prints N and the standard error.
+     - kT/C bench against the hand script, and the noise bench (10).
+   * - R7
+     - low
+     - A transmission gate at ss conducts least at 0.60 V (95 uS/um against
+       121 uS/um at 0.55 V), so S1 sized at 0.55 V is 27 % too resistive at
+       the top of the range.
+     - The sizer searches the worst level over the range at each corner.
+     - Switch-model test at 0.60 V at ss (3).
+   * - R8
+     - low
+     - With a shielded bottom read bus of about 0.12 pF the reset term
+       sqrt(kT Cp)/Cs is 44 uV to 46 uV for 0.5 pF instead of 30 uV, although
+       the total of 151 uV still closes.
+     - Noise budget corrected. Cp is taken from the extracted netlist and
+       recorded with the sizes (9).
+     - ``.noise`` of the read configuration against the budget term (10).
+   * - R9
+     - low
+     - The plan traded S1 width against droop, although the read measures the
+       charge of the reference plate.
+     - Droop is modelled from S2 and S4 leakage and return-bus dips, and S1
+       is sized for settling alone. Section 2.1 shows that S1 leakage still
+       acts on the read through the level of the floating reference plate.
+     - droop bench at 85 °C (12).
+
+2. Second review
+================
+
+A second review of the plan was filed as an issue. It raised the two cases
+below from hand reasoning, without simulation. Each case was run here on the
+shortest bench that shows it, with the cs1p0 cell rendered from
+specs/hand/cs1p0.toml. Its switches were S1 and S3 transmission gates of
+15 um and 7 um, S2 of 6 um in 2 fingers (XM2) and S4 of 3.7 um, all at
+L = 0.13 um. The decks are in benches/review/ and ``benches/review/run``
+renders the cell, copies the decks into build/review/ and runs them. Every
+figure in this section comes from that command, run on 2026-12-19.
+
+The status of each case is one of: fixed, already handled, not built yet,
+still open, or wrong.
+
+.. table::
+
+   ====  ===================================  ===============  ===========================
+   case  subject                              status           decks
+   ====  ===================================  ===============  ===========================
+   2.1   stimulus of the droop bench          not built yet    hold_ss85.sp, hold_tt85.sp,
+                                                               hold_ff85.sp
+   2.2   meaning of VREFW and error of VRET   not built yet    follower_tt.sp,
+                                                               follower_ss.sp,
+                                                               follower_ff.sp
+   ====  ===================================  ===============  ===========================
+
+2.1 Stimulus of the droop bench
+-------------------------------
+
+The review holds that a droop bench with a quiet input misses the leakage that
+real waveforms cause. A cell samples 0.60 V and the input then falls to
+0.10 V. S1 is still closed for up to 1.6 ns after S2 opens, so both plates
+fall by about 0.27 V and the reference plate ends near 0 V. S2 then has the
+full return-bus level across it, while a quiet bench leaves it with almost
+none. The limit of 0.1 mV on 1 pF over 2.5 us allows 40 pA. The review also
+expects S1 leakage to pull both plates further down, towards −0.20 V on the
+reference plate, and calls the statement of section 4.4 of the plan that S1
+leakage is harmless wrong.
+
+The leakage was taken from DC sweeps of a second cell with every switch open
+and both plates forced. RET is at 0.30 V, RB and RO at VCMR (0.40 V) and WB at
+0.10 V. The table gives the S2 and S4 currents into the reference plate at
+85 °C.
+
+.. table::
+
+   =======  ======  ==========  ==========  ==========  ==========
+   device   corner  REF 0.30 V  REF 0.03 V  REF 0 V     REF −0.20 V
+   =======  ======  ==========  ==========  ==========  ==========
+   S2       ss      0.1 pA      45 pA       115 pA      53.4 nA
+   S2       tt      0.2 pA      499 pA      1.19 nA     358 nA
+   S2       ff      0.7 pA      2.37 nA     5.53 nA     1.43 uA
+   S4       ss      0.1 pA      36 pA       90 pA       40.4 nA
+   S4       tt      0.4 pA      392 pA      924 pA      267 nA
+   S4       ff      1.7 pA      1.84 nA     4.26 nA     1.05 uA
+   =======  ======  ==========  ==========  ==========  ==========
+
+At 0.03 V and below every current exceeds the 40 pA allowance, S2 at ss
+included. With the reference plate at 0.30 V both stay under 2 pA.
+
+The transient runs the cell alone with ideal buses. RET is held at 0.30 V and
+RB at 0.40 V. The cell tracks 0.60 V, S2 opens at the sampling edge, and S1
+opens 1.6 ns later. The read is an ideal amplifier that forces the reference
+plate to VCMR with Cs in its feedback, so the read value depends on the charge
+of the reference plate alone. Each case is read 10 ns after the sampling edge
+and again 2.5 us later, and the droop is the difference. Four write-bus
+stimuli were run:
+
+* quiet: the bus stays at 0.60 V, as in the planned bench,
+* fall: the bus falls to 0.10 V at 0.5 V per 3 ns from the sampling edge,
+* write: as fall, then the bus toggles between 0.10 V and 0.60 V every 25 ns,
+* sink: as fall, with an extra 200 pA drawn from the signal plate.
+
+The table gives the reference-plate level and the change of the read value
+over 2.5 us at 85 °C. A negative change is a lower VOUT.
+
+.. table::
+
+   ======  =========  ===========  ========  ========  ========  ========
+   corner  REF after  REF after    quiet     fall      write     sink
+           S1 opens   2.5 us
+   ======  =========  ===========  ========  ========  ========  ========
+   ss      −0.019 V   +0.003 V     −0.002    −0.59     −0.59     −0.69
+   tt      −0.021 V   +0.050 V     +0.001    −2.83     −2.71     −3.06
+   ff      −0.023 V   +0.078 V     −0.004    −6.35     −5.46     −6.69
+   ======  =========  ===========  ========  ========  ========  ========
+
+The droop figures are in mV and the REF columns are from the fall case. The
+ss corner uses cap_wcs, tt cap_typ and ff cap_bcs. The decks set RELTOL to
+1e-4, because the charge injected at the switch edges depends on the time
+step at the default of 1e-3. Copies of hold_ss85.sp with these settings
+changed read 0.53 mV to 0.55 mV in the fall case at the default, and 0.58 mV
+to 0.59 mV at 1e-4, with TMAX of 0.1 ns or 1 ns.
+
+The main claim of the review holds. The quiet bench reads less than 0.01 mV
+at every corner and would pass, while the fall case exceeds the 0.1 mV limit
+by a factor of about 6 at ss, 28 at tt and 64 at ff. The charge that flows
+through S2 alone is 0.37 fC at ss and 1.6 fC at tt, and S4 adds the rest.
+With an ideal return bus, writes into other cells lower the droop slightly,
+because S1 leaks less out of the signal plate while the bus is at 0.60 V.
+They still belong in the bench, because the real follower dips during writes
+(R5).
+
+The second part of the claim does not hold for this cell. The reference plate
+reaches −0.02 V when S1 opens, mostly from the fall and the charge S2
+injects, and it then rises in every case, because S2 and S4 leak into it
+faster than S1 and S3 leak out of the signal plate. With the signal plate at
+0.28 V, S1 and S3 together draw 62 pA out of it at tt and 0.74 nA at ff, and
+at ss they drive 91 pA into it.
+
+Section 4.4 of the plan is nevertheless wrong in its wording. After S1 and S2
+open, the two plates float as one node pair, held only by their stray
+capacitance. S1 leakage changes the charge of the signal plate and not that
+of the reference plate, so it does not change the read value directly. It
+does move the reference plate with the signal plate, and the level of the
+reference plate sets the S2 and S4 leakage, which does change the read. The
+sink case shows this. The 200 pA drawn from the signal plate (0.5 fC over
+2.5 us) adds 0.10 mV of droop at ss, 0.23 mV at tt and 0.34 mV at ff. It
+follows that a pair left long enough settles where S2 and S4 supply the same
+current that S1 draws, and the read value then drifts at the full S1 leakage.
+
+The status is not built yet. The droop bench is a stretch row of step 12,
+and it must follow these rules:
+
+* The cell samples 0.60 V and the input falls to 0.10 V at the slew limit of
+  the write amplifier from the sampling edge, with S1 opening at the late end
+  of its window (1.6 ns).
+* Full-swing levels are written into the other cells for the 2.5 us hold,
+  through the transistor-level return-bus follower.
+* The droop is the read value after 2.5 us against a read of the same sample
+  10 ns after the sampling edge, at 85 °C at every process corner.
+* The quiet hold is kept as a second case, and the row is judged on the worse
+  of the two.
+
+Section 4.4 of the plan should say that S1 leakage moves both plates and acts
+on the read through S2 and S4, and section 1 of doc/hand_calculation.rst now
+says so. The
+droop model of the sizer must include the reference-plate level after the
+worst fall and the S1 leakage. With the hand sizes the droop row does not pass
+under this stimulus at any corner, so S2 and S4 should be sized against it in
+step 3.
+
+2.2 Meaning of VREFW
+--------------------
+
+The review notes that VREFW has no fixed value. A unity-gain class-AB follower
+needs VREFW = 0.30 V, whereas a flipped voltage follower with an NMOS input
+gives VRET = VREFW − VGS and so needs about 0.7 V to 0.8 V, a value that moves
+with process and temperature. VOUT = VIN + VCMR − VRET then moves by the full
+change of VGS, and because the inl, pattern and pedestal rows all remove a
+constant offset, no row sees it.
+
+The run is an NMOS follower of 20 um / 0.5 um in 4 fingers at 200 uA, with
+its source held at VRET = 0.30 V, its bulk at VSS and its drain at VDD. The
+gate is swept and VREFW is read where the drain current reaches 200 uA. The
+table gives VGS = VREFW − 0.30 V in mV.
+
+.. table::
+
+   ======  =======  ======  ======
+   corner  −20 °C   27 °C   85 °C
+   ======  =======  ======  ======
+   tt      471      459     443
+   ss      521      509     494
+   ff      423      410     394
+   ======  =======  ======  ======
+
+The case holds. The required VREFW lies between 0.69 V and 0.82 V. At the
+three sign-off corners (ff −20 °C, tt 27 °C, ss 85 °C) VGS spans 423 mV to
+494 mV. A VREFW fixed at the tt value of 0.759 V therefore gives VRET from
+0.265 V at ss to 0.336 V at ff, and the output range moves by −36 mV to
++35 mV with it. The sizer holds only 50 mV of VDS − VDSsat at the ends of the
+output range, so most of that margin would be gone.
+
+The status is not built yet. ret_buf and the write bench are added in step
+4, and they must follow these rules:
+
+* VREFW is 0.30 V in every bench and at every corner, and is never adjusted
+  per corner.
+* ret_buf has unity gain from VREFW to VRET. Any level shift inside it must be
+  cancelled within the block, so an open-loop flipped follower with an NMOS
+  input is not acceptable.
+* VRET must equal VREFW within ±10 mV at every corner, after the write charge
+  has settled. The tolerance is a fifth of the 50 mV saturation margin at the
+  ends of the output range, so at least 40 mV of that margin is left.
+* The write bench prints write.vret_mv, the difference VRET − VREFW in mV at
+  the end of the track, and a project goal with min = −10 and max = 10 holds
+  it.
+
+The level table of the plan should list VREFW = 0.30 V beside VRET.

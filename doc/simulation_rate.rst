@@ -1,0 +1,173 @@
+.. ----------------------------------------------------------------------------
+.. simulation_rate.rst: transient cost of an extracted cell row
+.. ----------------------------------------------------------------------------
+
+==========================================
+Simulation rate of an extracted cell row
+==========================================
+
+1. Design
+=========
+
+The rate is measured on a row of 16 ``sca_cell`` instances taken from the
+Magic-extracted netlist that sign-off simulates, wiring capacitance included.
+The cells share the write bus, the return bus, the read output bus and the
+bottom read bus. The column drivers, the amplifiers and the follower do not
+exist yet, so the buses and every gate are driven by the bench's own sources.
+The table lists them.
+
+.. table::
+
+   ==========  ==================================================================
+   net         driven by
+   ==========  ==================================================================
+   WB          PWL source through 100 Ω, one level a write period (0.10 V,
+               0.60 V, 0.225 V, 0.475 V, then the same mirrored about 0.35 V)
+   RET         0.30 V through 100 Ω
+   RB          VCMR (0.40 V) through 100 Ω
+   RO          1 pF to VSS, pulled to VCMR through 100 Ω while RST is high
+   P1, P1B     pulse sources of each cell, high from 2 ns to 26 ns of its period
+   P2          pulse source of each cell, high from 2 ns to 25 ns of its period
+   P3, P3B     pulse sources of each cell, high from 52 ns to 200 ns of its read
+   P4          tied to P3
+   ==========  ==================================================================
+
+Each write period is 25 ns and each cell tracks for 23 ns. The first 400 ns
+write all 16 cells once. Four read periods of 200 ns follow (RST high 0 ns to
+50 ns, RSEL high 52 ns to 200 ns), in which cells 0 to 3 are read while the
+write ring continues through cells 4 to 15. A cell that is written again
+300 ns later steps across the 0.5 V range from the level it holds.
+
+The deck (benches/rate/row.sp) runs at tt, 27 °C, with ``mos_tt`` and
+``cap_typ``, the options of the PDK's ``.spiceinit`` and no option of its
+own. The transient is ``.tran 5n 1.2u 0 1n`` (print step 5 ns, TMAX 1 ns).
+
+2. Measured rate
+================
+
+The figures below come from one run of ``benches/rate/run`` on 2026-12-19,
+on an Intel(R) Xeon(R) Processor @ 2.00GHz, one ngspice thread for each
+variant, with the two variants running at the same time. The run time is
+the transient analysis time that ngspice reports with ``rusage``.
+
+.. table::
+
+   =====================================  ==========  ==========
+   figure                                 cs1p0       cs0p5
+   =====================================  ==========  ==========
+   simulated time                         1.2 us      1.2 us
+   TMAX                                   1 ns        1 ns
+   print step                             5 ns        5 ns
+   accepted time points                   2968        2947
+   rejected time points                   28          14
+   transient analysis time                18.70 s     14.25 s
+   of which device load                   16.59 s     12.50 s
+   seconds per simulated us               15.59       11.87
+   ngspice process, wall clock            19.84 s     15.04 s
+   MOS instances, extracted (PSP)         208         160
+   MOS in the schematic                   96          96
+   cap_cmim units                         128         64
+   =====================================  ==========  ==========
+
+About 88 % of the transient time is spent evaluating the devices. The
+cs0p5 row has 0.77 times the MOS instances of the cs1p0 row and took
+0.76 times as long at nearly the same number of time points, so the cost
+grows with the extracted device count. The extractor writes every finger as
+an instance of its own, which is why the row holds more MOS instances than
+the schematic. The row takes about 2500 points a simulated microsecond,
+against the 1000 that TMAX alone sets, because every gate edge is a
+breakpoint.
+
+Three runs of the cs1p0 deck made while it was written took 22.6 s to
+25.1 s on the same machine, so a single run can differ by about a third.
+
+3. Bench checks
+===============
+
+The bench checks that it wrote and read the cells. Just before S2 opens,
+the voltage across Cs (SIG minus REF) must equal the written level minus
+VRET within 1 mV. Cells 0 and 1 are first writes, cell 4 is rewritten from
+0.60 V to 0.10 V and cell 8 from 0.10 V to 0.60 V while cell 0 is read.
+During the read of cell 0, REF must sit within 5 mV of VCMR, which fails
+when S4 does not close, because REF then stays near VRET. The table gives
+the values of the run in section 2.
+
+.. table::
+
+   ===================  ================  ==============  ==============
+   check                expected          error, cs1p0    error, cs0p5
+   ===================  ================  ==============  ==============
+   cell 0 at 24.9 ns    -0.200 V          -0.0007 mV      -0.0012 mV
+   cell 1 at 49.9 ns    0.300 V           0.0021 mV       0.0000 mV
+   cell 4 at 424.9 ns   -0.200 V          0.0016 mV       -0.0006 mV
+   cell 8 at 524.9 ns   0.300 V           -0.0003 mV      0.0012 mV
+   REF of cell 0        0.400 V           0.0019 mV       0.0003 mV
+   ===================  ================  ==============  ==============
+
+4. Budgets at the measured rate
+===============================
+
+The budgets of the channel are restated below as simulated time times the
+measured rate. A read is taken as 152 ns (a 50 ns reset, 2 ns to RSEL and
+the 100 ns that the read row uses), and every 1 us reference is a quiet run
+of its own. The sign-off time of one variant adds up the transients at
+three corners of write, read, inl, pattern and noise, 30 pedestal samples
+and one rerun of the inl, write and read benches for the faults, spread
+over 2 cores. DRC, LVS and extraction are not included.
+
+.. table::
+
+   ====================================  ==================================  =========  =========  =========  =========  ========
+   item                                  simulated time                      row        row        channel    channel    budget
+                                                                             cs1p0      cs0p5      cs1p0      cs0p5
+                                                                                                   estimate   estimate
+   ====================================  ==================================  =========  =========  =========  =========  ========
+   pedestal sample                       16 × 25 ns + 16 × 152 ns = 2.83 us  44 s       34 s       156 s      119 s      30 s
+   short-form inl or pattern bench       2.83 us                             44 s       34 s       156 s      119 s      60 s
+   short-form write bench                8 × 25 ns + 2 × 1 us = 2.20 us      34 s       26 s       121 s      92 s       60 s
+   short-form read bench                 50 ns + 2 × 152 ns + 2 × 1 us       37 s       28 s       130 s      99 s       60 s
+                                         = 2.35 us
+   noise bench                           16 × 25 ns + 64 × 152 ns = 10.1 us  158 s      120 s      559 s      426 s      150 s
+   one ``signoff run`` on 2 cores        153 us                              19.9 min   15.2 min   70.6 min   53.7 min   20 min
+   pytest on 2 cores                     no transient of the row             n/a        n/a        n/a        n/a        8 min
+   ====================================  ==================================  =========  =========  =========  =========  ========
+
+The whole ``.ci/run`` holds both sign-off runs and pytest. On 2 cores that is
+43.1 min at the row rate and about 132 min by the channel estimate, against
+a budget of 50 min.
+
+At the rate of the bare row, a pedestal sample and the noise bench already
+exceed their budgets, and one sign-off run of cs1p0 uses its whole 20 min
+before DRC, LVS and extraction.
+The budget does not close, and it stays open in signoff/pending. The cost
+follows the count of extracted instances rather than the drawn width, so
+the finger counts of the switches are one lever, because a cell drawn with
+single-finger switches would extract to 6 MOS instances instead of 13.
+
+The row does not contain the column drivers, the amplifiers or the
+follower. The full channel has about 340 PSP devices against the 96 MOS of
+this row's schematic, and the channel columns above scale the row rate by
+that ratio (3.54). They are an estimate by device count only. They leave
+out the extra time points that the amplifiers' own settling will add and
+the finger count of the new devices. The rate must be measured again once
+the column drivers exist, and this table updated with that run.
+
+5. Running the bench
+====================
+
+The bench is run from the top of the repository with ``PDK_ROOT`` set:
+
+.. code-block:: sh
+
+   benches/rate/run              # both variants
+   benches/rate/run cs0p5        # one variant
+
+For each variant the runner renders the netlist and the layout, extracts
+``sca_cell`` with ``signoff extract`` into build/rate/VARIANT/, copies the
+deck and the PDK's ``.spiceinit`` beside it and runs ``ngspice -b`` with one
+thread, two variants at a time at most. ``PYTHON`` selects the interpreter
+that renders the cell (``python3`` by default). The figures are printed as
+``name = value`` lines and written to build/rate/figures.txt. The runner
+exits non-zero when ngspice exits non-zero, when the log holds an error line
+or a failed measure, when a figure is missing or not a number, or when a
+check of section 3 is outside its limit.

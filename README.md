@@ -35,6 +35,8 @@ The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found un
 |---|---|
 | `llascasizer netlist --variant V` | build/V/sca_cell.spice from specs/hand/V.toml |
 | `llascasizer layout --variant V` | build/V/gds/sca_cell.gds |
+| `make hand` | the decks behind doc/hand_calculation.rst |
+| `make review` | the decks behind doc/design_review.rst |
 | `make rate` | the simulation rate of 16 extracted cells (doc/simulation_rate.rst) |
 
 ## 4. Sign-off
@@ -52,6 +54,7 @@ A verdict of SIGNOFF OPEN means that everything that failed is on signoff/pendin
 
 | document | subject |
 |---|---|
+| doc/sca_cell.rst | the storage cell: ports, sizes, netlist, layout and sign-off |
 | doc/hand_calculation.rst | first sizes of the storage cell |
 | doc/simulation_rate.rst | cost of a transient of the cell row and the CI time budget |
 | doc/design_review.rst | the design review's cases and the test or run that covers each |
