@@ -76,9 +76,12 @@ them.
        forms clock only the writes they need, the 1 us references are quiet
        runs of their own, and pedestal reads are the reset plus 100 ns. Every
        budget is restated from the measured rate.
-     - Rate of a 16-cell row in doc/simulation_rate.rst (1, in part). Rate
-       with the column drivers (5), run times in every bench log (6), CI wall
-       time on 2 cores after extraction (9).
+     - Rate of a 16-cell row in doc/simulation_rate.rst (1, in part). It
+       measured 15.6 s per simulated us for cs1p0, which puts one sign-off
+       run of the channel at an estimated 70 min on 2 cores, so the budget
+       stays open in signoff/pending. Rate with the column drivers (5), run
+       times in every bench log (6), CI wall time on 2 cores after
+       extraction (9).
    * - R5
      - medium
      - A cell holding one end of the range is connected to a write bus at the

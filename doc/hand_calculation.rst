@@ -282,11 +282,12 @@ spread depends on the mismatch of S2, which was not simulated.
 
 Every figure above comes from one invocation of benches/hand/run on
 2026-12-19. The script renders both cell netlists with
-``python3 -m llascasizer netlist``, copies the decks and the kit's .spiceinit
-to build/hand/, runs each deck with ``ngspice -b`` and one thread, at most
-two at a time, and collects the ``name = value`` lines in
-build/hand/figures.txt. It exits non-zero when a run fails, prints an error,
-or prints an empty, non-finite or missing figure.
+``python3 -m llascasizer netlist``, and ``llascasizer decks`` copies the decks
+and the kit's .spiceinit to build/hand/, runs each deck with ``ngspice -b``
+and one thread, at most two at a time, and collects the ``name = value``
+lines in build/hand/figures.txt. It exits non-zero when ngspice fails, when
+the log holds an error, a failed measure or an ignored line, or when a
+figure is missing or not a finite number.
 
 .. table::
 
@@ -317,5 +318,6 @@ The following were not simulated and remain to be covered by later work.
   estimated.
 - The junction capacitance that S1 adds to the write bus and S3 to the read
   output bus.
-- Leakage of S2 and S4 at 85 °C.
+- Leakage of S2 and S4 at 85 °C, which case 2.1 of doc/design_review.rst
+  takes up.
 - Extracted parasitics. Every run uses the schematic netlist.

@@ -23,7 +23,16 @@ def _layout(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="llascasizer")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["decks"]:
+        from . import decks
+        try:
+            return decks.main(argv[1:])
+        except (kitmod.KitError, decks.DeckError) as error:
+            print(f"llascasizer: {error}", file=sys.stderr)
+            return 1
+
+    parser = argparse.ArgumentParser(prog="llascasizer", epilog="llascasizer decks SOURCE OUT [DECK ...] runs ngspice decks")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action, about in (
         ("netlist", _netlist, "render the SPICE netlist of sca_cell"),

@@ -35,6 +35,7 @@ The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found un
 |---|---|
 | `llascasizer netlist --variant V` | build/V/sca_cell.spice from specs/hand/V.toml |
 | `llascasizer layout --variant V` | build/V/gds/sca_cell.gds |
+| `llascasizer decks SOURCE OUT [DECK ...]` | runs ngspice decks beside the kit's .spiceinit and collects their `name = value` figures |
 | `make hand` | the decks behind doc/hand_calculation.rst |
 | `make review` | the decks behind doc/design_review.rst |
 | `make rate` | the simulation rate of 16 extracted cells (doc/simulation_rate.rst) |
