@@ -11,7 +11,7 @@ SIZES_DIR = ROOT / "specs" / "hand"
 
 # drawn limits of the lv devices and of one MIM unit
 L_MIN_UM = 0.13
-W_FINGER_MIN_UM = 0.15
+W_FINGER_MIN_UM = 0.30   # one contact per column, as the MOS primitive draws
 MIM_MIN_UM = 1.14
 MIM_MAX_UM = 75.0
 GRID_UM = 0.005

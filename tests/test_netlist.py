@@ -104,10 +104,10 @@ def test_generated_header(rendered):
 # edited sizes
 # ------------------------------------------------------------------------------
 def test_fractional_width_renders_exactly(tmp_path, kit, sizes_case):
-    folder = sizes_case("s2.nmos.w_finger_um", 0.155)
+    folder = sizes_case("s2.nmos.w_finger_um", 0.305)
     fingers = tomllib.loads((folder / "cs1p0.toml").read_text())["s2"]["nmos"]["fingers"]
     _, instances = parse(netlist.write("cs1p0", tmp_path / "out", kit, sizes_dir=folder))
-    assert um(instances["XM2"][2]["w"]) == pytest.approx(0.155 * fingers, abs=1e-9)
+    assert um(instances["XM2"][2]["w"]) == pytest.approx(0.305 * fingers, abs=1e-9)
 
 
 def test_other_unit_count_renders(tmp_path, kit, sizes_case):

@@ -108,8 +108,8 @@ def test_missing_file_names_variant(tmp_path):
 # ------------------------------------------------------------------------------
 BOUNDS = [
     # field                 past      at
-    ("s1.nmos.w_finger_um", 0.145,    0.15),
-    ("s3.pmos.w_finger_um", 0.145,    0.15),
+    ("s1.nmos.w_finger_um", 0.295,    0.30),
+    ("s3.pmos.w_finger_um", 0.295,    0.30),
     ("s2.nmos.l_um",        0.125,    0.13),
     ("s1.pmos.l_um",        0.125,    0.13),
     ("s4.nmos.fingers",     0,        1),

@@ -14,7 +14,7 @@ from . import primitives as prim
 # floorplan, in nm
 # ------------------------------------------------------------------------------
 DEVICE_GAP   = 2500   # Activ to Activ in one row
-WELL_GAP     = 3000   # nmos Activ to the n ring of the pmos well
+WELL_GAP     = 6000   # nmos Activ to pmos Activ, across the well ring
 RING_MARGIN  = 600    # drawn shapes to the inner edge of a ring
 RING_WIDTH   = 0.36   # um, Activ width of both rings
 GATE_BAR     = (-540, -180)
@@ -94,7 +94,7 @@ class CellBuilder:
         for switch, kind, bus, plate, gate in SWITCHES:
             mos = self.sizes.switches[switch][kind]
             if previous is not None:
-                x += WELL_GAP * 2 if previous != kind else DEVICE_GAP
+                x += WELL_GAP if previous != kind else DEVICE_GAP
             cell, ports = prim.mos(self.layout, self.kit, kind, mos.w_finger_um, mos.l_um, mos.fingers,
                                    name=f"{switch}_{kind}")
             self.place(cell, x, 0)
