@@ -5,14 +5,17 @@ VARIANTS := cs1p0 cs0p5
 PYTHON3  ?= python3.11
 VENV     := .venv
 PY       := $(VENV)/bin/python
+JOBS     ?= 2
+CORNERS  := tt ss ff sf fs
+TABLES   := $(foreach c,$(CORNERS),build/tables/$(c).npz)
 
 export PDK             := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all check test hand review rate signoff pending clean
+.PHONY: all check test hand review rate prediction figures signoff pending clean
 
-all: $(foreach v,$(VARIANTS),build/$(v)/sca_cell.spice build/$(v)/gds/sca_cell.gds)
+all: $(TABLES) $(foreach v,$(VARIANTS),build/$(v)/sca_cell.spice build/$(v)/gds/sca_cell.gds)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -28,8 +31,20 @@ build/%/sca_cell.spice: specs/hand/%.toml $(SOURCES) $(VENV)/.installed
 build/%/gds/sca_cell.gds: specs/hand/%.toml $(SOURCES) $(VENV)/.installed
 	$(PY) -m llascasizer layout --variant $*
 
+# gm/ID tables, one ngspice run a corner
+$(TABLES) &: llascasizer/tables.py llascasizer/decks.py llascasizer/kit.py $(VENV)/.installed
+	$(PY) -m llascasizer tables --jobs $(JOBS)
+
 test: all
 	$(PY) -m pytest -q
+
+# lookups against fresh operating points, also run by pytest
+prediction: $(TABLES)
+	$(PY) -m llascasizer prediction
+
+# figure of doc/gmid_tables.rst, committed
+figures: $(TABLES)
+	$(PY) -m llascasizer plot --corner tt doc/figures/gmid_tt.png
 
 # decks behind doc/hand_calculation.rst
 hand: all

@@ -5,9 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import VARIANTS
-from . import kit as kitmod
-from . import sizes as sizemod
+from . import VARIANTS, ToolError
 
 
 def _netlist(args):
@@ -22,17 +20,32 @@ def _layout(args):
     print(f"wrote {path}")
 
 
+# commands with parsers of their own, and the module that runs each
+PROGRAMS = {
+    "decks": ("decks", "SOURCE OUT [DECK ...] runs ngspice decks"),
+    "tables": ("tables", "[--corner C] builds the gm/ID tables"),
+    "prediction": ("prediction", "compares the gm/ID lookups with fresh operating points"),
+    "plot": ("plots", "[--corner C] OUT.png plots the gm/ID tables"),
+}
+
+
+def _program(name, argv):
+    import importlib
+    module = importlib.import_module(f".{PROGRAMS[name][0]}", __package__)
+    try:
+        return module.main(argv)
+    except ToolError as error:
+        print(f"llascasizer: {error}", file=sys.stderr)
+        return 1
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    if argv[:1] == ["decks"]:
-        from . import decks
-        try:
-            return decks.main(argv[1:])
-        except (kitmod.KitError, decks.DeckError) as error:
-            print(f"llascasizer: {error}", file=sys.stderr)
-            return 1
+    if argv[:1] and argv[0] in PROGRAMS:
+        return _program(argv[0], argv[1:])
 
-    parser = argparse.ArgumentParser(prog="llascasizer", epilog="llascasizer decks SOURCE OUT [DECK ...] runs ngspice decks")
+    epilog = "; ".join(f"llascasizer {name} {about}" for name, (_, about) in PROGRAMS.items())
+    parser = argparse.ArgumentParser(prog="llascasizer", epilog=epilog)
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action, about in (
         ("netlist", _netlist, "render the SPICE netlist of sca_cell"),
@@ -45,7 +58,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.action(args)
-    except (kitmod.KitError, sizemod.SizeError) as error:
+    except ToolError as error:
         print(f"llascasizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,6 +8,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import ToolError
 from . import kit as kitmod
 
 # a figure is "bench.name = value", the name holding at least one dot
@@ -16,7 +17,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z]\w*(?:\.[\w\[\].+-]+)+)\s*=\s*(.*?)\s*$")
 TROUBLE = re.compile(r"error|fatal|abort|failed|no such vector|not available|ignored", re.I)
 
 
-class DeckError(Exception):
+class DeckError(ToolError):
     pass
 
 
@@ -43,16 +44,30 @@ def parse(text):
     return figures, problems
 
 
+def ngspice(deck, folder, environment, timeout_s=None):
+    """Exit status and log of one batch run of a deck in its folder."""
+    folder = Path(folder)
+    log = folder / f"{Path(deck).stem}.log"
+    with open(log, "w") as stream:
+        try:
+            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
+                                    stdin=subprocess.DEVNULL, stdout=stream,
+                                    stderr=subprocess.STDOUT, timeout=timeout_s).returncode
+        except subprocess.TimeoutExpired:
+            raise DeckError(f"{deck}: ngspice did not finish in {timeout_s} s; see {log}") from None
+    return status, log.read_text(errors="replace")
+
+
+def trouble(text):
+    """Lines of a log that show a failed run."""
+    return [line.strip() for line in text.splitlines() if TROUBLE.search(line) and not FIGURE.match(line)]
+
+
 def _run_one(deck, folder, environment):
-    name = Path(deck).stem
-    log = folder / f"{name}.log"
     if not (folder / deck).is_file():
         return deck, {}, [f"deck {deck} is missing"]
-    with open(log, "w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
-                                stdin=subprocess.DEVNULL, stdout=stream,
-                                stderr=subprocess.STDOUT).returncode
-    figures, problems = parse(log.read_text(errors="replace"))
+    status, text = ngspice(deck, folder, environment)
+    figures, problems = parse(text)
     # ngspice exits 0 after many deck errors, so the log decides as well
     if status != 0:
         problems.insert(0, f"ngspice exited with {status}")

@@ -7,6 +7,8 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import ToolError
+
 SUPPORTED = ("ihp-sg13g2",)
 
 # corner sections of cornerMOSlv and cornerCAP, in table order
@@ -34,7 +36,7 @@ LAYER_NAMES = (
 )
 
 
-class KitError(Exception):
+class KitError(ToolError):
     pass
 
 

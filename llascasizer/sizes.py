@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import ToolError
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZES_DIR = ROOT / "specs" / "hand"
 
@@ -24,7 +26,7 @@ SWITCHES = {
 }
 
 
-class SizeError(Exception):
+class SizeError(ToolError):
     pass
 
 

@@ -81,6 +81,7 @@ xhi_cs0p5 whi_cs0p5 rhi_cs0p5 cm cm vdd 0 p2fast 0 vdd 0 vdd 0 cell_cs0p5
 xsl_cs0p5 wsl_cs0p5 rsl_cs0p5 cm cm vdd 0 p2slow 0 vdd 0 vdd 0 cell_cs0p5
 
 .control
+set num_threads=1
 let id = corner_id
 set corner = none
 if id = 1

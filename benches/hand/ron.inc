@@ -35,6 +35,7 @@ xt7n d7 vdd fix7 0 sg13_lv_nmos w={wf*1u} l=0.13u ng=1
 xt7p d7 0 fix7 vdd sg13_lv_pmos w={wf*1u} l=0.13u ng=1
 
 .control
+set num_threads=1
 let id = corner_id
 set corner = none
 if id = 1

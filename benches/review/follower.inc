@@ -13,6 +13,7 @@ Vout   OUT 0 {vret_v}
 Xinput VDD VREFW OUT 0 sg13_lv_nmos w=20u l=0.5u ng=4 m=1
 
 .control
+set num_threads=1
 set noaskquit
 
 * VGS at 200 uA over temperature

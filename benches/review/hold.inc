@@ -74,6 +74,7 @@ Xleak LWB LD2 LRO LD4 LOFF VDD LOFF LOFF VDD LOFF VDD 0 sca_cell
 .option reltol=1e-4
 
 .control
+set num_threads=1
 set noaskquit
 
 * S2 and S4 leakage into the reference plate

@@ -2,6 +2,7 @@
 vin in 0 1.0
 r1 in 0 1k
 .control
+set num_threads=1
 op
 .endc
 .end

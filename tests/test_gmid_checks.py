@@ -1,0 +1,164 @@
+# ------------------------------------------------------------------------------
+# test_gmid_checks.py: gm/ID lookups against simulation and hand figures
+# ------------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import pytest
+
+from llascasizer import decks, prediction, tables
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "tables"
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+@pytest.fixture(scope="module")
+def tt(kit):
+    return tables.load("tt", TABLES, kit)
+
+
+def run(text, folder, kit):
+    """Figures of one deck run beside the kit's .spiceinit; any trouble fails."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "check.sp").write_text(text)
+    kit.place_spiceinit(folder)
+    status, log = decks.ngspice("check.sp", folder, kit.environment(), timeout_s=300)
+    figures, problems = decks.parse(log)
+    assert status == 0 and problems == [], problems
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# prediction of untabulated devices
+# ------------------------------------------------------------------------------
+def test_prediction_of_untabulated_devices(kit, tmp_path, capsys):
+    devices = list(prediction.DEVICES)
+    found = prediction.errors(prediction.predict(devices, TABLES, kit),
+                              prediction.simulate(devices, tmp_path, kit))
+    with capsys.disabled():
+        print("\n" + prediction.report(found))
+    unlisted, stale = prediction.judge(found, prediction.listed(ROOT / "signoff" / "pending"))
+    assert unlisted == [], f"misses not listed in signoff/pending: {unlisted}"
+    assert stale == [], f"listed in signoff/pending but within the limit: {stale}"
+
+
+# ------------------------------------------------------------------------------
+# hand calculations
+# ------------------------------------------------------------------------------
+def test_ft_against_hand_calculation(tt):
+    # Operating point of nmos W = 2 um, L = 0.5 um, two fingers, VGS = VDS = 0.6 V
+    # at tt, from ngspice's 'show all': gm = 0.367994 mS, cgg = 6.92344 fF,
+    # cgsol = 1.06907 fF, cgdol = 1.01524 fF. By hand, fT = gm / (2 pi Cgg)
+    # = 0.367994e-3 / (2 pi x 9.00775e-15) = 6.502 GHz, which is also PSP's fug.
+    point = tt.lookup("nmos", 2.0, 0.5, vgs=0.6, vds=0.6, vsb=0.0, fingers=2)
+    assert point.ft_hz == pytest.approx(6.502e9, rel=0.03)
+    assert point["cgg"] == pytest.approx(9.008e-15, rel=0.03)
+
+
+def test_weak_inversion_gm_id_against_hand_calculation(tt):
+    # Deep in weak inversion gm/ID = 1 / (n UT), with n between 1.1 and 1.6.
+    thermal = BOLTZMANN * (27 + 273.15) / CHARGE
+    point = tt.lookup("nmos", 4.0, 1.0, vgs=0.15, vds=0.6, vsb=0.0, fingers=2)
+    assert 1 / (1.6 * thermal) < point.gm_id < 1 / (1.1 * thermal)
+
+
+def test_thermal_noise_of_switch_against_hand_calculation(tt):
+    # At VDS = 0 the channel is a resistor, so its noise is 4 k T gds.
+    point = tt.lookup("nmos", 2.0, 0.5, vgs=1.2, vds=0.0, vsb=0.0, fingers=1)
+    resistor = 4 * BOLTZMANN * (27 + 273.15) * point["gds"]
+    assert point["sid"] == pytest.approx(resistor, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# second simulations
+# ------------------------------------------------------------------------------
+def test_every_quantity_against_operating_point(tt, kit, tmp_path):
+    # Three fingers check the odd-count drain junction rule of the lookup.
+    device = "@n.x1.nsg13_lv_nmos"
+    values = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cdd", "cjd", "sid")
+    deck = "\n".join([
+        "quantities against one operating point",
+        kit.model_lines("tt")[0],
+        ".temp 27",
+        "vg g 0 0.7125",
+        "vd d 0 0.525",
+        "vb b 0 -0.3",
+        "x1 d g 0 b sg13_lv_nmos w=5.1u l=0.3u ng=3",
+        ".control",
+        "set num_threads=1",
+        "op",
+        *[f"let v = {device}[{value}]\necho \"op.{value} = $&v\"" for value in values],
+        ".endc",
+        ".end",
+    ])
+    op = run(deck, tmp_path, kit)
+    point = tt.lookup("nmos", 5.1, 0.3, vgs=0.7125, vds=0.525, vsb=0.3, fingers=3)
+    expected = {
+        "id": op["op.ids"],
+        "gm": op["op.gm"],
+        "gds": op["op.gds"],
+        "cgg": op["op.cgg"] + op["op.cgsol"] + op["op.cgdol"],
+        "cgd": op["op.cgd"] + op["op.cgdol"],
+        "cdd": op["op.cdd"] + op["op.cgdol"] + op["op.cjd"],
+        "sid": op["op.sid"],
+    }
+    for quantity, value in expected.items():
+        assert point[quantity] == pytest.approx(abs(value), rel=0.05), quantity
+
+
+def test_switch_charge_against_transient(tt, kit, tmp_path):
+    # A slow gate ramp with drain and source held at 0 V pushes the channel
+    # and overlap charge through the two sources.
+    deck = "\n".join([
+        "switch charge against a gate ramp",
+        kit.model_lines("tt")[0],
+        ".temp 27",
+        "vg g 0 pwl(0 0 100n 1.2)",
+        "vd d 0 0",
+        "vs s 0 0",
+        "vb b 0 0",
+        "x1 d g s b sg13_lv_nmos w=2u l=0.5u ng=1",
+        ".control",
+        "set num_threads=1",
+        "tran 0.1n 100n 0 0.1n",
+        "let channel = -(i(vd) + i(vs))",
+        "meas tran charge integ channel from=0 to=100n",
+        "echo \"ramp.charge_c = $&charge\"",
+        ".endc",
+        ".end",
+    ])
+    charge = abs(run(deck, tmp_path, kit)["ramp.charge_c"])
+    point = tt.lookup("nmos", 2.0, 0.5, vgs=1.2, vds=0.0, vsb=0.0, fingers=1)
+    assert point["qch"] + point["qov"] == pytest.approx(charge, rel=0.03)
+    assert point["qch"] > 2 * point["qov"]
+
+
+@pytest.mark.parametrize("frequency, part", [(1e3, "flicker"), (1e8, "thermal")])
+def test_drain_noise_against_noise_analysis(tt, kit, tmp_path, frequency, part):
+    # The drain current noise flows through a noiseless 1 ohm resistor, so the
+    # output noise voltage density equals the current density.
+    deck = "\n".join([
+        "drain noise against .noise",
+        kit.model_lines("tt")[0],
+        ".temp 27",
+        "vg g 0 dc 0.6",
+        "vin in 0 dc 0 ac 1",
+        "vdd dd 0 0.6",
+        "r1 d dd 1 noisy=0",
+        "x1 d g 0 0 sg13_lv_nmos w=4u l=2u ng=2",
+        ".control",
+        "set num_threads=1",
+        f"noise v(d,dd) vin lin 1 {frequency:g} {frequency:g}",
+        "setplot noise1",
+        "let density = onoise_spectrum",
+        "echo \"noise.density = $&density\"",
+        ".endc",
+        ".end",
+    ])
+    density = run(deck, tmp_path, kit)["noise.density"] ** 2
+    point = tt.lookup("nmos", 4.0, 2.0, vgs=0.6, vds=0.6, vsb=0.0, fingers=2)
+    assert point["sid"] + point["sfl"] / frequency == pytest.approx(density, rel=0.05)
+    dominant = point["sfl"] / frequency if part == "flicker" else point["sid"]
+    assert dominant > 0.9 * density

@@ -2,7 +2,7 @@
 
 llascasizer sizes, draws and signs off a 40 MHz switched-capacitor analog memory channel (SCA) on IHP SG13G2 at 1.2 V. The channel writes the input into a ring of 16 storage capacitors with bottom-plate sampling and reads a chosen sample back with the capacitor in the feedback loop of the read amplifier. Two variants are built, `cs1p0` (Cs = 1 pF) and `cs0p5` (Cs = 0.5 pF), and both must meet the same specification.
 
-The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The rest of the channel is not built yet, and signoff/pending lists every open item.
+The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The gm/ID tables of the lv devices at the five MOS corners, with their lookups, are the base of every sizing step. The rest of the channel is not built yet, and signoff/pending lists every open item.
 
 ## 1. Set-up
 
@@ -13,7 +13,7 @@ make
 make check
 ```
 
-`make` creates a Python 3.11 virtual environment in .venv, installs the package, and builds the netlists and layouts of both variants into build/. `make check` runs `make`, the tests (pytest), `signoff run` of both variants, and prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
+`make` creates a Python 3.11 virtual environment in .venv, installs the package, builds the gm/ID tables into build/tables/, and builds the netlists and layouts of both variants into build/. `make check` runs `make`, the tests (pytest), `signoff run` of both variants, and prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
 
 ## 2. Tools
 
@@ -25,7 +25,7 @@ The table lists the tools that the project calls. They are part of the machine i
 | ngspice | simulation with the kit's models ($PDK_ROOT/ihp-sg13g2) |
 | KLayout | the kit's PCells in the primitive comparison test, and the kit's DRC deck through `signoff` |
 | Magic, Netgen | extraction and LVS through `signoff` |
-| Python 3.11 | the package, with numpy, scipy, pandas, jinja2, spicelib, klayout and pytest from PyPI |
+| Python 3.11 | the package, with numpy, scipy, pandas, jinja2, spicelib, klayout, matplotlib and pytest from PyPI |
 
 The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found under `$PDK_ROOT`.
 
@@ -35,10 +35,14 @@ The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found un
 |---|---|
 | `llascasizer netlist --variant V` | build/V/sca_cell.spice from specs/hand/V.toml |
 | `llascasizer layout --variant V` | build/V/gds/sca_cell.gds |
+| `llascasizer tables [--corner C]` | build/tables/C.npz, the gm/ID tables of the five MOS corners |
+| `llascasizer prediction` | lookups of 22 untabulated devices against fresh operating points; fails on an unlisted miss |
+| `llascasizer plot --corner C OUT.png` | gm/ID curves of one corner |
 | `llascasizer decks SOURCE OUT [DECK ...]` | runs ngspice decks beside the kit's .spiceinit and collects their `name = value` figures |
 | `make hand` | the decks behind doc/hand_calculation.rst |
 | `make review` | the decks behind doc/design_review.rst |
 | `make rate` | the simulation rate of 16 extracted cells (doc/simulation_rate.rst) |
+| `make figures` | doc/figures/gmid_tt.png from the tt table |
 
 ## 4. Sign-off
 
@@ -56,6 +60,7 @@ A verdict of SIGNOFF OPEN means that everything that failed is on signoff/pendin
 | document | subject |
 |---|---|
 | doc/sca_cell.rst | the storage cell: ports, sizes, netlist, layout and sign-off |
+| doc/gmid_tables.rst | the gm/ID tables: grid, quantities, lookups, accuracy and cost |
 | doc/hand_calculation.rst | first sizes of the storage cell |
 | doc/simulation_rate.rst | cost of a transient of the cell row and the CI time budget |
 | doc/design_review.rst | the design review's cases and the test or run that covers each |
