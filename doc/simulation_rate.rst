@@ -171,3 +171,34 @@ that renders the cell (``python3`` by default). The figures are printed as
 exits non-zero when ngspice exits non-zero, when the log holds an error line
 or a failed measure, when a figure is missing or not a number, or when a
 check of section 3 is outside its limit.
+
+6. Measured CI time
+===================
+
+The whole ``.ci/run`` was run on 2026-12-19 on a fresh clone of commit
+172cd50, pinned to 2 cores with ``taskset -c 0,1``, with an empty HOME and
+``CI=true``. The machine was an AMD EPYC, not the one of section 2. The table
+lists the parts of the run.
+
+.. table::
+
+   =========================================  ===========
+   part                                       wall time
+   =========================================  ===========
+   gm/ID tables, five corners, two at a time  156.5 s
+   everything else                            108 s
+   whole ``.ci/run``                          4 min 25 s
+   =========================================  ===========
+
+The run holds the builds, pytest (393 tests), the hand and review decks, the
+rate bench and both ``signoff run`` of ``sca_cell``. The rate bench of this
+run measured 9.48 s per simulated us for cs1p0 and 6.16 s for cs0p5, with the
+two variants sharing the 2 cores. These are lower than the figures of section
+2, which were made on the other machine.
+
+The budgets of section 4 were set before architecture section 4.5 was
+revised. The revised budget gives one sign-off run of a variant 29 min on
+2 cores, pytest with the own checks and both builds 8 min, and the whole
+``.ci/run`` 60 min. The gm/ID tables take 2.6 min of those 8 min. Section 4
+is restated once the rate of the channel with its column drivers has been
+measured (order of work step 5).

@@ -19,8 +19,10 @@ def tt(kit):
     return tables.load("tt", TABLES, kit)
 
 
-def run(text, folder, kit):
-    """Figures of one deck run beside the kit's .spiceinit; any trouble fails."""
+def run(kit, folder, title, circuit, control):
+    """Figures of one tt deck run beside the kit's .spiceinit; any trouble fails."""
+    text = "\n".join([title, kit.model_lines("tt")[0], ".temp 27", *circuit,
+                      ".control", "set num_threads=1", *control, ".endc", ".end"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "check.sp").write_text(text)
     kit.place_spiceinit(folder)
@@ -78,22 +80,10 @@ def test_every_quantity_against_operating_point(tt, kit, tmp_path):
     # Three fingers check the odd-count drain junction rule of the lookup.
     device = "@n.x1.nsg13_lv_nmos"
     values = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cdd", "cjd", "sid")
-    deck = "\n".join([
-        "quantities against one operating point",
-        kit.model_lines("tt")[0],
-        ".temp 27",
-        "vg g 0 0.7125",
-        "vd d 0 0.525",
-        "vb b 0 -0.3",
-        "x1 d g 0 b sg13_lv_nmos w=5.1u l=0.3u ng=3",
-        ".control",
-        "set num_threads=1",
-        "op",
-        *[f"let v = {device}[{value}]\necho \"op.{value} = $&v\"" for value in values],
-        ".endc",
-        ".end",
-    ])
-    op = run(deck, tmp_path, kit)
+    op = run(kit, tmp_path, "quantities against one operating point",
+             ["vg g 0 0.7125", "vd d 0 0.525", "vb b 0 -0.3",
+              "x1 d g 0 b sg13_lv_nmos w=5.1u l=0.3u ng=3"],
+             ["op", *[f"let v = {device}[{value}]\necho \"op.{value} = $&v\"" for value in values]])
     point = tt.lookup("nmos", 5.1, 0.3, vgs=0.7125, vds=0.525, vsb=0.3, fingers=3)
     expected = {
         "id": op["op.ids"],
@@ -111,25 +101,13 @@ def test_every_quantity_against_operating_point(tt, kit, tmp_path):
 def test_switch_charge_against_transient(tt, kit, tmp_path):
     # A slow gate ramp with drain and source held at 0 V pushes the channel
     # and overlap charge through the two sources.
-    deck = "\n".join([
-        "switch charge against a gate ramp",
-        kit.model_lines("tt")[0],
-        ".temp 27",
-        "vg g 0 pwl(0 0 100n 1.2)",
-        "vd d 0 0",
-        "vs s 0 0",
-        "vb b 0 0",
-        "x1 d g s b sg13_lv_nmos w=2u l=0.5u ng=1",
-        ".control",
-        "set num_threads=1",
-        "tran 0.1n 100n 0 0.1n",
-        "let channel = -(i(vd) + i(vs))",
-        "meas tran charge integ channel from=0 to=100n",
-        "echo \"ramp.charge_c = $&charge\"",
-        ".endc",
-        ".end",
-    ])
-    charge = abs(run(deck, tmp_path, kit)["ramp.charge_c"])
+    figures = run(kit, tmp_path, "switch charge against a gate ramp",
+                  ["vg g 0 pwl(0 0 100n 1.2)", "vd d 0 0", "vs s 0 0", "vb b 0 0",
+                   "x1 d g s b sg13_lv_nmos w=2u l=0.5u ng=1"],
+                  ["tran 0.1n 100n 0 0.1n", "let channel = -(i(vd) + i(vs))",
+                   "meas tran charge integ channel from=0 to=100n",
+                   "echo \"ramp.charge_c = $&charge\""])
+    charge = abs(figures["ramp.charge_c"])
     point = tt.lookup("nmos", 2.0, 0.5, vgs=1.2, vds=0.0, vsb=0.0, fingers=1)
     assert point["qch"] + point["qov"] == pytest.approx(charge, rel=0.03)
     assert point["qch"] > 2 * point["qov"]
@@ -139,25 +117,12 @@ def test_switch_charge_against_transient(tt, kit, tmp_path):
 def test_drain_noise_against_noise_analysis(tt, kit, tmp_path, frequency, part):
     # The drain current noise flows through a noiseless 1 ohm resistor, so the
     # output noise voltage density equals the current density.
-    deck = "\n".join([
-        "drain noise against .noise",
-        kit.model_lines("tt")[0],
-        ".temp 27",
-        "vg g 0 dc 0.6",
-        "vin in 0 dc 0 ac 1",
-        "vdd dd 0 0.6",
-        "r1 d dd 1 noisy=0",
-        "x1 d g 0 0 sg13_lv_nmos w=4u l=2u ng=2",
-        ".control",
-        "set num_threads=1",
-        f"noise v(d,dd) vin lin 1 {frequency:g} {frequency:g}",
-        "setplot noise1",
-        "let density = onoise_spectrum",
-        "echo \"noise.density = $&density\"",
-        ".endc",
-        ".end",
-    ])
-    density = run(deck, tmp_path, kit)["noise.density"] ** 2
+    figures = run(kit, tmp_path, "drain noise against .noise",
+                  ["vg g 0 dc 0.6", "vin in 0 dc 0 ac 1", "vdd dd 0 0.6", "r1 d dd 1 noisy=0",
+                   "x1 d g 0 0 sg13_lv_nmos w=4u l=2u ng=2"],
+                  [f"noise v(d,dd) vin lin 1 {frequency:g} {frequency:g}", "setplot noise1",
+                   "let density = onoise_spectrum", "echo \"noise.density = $&density\""])
+    density = figures["noise.density"] ** 2
     point = tt.lookup("nmos", 4.0, 2.0, vgs=0.6, vds=0.6, vsb=0.0, fingers=2)
     assert point["sid"] + point["sfl"] / frequency == pytest.approx(density, rel=0.05)
     dominant = point["sfl"] / frequency if part == "flicker" else point["sid"]
