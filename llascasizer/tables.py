@@ -30,8 +30,9 @@ def _steps(start, stop, step):
 
 # grid axes, in the order of the stored arrays
 AXES = ("l_um", "wf_um", "vsb", "vds", "vgs")
-# VDS is swept in two parts, finely below 50 mV, where gds of a device near
-# threshold falls by a decade.
+
+# VDS is swept in two parts, finely below 50 mV, because gds of a device
+# near threshold falls about sevenfold over the first two thermal voltages.
 VDS_SWEEPS = ((0.0, 0.0375, 0.0125), (0.05, 1.2, 0.05))
 GRID = {
     "l_um":  (0.13, 0.15, 0.18, 0.22, 0.26, 0.38, 0.55, 0.8, 1.2, 2.0),
