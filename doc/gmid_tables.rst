@@ -162,7 +162,8 @@ VGS from 0.25 V, VDS from 5 mV and VSB all drawn over the grid. In the run of
 
 Each stored quantity is compared at one point with a hand calculation or a
 second simulation in tests/test_gmid_checks.py. The figures below are from
-the run of 2026-12-19 at tt.
+the runs of 2026-12-19 at tt. The pmos rows of the operating-point and charge
+checks test the sign handling of the pmos sweep.
 
 .. table::
 
@@ -175,11 +176,11 @@ the run of 2026-12-19 at tt.
    gm/ID        1 / (n UT) in weak inversion with n from 1.1   30.8 /V     n = 1.26    bounds
                 to 1.6, nmos L = 1 um, VGS = 0.15 V
    sid          4 k T gds of the channel at VDS = 0            1.018 x     by hand     5 %
-   op values    one fresh operating point of a three-finger    −0.09 % to  op          5 %
-                nmos, L = 0.3 um, VSB = 0.3 V                  +0.62 %
-   qch + qov    transient gate ramp from 0 V to 1.2 V with     11.71 fC    11.72 fC    3 %
-                drain and source held at 0 V, charge through
-                the two sources
+   op values    one fresh operating point of a three-finger    −0.10 % to  op          5 %
+                device of each kind, L = 0.3 um, VSB = 0.3 V   +0.62 %
+   qch + qov    transient gate ramp of 1.2 V with drain and    11.71 fC    11.72 fC    3 %
+                source held at 0 V, charge through the two     10.60 fC    10.60 fC
+                sources, nmos and pmos
    sid + sfl/f  ``.noise`` through a noiseless 1 Ω resistor,   −0.13 %,    .noise      5 %
                 at 100 MHz and 1 kHz                           +0.01 %
    ===========  =============================================  ==========  ==========  =========

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from llascasizer import decks, prediction, tables
+from llascasizer import kit as kitmod
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
@@ -76,15 +77,21 @@ def test_thermal_noise_of_switch_against_hand_calculation(tt):
 # ------------------------------------------------------------------------------
 # second simulations
 # ------------------------------------------------------------------------------
-def test_every_quantity_against_operating_point(tt, kit, tmp_path):
+# the pmos is driven below its source, with its well above it
+SIGN = {"nmos": 1, "pmos": -1}
+
+
+@pytest.mark.parametrize("kind", tables.KINDS)
+def test_every_quantity_against_operating_point(tt, kit, tmp_path, kind):
     # Three fingers check the odd-count drain junction rule of the lookup.
-    device = "@n.x1.nsg13_lv_nmos"
+    sign = SIGN[kind]
+    device = f"@n.x1.n{kitmod.DEVICES[kind]}"
     values = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cdd", "cjd", "sid")
     op = run(kit, tmp_path, "quantities against one operating point",
-             ["vg g 0 0.7125", "vd d 0 0.525", "vb b 0 -0.3",
-              "x1 d g 0 b sg13_lv_nmos w=5.1u l=0.3u ng=3"],
+             [f"vg g 0 {sign * 0.7125:g}", f"vd d 0 {sign * 0.525:g}", f"vb b 0 {-sign * 0.3:g}",
+              f"x1 d g 0 b {kitmod.DEVICES[kind]} w=5.1u l=0.3u ng=3"],
              ["op", *[f"let v = {device}[{value}]\necho \"op.{value} = $&v\"" for value in values]])
-    point = tt.lookup("nmos", 5.1, 0.3, vgs=0.7125, vds=0.525, vsb=0.3, fingers=3)
+    point = tt.lookup(kind, 5.1, 0.3, vgs=0.7125, vds=0.525, vsb=0.3, fingers=3)
     expected = {
         "id": op["op.ids"],
         "gm": op["op.gm"],
@@ -98,17 +105,18 @@ def test_every_quantity_against_operating_point(tt, kit, tmp_path):
         assert point[quantity] == pytest.approx(abs(value), rel=0.05), quantity
 
 
-def test_switch_charge_against_transient(tt, kit, tmp_path):
+@pytest.mark.parametrize("kind", tables.KINDS)
+def test_switch_charge_against_transient(tt, kit, tmp_path, kind):
     # A slow gate ramp with drain and source held at 0 V pushes the channel
     # and overlap charge through the two sources.
     figures = run(kit, tmp_path, "switch charge against a gate ramp",
-                  ["vg g 0 pwl(0 0 100n 1.2)", "vd d 0 0", "vs s 0 0", "vb b 0 0",
-                   "x1 d g s b sg13_lv_nmos w=2u l=0.5u ng=1"],
+                  [f"vg g 0 pwl(0 0 100n {SIGN[kind] * 1.2:g})", "vd d 0 0", "vs s 0 0", "vb b 0 0",
+                   f"x1 d g s b {kitmod.DEVICES[kind]} w=2u l=0.5u ng=1"],
                   ["tran 0.1n 100n 0 0.1n", "let channel = -(i(vd) + i(vs))",
                    "meas tran charge integ channel from=0 to=100n",
                    "echo \"ramp.charge_c = $&charge\""])
     charge = abs(figures["ramp.charge_c"])
-    point = tt.lookup("nmos", 2.0, 0.5, vgs=1.2, vds=0.0, vsb=0.0, fingers=1)
+    point = tt.lookup(kind, 2.0, 0.5, vgs=1.2, vds=0.0, vsb=0.0, fingers=1)
     assert point["qch"] + point["qov"] == pytest.approx(charge, rel=0.03)
     assert point["qch"] > 2 * point["qov"]
 
