@@ -210,7 +210,8 @@ gm/ID, for both kinds at tt, VDS = 0.6 V, VSB = 0 V and a finger width of
 
    gm/ID curves at tt, nmos solid and pmos dashed.
 
-The nmos reaches a peak fT of 67 GHz at L = 0.13 um and the pmos 33 GHz.
+In the tt table of 2026-12-19 the nmos reaches a peak fT of 67 GHz at
+L = 0.13 um and the pmos 33 GHz.
 Weak-inversion gm/ID lies between 26.5 /V and 31.9 /V. Note that gm/gds of
 the nmos stays between 20 and 50 even at L = 2 um, while the pmos reaches
 several hundred. Gain stages that need more must use pmos or cascodes.
