@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # sizes.py: device sizes of the storage cell
 # ------------------------------------------------------------------------------
+import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -117,7 +118,10 @@ def parse(data, variant, where="sizes"):
 
 
 def load(variant, folder=None):
-    path = Path(folder or SIZES_DIR) / f"{variant}.toml"
+    return _toml(Path(folder or SIZES_DIR) / f"{variant}.toml", variant)
+
+
+def _toml(path, variant):
     if not path.is_file():
         raise SizeError(f"no sizes for variant '{variant}': {path} is missing")
     try:
@@ -125,3 +129,63 @@ def load(variant, folder=None):
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: {error}") from None
     return parse(data, variant, where=path.name)
+
+
+# ------------------------------------------------------------------------------
+# sizes.json written by llascasizer size
+# ------------------------------------------------------------------------------
+JSON_FORMAT = 1
+
+
+def json_path(variant, build="build"):
+    return Path(build) / variant / "sizes.json"
+
+
+def cell_table(cell_sizes):
+    """The [cs] and switch tables of one variant, as the hand TOML holds them."""
+    table = {"cs": {"units": cell_sizes.units, "unit_um": cell_sizes.unit_um}}
+    for name, devices in cell_sizes.switches.items():
+        table[name] = {kind: {"w_finger_um": mos.w_finger_um, "fingers": mos.fingers, "l_um": mos.l_um}
+                       for kind, mos in devices.items()}
+    return table
+
+
+def write_json(path, cell_sizes, generator, predicted):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {
+        "format": JSON_FORMAT,
+        "generator": generator,
+        "variant": cell_sizes.variant,
+        "cell": cell_table(cell_sizes),
+        "predicted": predicted,
+    }
+    path.write_text(json.dumps(data, indent=2, sort_keys=False) + "\n")
+    return path
+
+
+def read_json(path, variant=None):
+    """Sizes and predicted figures of one variant from its sizes.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path} is missing; run 'llascasizer size specs/VARIANT.toml'")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizeError(f"{path}: {error}") from None
+    if not isinstance(data, dict) or data.get("format") != JSON_FORMAT:
+        raise SizeError(f"{path} is not a sizes file of format {JSON_FORMAT}")
+    name = data.get("variant")
+    if not isinstance(name, str) or (variant is not None and name != variant):
+        raise SizeError(f"{path} holds the variant {name!r}, not {variant!r}")
+    if not isinstance(data.get("cell"), dict) or not isinstance(data.get("predicted"), dict):
+        raise SizeError(f"{path} lacks its 'cell' or 'predicted' section")
+    return parse(data["cell"], name, where=path.name), data["predicted"]
+
+
+def read(variant, path=None, build="build"):
+    """Sizes of one variant from a sizes.json or from a hand TOML file."""
+    path = Path(path) if path else json_path(variant, build)
+    if path.suffix == ".toml":
+        return _toml(path, variant)
+    return read_json(path, variant)[0]
