@@ -8,15 +8,21 @@ from pathlib import Path
 from . import VARIANTS, ToolError
 
 
+def _sizes_path(args):
+    """The sizes file named by --sizes, else BUILD/VARIANT/sizes.json."""
+    from . import sizes
+    return Path(args.sizes) if args.sizes else sizes.json_path(args.variant, args.build)
+
+
 def _netlist(args):
     from . import netlist
-    path = netlist.write(args.variant, Path(args.build) / args.variant)
+    path = netlist.write(args.variant, Path(args.build) / args.variant, sizes_path=_sizes_path(args))
     print(f"wrote {path}")
 
 
 def _layout(args):
     from .layout import sca_cell
-    path = sca_cell.write(args.variant, Path(args.build) / args.variant / "gds")
+    path = sca_cell.write(args.variant, Path(args.build) / args.variant / "gds", sizes_path=_sizes_path(args))
     print(f"wrote {path}")
 
 
@@ -53,7 +59,10 @@ def main(argv=None):
     ):
         command = commands.add_parser(name, help=about)
         command.add_argument("--variant", choices=VARIANTS, required=True)
-        command.add_argument("--build", default="build")
+        command.add_argument("--sizes", metavar="PATH",
+                             help="sizes.json or hand TOML file (default: BUILD/VARIANT/sizes.json)")
+        command.add_argument("--build", default="build", metavar="BUILD",
+                             help="output folder, VARIANT/ below it (default: build)")
         command.set_defaults(action=action)
     args = parser.parse_args(argv)
     try:

@@ -27,7 +27,7 @@ def _device(mos):
     return {"w": _um(mos.w_um), "l": _um(mos.l_um), "ng": mos.fingers}
 
 
-def sca_cell(cell_sizes, kit, source="specs/hand"):
+def sca_cell(cell_sizes, kit, source="build/VARIANT/sizes.json"):
     """Netlist text of sca_cell for one variant's sizes."""
     switches = cell_sizes.switches
     values = {
@@ -49,12 +49,16 @@ def sca_cell(cell_sizes, kit, source="specs/hand"):
     return _environment().get_template("sca_cell.spice.j2").render(**values)
 
 
-def write(variant, out_dir, kit=None, sizes_dir=None):
+def write(variant, out_dir, kit=None, sizes_path=None):
+    """Netlist of one variant from a sizes.json or a hand TOML file.
+
+    Without sizes_path the sizes come from build/VARIANT/sizes.json.
+    """
     kit = kit or kitmod.load()
-    cell_sizes = sizemod.load(variant, sizes_dir)
+    source = Path(sizes_path) if sizes_path else sizemod.json_path(variant)
+    cell_sizes = sizemod.read(variant, source)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / "sca_cell.spice"
-    source = f"specs/hand/{variant}.toml" if sizes_dir is None else f"{Path(sizes_dir).name}/{variant}.toml"
-    path.write_text(sca_cell(cell_sizes, kit, source))
+    path.write_text(sca_cell(cell_sizes, kit, source.as_posix()))
     return path

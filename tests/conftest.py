@@ -71,7 +71,7 @@ def edited(data, field, value):
 
 @pytest.fixture
 def sizes_case(tmp_path):
-    """Folder holding VARIANT.toml, the committed sizes with one field edited.
+    """Path of sizes_VARIANT/VARIANT.toml, the committed sizes with one field edited.
 
     A value of None removes the field, since TOML has no null.
     """
@@ -81,8 +81,9 @@ def sizes_case(tmp_path):
             data = edited(data, field, value)
         folder = tmp_path / f"sizes_{variant}"
         folder.mkdir(exist_ok=True)
-        (folder / f"{variant}.toml").write_text(toml_text(data))
-        return folder
+        path = folder / f"{variant}.toml"
+        path.write_text(toml_text(data))
+        return path
     return write
 
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
-# test_sizes.py: loader of the hand sizes
+# test_sizes.py: loaders of the hand sizes and of sizes.json
 # ------------------------------------------------------------------------------
+import json
 import math
 import shutil
 import tomllib
@@ -46,7 +47,7 @@ def test_variant_units():
 
 
 def test_written_copy_loads(sizes_case):
-    assert sizemod.load("cs1p0", sizes_case()) == sizemod.load("cs1p0")
+    assert sizemod.read("cs1p0", sizes_case()) == sizemod.load("cs1p0")
 
 
 # ------------------------------------------------------------------------------
@@ -60,7 +61,7 @@ def test_written_copy_loads(sizes_case):
 def test_missing_size_is_named(sizes_case, field):
     key = field.split(".")[-1]
     with pytest.raises(SizeError, match=f"'{key}' is missing"):
-        sizemod.load("cs1p0", sizes_case(field, None))
+        sizemod.read("cs1p0", sizes_case(field, None))
 
 
 @pytest.mark.parametrize("field, table", [
@@ -69,7 +70,7 @@ def test_missing_size_is_named(sizes_case, field):
 ])
 def test_missing_table_is_named(sizes_case, field, table):
     with pytest.raises(SizeError, match=table):
-        sizemod.load("cs1p0", sizes_case(field, None))
+        sizemod.read("cs1p0", sizes_case(field, None))
 
 
 @pytest.mark.parametrize("field, value", [
@@ -89,7 +90,7 @@ def test_missing_table_is_named(sizes_case, field, table):
 def test_garbled_size_is_named(sizes_case, field, value):
     key = field.split(".")[-1]
     with pytest.raises(SizeError, match=f"'{key}'"):
-        sizemod.load("cs1p0", sizes_case(field, value))
+        sizemod.read("cs1p0", sizes_case(field, value))
 
 
 def test_garbled_toml_fails(tmp_path, cases_dir):
@@ -124,12 +125,12 @@ BOUNDS = [
 def test_past_bound_fails(sizes_case, field, past, at):
     key = field.split(".")[-1]
     with pytest.raises(SizeError, match=key):
-        sizemod.load("cs1p0", sizes_case(field, past))
+        sizemod.read("cs1p0", sizes_case(field, past))
 
 
 @pytest.mark.parametrize("field, past, at", BOUNDS)
 def test_at_bound_passes(sizes_case, field, past, at):
-    cell = sizemod.load("cs1p0", sizes_case(field, at))
+    cell = sizemod.read("cs1p0", sizes_case(field, at))
     *path, key = field.split(".")
     item = cell if path == ["cs"] else cell.switches[path[0]][path[1]]
     assert getattr(item, key) == pytest.approx(at)
@@ -145,7 +146,7 @@ def test_at_bound_passes(sizes_case, field, past, at):
 def test_off_grid_fails(sizes_case, field, value):
     key = field.split(".")[-1]
     with pytest.raises(SizeError, match=f"'{key}'.*grid"):
-        sizemod.load("cs1p0", sizes_case(field, value))
+        sizemod.read("cs1p0", sizes_case(field, value))
 
 
 @pytest.mark.parametrize("field, value", [
@@ -154,4 +155,54 @@ def test_off_grid_fails(sizes_case, field, value):
     ("cs.unit_um", 9.125),
 ])
 def test_on_grid_passes(sizes_case, field, value):
-    sizemod.load("cs1p0", sizes_case(field, value))
+    sizemod.read("cs1p0", sizes_case(field, value))
+
+
+# ------------------------------------------------------------------------------
+# sizes.json: read_json, and read of either kind of file
+# ------------------------------------------------------------------------------
+def test_json_case_loads(cases_dir):
+    cell, predicted = sizemod.read_json(cases_dir / "sizes" / "cs1p0.json", "cs1p0")
+    assert cell == sizemod.load("cs1p0")
+    assert predicted == {"tau_ns": 0.94}
+
+
+def test_json_written_reads_back(tmp_path):
+    cell = sizemod.load("cs0p5")
+    path = sizemod.write_json(sizemod.json_path("cs0p5", tmp_path), cell, "tests", {"a": 1.5})
+    assert path == tmp_path / "cs0p5" / "sizes.json"
+    assert sizemod.read_json(path) == (cell, {"a": 1.5})
+    assert sizemod.read("cs0p5", build=tmp_path) == cell
+
+
+def test_read_takes_json_or_toml(cases_dir):
+    assert sizemod.read("cs1p0", cases_dir / "sizes" / "cs1p0.json") == sizemod.load("cs1p0")
+    assert sizemod.read("cs1p0", sizemod.SIZES_DIR / "cs1p0.toml") == sizemod.load("cs1p0")
+
+
+def test_json_missing_file_names_command(tmp_path):
+    with pytest.raises(SizeError, match=r"cs1p0/sizes\.json is missing; run 'llascasizer size"):
+        sizemod.read("cs1p0", build=tmp_path)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.json", r"garbled\.json: Expecting"),
+    ("format2.json", r"format2\.json is not a sizes file of format 1"),
+    ("wrong_variant.json", r"wrong_variant\.json holds the variant 'cs0p5', not 'cs1p0'"),
+    ("no_cell.json", r"no_cell\.json lacks its 'cell'"),
+    ("no_units.json", r"no_units\.json\.cs: size 'units' is missing"),
+    ("no_fingers.json", r"no_fingers\.json\.s3\.pmos: size 'fingers' is missing"),
+])
+def test_bad_json_is_named(cases_dir, name, message):
+    path = cases_dir / "sizes" / name
+    with pytest.raises(SizeError, match=message):
+        sizemod.read_json(path, "cs1p0")
+    with pytest.raises(SizeError, match=message):
+        sizemod.read("cs1p0", path)
+
+
+def test_json_not_an_object_fails(tmp_path):
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps([1, 2]))
+    with pytest.raises(SizeError, match="not a sizes file"):
+        sizemod.read_json(path)

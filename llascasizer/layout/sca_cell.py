@@ -254,9 +254,13 @@ def build(cell_sizes, kit):
     return CellBuilder(cell_sizes, kit).build()
 
 
-def write(variant, out_dir, kit=None, sizes_dir=None):
+def write(variant, out_dir, kit=None, sizes_path=None):
+    """Layout of one variant from a sizes.json or a hand TOML file.
+
+    Without sizes_path the sizes come from build/VARIANT/sizes.json.
+    """
     kit = kit or kitmod.load()
-    cell_sizes = sizemod.load(variant, sizes_dir)
+    cell_sizes = sizemod.read(variant, sizes_path)
     layout = build(cell_sizes, kit)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
