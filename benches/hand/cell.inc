@@ -12,7 +12,7 @@ vp2slow p2slow 0 pulse(1.2 0 1n 500p 500p 10n 20n)
 
 * ---- cs1p0 ----------------------------------------------------------------------
 .subckt cell_cs1p0 wb ret ro rb p1 p1b p2 p3 p3b p4 vdd vss
-.include ../cs1p0/sca_cell.spice
+.include cs1p0/sca_cell.spice
 xcell wb ret ro rb p1 p1b p2 p3 p3b p4 vdd vss sca_cell
 .ends
 
@@ -47,7 +47,7 @@ xsl_cs1p0 wsl_cs1p0 rsl_cs1p0 cm cm vdd 0 p2slow 0 vdd 0 vdd 0 cell_cs1p0
 
 * ---- cs0p5 ----------------------------------------------------------------------
 .subckt cell_cs0p5 wb ret ro rb p1 p1b p2 p3 p3b p4 vdd vss
-.include ../cs0p5/sca_cell.spice
+.include cs0p5/sca_cell.spice
 xcell wb ret ro rb p1 p1b p2 p3 p3b p4 vdd vss sca_cell
 .ends
 

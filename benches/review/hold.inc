@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * hold.inc: held sample after a falling input, with read
 * ------------------------------------------------------------------------------
-.include ../cs1p0/sca_cell.spice
+.include cs1p0/sca_cell.spice
 
 * ---------------------------------------------------------------- levels
 .param vdd_v    = 1.2
