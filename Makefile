@@ -13,9 +13,11 @@ export PDK             := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all check test hand review rate prediction figures signoff pending clean
+SIZES    := $(foreach v,$(VARIANTS),build/$(v)/sizes.json)
 
-all: $(TABLES) $(foreach v,$(VARIANTS),build/$(v)/sca_cell.spice build/$(v)/gds/sca_cell.gds)
+.PHONY: all sizes check test hand review rate prediction figures signoff pending clean
+
+all: $(TABLES) $(SIZES) $(foreach v,$(VARIANTS),build/$(v)/sca_cell.spice build/$(v)/gds/sca_cell.gds)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -25,10 +27,18 @@ $(VENV)/.installed: pyproject.toml
 
 SOURCES := $(wildcard llascasizer/*.py llascasizer/layout/*.py llascasizer/templates/*.j2)
 
-build/%/sca_cell.spice: specs/hand/%.toml $(SOURCES) $(VENV)/.installed
+# sizes of each variant from its specification and the gm/ID tables
+sizes: $(SIZES)
+
+build/%/sizes.json: specs/%.toml signoff/sca_channel.limits.toml $(TABLES) $(SOURCES) $(VENV)/.installed
+	$(PY) -m llascasizer size specs/$*.toml
+
+# netlist and layout from build/VARIANT/sizes.json; the hand sizes in
+# specs/hand/ serve only the hand and review decks
+build/%/sca_cell.spice: build/%/sizes.json $(SOURCES) $(VENV)/.installed
 	$(PY) -m llascasizer netlist --variant $*
 
-build/%/gds/sca_cell.gds: specs/hand/%.toml $(SOURCES) $(VENV)/.installed
+build/%/gds/sca_cell.gds: build/%/sizes.json $(SOURCES) $(VENV)/.installed
 	$(PY) -m llascasizer layout --variant $*
 
 # gm/ID tables, one ngspice run a corner
