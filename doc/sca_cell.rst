@@ -41,8 +41,15 @@ The table lists the ports of ``sca_cell`` in the order of the netlist.
 2. Sizes
 ========
 
-The sizes come from the hand calculation of the switches and are read from
-specs/hand/VARIANT.toml. The table lists them, each device with L = 0.13 um.
+The netlist and the layout read the sizes from build/VARIANT/sizes.json,
+which ``llascasizer size specs/VARIANT.toml`` writes. The hand sizes of
+doc/hand_calculation.rst stay in specs/hand/VARIANT.toml for the
+hand-calculation and design-review decks, which render their own netlists
+into build/hand/ and build/review/.
+
+The table lists the hand sizes, which the sizes of ``llascasizer size``
+replace, each device with L = 0.13 um. The sizes of the tool are not entered
+yet.
 
 .. table::
 
@@ -56,18 +63,24 @@ specs/hand/VARIANT.toml. The table lists them, each device with L = 0.13 um.
    S4 NMOS         1 x 3.7 um            1 x 3.2 um
    ==============  ====================  ====================
 
-The nominal Cs from the kit's area and fringe terms of cap_cmim is 1.005 pF
-and 0.503 pF.
+The nominal Cs of the hand sizes from the kit's area and fringe terms of
+cap_cmim is 1.005 pF and 0.503 pF.
 
 3. Netlist
 ==========
 
-``llascasizer netlist --variant V`` renders build/V/sca_cell.spice from the
-Jinja2 template llascasizer/templates/sca_cell.spice.j2. Every unit capacitor
-is its own cap_cmim instance with the top plate (REF) first, so the layout
-and the schematic match device by device. A size that is missing, of the
-wrong type, off the 5 nm grid or outside the drawn limits stops the command
-with a message that names the field.
+``llascasizer netlist --variant V`` renders build/V/sca_cell.spice from
+build/V/sizes.json with the Jinja2 template
+llascasizer/templates/sca_cell.spice.j2. ``--sizes PATH`` reads another
+sizes.json or a hand TOML file instead, and ``--build DIR`` writes
+DIR/V/sca_cell.spice and reads DIR/V/sizes.json by default. The header of the
+netlist names the file that was read. Every unit capacitor is its own
+cap_cmim instance with the top plate (REF) first, so the layout and the
+schematic match device by device. A sizes file that is missing, is not JSON,
+has another format number or holds another variant stops the command with a
+message that names the file. A size that is missing, of the wrong type, off
+the 5 nm grid or outside the drawn limits stops it with a message that names
+the field.
 
 4. Layout
 =========

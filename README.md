@@ -13,7 +13,7 @@ make
 make check
 ```
 
-`make` creates a Python 3.11 virtual environment in .venv, installs the package, builds the gm/ID tables into build/tables/, and builds the netlists and layouts of both variants into build/. `make check` runs `make`, the tests (pytest), `signoff run` of both variants, and prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
+`make` creates a Python 3.11 virtual environment in .venv, installs the package, builds the gm/ID tables into build/tables/, and builds the sizes (build/V/sizes.json), netlists and layouts of both variants into build/. `make check` runs `make`, the tests (pytest), `signoff run` of both variants, and prints signoff/pending. CI runs `.ci/run`, which calls `make check`.
 
 ## 2. Tools
 
@@ -33,14 +33,15 @@ The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found un
 
 | command | output |
 |---|---|
-| `llascasizer netlist --variant V` | build/V/sca_cell.spice from specs/hand/V.toml |
-| `llascasizer layout --variant V` | build/V/gds/sca_cell.gds |
+| `llascasizer size specs/V.toml` | build/V/sizes.json, the sizes of the cell (`make sizes` for both variants) |
+| `llascasizer netlist --variant V [--sizes PATH] [--build DIR]` | DIR/V/sca_cell.spice from DIR/V/sizes.json, or from PATH, a sizes.json or a hand TOML file; DIR is build by default |
+| `llascasizer layout --variant V [--sizes PATH] [--build DIR]` | DIR/V/gds/sca_cell.gds from the same sizes |
 | `llascasizer tables [--corner C]` | build/tables/C.npz, the gm/ID tables of the five MOS corners |
 | `llascasizer prediction` | lookups of 22 untabulated devices against fresh operating points; fails on an unlisted miss |
 | `llascasizer plot --corner C OUT.png` | gm/ID curves of one corner |
 | `llascasizer decks SOURCE OUT [DECK ...]` | runs ngspice decks beside the kit's .spiceinit and collects their `name = value` figures |
-| `make hand` | the decks behind doc/hand_calculation.rst |
-| `make review` | the decks behind doc/design_review.rst |
+| `make hand` | the decks behind doc/hand_calculation.rst, on the hand sizes of specs/hand/ rendered into build/hand/ |
+| `make review` | the decks behind doc/design_review.rst, on the hand sizes of specs/hand/ rendered into build/review/ |
 | `make rate` | the simulation rate of 16 extracted cells (doc/simulation_rate.rst) |
 | `make figures` | doc/figures/gmid_tt.png from the tt table |
 
