@@ -28,6 +28,7 @@ def _layout(args):
 
 # commands with parsers of their own, and the module that runs each
 PROGRAMS = {
+    "size": ("sizer", "specs/VARIANT.toml sizes the switches of sca_cell"),
     "decks": ("decks", "SOURCE OUT [DECK ...] runs ngspice decks"),
     "tables": ("tables", "[--corner C] builds the gm/ID tables"),
     "prediction": ("prediction", "compares the gm/ID lookups with fresh operating points"),

@@ -92,6 +92,24 @@ class Kit:
         return [f".lib {self.mos_lib} {self.mos_corner(process)}",
                 f".lib {self.cap_lib} {cap}"]
 
+    def cmim(self, section="cap_typ"):
+        """Area and fringe capacitance of cap_cmim in one corner, F/um2 and F/um."""
+        sections = dict(re.findall(r"(?ims)^\.lib\s+(\w+)\s*$(.*?)^\.endl", self.cap_lib.read_text()))
+        params = {key.lower(): value for key, value in sections.items()}.get(section.lower())
+        area = re.search(r"(?im)^\.param\s+cap_carea\s*=\s*([-+*.\deE]+)\s*$", params or "")
+        model = self.models / "capacitors_mod.lib"
+        fringe = re.search(r"(?i)model\s+cmim_core\b.*?\bCJSW\s*=\s*([-+.\deE]+)",
+                           model.read_text() if model.is_file() else "")
+        if not area or not fringe:
+            raise KitError(f"no cap_cmim area or fringe term for {section} in {self.cap_lib.name}")
+        value = 1.0
+        for factor in area.group(1).split("*"):
+            try:
+                value *= float(factor)
+            except ValueError:
+                raise KitError(f"cap_carea of {section} is not a product of numbers: {area.group(1)}") from None
+        return value, float(fringe.group(1))
+
     def place_spiceinit(self, folder):
         """Copy the kit's .spiceinit beside a deck."""
         folder = Path(folder)

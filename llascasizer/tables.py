@@ -511,10 +511,11 @@ class Table:
             stencil[axis] = _weights(self._axes[axis], math.log(value) if axis in ("l_um", "wf_um") else value)
         return stencil
 
-    def lookup(self, kind, w_um, l_um, vgs, vds, vsb=0.0, fingers=1):
+    def lookup(self, kind, w_um, l_um, vgs, vds, vsb=0.0, fingers=1, quantities=None):
         """Quantities of a device of total width w_um in whole fingers.
 
         Voltages are magnitudes with the source as reference, for both kinds.
+        A list of quantities limits the work to those.
         """
         if kind not in KINDS:
             raise TableError(f"device kind '{kind}' is not one of {', '.join(KINDS)}")
@@ -524,7 +525,14 @@ class Table:
         request = {"l_um": l_um, "wf_um": w_um / fingers, "vsb": vsb, "vds": vds, "vgs": vgs}
         stencil = self._stencil(kind, request)
         full = [stencil[axis] for axis in AXES]
-        per_um = {quantity: _interpolate(self.arrays[(kind, quantity)], full) for quantity in QUANTITIES}
+        wanted = QUANTITIES if quantities is None else quantities
+        unknown = [name for name in wanted if name not in QUANTITIES and name != "qov"]
+        if unknown:
+            raise TableError(f"no quantity {', '.join(unknown)} in the tables")
+        per_um = {quantity: _interpolate(self.arrays[(kind, quantity)], full)
+                  for quantity in QUANTITIES if quantity in wanted}
+        if not set(wanted) & {"cgg", "cgd", "cdd", "qov"}:
+            return Point({quantity: value * w_um for quantity, value in per_um.items()}, w_um)
 
         # overlap and junction of the finger count in place of one finger's
         finger = [stencil[axis] for axis in FINGER_AXES]
@@ -534,9 +542,12 @@ class Table:
         drain = side["ovd2"] + (side["ovd1"] - side["ovd2"]) * share
         per_um["qov"] = side["qov2"] + (side["qov1"] - side["qov2"]) * share
         junction = side["jd2"] if fingers % 2 == 0 else (side["jd1"] + (fingers - 1) * side["jd2"]) / fingers
-        per_um["cgg"] += gate - side["ovg1"]
-        per_um["cgd"] += drain - side["ovd1"]
-        per_um["cdd"] += drain - side["ovd1"] + junction - side["jd1"]
+        if "cgg" in per_um:
+            per_um["cgg"] += gate - side["ovg1"]
+        if "cgd" in per_um:
+            per_um["cgd"] += drain - side["ovd1"]
+        if "cdd" in per_um:
+            per_um["cdd"] += drain - side["ovd1"] + junction - side["jd1"]
         return Point({quantity: value * w_um for quantity, value in per_um.items()}, w_um)
 
 

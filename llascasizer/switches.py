@@ -1,0 +1,116 @@
+# ------------------------------------------------------------------------------
+# switches.py: on-resistance and charge of the cell switches
+# ------------------------------------------------------------------------------
+import math
+
+from . import ToolError
+
+
+class SwitchError(ToolError):
+    pass
+
+
+def _bias(kind, level, vdd):
+    """Gate drive and body bias of a closed device passing a level."""
+    if kind == "nmos":
+        return vdd - level, level
+    return level, vdd - level
+
+
+def conductance(table, mos, level, vdd):
+    """Channel conductance of one closed device at VDS = 0, in S."""
+    vgs, vsb = _bias(mos.kind, level, vdd)
+    point = table.lookup(mos.kind, mos.w_um, mos.l_um, vgs, 0.0, vsb, mos.fingers, quantities=("gds",))
+    return point["gds"]
+
+
+def ron(table, devices, level, vdd):
+    """On-resistance of a switch of one or two parallel devices, in ohm."""
+    total = sum(conductance(table, mos, level, vdd) for mos in devices)
+    return 1.0 / total if total > 0 else math.inf
+
+
+def worst_level(resistance, low, high, step):
+    """Level of the largest resistance in [low, high] and that resistance.
+
+    The range is scanned in steps, and the largest sample is refined by a
+    golden-section search between its neighbours.
+    """
+    if not (math.isfinite(low) and math.isfinite(high) and high >= low):
+        raise SwitchError(f"level range {low:g} V to {high:g} V is not a range")
+    if not step > 0:
+        raise SwitchError(f"level step {step:g} V is not positive")
+    count = max(1, int(math.ceil((high - low) / step - 1e-9)))
+    levels = [low + (high - low) * index / count for index in range(count + 1)]
+    values = [resistance(level) for level in levels]
+    for level, value in zip(levels, values):
+        if math.isnan(value):
+            raise SwitchError(f"resistance at {level:.4f} V is not a number")
+    best = max(range(len(levels)), key=lambda index: values[index])
+    if math.isinf(values[best]):
+        return levels[best], values[best]
+
+    left = levels[max(best - 1, 0)]
+    right = levels[min(best + 1, count)]
+    ratio = (math.sqrt(5) - 1) / 2
+    inner_left = right - ratio * (right - left)
+    inner_right = left + ratio * (right - left)
+    value_left, value_right = resistance(inner_left), resistance(inner_right)
+    for _ in range(24):
+        if value_left >= value_right:
+            right, inner_right, value_right = inner_right, inner_left, value_left
+            inner_left = right - ratio * (right - left)
+            value_left = resistance(inner_left)
+        else:
+            left, inner_left, value_left = inner_left, inner_right, value_right
+            inner_right = left + ratio * (right - left)
+            value_right = resistance(inner_right)
+    candidates = [(values[best], levels[best]), (value_left, inner_left), (value_right, inner_right)]
+    value, level = max(candidates)
+    return level, value
+
+
+# ------------------------------------------------------------------------------
+# capacitance and charge
+# ------------------------------------------------------------------------------
+def off_capacitance(table, mos, level, vdd):
+    """Capacitance that an open device adds to the node at a level, in F.
+
+    The gate sits at its off rail and the other terminal at that rail too, so
+    the figure holds the overlap, the junction and what is left of the channel.
+    """
+    vds = level if mos.kind == "nmos" else vdd - level
+    point = table.lookup(mos.kind, mos.w_um, mos.l_um, 0.0, vds, 0.0, mos.fingers, quantities=("cdd",))
+    return point["cdd"]
+
+
+def overlap(table, mos, vsb=0.0):
+    """Overlap capacitance of one side of an open device, in F."""
+    point = table.lookup(mos.kind, mos.w_um, mos.l_um, 0.0, 0.0, vsb, mos.fingers, quantities=("cgd",))
+    return point["cgd"]
+
+
+def released_charge(table, mos, level, vdd):
+    """Charge that leaves the channel and both overlaps as a device opens, in C.
+
+    The gate swings between the rails. Above threshold the tables give the
+    channel and overlap charge, and below it only the overlaps couple. The
+    figure is a magnitude; an nmos releases electrons and a pmos holes.
+    """
+    vgs, vsb = _bias(mos.kind, level, vdd)
+    point = table.lookup(mos.kind, mos.w_um, mos.l_um, vgs, 0.0, vsb, mos.fingers, quantities=("qch", "qov"))
+    beyond = vdd - vgs
+    return point["qch"] + point["qov"] + 2 * overlap(table, mos, vsb) * beyond
+
+
+def injected_charge(table, devices, level, vdd, share):
+    """Signed charge that a switch leaves on one side as it opens, in C.
+
+    share is the part of the released charge that goes to that side, about
+    one half for a fast gate edge and equal impedances on both sides.
+    """
+    total = 0.0
+    for mos in devices:
+        charge = released_charge(table, mos, level, vdd)
+        total += -charge if mos.kind == "nmos" else charge
+    return share * total
