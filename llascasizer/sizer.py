@@ -109,7 +109,9 @@ class Sizer:
             widest = self.spec["switches.max_finger_um"]
             most = self.spec["switches.max_fingers"]
             raise SizeError(f"{name}: no size up to {most} fingers of {widest:g} um meets {need}")
-        return min(found, key=lambda item: (item[0], item[1]))[2]
+        # equal costs up to rounding go to the fewest fingers
+        least = min(item[0] for item in found)
+        return min((item for item in found if item[0] - least <= 1e-9 * abs(least)), key=lambda item: item[1])[2]
 
     # --------------------------------------------------------------------------
     # the four switches

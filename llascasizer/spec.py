@@ -167,7 +167,7 @@ def load(path, root=None):
     # levels against the supply and the bench timing
     vdd = spec.vdd
     for field, (low, high) in (("levels.vin_low_v", spec.vin_range), ("levels.vcmr_v", spec.vout_range)):
-        if high > vdd:
+        if high > vdd + 1e-9:
             raise SpecError(f"{path}: field '{field}' puts a level at {high:.3f} V, above VDD = {vdd:g} V")
     if abs(values["timing.blank_ns"] + params["track_ns"] - params["period_ns"]) > 1e-9:
         raise SpecError(f"{path}: field 'timing.blank_ns' = {values['timing.blank_ns']:g} ns and the "

@@ -1,0 +1,164 @@
+# ------------------------------------------------------------------------------
+# test_spec.py: specification files and the limits they rely on
+# ------------------------------------------------------------------------------
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from llascasizer import VARIANTS
+from llascasizer import spec as specmod
+
+ROOT = Path(__file__).resolve().parent.parent
+SpecError = specmod.SpecError
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    return repr(value).replace("'", '"')
+
+
+def spec_text(data):
+    lines = [f"{key} = {toml_value(value)}" for key, value in data.items() if not isinstance(value, dict)]
+    for name, table in data.items():
+        if isinstance(table, dict):
+            lines.append(f"[{name}]")
+            lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def spec_case(tmp_path):
+    """A copy of the cs1p0 specification with one dotted field set, or removed by None."""
+    def write(field=None, value=None, raw=None):
+        data = tomllib.loads((ROOT / "specs" / "cs1p0.toml").read_text())
+        data["limits"] = str(ROOT / data["limits"])
+        if field:
+            *path, key = field.split(".")
+            table = data
+            for step in path:
+                table = table[step]
+            if value is None:
+                del table[key]
+            else:
+                table[key] = value
+        path = tmp_path / "cs1p0.toml"
+        text = spec_text(data)
+        if raw:
+            text = re.sub(raw[0], raw[1], text, flags=re.M)
+        path.write_text(text)
+        return path
+    return write
+
+
+# ------------------------------------------------------------------------------
+# committed files
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_committed_specification_loads(variant):
+    spec = specmod.load(ROOT / "specs" / f"{variant}.toml", ROOT)
+    assert spec.variant == variant
+    assert spec.vdd == 1.2
+    assert spec.vin_range == pytest.approx((0.10, 0.60))
+    assert spec.vout_range == pytest.approx((0.20, 0.70))
+    assert [corner.name for corner in spec.corners] == ["tt", "ff", "ss"]
+    assert spec.params["track_ns"] == 23
+
+
+def test_copy_loads(spec_case):
+    assert specmod.load(spec_case()).values == specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT).values
+
+
+# ------------------------------------------------------------------------------
+# missing, garbled and out-of-range fields
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("field", [
+    "cells", "variant", "limits", "cs.value_pf", "levels.vret_v", "timing.blank_ns",
+    "track.tau_ns", "read.s4_share", "switches.max_fingers", "switches.charge_share",
+])
+def test_missing_field_is_named(spec_case, field):
+    with pytest.raises(SpecError, match=re.escape(f"'{field}' is missing")):
+        specmod.load(spec_case(field, None))
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("cs.value_pf", "1 pF", "is not a number"),
+    ("track.rout_ohm", True, "is not a number"),
+    ("cells", 16.0, "is not a whole number"),
+    ("switches.max_fingers", "8", "is not a whole number"),
+    ("variant", "cs2p0", "is not one of"),
+    ("limits", 3, "is not a name"),
+])
+def test_garbled_value_is_named(spec_case, field, value, message):
+    with pytest.raises(SpecError, match=re.escape(f"'{field}'") + ".*" + message):
+        specmod.load(spec_case(field, value))
+
+
+def test_nan_is_not_a_number(spec_case):
+    with pytest.raises(SpecError, match="'track.margin' = nan is not a number"):
+        specmod.load(spec_case(raw=(r"^margin = .*$", "margin = nan")))
+
+
+def test_garbled_toml_fails(cases_dir):
+    with pytest.raises(SpecError, match="garbled.toml"):
+        specmod.load(cases_dir / "specs" / "garbled.toml", ROOT)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SpecError, match="is missing"):
+        specmod.load(tmp_path / "cs1p0.toml")
+
+
+def test_unknown_field_fails(spec_case):
+    with pytest.raises(SpecError, match="unknown field 'track.tau_us'"):
+        specmod.load(spec_case("track.tau_us", 1.0))
+
+
+@pytest.mark.parametrize("field, value", [
+    ("cs.unit_um", 1.135), ("cs.unit_um", 75.005), ("switches.l_um", 0.125),
+    ("switches.max_finger_um", 10.005), ("switches.max_fingers", 33), ("cells", 0),
+    ("track.s2_share", 0.995), ("switches.charge_share", -0.001), ("levels.vret_v", 1.201),
+])
+def test_value_just_outside_its_range_fails(spec_case, field, value):
+    with pytest.raises(SpecError, match=re.escape(f"'{field}'") + ".* is outside"):
+        specmod.load(spec_case(field, value))
+
+
+@pytest.mark.parametrize("field, value", [("cs.unit_um", 1.14), ("cs.unit_um", 75.0), ("switches.max_fingers", 32)])
+def test_value_at_its_bound_loads(spec_case, field, value):
+    assert specmod.load(spec_case(field, value))[field] == value
+
+
+def test_size_off_the_grid_fails(spec_case):
+    with pytest.raises(SpecError, match="off the 0.005 um grid"):
+        specmod.load(spec_case("cs.unit_um", 9.102))
+
+
+def test_output_range_above_the_supply_fails(spec_case):
+    # VOUT = VIN + VCMR - VRET tops out at 1.201 V
+    with pytest.raises(SpecError, match="above VDD"):
+        specmod.load(spec_case("levels.vcmr_v", 0.901))
+    assert specmod.load(spec_case("levels.vcmr_v", 0.9)).vout_range[1] == pytest.approx(1.2)
+
+
+def test_blanking_must_fill_the_period(spec_case):
+    with pytest.raises(SpecError, match="'timing.blank_ns'"):
+        specmod.load(spec_case("timing.blank_ns", 2.5))
+
+
+# ------------------------------------------------------------------------------
+# limits file
+# ------------------------------------------------------------------------------
+def test_missing_limits_file_fails(spec_case, tmp_path):
+    with pytest.raises(SpecError, match="limits file .* is missing"):
+        specmod.load(spec_case("limits", str(tmp_path / "absent.toml")))
+
+
+def test_limits_corner_without_its_parameters_fails(spec_case, tmp_path):
+    text = (ROOT / "signoff" / "sca_channel.limits.toml").read_text()
+    broken = tmp_path / "broken.limits.toml"
+    broken.write_text(text.replace("track_ns = 23, ", "", 1))
+    with pytest.raises(SpecError, match="track_ns"):
+        specmod.load(spec_case("limits", str(broken)))
