@@ -178,8 +178,9 @@ def read_json(path, variant=None):
     name = data.get("variant")
     if not isinstance(name, str) or (variant is not None and name != variant):
         raise SizeError(f"{path} holds the variant {name!r}, not {variant!r}")
-    if not isinstance(data.get("cell"), dict) or not isinstance(data.get("predicted"), dict):
-        raise SizeError(f"{path} lacks its 'cell' or 'predicted' section")
+    for section in ("cell", "predicted"):
+        if not isinstance(data.get(section), dict):
+            raise SizeError(f"{path} lacks its '{section}' section")
     return parse(data["cell"], name, where=path.name), data["predicted"]
 
 

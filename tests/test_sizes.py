@@ -190,6 +190,7 @@ def test_json_missing_file_names_command(tmp_path):
     ("format2.json", r"format2\.json is not a sizes file of format 1"),
     ("wrong_variant.json", r"wrong_variant\.json holds the variant 'cs0p5', not 'cs1p0'"),
     ("no_cell.json", r"no_cell\.json lacks its 'cell'"),
+    ("no_predicted.json", r"no_predicted\.json lacks its 'predicted'"),
     ("no_units.json", r"no_units\.json\.cs: size 'units' is missing"),
     ("no_fingers.json", r"no_fingers\.json\.s3\.pmos: size 'fingers' is missing"),
 ])
