@@ -190,7 +190,7 @@ class Sizer:
     def predict(self, cell):
         spec = self.spec
         vret, vcmr = spec["levels.vret_v"], spec["levels.vcmr_v"]
-        share = spec["switches.charge_share"]
+        edge = spec["timing.gate_edge_ps"] * 1e-12
         s1, s2 = list(cell.switches["s1"].values()), list(cell.switches["s2"].values())
         s3, s4 = list(cell.switches["s3"].values()), list(cell.switches["s4"].values())
         in_low, in_high = spec.vin_range
@@ -219,36 +219,39 @@ class Sizer:
             figures["read"][corner.name] = {"cser_pf": self.cser(corner) * 1e12,
                                             "switch_tau_ns": (ron3 + ron4) * self.cser(corner) * 1e9}
 
-            # step that S2 leaves on Cs as it opens, with S1 still closed
-            injected = sw.injected_charge(corner.table, s2, vret, self.vdd, share)
-            plate_ref = self.off_capacitance(s2 + s4, corner, vret)
-            figures["s2_injection"][corner.name] = {
-                "injected_fc": injected * 1e15,
-                "step_mv": -injected / (corner.cs_f + plate_ref) * 1e3}
+            # step that S2 leaves on Cs as it opens, with S1 holding the middle of the range
+            middle = (in_low + in_high) / 2
+            load = corner.cs_f + self.off_capacitance(s2 + s4, corner, vret)
+            step = sw.opening_step(corner.table, s2, vret, self.vdd, load,
+                                   sw.ron(corner.table, s1, middle, self.vdd), edge, spec["track.rout_ohm"])
+            figures["s2_injection"][corner.name] = {"write_level_v": middle, "injected_fc": step * load * 1e15,
+                                                    "step_mv": -step * 1e3}
 
         for corner in self.signoff:
-            figures["fault_s1_first"][corner.name] = self.s1_first(s1, s3, corner)
+            figures["fault_s1_first"][corner.name] = self.s1_first(s1, s2, s3, corner)
 
         figures["track"]["target_ns"] = (1 - spec["track.margin"]) * spec["track.tau_ns"]
         figures["track"]["budget_ns"] = spec["track.tau_ns"]
         figures["read"]["budget_ns"] = spec["read.switch_tau_ns"]
         return figures
 
-    def s1_first(self, s1, s3, corner):
+    def s1_first(self, s1, s2, s3, corner):
         """Read error and INL with S1 opened before S2 (design review R2).
 
-        S2 still holds the reference plate, so the charge that S1 leaves on
-        the signal plate stays on Cs and reaches the read value. The written
-        levels are the ramp of the inl bench, one a cell.
+        S2 still holds the reference plate through the return bus, so the
+        charge that S1 leaves on the signal plate stays on Cs and reaches the
+        read value. The written levels are the ramp of the inl bench, one a
+        cell, and the write bus is taken as an ideal source.
         """
-        share = self.spec["switches.charge_share"]
         in_low, in_high = self.spec.vin_range
+        vret = self.spec["levels.vret_v"]
+        edge = self.spec["timing.gate_edge_ps"] * 1e-12
+        far = sw.ron(corner.table, s2, vret, self.vdd) + self.spec["track.rout_ohm"]
         levels = np.linspace(in_low, in_high, self.spec["cells"])
         errors = []
         for level in levels:
-            charge = sw.injected_charge(corner.table, s1, level, self.vdd, share)
-            plate = self.off_capacitance(list(s1) + list(s3), corner, level)
-            errors.append(charge / (corner.cs_f + plate))
+            load = corner.cs_f + self.off_capacitance(list(s1) + list(s3), corner, level)
+            errors.append(sw.opening_step(corner.table, s1, level, self.vdd, load, far, edge))
         errors = np.array(errors)
         slope, offset = np.polyfit(levels, errors, 1)
         inl = float(np.max(np.abs(errors - (slope * levels + offset))))

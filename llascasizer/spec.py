@@ -22,6 +22,7 @@ FIELDS = {
     "levels.vret_v":         (float, 0.0,   1.2,   "V"),
     "levels.vcmr_v":         (float, 0.0,   1.2,   "V"),
     "timing.blank_ns":       (float, 0.1,   25.0,  "ns"),
+    "timing.gate_edge_ps":   (float, 1.0,   5000.0, "ps"),
     "track.tau_ns":          (float, 0.01,  25.0,  "ns"),
     "track.rout_ohm":        (float, 0.0,   1e5,   "ohm"),
     "track.s2_share":        (float, 0.01,  0.99,  ""),
@@ -34,7 +35,6 @@ FIELDS = {
     "switches.max_fingers":  (int,   1,     32,    ""),
     "switches.step_um":      (float, 0.005, 1.0,   "um"),
     "switches.level_step_mv": (float, 0.1,  50.0,  "mV"),
-    "switches.charge_share": (float, 0.0,   1.0,   ""),
 }
 TEXT_FIELDS = ("variant", "limits")
 GRID_UM = 0.005

@@ -103,14 +103,46 @@ def released_charge(table, mos, level, vdd):
     return point["qch"] + point["qov"] + 2 * overlap(table, mos, vsb) * beyond
 
 
-def injected_charge(table, devices, level, vdd, share):
-    """Signed charge that a switch leaves on one side as it opens, in C.
+def opening_step(table, devices, level, vdd, load_f, far_ohm, edge_s, near_ohm=0.0, steps=200):
+    """Step that a switch leaves on its load as its gates ramp open, in V.
 
-    share is the part of the released charge that goes to that side, about
-    one half for a fast gate edge and equal impedances on both sides.
+    The near side is held at the level through near_ohm. The load is load_f
+    in series with far_ohm to a held node. Each gate ramps rail to rail in
+    edge_s. While the channel conducts, the charge it releases is split
+    evenly between its ends and then flows back through the channel, so a
+    slow edge or a strongly driven switch leaves less on the load. Each
+    device's channel and overlap charge come from the tables, and only the
+    overlaps couple once the channel is off.
     """
-    total = 0.0
+    if not (load_f > 0 and edge_s > 0 and far_ohm >= 0 and near_ohm >= 0 and steps >= 1):
+        raise SwitchError("opening step needs a positive load, edge and step count")
+    ramps = []
     for mos in devices:
-        charge = released_charge(table, mos, level, vdd)
-        total += -charge if mos.kind == "nmos" else charge
-    return share * total
+        vsb = level if mos.kind == "nmos" else vdd - level
+        side = overlap(table, mos, vsb)
+        charges, conductances = [], []
+        for index in range(steps + 1):
+            share = index / steps
+            vgs = (vdd * (1 - share) - level) if mos.kind == "nmos" else (level - vdd * share)
+            if vgs > 0:
+                point = table.lookup(mos.kind, mos.w_um, mos.l_um, vgs, 0.0, vsb, mos.fingers,
+                                     quantities=("gds", "qch", "qov"))
+                charges.append(0.5 * (point["qch"] + point["qov"]))
+                conductances.append(point["gds"])
+            else:
+                charges.append(side * vgs)
+                conductances.append(0.0)
+        sign = 1.0 if mos.kind == "nmos" else -1.0
+        ramps.append((sign, charges, conductances))
+
+    # Electrons that leave an nmos lower the load, holes from a pmos raise it.
+    dt = edge_s / steps
+    step = 0.0
+    for index in range(1, steps + 1):
+        delivered = sum(sign * (charges[index] - charges[index - 1]) for sign, charges, _ in ramps)
+        conductance = sum(conductances[index] for _, _, conductances in ramps)
+        if conductance > 0:
+            conductance = conductance / (1 + conductance * near_ohm)
+        current = (delivered / dt - conductance * step) / (1 + conductance * far_ohm)
+        step += current * dt / load_f
+    return step

@@ -76,7 +76,7 @@ def test_copy_loads(spec_case):
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("field", [
     "cells", "variant", "limits", "cs.value_pf", "levels.vret_v", "timing.blank_ns",
-    "track.tau_ns", "read.s4_share", "switches.max_fingers", "switches.charge_share",
+    "track.tau_ns", "read.s4_share", "switches.max_fingers", "timing.gate_edge_ps",
 ])
 def test_missing_field_is_named(spec_case, field):
     with pytest.raises(SpecError, match=re.escape(f"'{field}' is missing")):
@@ -119,7 +119,7 @@ def test_unknown_field_fails(spec_case):
 @pytest.mark.parametrize("field, value", [
     ("cs.unit_um", 1.135), ("cs.unit_um", 75.005), ("switches.l_um", 0.125),
     ("switches.max_finger_um", 10.005), ("switches.max_fingers", 33), ("cells", 0),
-    ("track.s2_share", 0.995), ("switches.charge_share", -0.001), ("levels.vret_v", 1.201),
+    ("track.s2_share", 0.995), ("timing.gate_edge_ps", 0.999), ("levels.vret_v", 1.201),
 ])
 def test_value_just_outside_its_range_fails(spec_case, field, value):
     with pytest.raises(SpecError, match=re.escape(f"'{field}'") + ".* is outside"):

@@ -119,14 +119,61 @@ def test_released_charge_of_s2_against_the_hand_decks(corner_tables, variant, co
     assert charge * 1e15 == pytest.approx(total_fc, rel=0.05)
 
 
-def test_injected_charge_signs(corner_tables):
+# ------------------------------------------------------------------------------
+# step left on the load as a switch opens
+# ------------------------------------------------------------------------------
+CS_SS = 8 * (9.1 ** 2 * 1.65e-15 + 4 * 9.1 * 40e-18)
+
+
+def test_opening_step_signs(corner_tables):
     tt = corner_tables["tt"]
     nmos, pmos = tg(4.0)
-    assert sw.injected_charge(tt, [nmos], 0.3, VDD, 0.5) < 0
-    assert sw.injected_charge(tt, [pmos], 0.9, VDD, 0.5) > 0
-    both = sw.injected_charge(tt, [nmos, pmos], 0.6, VDD, 0.5)
-    alone = sw.injected_charge(tt, [nmos], 0.6, VDD, 0.5) + sw.injected_charge(tt, [pmos], 0.6, VDD, 0.5)
-    assert both == pytest.approx(alone)
+    assert sw.opening_step(tt, [nmos], 0.3, VDD, 1e-12, 300, 100e-12) < 0
+    assert sw.opening_step(tt, [pmos], 0.9, VDD, 1e-12, 300, 100e-12) > 0
+
+
+def test_fast_edge_leaves_half_the_released_charge(corner_tables):
+    # With no time to flow back and the far plate held, each end takes half of
+    # what the device releases.
+    ss = corner_tables["ss"]
+    nmos = Mos("nmos", 6.5, 2, 0.13)
+    step = sw.opening_step(ss, [nmos], 0.3, VDD, 1e-12, 0.0, 0.01e-12)
+    assert step == pytest.approx(-0.5 * sw.released_charge(ss, nmos, 0.3, VDD) / 1e-12, rel=0.02)
+
+
+def test_device_that_never_conducts_couples_its_overlap(corner_tables):
+    tt = corner_tables["tt"]
+    nmos = Mos("nmos", 4.0, 1, 0.13)
+    step = sw.opening_step(tt, [nmos], VDD, VDD, 1e-12, 300, 100e-12)
+    assert step == pytest.approx(-sw.overlap(tt, nmos, VDD) * VDD / 1e-12, rel=1e-6)
+
+
+def test_slow_edge_and_strong_drive_leave_less(corner_tables):
+    ss = corner_tables["ss"]
+    s2 = [Mos("nmos", 3.25, 2, 0.13)]
+    fast, slow = (sw.opening_step(ss, s2, 0.3, VDD, CS_SS, 500, edge) for edge in (100e-12, 2e-9))
+    assert abs(slow) < abs(fast)
+    held, loose = (sw.opening_step(ss, s2, 0.3, VDD, CS_SS, far, 100e-12) for far in (0.0, 1000.0))
+    assert abs(loose) < abs(held)
+
+
+@pytest.mark.parametrize("write_level, edge_ps, step_mv", [(0.10, 100, 3.88), (0.60, 100, 3.58), (0.60, 500, 3.30)])
+def test_s2_step_of_the_hand_sizes_against_the_hand_decks(corner_tables, write_level, edge_ps, step_mv):
+    # doc/hand_calculation.rst section 6: cs1p0 at ss, RET through 100 ohm
+    ss = corner_tables["ss"]
+    hand = sizemod.load("cs1p0")
+    s1 = list(hand.switches["s1"].values())
+    step = sw.opening_step(ss, [hand.switches["s2"]["nmos"]], 0.30, VDD, CS_SS,
+                           sw.ron(ss, s1, write_level, VDD), edge_ps * 1e-12, near_ohm=100)
+    assert -step * 1e3 == pytest.approx(step_mv, rel=0.15)
+
+
+def test_opening_step_refuses_a_missing_load(corner_tables):
+    nmos = Mos("nmos", 4.0, 1, 0.13)
+    with pytest.raises(sw.SwitchError, match="positive load"):
+        sw.opening_step(corner_tables["tt"], [nmos], 0.3, VDD, 0.0, 300, 100e-12)
+    with pytest.raises(sw.SwitchError, match="positive load"):
+        sw.opening_step(corner_tables["tt"], [nmos], 0.3, VDD, 1e-12, 300, 0.0)
 
 
 def test_released_charge_grows_with_gate_drive(corner_tables):
