@@ -32,6 +32,7 @@ PROGRAMS = {
     "decks": ("decks", "SOURCE OUT [DECK ...] runs ngspice decks"),
     "tables": ("tables", "[--corner C] builds the gm/ID tables"),
     "prediction": ("prediction", "compares the gm/ID lookups with fresh operating points"),
+    "switchcheck": ("switchcheck", "compares the switch model with a simulation of the cell at ss"),
     "plot": ("plots", "[--corner C] OUT.png plots the gm/ID tables"),
 }
 
