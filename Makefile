@@ -15,7 +15,7 @@ export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SIZES    := $(foreach v,$(VARIANTS),build/$(v)/sizes.json)
 
-.PHONY: all sizes check test hand review rate prediction figures signoff pending clean
+.PHONY: all sizes check test hand review rate prediction switchcheck figures signoff pending clean
 
 all: $(TABLES) $(SIZES) $(foreach v,$(VARIANTS),build/$(v)/sca_cell.spice build/$(v)/gds/sca_cell.gds)
 
@@ -51,6 +51,10 @@ test: all
 # lookups against fresh operating points, also run by pytest
 prediction: $(TABLES)
 	$(PY) -m llascasizer prediction
+
+# switch model against a simulation of the cell at ss, also run by pytest
+switchcheck: all
+	$(PY) -m llascasizer switchcheck
 
 # figure of doc/gmid_tables.rst, committed
 figures: $(TABLES)
