@@ -121,7 +121,7 @@ class Sizer:
         vret, vcmr = spec["levels.vret_v"], spec["levels.vcmr_v"]
         tau = spec["track.tau_ns"] * 1e-9
         switch_tau = spec["read.switch_tau_ns"] * 1e-9
-        tt = self.signoff[0]
+        tt = next(corner for corner in self.corners if corner.process == "tt")
 
         def width(devices):
             return sum(mos.w_um for mos in devices)

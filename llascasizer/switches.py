@@ -136,13 +136,13 @@ def opening_step(table, devices, level, vdd, load_f, far_ohm, edge_s, near_ohm=0
         ramps.append((sign, charges, conductances))
 
     # Electrons that leave an nmos lower the load, holes from a pmos raise it.
+    # Each end receives the same current, and the channel carries the
+    # difference of the two end voltages, the near one set by near_ohm alone.
     dt = edge_s / steps
     step = 0.0
     for index in range(1, steps + 1):
-        delivered = sum(sign * (charges[index] - charges[index - 1]) for sign, charges, _ in ramps)
+        released = sum(sign * (charges[index] - charges[index - 1]) for sign, charges, _ in ramps) / dt
         conductance = sum(conductances[index] for _, _, conductances in ramps)
-        if conductance > 0:
-            conductance = conductance / (1 + conductance * near_ohm)
-        current = (delivered / dt - conductance * step) / (1 + conductance * far_ohm)
-        step += current * dt / load_f
+        channel = conductance * ((near_ohm - far_ohm) * released - step) / (1 + conductance * (near_ohm + far_ohm))
+        step += (released + channel) * dt / load_f
     return step
