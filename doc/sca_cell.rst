@@ -47,9 +47,8 @@ doc/hand_calculation.rst stay in specs/hand/VARIANT.toml for the
 hand-calculation and design-review decks, which render their own netlists
 into build/hand/ and build/review/.
 
-The table lists the hand sizes, which the sizes of ``llascasizer size``
-replace, each device with L = 0.13 um. The sizes of the tool are not entered
-yet.
+The table lists the sizes that ``llascasizer size`` chose (doc/switch_sizing.rst,
+run of 2026-12-20), each device with L = 0.13 um.
 
 .. table::
 
@@ -57,14 +56,15 @@ yet.
    device          cs1p0                 cs0p5
    ==============  ====================  ====================
    Cs              8 x 9.1 um x 9.1 um   4 x 9.1 um x 9.1 um
-   S1 NMOS, PMOS   3 x 5.0 um each       2 x 4.0 um each
-   S2 NMOS         2 x 3.0 um            1 x 3.0 um
-   S3 NMOS, PMOS   2 x 3.5 um each       2 x 3.0 um each
-   S4 NMOS         1 x 3.7 um            1 x 3.2 um
+   S1 NMOS, PMOS   3 x 4.80 um each      2 x 3.55 um each
+   S2 NMOS         2 x 3.25 um           3 x 1.25 um
+   S3 NMOS, PMOS   2 x 3.45 um each      2 x 2.90 um each
+   S4 NMOS         2 x 1.90 um           3 x 1.15 um
    ==============  ====================  ====================
 
-The nominal Cs of the hand sizes from the kit's area and fringe terms of
-cap_cmim is 1.005 pF and 0.503 pF.
+The nominal Cs from the kit's area and fringe terms of cap_cmim is 1.005 pF
+and 0.503 pF. Every drawn finger is one extracted MOS instance, so the cell
+extracts to 14 instances in both variants (13 and 10 with the hand sizes).
 
 3. Netlist
 ==========
@@ -108,8 +108,9 @@ on VSS. Both rings carry a labelled Metal1 pin.
 ===========
 
 The table gives what ``signoff run signoff/sca_channel.toml -D variant=V``
-reported for the cell on 2026-12-19. DRC uses the kit's KLayout deck without
-density and antenna rules, and LVS uses Magic and Netgen.
+reported for the cell with the sizes of the tool on 2026-12-20. DRC uses the
+kit's KLayout deck without density and antenna rules, and LVS uses Magic and
+Netgen.
 
 .. table::
 
@@ -119,7 +120,7 @@ density and antenna rules, and LVS uses Magic and Netgen.
    drc           pass        pass
    lvs           pass        pass
    pex           pass        pass
-   area          1730 um2    1067 um2
+   area          1755 um2    1119 um2
    ============  ==========  ==========
 
 No bench measures the cell yet, so no row of the specification is judged on

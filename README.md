@@ -2,7 +2,7 @@
 
 llascasizer sizes, draws and signs off a 40 MHz switched-capacitor analog memory channel (SCA) on IHP SG13G2 at 1.2 V. The channel writes the input into a ring of 16 storage capacitors with bottom-plate sampling and reads a chosen sample back with the capacitor in the feedback loop of the read amplifier. Two variants are built, `cs1p0` (Cs = 1 pF) and `cs0p5` (Cs = 0.5 pF), and both must meet the same specification.
 
-The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The gm/ID tables of the lv devices at the five MOS corners, with their lookups, are the base of every sizing step. The rest of the channel is not built yet, and signoff/pending lists every open item.
+The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its switches are sized by `llascasizer size` from a specification file in specs/ and the gm/ID tables of the lv devices at the five MOS corners. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The rest of the channel is not built yet, and signoff/pending lists every open item.
 
 ## 1. Set-up
 
@@ -33,7 +33,8 @@ The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found un
 
 | command | output |
 |---|---|
-| `llascasizer size specs/V.toml` | build/V/sizes.json, the sizes of the cell (`make sizes` for both variants) |
+| `llascasizer size specs/V.toml` | build/V/sizes.json, the switch sizes of the cell and their predicted figures (`make sizes` for both variants) |
+| `llascasizer switchcheck [--variant V]` | the switch model against a transient of the sized cell at ss; fails on an unlisted miss (`make switchcheck`) |
 | `llascasizer netlist --variant V [--sizes PATH] [--build DIR]` | DIR/V/sca_cell.spice from DIR/V/sizes.json, or from PATH, a sizes.json or a hand TOML file; DIR is build by default |
 | `llascasizer layout --variant V [--sizes PATH] [--build DIR]` | DIR/V/gds/sca_cell.gds from the same sizes |
 | `llascasizer tables [--corner C]` | build/tables/C.npz, the gm/ID tables of the five MOS corners |
@@ -62,6 +63,7 @@ A verdict of SIGNOFF OPEN means that everything that failed is on signoff/pendin
 |---|---|
 | doc/sca_cell.rst | the storage cell: ports, sizes, netlist, layout and sign-off |
 | doc/gmid_tables.rst | the gm/ID tables: grid, quantities, lookups, accuracy and cost |
-| doc/hand_calculation.rst | first sizes of the storage cell |
+| doc/switch_sizing.rst | the switch model, the specification files and the sizes of the tool |
+| doc/hand_calculation.rst | first sizes of the storage cell, by hand |
 | doc/simulation_rate.rst | cost of a transient of the cell row and the CI time budget |
 | doc/design_review.rst | the design review's cases and the test or run that covers each |
