@@ -23,9 +23,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = "ss"
 
 # largest relative error of each figure, prediction against simulation
-LIMITS = {"ron_s1": 0.10, "ron_s2": 0.10, "tau": 0.10, "s2_step": 0.20}
+LIMITS = {"ron_s1": 0.10, "ron_s2": 0.10, "tau": 0.10, "s2_step": 0.20,
+          "r2_low": 0.20, "r2_high": 0.20, "r2_inl": 0.30}
 FIGURES = tuple(LIMITS)
-UNITS = {"ron_s1": "ohm", "ron_s2": "ohm", "tau": "ns", "s2_step": "mV"}
+UNITS = {"ron_s1": "ohm", "ron_s2": "ohm", "tau": "ns", "s2_step": "mV",
+         "r2_low": "mV", "r2_high": "mV", "r2_inl": "mV"}
+
+# sign rules of the comparison
+POSITIVE = ("ron_s1", "ron_s2", "tau", "r2_inl")
+SAME_SIGN = ("r2_low", "r2_high")
+
 PENDING_PREFIX = "llascasizer:switch_model:"
 
 # Track: WB steps by 10 mV up to the worst level of S1, so that Ron stays
@@ -40,7 +47,9 @@ STOP_AT_TAU = 8.0
 
 # S2 opening: S1 holds WB at the middle of the input range, P2 falls rail
 # to rail in the gate edge of the specification file, and the step is read
-# 0.1 ns before the edge and 2 ns after its end.
+# 0.1 ns before the edge and 2 ns after its end. The ramp of design review
+# R2 (S1 opened before S2) uses the same edge and read instants in its own
+# cells, one a level of the inl ramp, so the run does not grow longer.
 OPEN_AT_NS = 1.0
 BEFORE_NS = 0.1
 AFTER_NS = 2.0
@@ -52,9 +61,13 @@ TIMEOUT_S = 300
 DECK = "switchcheck.sp"
 WAVEFORM = "track.dat"
 
-# figures the deck prints, each required
+# figures the deck prints, each required, and one error a ramp level
 PRINTED = ("track.s1_v", "track.s1_a", "track.s1_level_v",
            "track.s2_v", "track.s2_a", "track.s2_level_v", "open.step_mv")
+
+
+def ramp_names(count):
+    return tuple(f"fault.error_{index:02d}_mv" for index in range(count))
 
 
 class SwitchCheckError(ToolError):
@@ -74,8 +87,9 @@ class Bench:
     rout: float
     temp_c: float
     hold_v: float    # WB while S2 opens
-    edge_ns: float   # P2 edge while S2 opens
+    edge_ns: float   # P2 edge while S2 opens, P1 and P1B edge of the ramp
     tau_ns: float    # predicted, sets the Ron instant and the stop time
+    levels: tuple    # WB of the ramp cells
 
     @property
     def ron_at_ns(self):
@@ -91,8 +105,44 @@ class Bench:
         return math.ceil(stop * 10 - 1e-9) / 10
 
 
+def ramp_cells(bench):
+    """Netlist of the ramp cells, S2 closed while P1 and P1B open S1."""
+    b = bench
+    open_end = OPEN_AT_NS + b.edge_ns
+    lines = [
+        "* R2 ramp: S2 closed, WB of each cell at one level of the ramp, RET from VRET",
+        f"* through Rout, P1 falls and P1B rises in {b.edge_ns * 1e3:g} ps from {OPEN_AT_NS:g} ns",
+        f"vp1f p1f 0 pwl(0 {b.vdd:g} {OPEN_AT_NS:g}n {b.vdd:g} {open_end:.6g}n 0)",
+        f"vp1bf p1bf 0 pwl(0 0 {OPEN_AT_NS:g}n 0 {open_end:.6g}n {b.vdd:g})",
+    ]
+    for index, level in enumerate(b.levels):
+        cell = f"f{index:02d}"
+        lines += [
+            f"vwb{cell} wb{cell} 0 {level:.9g}",
+            f"vret{cell} ret{cell}_src 0 {b.vret:g}",
+            f"rret{cell} ret{cell}_src ret{cell} {b.rout:g}",
+            f"x{cell} wb{cell} ret{cell} cm cm p1f p1bf vdd 0 vdd 0 vdd 0 sca_cell",
+        ]
+    return lines
+
+
+def ramp_measures(bench):
+    """Error of each ramp cell across the P1 edge, in mV."""
+    lines = []
+    for index in range(len(bench.levels)):
+        cell = f"f{index:02d}"
+        lines += [
+            f"let dv{cell} = v(x{cell}.sig) - v(x{cell}.ref)",
+            f"meas tran b{cell} FIND dv{cell} AT={OPEN_AT_NS - BEFORE_NS:g}n",
+            f"meas tran a{cell} FIND dv{cell} AT={bench.after_ns:g}n",
+            f"let e{cell} = (a{cell} - b{cell}) * 1e3",
+            f'echo "fault.error_{index:02d}_mv = $&e{cell}"',
+        ]
+    return lines
+
+
 def deck(bench, model_lines):
-    """Track and S2-opening transient of two sca_cell instances, one run."""
+    """Track, S2-opening and R2 ramp transient of the sca_cell instances, one run."""
     b = bench
     low = LEVEL_V - STEP_V
     step_end = STEP_AT_NS + STEP_EDGE_NS
@@ -125,6 +175,8 @@ def deck(bench, model_lines):
         f"vp2o p2o 0 pwl(0 {b.vdd:g} {OPEN_AT_NS:g}n {b.vdd:g} {open_end:.6g}n 0)",
         "xo wbo reto cm cm vdd 0 p2o 0 vdd 0 vdd 0 sca_cell",
         "",
+        *ramp_cells(b),
+        "",
         ".control",
         "set num_threads=1",
         f"tran {TMAX_PS}p {b.stop_ns:g}n 0 {TMAX_PS}p",
@@ -150,6 +202,7 @@ def deck(bench, model_lines):
         'echo "track.s2_a = $&mi2"',
         'echo "track.s2_level_v = $&ml2"',
         'echo "open.step_mv = $&step"',
+        *ramp_measures(b),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -165,15 +218,17 @@ def deck(bench, model_lines):
 # ------------------------------------------------------------------------------
 # reading the run
 # ------------------------------------------------------------------------------
-def figures(log):
-    """The printed figures of a log; a failed run, .meas or figure fails."""
+def figures(log, count):
+    """The printed figures of a log with count ramp cells; a failed run,
+    .meas or figure fails."""
     printed, problems = decks.parse(log)
     if problems:
         raise SwitchCheckError(f"switchcheck log: {problems[0]}")
-    missing = [name for name in PRINTED if name not in printed]
+    required = PRINTED + ramp_names(count)
+    missing = [name for name in required if name not in printed]
     if missing:
         raise SwitchCheckError(f"the log lacks {', '.join(missing)}")
-    return {name: printed[name] for name in PRINTED}
+    return {name: printed[name] for name in required}
 
 
 def waveform(path):
@@ -243,8 +298,28 @@ def time_constant(time, values, start, final, after=None):
     return tau
 
 
-def simulated(printed, time_ns, dvt):
-    """Ron of S1 and S2, tau and the S2 step from one run's figures and waveform."""
+def inl(levels, errors):
+    """Largest distance of the errors from their best-fit line, in their unit."""
+    levels, errors = np.asarray(levels, dtype=float), np.asarray(errors, dtype=float)
+    if levels.ndim != 1 or levels.shape != errors.shape or levels.size < 3:
+        raise SwitchCheckError("the ramp needs matching level and error lists of three values or more")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(errors))):
+        raise SwitchCheckError("the ramp holds a value that is not a finite number")
+    if not np.all(np.diff(levels) > 0):
+        raise SwitchCheckError("the levels of the ramp do not rise")
+    slope, offset = np.polyfit(levels, errors, 1)
+    return float(np.max(np.abs(errors - (slope * levels + offset))))
+
+
+def ramp_levels(spec):
+    """Levels of the inl ramp, one a cell, as the sizer takes them."""
+    low, high = spec.vin_range
+    return tuple(float(level) for level in np.linspace(low, high, spec["cells"]))
+
+
+def simulated(printed, time_ns, dvt, levels):
+    """Ron of S1 and S2, tau, the S2 step and the R2 ramp figures from one
+    run's figures and waveform."""
     found = {}
     for figure, switch in (("ron_s1", "s1"), ("ron_s2", "s2")):
         current = printed[f"track.{switch}_a"]
@@ -255,6 +330,10 @@ def simulated(printed, time_ns, dvt):
     start = float(np.interp(STEP_AT_NS, time_ns, dvt))
     found["tau"] = time_constant(time_ns, dvt, start, start + STEP_V, after=STEP_AT_NS)
     found["s2_step"] = printed["open.step_mv"]
+
+    ramp = [printed[name] for name in ramp_names(len(levels))]
+    found["r2_low"], found["r2_high"] = ramp[0], ramp[-1]
+    found["r2_inl"] = inl(levels, ramp)
     return found
 
 
@@ -272,9 +351,12 @@ def errors(predicted, simulated):
             raise SwitchCheckError(f"predicted {figure} is {guess!r}, not a number")
         if not (isinstance(value, (int, float)) and math.isfinite(value)) or value == 0:
             raise SwitchCheckError(f"simulated {figure} is {value!r}, not a number other than 0")
-        if figure != "s2_step" and not (value > 0 and guess > 0):
+        if figure in POSITIVE and not (value > 0 and guess > 0):
             raise SwitchCheckError(f"{figure} is {guess:g} predicted and {value:g} simulated, "
                                    f"not two positive values")
+        if figure in SAME_SIGN and not guess * value > 0:
+            raise SwitchCheckError(f"{figure} is {guess:g} predicted and {value:g} simulated, "
+                                   f"not two values of the same sign other than 0")
         found[figure] = guess / value - 1
     return found
 
@@ -328,8 +410,9 @@ def _predicted(predicted, *keys):
 
 
 def predictions(cell, predicted, table, vret, vdd, hold_v):
-    """The four predicted figures: Ron from the switch model at the simulated
-    levels, tau and the S2 step from sizes.json, each made at those levels."""
+    """The predicted figures: Ron from the switch model at the simulated
+    levels, tau, the S2 step and the R2 ramp figures from sizes.json, each
+    made at those levels."""
     level = _predicted(predicted, "track", CORNER, "worst_level_v")
     if abs(level - LEVEL_V) > 1e-6:
         raise SwitchCheckError(f"the predicted time constant is at {level:g} V, not at the "
@@ -344,6 +427,9 @@ def predictions(cell, predicted, table, vret, vdd, hold_v):
         "ron_s2": sw.ron(table, list(cell.switches["s2"].values()), vret, vdd),
         "tau": _predicted(predicted, "track", CORNER, "tau_ns"),
         "s2_step": step,
+        "r2_low": _predicted(predicted, "fault_s1_first", CORNER, "error_low_mv"),
+        "r2_high": _predicted(predicted, "fault_s1_first", CORNER, "error_high_mv"),
+        "r2_inl": _predicted(predicted, "fault_s1_first", CORNER, "inl_mv"),
     }
 
 
@@ -372,7 +458,8 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
     guess = predictions(cell, predicted, table, vret, spec.vdd, hold_v)
 
     bench = Bench(variant, spec.vdd, vret, spec["levels.vcmr_v"], spec["track.rout_ohm"],
-                  corner.temp_c, hold_v, spec["timing.gate_edge_ps"] * 1e-3, guess["tau"])
+                  corner.temp_c, hold_v, spec["timing.gate_edge_ps"] * 1e-3, guess["tau"],
+                  ramp_levels(spec))
     run = Path(out or Path(build) / "switchcheck") / variant
     run.mkdir(parents=True, exist_ok=True)
     (run / WAVEFORM).unlink(missing_ok=True)
@@ -389,9 +476,9 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
     if status != 0:
         raise SwitchCheckError(f"{variant}: ngspice exited with {status}; see {run / 'switchcheck.log'}")
     try:
-        printed = figures(log)
+        printed = figures(log, len(bench.levels))
         time_s, dvt = waveform(run / WAVEFORM)
-        found = simulated(printed, time_s * 1e9, dvt)
+        found = simulated(printed, time_s * 1e9, dvt, bench.levels)
     except SwitchCheckError as error:
         raise SwitchCheckError(f"{variant}: {error}; see {run / 'switchcheck.log'}") from None
 
@@ -400,6 +487,8 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
         "rout_ohm": bench.rout, "hold_v": bench.hold_v, "edge_ps": bench.edge_ns * 1e3,
         "ron_at_ns": bench.ron_at_ns,
         "levels_v": {"s1": printed["track.s1_level_v"], "s2": printed["track.s2_level_v"]},
+        "ramp": {"levels_v": list(bench.levels),
+                 "errors_mv": [printed[name] for name in ramp_names(len(bench.levels))]},
         "simulated": found, "predicted": guess, "errors": errors(guess, found),
         "limits": dict(LIMITS), "ngspice_s": seconds, "deck": str(run / DECK),
     }
@@ -422,6 +511,12 @@ def report(results):
             mark = "  MISS" if abs(error) > LIMITS[figure] else ""
             lines.append(f"  {figure:8s} {result['simulated'][figure]:10.4g} {result['predicted'][figure]:10.4g}"
                          f"  {UNITS[figure]:4s} {100 * error:+7.2f}%  {100 * LIMITS[figure]:.0f}%{mark}")
+        ramp = result["ramp"]
+        lines.append(f"  R2 ramp, {len(ramp['levels_v'])} levels from {ramp['levels_v'][0]:.3f} V to "
+                     f"{ramp['levels_v'][-1]:.3f} V, error in mV:")
+        errors_mv = [f"{error:+.3f}" for error in ramp["errors_mv"]]
+        for first in range(0, len(errors_mv), 8):
+            lines.append("    " + " ".join(errors_mv[first:first + 8]))
         lines.append(f"  ngspice {result['ngspice_s']:.1f} s ({result['deck']})")
     return "\n".join(lines)
 
