@@ -15,7 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 TABLES = BUILD / "tables"
 
-SIMULATED = {"ron_s1": 515.8, "ron_s2": 226.3, "tau": 0.9435, "s2_step": 4.1}
+SIMULATED = {"ron_s1": 515.8, "ron_s2": 226.3, "tau": 0.9435, "s2_step": 4.1,
+             "r2_low": -2.187, "r2_high": -0.8378, "r2_inl": 0.2777}
+
+# inl ramp of the specification files and a bowed error on it, in mV
+LEVELS = tuple(np.linspace(0.10, 0.60, 16))
+RAMP_MV = tuple(-2.2 + 2.6 * (level - 0.10) + 1.5 * (level - 0.35) ** 2 for level in LEVELS)
 
 
 class StandInKit:
@@ -26,13 +31,14 @@ class StandInKit:
 
 
 BENCH = switchcheck.Bench("cs1p0", vdd=1.2, vret=0.3, vcmr=0.4, rout=123.0, temp_c=85.0,
-                          hold_v=0.35, edge_ns=0.1, tau_ns=0.95)
+                          hold_v=0.35, edge_ns=0.1, tau_ns=0.95, levels=LEVELS)
 
 
 def log_text(**values):
     figures = {"track.s1_v": "0.00082177", "track.s1_a": "1.59314E-06", "track.s1_level_v": "0.599589",
                "track.s2_v": "0.000354979", "track.s2_a": "1.56886E-06", "track.s2_level_v": "0.300334",
                "open.step_mv": "4.10001"}
+    figures.update({name: f"{error:.6g}" for name, error in zip(switchcheck.ramp_names(16), RAMP_MV)})
     figures.update(values)
     return "".join(f"{key} = {value}\n" for key, value in figures.items() if value is not None)
 
@@ -68,8 +74,9 @@ def test_figure_just_past_its_limit_misses(figure, sign, beyond, missed):
     assert [other for other in switchcheck.misses(found) if other != figure] == []
 
 
-def test_limits_are_ten_and_twenty_percent():
-    assert LIMITS == {"ron_s1": 0.10, "ron_s2": 0.10, "tau": 0.10, "s2_step": 0.20}
+def test_limits_are_ten_twenty_and_thirty_percent():
+    assert LIMITS == {"ron_s1": 0.10, "ron_s2": 0.10, "tau": 0.10, "s2_step": 0.20,
+                      "r2_low": 0.20, "r2_high": 0.20, "r2_inl": 0.30}
 
 
 def test_error_is_prediction_over_simulation_less_one():
@@ -94,6 +101,38 @@ def test_negative_resistance_fails(side):
     pair = [dict(SIMULATED), dict(SIMULATED)]
     pair[side == "simulated"]["ron_s1"] = -515.8
     with pytest.raises(SwitchCheckError, match="ron_s1"):
+        switchcheck.errors(*pair)
+
+
+def test_error_of_two_negative_values():
+    found = switchcheck.errors(dict(SIMULATED, r2_low=-1.443), SIMULATED)
+    assert found["r2_low"] == pytest.approx(-1.443 / -2.187 - 1)
+    assert switchcheck.misses(found) == ["r2_low"]
+
+
+@pytest.mark.parametrize("figure", ["r2_low", "r2_high"])
+@pytest.mark.parametrize("side", ["predicted", "simulated"])
+def test_ramp_error_of_opposite_sign_fails(figure, side):
+    pair = [dict(SIMULATED), dict(SIMULATED)]
+    pair[side == "simulated"][figure] = -SIMULATED[figure]
+    with pytest.raises(SwitchCheckError, match=f"{figure} .*same sign"):
+        switchcheck.errors(*pair)
+
+
+@pytest.mark.parametrize("figure", ["r2_low", "r2_high", "r2_inl"])
+@pytest.mark.parametrize("side", ["predicted", "simulated"])
+def test_ramp_figure_of_zero_fails(figure, side):
+    pair = [dict(SIMULATED), dict(SIMULATED)]
+    pair[side == "simulated"][figure] = 0.0
+    with pytest.raises(SwitchCheckError, match=figure):
+        switchcheck.errors(*pair)
+
+
+@pytest.mark.parametrize("side", ["predicted", "simulated"])
+def test_negative_inl_fails(side):
+    pair = [dict(SIMULATED), dict(SIMULATED)]
+    pair[side == "simulated"]["r2_inl"] = -0.2777
+    with pytest.raises(SwitchCheckError, match="r2_inl .*positive"):
         switchcheck.errors(*pair)
 
 
@@ -171,23 +210,103 @@ def test_response_with_nan_fails():
 
 
 # ------------------------------------------------------------------------------
+# INL of the ramp
+# ------------------------------------------------------------------------------
+# A parabola c (x - m)^2 on 16 even levels of spacing h about m is fitted by
+# the flat line at its mean, 21.25 c h^2. The ends sit at 56.25 c h^2 and the
+# two middle levels at 0.25 c h^2, so the INL is 35 c h^2, at both ends.
+SPACING = 0.5 / 15
+
+
+def test_inl_of_a_straight_line_is_zero():
+    line = [0.7 - 2.6 * level for level in LEVELS]
+    assert switchcheck.inl(LEVELS, line) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("bow", [1.5, -1.5, 40.0])
+def test_inl_of_a_bow(bow):
+    bowed = [-2.2 + 2.6 * level + bow * (level - 0.35) ** 2 for level in LEVELS]
+    assert switchcheck.inl(LEVELS, bowed) == pytest.approx(35 * abs(bow) * SPACING ** 2, rel=1e-9)
+
+
+def test_inl_of_the_test_ramp():
+    assert switchcheck.inl(LEVELS, RAMP_MV) == pytest.approx(35 * 1.5 * SPACING ** 2, rel=1e-9)
+
+
+# A spike d on one end of a line leaves d (1 - 1/n - (x - m)^2 / Sxx) there,
+# and less at every other level.
+def spike_residual(spike):
+    x = np.asarray(LEVELS)
+    return abs(spike) * (1 - 1 / x.size - (x[0] - x.mean()) ** 2 / np.sum((x - x.mean()) ** 2))
+
+
+@pytest.mark.parametrize("end", [0, -1])
+@pytest.mark.parametrize("spike", [0.3, -0.3])
+def test_inl_picks_a_spike_at_either_end(end, spike):
+    errors = [-1.0 + 2.0 * level for level in LEVELS]
+    errors[end] += spike
+    assert switchcheck.inl(LEVELS, errors) == pytest.approx(spike_residual(spike), rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.3, 0.1), (0.1, 0.3)])
+def test_inl_picks_the_larger_of_two_end_spikes(low, high):
+    # each end keeps its own spike times 1 - H of the end and the other
+    # spike times H of the pair, where H is the hat matrix of the fit
+    x = np.asarray(LEVELS)
+    sxx = np.sum((x - x.mean()) ** 2)
+    own = 1 - 1 / x.size - (x[0] - x.mean()) ** 2 / sxx
+    cross = 1 / x.size + (x[0] - x.mean()) * (x[-1] - x.mean()) / sxx
+    errors = [-1.0 + 2.0 * level for level in LEVELS]
+    errors[0] += low
+    errors[-1] -= high
+    expected = max(abs(low * own + high * cross), abs(high * own + low * cross))
+    assert switchcheck.inl(LEVELS, errors) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(0.3 * own + 0.1 * cross)
+
+
+@pytest.mark.parametrize("levels, errors, match", [
+    (LEVELS, RAMP_MV[:-1], "matching"),
+    (LEVELS[:2], RAMP_MV[:2], "three"),
+    (LEVELS, (math.nan,) + RAMP_MV[1:], "finite"),
+    (LEVELS[::-1], RAMP_MV, "rise"),
+    ((0.1,) * 16, RAMP_MV, "rise"),
+])
+def test_garbled_ramp_fails(levels, errors, match):
+    with pytest.raises(SwitchCheckError, match=match):
+        switchcheck.inl(levels, errors)
+
+
+def test_ramp_levels_of_the_specification():
+    spec = switchcheck.specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
+    assert switchcheck.ramp_levels(spec) == pytest.approx(LEVELS, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
 # deck output
 # ------------------------------------------------------------------------------
 def test_figures_are_read():
-    printed = switchcheck.figures(log_text())
+    printed = switchcheck.figures(log_text(), 16)
     assert printed["track.s1_v"] == 0.00082177 and printed["open.step_mv"] == 4.10001
+    assert printed["fault.error_00_mv"] == pytest.approx(RAMP_MV[0], rel=1e-5)
+    assert printed["fault.error_15_mv"] == pytest.approx(RAMP_MV[15], rel=1e-5)
 
 
-@pytest.mark.parametrize("name", switchcheck.PRINTED)
+@pytest.mark.parametrize("name", switchcheck.PRINTED + switchcheck.ramp_names(16))
 def test_missing_printed_figure_fails(name):
     with pytest.raises(SwitchCheckError, match=name):
-        switchcheck.figures(log_text(**{name: None}))
+        switchcheck.figures(log_text(**{name: None}), 16)
 
 
+def test_ramp_shorter_than_the_cells_fails():
+    with pytest.raises(SwitchCheckError, match="fault.error_16_mv"):
+        switchcheck.figures(log_text(), 17)
+
+
+@pytest.mark.parametrize("name", ["open.step_mv", "fault.error_09_mv"])
 @pytest.mark.parametrize("value", ["nan", "inf", "", "abc", "$&step"])
-def test_garbled_printed_figure_fails(value):
-    with pytest.raises(SwitchCheckError, match="open.step_mv"):
-        switchcheck.figures(log_text(**{"open.step_mv": value}))
+def test_garbled_printed_figure_fails(name, value):
+    with pytest.raises(SwitchCheckError, match=name):
+        switchcheck.figures(log_text(**{name: value}), 16)
 
 
 @pytest.mark.parametrize("line", [
@@ -197,7 +316,7 @@ def test_garbled_printed_figure_fails(value):
 ])
 def test_trouble_in_log_fails(line):
     with pytest.raises(SwitchCheckError):
-        switchcheck.figures(log_text() + line + "\n")
+        switchcheck.figures(log_text() + line + "\n", 16)
 
 
 def write_waveform(path, rows, header="time dvt"):
@@ -236,18 +355,27 @@ def test_garbled_waveform_fails(tmp_path, case):
 
 def test_resistance_is_voltage_over_current():
     time, values = single_pole(0.95)
-    found = switchcheck.simulated(switchcheck.figures(log_text()), time, values)
+    found = switchcheck.simulated(switchcheck.figures(log_text(), 16), time, values, LEVELS)
     assert found["ron_s1"] == pytest.approx(0.00082177 / 1.59314e-06)
     assert found["ron_s2"] == pytest.approx(0.000354979 / 1.56886e-06)
     assert found["tau"] == pytest.approx(0.95, rel=1e-4)
     assert found["s2_step"] == 4.10001
 
 
+def test_ramp_figures_are_its_ends_and_its_inl():
+    time, values = single_pole(0.95)
+    found = switchcheck.simulated(switchcheck.figures(log_text(), 16), time, values, LEVELS)
+    assert found["r2_low"] == pytest.approx(RAMP_MV[0], rel=1e-5)
+    assert found["r2_high"] == pytest.approx(RAMP_MV[-1], rel=1e-5)
+    assert found["r2_inl"] == pytest.approx(35 * 1.5 * SPACING ** 2, rel=1e-4)
+
+
 @pytest.mark.parametrize("value", ["0", "-1.59314E-06"])
 def test_current_that_is_not_positive_fails(value):
     time, values = single_pole(0.95)
     with pytest.raises(SwitchCheckError, match="S1"):
-        switchcheck.simulated(switchcheck.figures(log_text(**{"track.s1_a": value})), time, values)
+        switchcheck.simulated(switchcheck.figures(log_text(**{"track.s1_a": value}), 16),
+                              time, values, LEVELS)
 
 
 # ------------------------------------------------------------------------------
@@ -278,10 +406,24 @@ def test_deck_stimulus():
     assert "meas tran before FIND dvo AT=0.9n" in lines and "meas tran after FIND dvo AT=3.1n" in lines
 
 
+def test_deck_ramp_cells():
+    lines = switchcheck.deck(BENCH, StandInKit().model_lines("ss")).splitlines()
+    cells = [line for line in lines if line.startswith("xf")]
+    assert len(cells) == 16
+    # S2 closed, S3 and S4 open, P1 falls and P1B rises in 100 ps from 1 ns
+    assert cells[0] == "xf00 wbf00 retf00 cm cm p1f p1bf vdd 0 vdd 0 vdd 0 sca_cell"
+    assert cells[15] == "xf15 wbf15 retf15 cm cm p1f p1bf vdd 0 vdd 0 vdd 0 sca_cell"
+    assert "vp1f p1f 0 pwl(0 1.2 1n 1.2 1.1n 0)" in lines and "vp1bf p1bf 0 pwl(0 0 1n 0 1.1n 1.2)" in lines
+    assert {"vwbf00 wbf00 0 0.1", "vwbf01 wbf01 0 0.133333333", "vwbf15 wbf15 0 0.6"} <= set(lines)
+    assert {"vretf07 retf07_src 0 0.3", "rretf07 retf07_src retf07 123"} <= set(lines)
+    assert "meas tran bf15 FIND dvf15 AT=0.9n" in lines and "meas tran af15 FIND dvf15 AT=3.1n" in lines
+
+
 def test_deck_prints_every_figure():
     text = switchcheck.deck(BENCH, StandInKit().model_lines("ss"))
-    for name in switchcheck.PRINTED:
+    for name in switchcheck.PRINTED + switchcheck.ramp_names(16):
         assert f'echo "{name} = $&' in text
+    assert "fault.error_16_mv" not in text
     assert f"wrdata {switchcheck.WAVEFORM} dvt" in text
 
 
@@ -338,7 +480,8 @@ def test_stale_row_fails_the_command(tmp_path, monkeypatch, capsys):
     pending = tmp_path / "pending"
     pending.write_text("llascasizer:switch_model:cs1p0:ron_s2  listed but within the limit\n")
     result = {"variant": "cs1p0", "corner": "ss", "temp_c": 85.0, "cap": "cap_wcs", "rout_ohm": 100.0,
-              "ron_at_ns": 2.1, "levels_v": {"s1": 0.5996, "s2": 0.3003}, "simulated": SIMULATED,
+              "ron_at_ns": 2.1, "levels_v": {"s1": 0.5996, "s2": 0.3003},
+              "ramp": {"levels_v": list(LEVELS), "errors_mv": list(RAMP_MV)}, "simulated": SIMULATED,
               "predicted": SIMULATED, "errors": switchcheck.errors(SIMULATED, SIMULATED),
               "ngspice_s": 0.5, "deck": "switchcheck.sp"}
     monkeypatch.setattr(switchcheck.kitmod, "load", lambda: StandInKit())
@@ -359,7 +502,8 @@ def test_missing_sizes_fails(kit, tmp_path):
     assert not (tmp_path / "run").exists()
 
 
-def test_garbled_run_fails(kit, tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ["open.step_mv", "fault.error_07_mv"])
+def test_garbled_run_fails(kit, tmp_path, monkeypatch, name):
     # a run whose log lacks a figure, as after a failed .meas
     shutil.copytree(BUILD / "cs1p0", tmp_path / "build" / "cs1p0",
                     ignore=shutil.ignore_patterns("gds"))
@@ -367,10 +511,10 @@ def test_garbled_run_fails(kit, tmp_path, monkeypatch):
 
     def garbled(deck, folder, environment, timeout_s=None):
         status, log = real(deck, folder, environment, timeout_s)
-        return status, log.replace("open.step_mv", "open.other_mv")
+        return status, log.replace(name, "other.name")
 
     monkeypatch.setattr(switchcheck.decks, "ngspice", garbled)
-    with pytest.raises(SwitchCheckError, match="open.step_mv"):
+    with pytest.raises(SwitchCheckError, match=name):
         switchcheck.check("cs1p0", build=tmp_path / "build", out=tmp_path / "run",
                           specs=ROOT / "specs", table_dir=TABLES, kit=kit)
 
@@ -383,6 +527,8 @@ def test_switch_model_against_simulation(kit, tmp_path, capsys):
     for result in results:
         assert result["ngspice_s"] < 60
         assert abs(result["levels_v"]["s1"] - switchcheck.LEVEL_V) < 1e-3
+        assert result["ramp"]["levels_v"] == pytest.approx(LEVELS, abs=1e-12)
+        assert len(result["ramp"]["errors_mv"]) == 16
     missed = {result["variant"]: switchcheck.misses(result["errors"]) for result in results}
     unlisted, stale = switchcheck.judge(missed, switchcheck.listed(ROOT / "signoff" / "pending"))
     assert unlisted == [], f"misses not listed in signoff/pending: {unlisted}"
