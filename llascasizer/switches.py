@@ -90,6 +90,21 @@ def overlap(table, mos, vsb=0.0):
     return point["cgd"]
 
 
+def off_overlap_charge(table, mos, swing, points=24):
+    """Charge that an open device's overlap on one side couples as its gate
+    moves a further swing away from that side, in C.
+
+    The overlap shrinks as the region under it depletes, so the capacitance
+    is integrated over the swing rather than taken at zero bias.
+    """
+    if swing <= 0:
+        return 0.0
+    levels = [swing * index / points for index in range(points + 1)]
+    values = [table.lookup(mos.kind, mos.w_um, mos.l_um, 0.0, level, 0.0, mos.fingers,
+                           quantities=("cgd",))["cgd"] for level in levels]
+    return sum((values[index] + values[index + 1]) / 2 for index in range(points)) * swing / points
+
+
 def released_charge(table, mos, level, vdd):
     """Charge that leaves the channel and both overlaps as a device opens, in C.
 
@@ -99,8 +114,7 @@ def released_charge(table, mos, level, vdd):
     """
     vgs, vsb = _bias(mos.kind, level, vdd)
     point = table.lookup(mos.kind, mos.w_um, mos.l_um, vgs, 0.0, vsb, mos.fingers, quantities=("qch", "qov"))
-    beyond = vdd - vgs
-    return point["qch"] + point["qov"] + 2 * overlap(table, mos, vsb) * beyond
+    return point["qch"] + point["qov"] + 2 * off_overlap_charge(table, mos, vdd - vgs)
 
 
 def opening_step(table, devices, level, vdd, load_f, far_ohm, edge_s, near_ohm=0.0, steps=200):
@@ -119,7 +133,6 @@ def opening_step(table, devices, level, vdd, load_f, far_ohm, edge_s, near_ohm=0
     ramps = []
     for mos in devices:
         vsb = level if mos.kind == "nmos" else vdd - level
-        side = overlap(table, mos, vsb)
         charges, conductances = [], []
         for index in range(steps + 1):
             share = index / steps
@@ -130,8 +143,21 @@ def opening_step(table, devices, level, vdd, load_f, far_ohm, edge_s, near_ohm=0
                 charges.append(0.5 * (point["qch"] + point["qov"]))
                 conductances.append(point["gds"])
             else:
-                charges.append(side * vgs)
+                charges.append(None)
                 conductances.append(0.0)
+
+        # below the source the overlap alone couples, integrated along the ramp
+        off = [index for index, charge in enumerate(charges) if charge is None]
+        if off:
+            beyond = [-((vdd * (1 - index / steps) - level) if mos.kind == "nmos" else (level - vdd * index / steps))
+                      for index in off]
+            caps = [table.lookup(mos.kind, mos.w_um, mos.l_um, 0.0, swing, 0.0, mos.fingers,
+                                 quantities=("cgd",))["cgd"] for swing in [0.0] + beyond]
+            swings = [0.0] + beyond
+            total = 0.0
+            for position, index in enumerate(off):
+                total += (caps[position] + caps[position + 1]) / 2 * (swings[position + 1] - swings[position])
+                charges[index] = -total
         sign = 1.0 if mos.kind == "nmos" else -1.0
         ramps.append((sign, charges, conductances))
 

@@ -145,7 +145,17 @@ def test_device_that_never_conducts_couples_its_overlap(corner_tables):
     tt = corner_tables["tt"]
     nmos = Mos("nmos", 4.0, 1, 0.13)
     step = sw.opening_step(tt, [nmos], VDD, VDD, 1e-12, 300, 100e-12)
-    assert step == pytest.approx(-sw.overlap(tt, nmos, VDD) * VDD / 1e-12, rel=1e-6)
+    assert step == pytest.approx(-sw.off_overlap_charge(tt, nmos, VDD) / 1e-12, rel=1e-3)
+
+
+def test_off_overlap_shrinks_as_the_gate_moves_away(corner_tables):
+    ss = corner_tables["ss"]
+    for kind in ("nmos", "pmos"):
+        mos = Mos(kind, 4.8, 3, 0.13)
+        side = sw.overlap(ss, mos)
+        assert sw.off_overlap_charge(ss, mos, 0.01) == pytest.approx(side * 0.01, rel=0.01)
+        assert 0.85 * side * 1.1 < sw.off_overlap_charge(ss, mos, 1.1) < 0.95 * side * 1.1
+    assert sw.off_overlap_charge(ss, Mos("nmos", 4.8, 3, 0.13), 0.0) == 0.0
 
 
 def test_slow_edge_and_strong_drive_leave_less(corner_tables):
