@@ -11,12 +11,12 @@ Design review of the SCA channel
 
 The plan of the channel went through one design review before any design work,
 by reviewers who worked concrete cases by hand and with a few operating points.
-Each finding was fixed in the plan and no limit was eased. Almost none of the
-tests that cover the findings exist yet, so the last column gives the step of
-the order of work that adds each one. Step 1 (storage cell) is the only step
-built so far. It contains the ``sca_cell`` netlist and layout, the hand
-calculation (doc/hand_calculation.rst) and the measured simulation rate
-(doc/simulation_rate.rst).
+Each finding was fixed in the plan and no limit was eased. Most of the tests
+that cover the findings do not exist yet, so the last column gives the step of
+the order of work that adds each one. Steps 1 to 3 are built: the ``sca_cell``
+netlist and layout, the hand calculation (doc/hand_calculation.rst), the
+measured simulation rate (doc/simulation_rate.rst), the gm/ID tables
+(doc/gmid_tables.rst) and the switch sizing (doc/switch_sizing.rst).
 
 The table lists the findings with their fix and the test or run that covers
 them.
@@ -53,8 +53,12 @@ them.
        holds write.sample_delay_ns between 0.6 ns and 1.6 ns at every corner,
        and a second entry of the same patch must fail it. A pass is listed as
        a miss. S1 is never widened and no edge is slowed.
-     - Sizer prediction (3). Goal on the sample delay with the write bench
-       (4). inl bench with and without the patch (5).
+     - Sizer prediction (3), built: 0.23 mV to 0.40 mV of INL under the
+       fault at tt, ff and ss for both variants (0.045 % to 0.079 %), and
+       0.28 mV in a simulation of the cell at ss (doc/switch_sizing.rst
+       section 7). The fault is expected to pass spec:inl. Goal on the
+       sample delay with the write bench (4). inl bench with and without the
+       patch (5).
    * - R3
      - high
      - A quarter-width read pair at the same tail current loses at most 36 %
@@ -111,7 +115,11 @@ them.
        121 uS/um at 0.55 V), so S1 sized at 0.55 V is 27 % too resistive at
        the top of the range.
      - The sizer searches the worst level over the range at each corner.
-     - Switch-model test at 0.60 V at ss (3).
+     - Switch-model test at 0.60 V at ss (3), built. The sizer finds the
+       worst level of S1 at 0.60 V at every corner, and ``llascasizer
+       switchcheck`` compares Ron of S1 at 0.60 V at ss with a transient of
+       the cell (within 0.4 %). The review's figures belong to a 1 um finger,
+       for which the tables give 95.0 uS/um at 0.60 V and 132 uS/um at 0.55 V.
    * - R8
      - low
      - With a shielded bottom read bus of about 0.12 pF the reset term
@@ -266,11 +274,12 @@ and it must follow these rules:
 
 Section 4.4 of the plan should say that S1 leakage moves both plates and acts
 on the read through S2 and S4, and section 1 of doc/hand_calculation.rst now
-says so. The
-droop model of the sizer must include the reference-plate level after the
-worst fall and the S1 leakage. With the hand sizes the droop row does not pass
-under this stimulus at any corner, so S2 and S4 should be sized against it in
-step 3.
+says so. The droop model of the sizer must include the reference-plate level
+after the worst fall and the S1 leakage. With the hand sizes the droop row
+does not pass under this stimulus at any corner, so S2 and S4 were to be sized
+against it in step 3. The sizer of step 3 sizes them for Ron and charge only
+and weighs no leakage, and the tool sizes of S2 and S4 are as wide as the
+hand sizes or wider, so the droop row stays open in signoff/pending.
 
 2.2 Meaning of VREFW
 --------------------

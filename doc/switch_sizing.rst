@@ -44,13 +44,37 @@ temperatures (tt at 27 °C, ff at −20 °C, ss at 85 °C, sf and fs at 27 °C).
    =======================  =====================================================
 
 The opening step follows the charge of each device along the gate ramp. While
-a channel conducts, the charge it releases is split evenly between its ends
-and flows back through the channel towards the held side, so a strongly
-driven switch or a slow edge leaves less on the load. Once the channel is off
-only the overlap couples. The load is Cs in series with the resistance of the
-switch that holds the far plate. A fixed half share of the released charge
-predicted an INL of 0.05 mV under the fault of section 6 where a simulation
-of the cell gave 0.37 mV, and the ramp model replaced it.
+a channel conducts, the charge it releases is split evenly between its ends,
+and the channel carries current between them as their voltages part. The far
+end is the load, Cs in series with the resistance that holds the other plate,
+and the near end is held at the level through its own resistance (Rout of
+ret_buf for S2, none for S1, whose write bus is taken as ideal). Once the
+channel is off only the overlap couples, and the overlap capacitance is
+integrated over the rest of the swing, because it shrinks by about 10 % as the
+region under it depletes. A strongly driven switch or a slow edge therefore
+leaves less charge on the load than half of what it releases.
+
+The model took three attempts, each compared with the 16-cell ramp of
+section 6 (cs1p0 at ss). The table gives the error at the bottom of the range
+and the INL of the ramp.
+
+.. table::
+
+   =================================================  ============  ========
+   model                                              error 0.10 V  INL
+   =================================================  ============  ========
+   half of the released charge on the load            −3.36 mV      0.05 mV
+   gate ramp, overlap at zero bias beyond the source  −1.44 mV      0.22 mV
+   gate ramp, overlap integrated over the swing       −1.90 mV      0.23 mV
+   simulation of the cell                             −2.19 mV      0.28 mV
+   =================================================  ============  ========
+
+benches/switch/opening_ss.sp opens a 3 x 4.8 um NMOS, PMOS and transmission
+gate onto 1.1047 pF in series with 326 Ω at ss, at 0.10 V, 0.30 V and
+0.60 V. The single devices agree with the last model within 1.5 % and the
+transmission gate within 7 % (tests/test_switches.py, run of 2026-12-20).
+The remaining difference comes from the two gates of a transmission gate
+acting together while both edges run.
 
 3. Specification file
 =====================
@@ -118,7 +142,7 @@ is kept, the fewer fingers on a tie.
 ==============================
 
 The table gives the sizes of ``llascasizer size`` for both variants, each
-device with L = 0.13 um (run of 2026-12-20 on commit 14856b2).
+device with L = 0.13 um (run of 2026-12-20 on commit 1e59677).
 
 .. table::
 
@@ -146,11 +170,11 @@ worst over their range, and the S2 step is with S1 holding 0.35 V.
    ======  ===============  ======  ===============  ======  ========  ========  ========
    corner  S1               S2      S3               S4      cell τ    switch τ  S2 step
    ======  ===============  ======  ===============  ======  ========  ========  ========
-   tt      367 Ω at 0.600   188 Ω   1022 Ω at 0.676  515 Ω   0.670 ns  0.355 ns  4.42 mV
-   ff      252 Ω at 0.600   161 Ω   688 Ω at 0.690   421 Ω   0.473 ns  0.250 ns  5.16 mV
-   ss      518 Ω at 0.600   226 Ω   1473 Ω at 0.668  636 Ω   0.948 ns  0.498 ns  3.83 mV
-   sf      400 Ω at 0.600   201 Ω   986 Ω at 0.651   575 Ω   0.718 ns  0.361 ns  4.33 mV
-   fs      323 Ω at 0.600   175 Ω   1058 Ω at 0.700  459 Ω   0.612 ns  0.351 ns  4.52 mV
+   tt      367 Ω at 0.600   188 Ω   1022 Ω at 0.676  515 Ω   0.670 ns  0.355 ns  4.72 mV
+   ff      252 Ω at 0.600   161 Ω   688 Ω at 0.690   421 Ω   0.473 ns  0.250 ns  5.59 mV
+   ss      518 Ω at 0.600   226 Ω   1473 Ω at 0.668  636 Ω   0.948 ns  0.498 ns  4.05 mV
+   sf      400 Ω at 0.600   201 Ω   986 Ω at 0.651   575 Ω   0.718 ns  0.361 ns  4.59 mV
+   fs      323 Ω at 0.600   175 Ω   1058 Ω at 0.700  459 Ω   0.612 ns  0.351 ns  4.87 mV
    ======  ===============  ======  ===============  ======  ========  ========  ========
 
 The table gives the same figures for cs0p5.
@@ -160,11 +184,11 @@ The table gives the same figures for cs0p5.
    ======  ===============  ======  ===============  ======  ========  ========  ========
    corner  S1               S2      S3               S4      cell τ    switch τ  S2 step
    ======  ===============  ======  ===============  ======  ========  ========  ========
-   tt      792 Ω at 0.600   366 Ω   1236 Ω at 0.672  613 Ω   0.647 ns  0.347 ns  4.75 mV
-   ff      537 Ω at 0.600   310 Ω   829 Ω at 0.686   496 Ω   0.439 ns  0.239 ns  5.56 mV
-   ss      1128 Ω at 0.600  445 Ω   1790 Ω at 0.664  763 Ω   0.944 ns  0.496 ns  4.12 mV
-   sf      859 Ω at 0.600   396 Ω   1194 Ω at 0.647  690 Ω   0.697 ns  0.354 ns  4.65 mV
-   fs      698 Ω at 0.600   338 Ω   1280 Ω at 0.700  542 Ω   0.584 ns  0.342 ns  4.86 mV
+   tt      792 Ω at 0.600   366 Ω   1236 Ω at 0.672  613 Ω   0.647 ns  0.347 ns  4.92 mV
+   ff      537 Ω at 0.600   310 Ω   829 Ω at 0.686   496 Ω   0.439 ns  0.239 ns  5.81 mV
+   ss      1128 Ω at 0.600  445 Ω   1790 Ω at 0.664  763 Ω   0.944 ns  0.496 ns  4.23 mV
+   sf      859 Ω at 0.600   396 Ω   1194 Ω at 0.647  690 Ω   0.697 ns  0.354 ns  4.79 mV
+   fs      698 Ω at 0.600   338 Ω   1280 Ω at 0.700  542 Ω   0.584 ns  0.342 ns  5.06 mV
    ======  ===============  ======  ===============  ======  ========  ========  ========
 
 The worst level of S1 is the top of the input range at every corner, as
@@ -185,3 +209,106 @@ the larger of the two ends of the passed range.
 
 Sixteen cells put 293 fF (cs1p0) and 138 fF (cs0p5) of S1 on the write bus,
 without the wiring.
+
+6. Comparison with simulation
+=============================
+
+``llascasizer switchcheck`` simulates each sized cell at ss (85 °C, cap_wcs)
+in one ngspice run and compares the figures of sizes.json with it. The track
+part closes S1 and S2, feeds RET through Rout from 0.30 V and steps WB from
+0.59 V to 0.60 V. τ is half the time between the 1 − 1/e and 1 − e⁻³
+crossings of V(SIG) − V(REF), and Ron is the voltage across each switch over
+its current two predicted time constants after the step. The S2 part holds
+WB at 0.35 V and opens S2 with a 100 ps edge. The R2 part is a ramp of 16
+cells from 0.10 V to 0.60 V, each with S2 closed and its own RET resistor,
+in which S1 opens first. A miss fails the command unless signoff/pending
+lists it as ``llascasizer:switch_model:VARIANT:FIGURE``.
+
+The table gives the run of 2026-12-20 on commit 1e59677 (ngspice 3.5 s and
+3.0 s).
+
+.. table::
+
+   =======  ==========  ==========  ==========  =======  =====
+   figure   cs1p0 sim   cs1p0 pred  cs0p5 sim   cs0p5    limit
+                                                pred
+   =======  ==========  ==========  ==========  =======  =====
+   Ron S1   515.8 Ω     +0.36 %     1124 Ω      +0.40 %  10 %
+   Ron S2   226.3 Ω     −0.02 %     444.8 Ω     −0.02 %  10 %
+   cell τ   0.9435 ns   +0.50 %     0.9406 ns   +0.40 %  10 %
+   S2 step  4.100 mV    −1.23 %     4.321 mV    −2.07 %  20 %
+   R2 low   −2.187 mV   −13.3 %     −2.471 mV   −12.8 %  20 %
+   R2 high  −0.838 mV   −4.67 %     −1.059 mV   −3.01 %  20 %
+   R2 INL   0.278 mV    −18.1 %     0.273 mV    −14.8 %  30 %
+   =======  ==========  ==========  ==========  =======  =====
+
+The prediction columns give the error of the prediction against the
+simulation. The tests compare the model with the decks of
+doc/hand_calculation.rst as well. Ron x W of a 4 um finger agrees within 3 %
+at tt, ss and ff, the hand sizes give Ron within 3 % of the simulated cell,
+and the total charge of S2 as it opens agrees within 5 %. The S2 step of the
+hand sizes at ss agrees within 9 % at both ends of the range and with a
+500 ps edge.
+
+One time constant was also worked by hand from the simulated Ron of cs1p0 at
+ss: (515.8 Ω + 226.3 Ω + 100 Ω) x 1.1047 pF = 0.930 ns, 1.9 % under the
+predicted 0.948 ns and 1.4 % under the simulated 0.9435 ns. The prediction
+adds 16 ps for the plate capacitances, which the simulation shows as 13 ps.
+The test of the hand sizes compares the model's τ with the 0.931 ns of
+doc/hand_calculation.rst section 5 within 3 %.
+
+7. S1 opened before S2
+======================
+
+Design review R2 expects that opening S1 first, which the S1 and S2 order
+fault does, leaves the INL row passing. With S2 still closed, the charge S1
+leaves on the signal plate stays on Cs and reaches the read value. It falls
+with the level, because the NMOS of S1 carries less channel charge at the top
+of the range, and the best-fit line removes most of it. The table gives the
+predicted error at both ends of the inl ramp and the INL of the 16 levels
+(``llascasizer size``, run of 2026-12-20 on commit 1e59677).
+
+.. table::
+
+   =======  ======  ============  ============  ========  =========
+   variant  corner  error 0.10 V  error 0.60 V  INL       INL % of
+                                                          0.5 V
+   =======  ======  ============  ============  ========  =========
+   cs1p0    tt      −2.22 mV      −0.88 mV      0.298 mV  0.060 %
+   cs1p0    ff      −2.65 mV      −1.00 mV      0.383 mV  0.077 %
+   cs1p0    ss      −1.90 mV      −0.80 mV      0.227 mV  0.045 %
+   cs0p5    tt      −2.53 mV      −1.13 mV      0.306 mV  0.061 %
+   cs0p5    ff      −3.02 mV      −1.28 mV      0.396 mV  0.079 %
+   cs0p5    ss      −2.15 mV      −1.03 mV      0.232 mV  0.046 %
+   =======  ======  ============  ============  ========  =========
+
+The simulated INL at ss is 0.278 mV (cs1p0) and 0.273 mV (cs0p5), section 6.
+Every figure stays under the 0.2 % limit of the inl row, so the fault is
+expected to pass that row. The gate edges of the column driver, the write
+amplifier's output impedance and the timing of the input are not in this
+prediction.
+
+8. Runs
+=======
+
+``make sizes`` runs ``llascasizer size`` for both variants, and ``make``
+renders the netlists and layouts from the result. One variant takes 22 s to
+26 s on one core, most of it in the worst-level searches of S1 and S3
+inside the bisection. ``llascasizer switchcheck`` takes about 7 s of ngspice
+for both variants, and pytest runs it once.
+
+9. Not covered
+==============
+
+The following were not modelled or simulated here.
+
+- Rout of ret_buf, Cp + Cin of the read loop and the gate edge are figures
+  of the specification files until the blocks that set them are sized. The
+  switches must be sized again from the blocks' own figures.
+- The ss corner at −20 °C has no table, so it is not searched.
+- Each switch device takes 2 or 3 fingers. The budget of architecture
+  section 4.5 allows one finger a device, which needs finger widths up to
+  about 15 um in the tables.
+- Mismatch of the charge of S2 and S4, so the pedestal spread is not
+  predicted.
+- Leakage of the switches at 85 °C, which sets the droop row.

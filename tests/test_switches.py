@@ -2,10 +2,12 @@
 # test_switches.py: switch model against hand and simulated figures
 # ------------------------------------------------------------------------------
 import math
+import shutil
 from pathlib import Path
 
 import pytest
 
+from llascasizer import decks
 from llascasizer import sizes as sizemod
 from llascasizer import switches as sw
 from llascasizer import tables
@@ -200,3 +202,23 @@ def test_off_capacitance_is_overlap_and_junction(corner_tables):
     assert side < bus < 4 * side
     # a junction at more reverse bias holds less charge per volt
     assert sw.off_capacitance(tt, nmos, 0.6, VDD) < sw.off_capacitance(tt, nmos, 0.1, VDD)
+
+
+# ------------------------------------------------------------------------------
+# opening step against ngspice
+# ------------------------------------------------------------------------------
+def test_opening_step_against_single_devices_and_a_gate(corner_tables, kit, tmp_path):
+    # benches/switch/opening_ss.sp: 3 x 4.8 um devices onto 1.1047 pF and 326 ohm
+    shutil.copy(ROOT / "benches" / "switch" / "opening_ss.sp", tmp_path)
+    kit.place_spiceinit(tmp_path)
+    status, log = decks.ngspice("opening_ss.sp", tmp_path, kit.environment(), timeout_s=300)
+    figures, problems = decks.parse(log)
+    assert status == 0 and problems == [], problems
+
+    ss = corner_tables["ss"]
+    nmos, pmos = Mos("nmos", 4.8, 3, 0.13), Mos("pmos", 4.8, 3, 0.13)
+    for name, devices, tolerance in (("n", [nmos], 0.02), ("p", [pmos], 0.02), ("t", [nmos, pmos], 0.10)):
+        for level in (0.10, 0.30, 0.60):
+            simulated = figures[f"opening.{name}{round(level * 100):03d}_mv"]
+            model = sw.opening_step(ss, devices, level, VDD, 1.1047e-12, 326, 100e-12) * 1e3
+            assert model == pytest.approx(simulated, rel=tolerance), (name, level)
