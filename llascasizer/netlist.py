@@ -35,7 +35,7 @@ def sca_cell(cell_sizes, kit, source="build/VARIANT/sizes.json"):
         "source": source,
         "units": cell_sizes.units,
         "unit": _um(cell_sizes.unit_um),
-        "cs_ff": cell_sizes.cs_nominal_f * 1e15,
+        "cs_ff": cell_sizes.cs_f(kit) * 1e15,
         "nmos": kitmod.DEVICES["nmos"],
         "pmos": kitmod.DEVICES["pmos"],
         "cmim": kitmod.DEVICES["cmim"],

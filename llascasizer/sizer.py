@@ -39,8 +39,7 @@ class Sizer:
         self.vdd = spec.vdd
         self.unit_um = spec["cs.unit_um"]
 
-        area, fringe = kit.cmim("cap_typ")
-        unit_f = area * self.unit_um ** 2 + fringe * 4 * self.unit_um
+        unit_f = CellSizes(spec.variant, 1, self.unit_um, {}).cs_f(kit)
         self.units = max(1, round(spec["cs.value_pf"] * 1e-12 / unit_f))
         if abs(self.units * unit_f / (spec["cs.value_pf"] * 1e-12) - 1) > 0.1:
             raise SizeError(f"{spec.path}: {spec['cs.value_pf']:g} pF is not within 10 % of a whole "
@@ -56,8 +55,7 @@ class Sizer:
                 raise SizeError(f"corner {name} is at {temp_c:g} C, but the {process} table is at {table.temp_c:g} C")
             if cap not in CAP_SECTIONS:
                 raise SizeError(f"corner {name} names the capacitor corner '{cap}'")
-            area, fringe = kit.cmim(CAP_SECTIONS[cap])
-            cs_f = self.units * (area * self.unit_um ** 2 + fringe * 4 * self.unit_um)
+            cs_f = CellSizes(spec.variant, self.units, self.unit_um, {}).cs_f(kit, CAP_SECTIONS[cap])
             self.corners.append(Corner(name, process, temp_c, table, cs_f))
         self.signoff = [corner for corner in self.corners if corner.name not in EXTRA_CORNERS]
 

@@ -50,12 +50,10 @@ class CellSizes:
     unit_um: float
     switches: dict
 
-    @property
-    def cs_nominal_f(self):
-        """Nominal Cs from the kit's area and fringe terms of cap_cmim."""
-        area = self.unit_um ** 2 * 1.5e-15
-        fringe = 4 * self.unit_um * 40e-18
-        return self.units * (area + fringe)
+    def cs_f(self, kit, section="cap_typ"):
+        """Cs from the kit's area and fringe terms of cap_cmim in one corner."""
+        area, fringe = kit.cmim(section)
+        return self.units * (area * self.unit_um ** 2 + fringe * 4 * self.unit_um)
 
 
 def _number(table, key, where, kind=float):
