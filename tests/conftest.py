@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # conftest.py: shared fixtures of the llascasizer tests
 # ------------------------------------------------------------------------------
+import copy
 import math
 import os
 import tomllib
@@ -54,10 +55,8 @@ def toml_text(data):
 
 
 def edited(data, field, value):
-    """Copy of a sizes table with one dotted field set, or removed by None."""
-    data = {name: {key: (dict(item) if isinstance(item, dict) else item)
-                   for key, item in table.items()}
-            for name, table in data.items()}
+    """Copy of a parsed TOML file with one dotted field set, or removed by None."""
+    data = copy.deepcopy(data)
     *path, key = field.split(".")
     table = data
     for step in path:

@@ -10,6 +10,8 @@ import pytest
 from llascasizer import VARIANTS
 from llascasizer import spec as specmod
 
+from conftest import edited
+
 ROOT = Path(__file__).resolve().parent.parent
 SpecError = specmod.SpecError
 
@@ -36,14 +38,7 @@ def spec_case(tmp_path):
         data = tomllib.loads((ROOT / "specs" / "cs1p0.toml").read_text())
         data["limits"] = str(ROOT / data["limits"])
         if field:
-            *path, key = field.split(".")
-            table = data
-            for step in path:
-                table = table[step]
-            if value is None:
-                del table[key]
-            else:
-                table[key] = value
+            data = edited(data, field, value)
         path = tmp_path / "cs1p0.toml"
         text = spec_text(data)
         if raw:
