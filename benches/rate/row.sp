@@ -98,6 +98,18 @@ xs15 wb ret ro rb vdd 0 slot start=375n again=300n    read={never}
 * ------------------------------------------------------------------------------
 * analysis
 * ------------------------------------------------------------------------------
+* Every plate and the read output bus float at the operating point, where
+* leakage alone sets them, and the gmin steps failed for some cell sizes.
+* The nodesets start Newton near the solution and leave the solution as it is.
+.nodeset v(ro)={vcmr_v}
+.nodeset v(xs0.xcell.sig)={vret_v} v(xs0.xcell.ref)={vret_v} v(xs1.xcell.sig)={vret_v} v(xs1.xcell.ref)={vret_v}
+.nodeset v(xs2.xcell.sig)={vret_v} v(xs2.xcell.ref)={vret_v} v(xs3.xcell.sig)={vret_v} v(xs3.xcell.ref)={vret_v}
+.nodeset v(xs4.xcell.sig)={vret_v} v(xs4.xcell.ref)={vret_v} v(xs5.xcell.sig)={vret_v} v(xs5.xcell.ref)={vret_v}
+.nodeset v(xs6.xcell.sig)={vret_v} v(xs6.xcell.ref)={vret_v} v(xs7.xcell.sig)={vret_v} v(xs7.xcell.ref)={vret_v}
+.nodeset v(xs8.xcell.sig)={vret_v} v(xs8.xcell.ref)={vret_v} v(xs9.xcell.sig)={vret_v} v(xs9.xcell.ref)={vret_v}
+.nodeset v(xs10.xcell.sig)={vret_v} v(xs10.xcell.ref)={vret_v} v(xs11.xcell.sig)={vret_v} v(xs11.xcell.ref)={vret_v}
+.nodeset v(xs12.xcell.sig)={vret_v} v(xs12.xcell.ref)={vret_v} v(xs13.xcell.sig)={vret_v} v(xs13.xcell.ref)={vret_v}
+.nodeset v(xs14.xcell.sig)={vret_v} v(xs14.xcell.ref)={vret_v} v(xs15.xcell.sig)={vret_v} v(xs15.xcell.ref)={vret_v}
 .tran 5n 1.2u 0 1n
 
 .control
