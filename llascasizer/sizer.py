@@ -35,7 +35,6 @@ class Corner:
 class Sizer:
     def __init__(self, spec, kit, table_dir="build/tables"):
         self.spec = spec
-        self.kit = kit
         self.vdd = spec.vdd
         self.unit_um = spec["cs.unit_um"]
 
@@ -80,7 +79,7 @@ class Sizer:
         return corner.cs_f * cp / (corner.cs_f + cp)
 
     def candidates(self, kinds):
-        """Smallest width meeting a test for each finger count, by bisection."""
+        """Trial sizes of each finger count, narrowest finger first."""
         step = self.spec["switches.step_um"]
         least = math.ceil(sizemod.W_FINGER_MIN_UM / step - 1e-9) * step
         count = int(math.floor((self.spec["switches.max_finger_um"] - least) / step + 1e-9)) + 1
