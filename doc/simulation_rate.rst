@@ -81,6 +81,16 @@ breakpoint.
 Three runs of the cs1p0 deck made while it was written took 22.6 s to
 25.1 s on the same machine, so a single run can differ by about a third.
 
+The figures above are of the hand sizes. With the sizes of
+``llascasizer size`` (doc/switch_sizing.rst) every switch device has 2 or 3
+fingers, and the row of either variant extracts to 224 MOS instances. The
+``.ci/run`` of section 6 on 2026-12-20 measured 8.79 s per simulated us for
+cs1p0 and 8.69 s for cs0p5 with 2962 and 2961 time points, against 9.48 s and
+6.16 s for the hand sizes in the run of 2026-12-19 on the same machine. The
+row deck now sets a nodeset on every plate and on the read output bus,
+because with the new sizes the gmin steps of the cs1p0 operating point
+failed and only source stepping found it.
+
 3. Bench checks
 ===============
 
@@ -175,26 +185,29 @@ check of section 3 is outside its limit.
 6. Measured CI time
 ===================
 
-The whole ``.ci/run`` was run on 2026-12-19 on a fresh clone of commit
-172cd50, pinned to 2 cores with ``taskset -c 0,1``, with an empty HOME and
-``CI=true``. The machine was an AMD EPYC, not the one of section 2. The table
-lists the parts of the run.
+The whole ``.ci/run`` is run on a fresh clone, pinned to 2 cores with
+``taskset -c 0,1``, with an empty HOME and ``CI=true``, on an AMD EPYC, not
+the machine of section 2. The table lists the parts of two runs, one of
+commit 172cd50 on 2026-12-19 and one of commit f254588 on 2026-12-20, which
+adds the switch sizing of both variants and ``llascasizer switchcheck``.
 
 .. table::
 
-   =========================================  ===========
-   part                                       wall time
-   =========================================  ===========
-   gm/ID tables, five corners, two at a time  156.5 s
-   everything else                            108 s
-   whole ``.ci/run``                          4 min 25 s
-   =========================================  ===========
+   =========================================  ===========  ===========
+   part                                       172cd50      f254588
+   =========================================  ===========  ===========
+   gm/ID tables, five corners, two at a time  156.5 s      128.5 s
+   everything else                            108 s        182 s
+   whole ``.ci/run``                          4 min 25 s   5 min 11 s
+   =========================================  ===========  ===========
 
-The run holds the builds, pytest (393 tests), the hand and review decks, the
-rate bench and both ``signoff run`` of ``sca_cell``. The rate bench of this
-run measured 9.48 s per simulated us for cs1p0 and 6.16 s for cs0p5, with the
-two variants sharing the 2 cores. These are lower than the figures of section
-2, which were made on the other machine.
+The runs hold the builds, pytest (393 and 659 tests), the hand and review
+decks, the rate bench and both ``signoff run`` of ``sca_cell``. The rate
+bench of the first run measured 9.48 s per simulated us for cs1p0 and
+6.16 s for cs0p5 with the hand sizes, and that of the second 8.79 s and
+8.69 s with the sizes of the tool, the two variants sharing the 2 cores.
+These are lower than the figures of section 2, which were made on the other
+machine.
 
 The budgets of section 4 were set before architecture section 4.5 was
 revised. The revised budget gives one sign-off run of a variant 29 min on
