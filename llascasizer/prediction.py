@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import ToolError, decks
 from . import kit as kitmod
+from . import pending as pendingmod
 from . import tables
 
 LIMIT = 0.10
@@ -178,18 +179,8 @@ def report(found):
 
 def listed(pending):
     """Devices whose miss signoff/pending lists, from rows llascasizer:gmid_prediction:DEVICE."""
-    pending = Path(pending)
-    if not pending.is_file():
-        raise PredictionError(f"open-items list {pending} is missing")
-    names = set()
-    for line in pending.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith("llascasizer:gmid_prediction:"):
-            name = fields[0].split(":", 2)[2]
-            if not name or len(fields) < 2:
-                raise PredictionError(f"{pending}: row '{line.strip()}' needs a device name and a reason")
-            names.add(name)
-    return names
+    return {parts[0] for parts in pendingmod.rows(pending, "llascasizer:gmid_prediction:", (None,),
+                                                  "a device name", PredictionError)}
 
 
 def judge(found, listed_names, limit=LIMIT):

@@ -11,6 +11,7 @@ import numpy as np
 
 from . import VARIANTS, ToolError, decks
 from . import kit as kitmod
+from . import pending as pendingmod
 from . import netlist
 from . import sizes as sizemod
 from . import spec as specmod
@@ -368,20 +369,9 @@ def misses(found):
 
 def listed(pending):
     """(variant, figure) of every row llascasizer:switch_model:VARIANT:FIGURE."""
-    pending = Path(pending)
-    if not pending.is_file():
-        raise SwitchCheckError(f"open-items list {pending} is missing")
-    rows = set()
-    for line in pending.read_text().splitlines():
-        fields = line.split()
-        if not fields or not fields[0].startswith(PENDING_PREFIX):
-            continue
-        parts = fields[0][len(PENDING_PREFIX):].split(":")
-        if len(parts) != 2 or parts[0] not in VARIANTS or parts[1] not in FIGURES or len(fields) < 2:
-            raise SwitchCheckError(f"{pending}: row '{line.strip()}' needs a variant of "
-                                   f"{', '.join(VARIANTS)}, a figure of {', '.join(FIGURES)} and a reason")
-        rows.add((parts[0], parts[1]))
-    return rows
+    return pendingmod.rows(pending, PENDING_PREFIX, (VARIANTS, FIGURES),
+                           f"a variant of {', '.join(VARIANTS)}, a figure of {', '.join(FIGURES)}",
+                           SwitchCheckError)
 
 
 def judge(missed, rows):
