@@ -39,7 +39,7 @@ temperatures (tt at 27 °C, ff at −20 °C, ss at 85 °C, sf and fs at 27 °C).
    bus capacitance          Cdd of the open device with the passed level across
                             it, overlap and junction included
    released charge          channel and overlap charge at the on bias, and the
-                            overlap times the rest of the gate swing
+                            overlap integrated over the rest of the gate swing
    opening step             gate ramp rail to rail in the specified edge time
    =======================  =====================================================
 
@@ -122,14 +122,14 @@ ss, cap_bcs at ff, cap_typ elsewhere).
 
 .. table::
 
-   ======  ==============================================================  ===============
-   switch  rule                                                            least of
-   ======  ==============================================================  ===============
-   S2      Ron(S2) x Cs ≤ s2_share x τ at VRET                             released charge
-   S4      Ron(S4) x Cser ≤ s4_share x switch τ at VCMR                    released charge
-   S3      (Ron(S3) + Ron(S4)) x Cser ≤ switch τ at the worst output level gate width
-   S1      cell τ ≤ (1 − margin) x τ at the worst input level              gate width
-   ======  ==============================================================  ===============
+   ======  ===============================================================  ===============
+   switch  rule                                                             least of
+   ======  ===============================================================  ===============
+   S2      Ron(S2) x Cs ≤ s2_share x τ at VRET                              released charge
+   S4      Ron(S4) x Cser ≤ s4_share x switch τ at VCMR                     released charge
+   S3      (Ron(S3) + Ron(S4)) x Cser ≤ switch τ at the worst output level  gate width
+   S1      cell τ ≤ (1 − margin) x τ at the worst input level               gate width
+   ======  ===============================================================  ===============
 
 Cser is Cs Cp / (Cs + Cp). The cell time constant is
 (Ron1 + Ron2 + Rout) x Cs, with the plate capacitance of the open S3 and S4
@@ -158,8 +158,8 @@ device with L = 0.13 um (run of 2026-12-20 on commit 1e59677).
 
 S2 and S4 take two or three narrow fingers, because PSP gives a
 multi-finger device less overlap per width, so the same Ron releases less
-charge. One finger that meets the same rule releases 6 % to 8 % more charge
-at tt (S2 of cs1p0, 6.05 um, 10.47 fC against 9.65 fC).
+charge. One finger that meets the same rule releases 6 % to 9 % more charge
+at tt (S2 of cs1p0, 6.05 um, 10.44 fC against 9.62 fC).
 
 The table gives the predicted figures of cs1p0 at each corner (same run).
 Ron of S1 and S3 is at the worst level shown, the time constants are the
