@@ -281,11 +281,12 @@ spread depends on the mismatch of S2, which was not simulated.
 =======
 
 Every figure above comes from one invocation of benches/hand/run on
-2026-12-19. The script renders both cell netlists with
-``python3 -m llascasizer netlist``, and ``llascasizer decks`` copies the decks
-and the kit's .spiceinit to build/hand/, runs each deck with ``ngspice -b``
-and one thread, at most two at a time, and collects the ``name = value``
-lines in build/hand/figures.txt. It exits non-zero when ngspice fails, when
+2026-12-19. The script renders both cell netlists from specs/hand/ into
+build/hand/ with ``python3 -m llascasizer netlist --sizes``, and
+``llascasizer decks`` copies the decks and the kit's .spiceinit to
+build/hand/, runs each deck with ``ngspice -b`` and one thread, at most two
+at a time, and collects the ``name = value`` lines in
+build/hand/figures.txt. It exits non-zero when ngspice fails, when
 the log holds an error, a failed measure or an ignored line, or when a
 figure is missing or not a finite number.
 
