@@ -105,6 +105,8 @@ def test_hand_sizes_against_the_simulated_cell(corner_tables):
     assert sw.worst_level(lambda v: sw.ron(ss, s1, v, VDD), 0.10, 0.60, 0.005)[1] == pytest.approx(495, rel=0.03)
     assert sw.ron(ss, [cell.switches["s2"]["nmos"]], 0.30, VDD) == pytest.approx(248, rel=0.03)
     assert sw.ron(ss, [cell.switches["s4"]["nmos"]], 0.40, VDD) == pytest.approx(589, rel=0.03)
+    s3 = list(cell.switches["s3"].values())
+    assert sw.worst_level(lambda v: sw.ron(ss, s3, v, VDD), 0.20, 0.70, 0.005)[1] == pytest.approx(1450, rel=0.03)
 
 
 # ------------------------------------------------------------------------------
@@ -222,3 +224,33 @@ def test_opening_step_against_single_devices_and_a_gate(corner_tables, kit, tmp_
             simulated = figures[f"opening.{name}{round(level * 100):03d}_mv"]
             model = sw.opening_step(ss, devices, level, VDD, 1.1047e-12, 326, 100e-12) * 1e3
             assert model == pytest.approx(simulated, rel=tolerance), (name, level)
+
+
+# ------------------------------------------------------------------------------
+# bus capacitance against an AC run of the sized cell
+# ------------------------------------------------------------------------------
+def test_write_bus_capacitance_of_s1_against_ac(corner_tables, kit, tmp_path):
+    # every switch open, WB at two levels, C from the current at 1 MHz
+    cell = sizemod.read("cs1p0", ROOT / "build" / "cs1p0" / "sizes.json")
+    shutil.copy(ROOT / "build" / "cs1p0" / "sca_cell.spice", tmp_path)
+    lines = ["bus: write-bus capacitance of the open S1, cs1p0 at ss", *kit.model_lines("ss"), ".temp 85",
+             ".include sca_cell.spice", "vdd vdd 0 1.2", "vcm cm 0 0.4", "vret ret 0 0.3"]
+    for name, level in (("lo", 0.10), ("hi", 0.60)):
+        lines += [f"v{name} wb{name} 0 dc {level} ac 1",
+                  f"x{name} wb{name} ret cm cm 0 vdd 0 0 vdd 0 vdd 0 sca_cell"]
+    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    for name in ("lo", "hi"):
+        lines += [f"let c{name} = -imag(i(v{name})) / (2 * pi * 1e6) * 1e15",
+                  f'echo "bus.{name}_ff = $&c{name}"']
+    lines += [".endc", ".end"]
+    (tmp_path / "bus.sp").write_text("\n".join(lines) + "\n")
+    kit.place_spiceinit(tmp_path)
+    status, log = decks.ngspice("bus.sp", tmp_path, kit.environment(), timeout_s=300)
+    figures, problems = decks.parse(log)
+    assert status == 0 and problems == [], problems
+
+    ss = corner_tables["ss"]
+    s1 = list(cell.switches["s1"].values())
+    for name, level in (("lo", 0.10), ("hi", 0.60)):
+        model = sum(sw.off_capacitance(ss, mos, level, VDD) for mos in s1) * 1e15
+        assert model == pytest.approx(figures[f"bus.{name}_ff"], rel=0.10), name
