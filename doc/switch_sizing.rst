@@ -245,8 +245,11 @@ The table gives the run of 2026-12-20 on commit 1e59677 (ngspice 3.5 s and
 The prediction columns give the error of the prediction against the
 simulation. The tests compare the model with the decks of
 doc/hand_calculation.rst as well. Ron x W of a 4 um finger agrees within 3 %
-at tt, ss and ff, the hand sizes give Ron within 3 % of the simulated cell,
-and the total charge of S2 as it opens agrees within 5 %. The S2 step of the
+at tt, ss and ff, the hand sizes give Ron of all four switches within 3 % of
+the simulated cell, and the total charge of S2 as it opens agrees within 5 %.
+The write-bus capacitance of the open S1 of cs1p0 at ss, 18.32 fF at 0.10 V
+and 18.11 fF at 0.60 V, agrees with an AC run of the cell to 0.01 %
+(tests/test_switches.py, run of 2026-12-20). The S2 step of the
 hand sizes at ss agrees within 9 % at both ends of the range and with a
 500 ps edge.
 
