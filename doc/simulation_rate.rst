@@ -84,9 +84,11 @@ Three runs of the cs1p0 deck made while it was written took 22.6 s to
 The figures above are of the hand sizes. With the sizes of
 ``llascasizer size`` (doc/switch_sizing.rst) every switch device has 2 or 3
 fingers, and the row of either variant extracts to 224 MOS instances. The
-``.ci/run`` of section 6 on 2026-12-20 measured 8.79 s per simulated us for
-cs1p0 and 8.69 s for cs0p5 with 2962 and 2961 time points, against 9.48 s and
-6.16 s for the hand sizes in the run of 2026-12-19 on the same machine. The
+``.ci/run`` of section 6 on 2026-12-20 (commit f254588) measured 8.79 s per
+simulated us for cs1p0 and 8.69 s for cs0p5 with 2962 and 2961 time points,
+against 9.48 s and 6.16 s for the hand sizes in the run of 2026-12-19 on the
+same machine. The run of commit 4c46c02 measured 10.62 s and 11.00 s for the
+same row, so runs on this machine differ by about a fifth. The
 row deck now sets a nodeset on every plate and on the read output bus,
 because with the new sizes the gmin steps of the cs1p0 operating point
 failed and only source stepping found it.
@@ -187,21 +189,22 @@ check of section 3 is outside its limit.
 
 The whole ``.ci/run`` is run on a fresh clone, pinned to 2 cores with
 ``taskset -c 0,1``, with an empty HOME and ``CI=true``, on an AMD EPYC, not
-the machine of section 2. The table lists the parts of two runs, one of
-commit 172cd50 on 2026-12-19 and one of commit f254588 on 2026-12-20, which
-adds the switch sizing of both variants and ``llascasizer switchcheck``.
+the machine of section 2. The table lists the parts of three runs, one of
+commit 172cd50 on 2026-12-19 and two on 2026-12-20, of commits f254588 and
+4c46c02, which add the switch sizing of both variants and ``llascasizer
+switchcheck``.
 
 .. table::
 
-   =========================================  ===========  ===========
-   part                                       172cd50      f254588
-   =========================================  ===========  ===========
-   gm/ID tables, five corners, two at a time  156.5 s      128.5 s
-   everything else                            108 s        182 s
-   whole ``.ci/run``                          4 min 25 s   5 min 11 s
-   =========================================  ===========  ===========
+   =========================================  ===========  ===========  ===========
+   part                                       172cd50      f254588      4c46c02
+   =========================================  ===========  ===========  ===========
+   gm/ID tables, five corners, two at a time  156.5 s      128.5 s      143.6 s
+   everything else                            108 s        182 s        215 s
+   whole ``.ci/run``                          4 min 25 s   5 min 11 s   5 min 59 s
+   =========================================  ===========  ===========  ===========
 
-The runs hold the builds, pytest (393 and 659 tests), the hand and review
+The runs hold the builds, pytest (393, 659 and 667 tests), the hand and review
 decks, the rate bench and both ``signoff run`` of ``sca_cell``. The rate
 bench of the first run measured 9.48 s per simulated us for cs1p0 and
 6.16 s for cs0p5 with the hand sizes, and that of the second 8.79 s and
