@@ -7,8 +7,6 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import kit as kitmod
 from . import sizes as sizemod
 from . import spec as specmod
@@ -240,19 +238,16 @@ class Sizer:
         read value. The written levels are the ramp of the inl bench, one a
         cell, and the write bus is taken as an ideal source.
         """
-        in_low, in_high = self.spec.vin_range
         vret = self.spec["levels.vret_v"]
         edge = self.spec["timing.gate_edge_ps"] * 1e-12
         far = sw.ron(corner.table, s2, vret, self.vdd) + self.spec["track.rout_ohm"]
-        levels = np.linspace(in_low, in_high, self.spec["cells"])
+        levels = self.spec.ramp_levels
         errors = []
         for level in levels:
             load = corner.cs_f + self.off_capacitance(list(s1) + list(s3), corner, level)
             errors.append(sw.opening_step(corner.table, s1, level, self.vdd, load, far, edge))
-        errors = np.array(errors)
-        slope, offset = np.polyfit(levels, errors, 1)
-        inl = float(np.max(np.abs(errors - (slope * levels + offset))))
-        return {"error_low_mv": float(errors[0]) * 1e3, "error_high_mv": float(errors[-1]) * 1e3,
+        inl = sw.inl(levels, errors)
+        return {"error_low_mv": errors[0] * 1e3, "error_high_mv": errors[-1] * 1e3,
                 "inl_mv": inl * 1e3, "inl_pct": inl / self.spec.params["range_v"] * 100}
 
 

@@ -75,6 +75,13 @@ class Spec:
         return low, low + self.params["range_v"]
 
     @property
+    def ramp_levels(self):
+        """Levels of the inl ramp, one a cell."""
+        low, high = self.vin_range
+        return tuple(low + (high - low) * index / (self.values["cells"] - 1)
+                     for index in range(self.values["cells"]))
+
+    @property
     def vout_range(self):
         shift = self.values["levels.vcmr_v"] - self.values["levels.vret_v"]
         low, high = self.vin_range

@@ -299,25 +299,6 @@ def time_constant(time, values, start, final, after=None):
     return tau
 
 
-def inl(levels, errors):
-    """Largest distance of the errors from their best-fit line, in their unit."""
-    levels, errors = np.asarray(levels, dtype=float), np.asarray(errors, dtype=float)
-    if levels.ndim != 1 or levels.shape != errors.shape or levels.size < 3:
-        raise SwitchCheckError("the ramp needs matching level and error lists of three values or more")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(errors))):
-        raise SwitchCheckError("the ramp holds a value that is not a finite number")
-    if not np.all(np.diff(levels) > 0):
-        raise SwitchCheckError("the levels of the ramp do not rise")
-    slope, offset = np.polyfit(levels, errors, 1)
-    return float(np.max(np.abs(errors - (slope * levels + offset))))
-
-
-def ramp_levels(spec):
-    """Levels of the inl ramp, one a cell, as the sizer takes them."""
-    low, high = spec.vin_range
-    return tuple(float(level) for level in np.linspace(low, high, spec["cells"]))
-
-
 def simulated(printed, time_ns, dvt, levels):
     """Ron of S1 and S2, tau, the S2 step and the R2 ramp figures from one
     run's figures and waveform."""
@@ -334,7 +315,10 @@ def simulated(printed, time_ns, dvt, levels):
 
     ramp = [printed[name] for name in ramp_names(len(levels))]
     found["r2_low"], found["r2_high"] = ramp[0], ramp[-1]
-    found["r2_inl"] = inl(levels, ramp)
+    try:
+        found["r2_inl"] = sw.inl(levels, ramp)
+    except sw.SwitchError as error:
+        raise SwitchCheckError(str(error)) from None
     return found
 
 
@@ -449,7 +433,7 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
 
     bench = Bench(variant, spec.vdd, vret, spec["levels.vcmr_v"], spec["track.rout_ohm"],
                   corner.temp_c, hold_v, spec["timing.gate_edge_ps"] * 1e-3, guess["tau"],
-                  ramp_levels(spec))
+                  spec.ramp_levels)
     run = Path(out or Path(build) / "switchcheck") / variant
     run.mkdir(parents=True, exist_ok=True)
     (run / WAVEFORM).unlink(missing_ok=True)

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 import math
 
+import numpy as np
+
 from . import ToolError
 
 
@@ -172,3 +174,16 @@ def opening_step(table, devices, level, vdd, load_f, far_ohm, edge_s, near_ohm=0
         channel = conductance * ((near_ohm - far_ohm) * released - step) / (1 + conductance * (near_ohm + far_ohm))
         step += (released + channel) * dt / load_f
     return step
+
+
+def inl(levels, errors):
+    """Largest distance of the errors from their best-fit line, in their unit."""
+    levels, errors = np.asarray(levels, dtype=float), np.asarray(errors, dtype=float)
+    if levels.ndim != 1 or levels.shape != errors.shape or levels.size < 3:
+        raise SwitchError("the ramp needs matching level and error lists of three values or more")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(errors))):
+        raise SwitchError("the ramp holds a value that is not a finite number")
+    if not np.all(np.diff(levels) > 0):
+        raise SwitchError("the levels of the ramp do not rise")
+    slope, offset = np.polyfit(levels, errors, 1)
+    return float(np.max(np.abs(errors - (slope * levels + offset))))

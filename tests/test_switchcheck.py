@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from llascasizer import ToolError, switchcheck
+from llascasizer import switches as sw
 from llascasizer.switchcheck import LIMITS, SwitchCheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -220,17 +221,17 @@ SPACING = 0.5 / 15
 
 def test_inl_of_a_straight_line_is_zero():
     line = [0.7 - 2.6 * level for level in LEVELS]
-    assert switchcheck.inl(LEVELS, line) == pytest.approx(0.0, abs=1e-12)
+    assert sw.inl(LEVELS, line) == pytest.approx(0.0, abs=1e-12)
 
 
 @pytest.mark.parametrize("bow", [1.5, -1.5, 40.0])
 def test_inl_of_a_bow(bow):
     bowed = [-2.2 + 2.6 * level + bow * (level - 0.35) ** 2 for level in LEVELS]
-    assert switchcheck.inl(LEVELS, bowed) == pytest.approx(35 * abs(bow) * SPACING ** 2, rel=1e-9)
+    assert sw.inl(LEVELS, bowed) == pytest.approx(35 * abs(bow) * SPACING ** 2, rel=1e-9)
 
 
 def test_inl_of_the_test_ramp():
-    assert switchcheck.inl(LEVELS, RAMP_MV) == pytest.approx(35 * 1.5 * SPACING ** 2, rel=1e-9)
+    assert sw.inl(LEVELS, RAMP_MV) == pytest.approx(35 * 1.5 * SPACING ** 2, rel=1e-9)
 
 
 # A spike d on one end of a line leaves d (1 - 1/n - (x - m)^2 / Sxx) there,
@@ -245,7 +246,7 @@ def spike_residual(spike):
 def test_inl_picks_a_spike_at_either_end(end, spike):
     errors = [-1.0 + 2.0 * level for level in LEVELS]
     errors[end] += spike
-    assert switchcheck.inl(LEVELS, errors) == pytest.approx(spike_residual(spike), rel=1e-9)
+    assert sw.inl(LEVELS, errors) == pytest.approx(spike_residual(spike), rel=1e-9)
 
 
 @pytest.mark.parametrize("low, high", [(0.3, 0.1), (0.1, 0.3)])
@@ -260,7 +261,7 @@ def test_inl_picks_the_larger_of_two_end_spikes(low, high):
     errors[0] += low
     errors[-1] -= high
     expected = max(abs(low * own + high * cross), abs(high * own + low * cross))
-    assert switchcheck.inl(LEVELS, errors) == pytest.approx(expected, rel=1e-9)
+    assert sw.inl(LEVELS, errors) == pytest.approx(expected, rel=1e-9)
     assert expected == pytest.approx(0.3 * own + 0.1 * cross)
 
 
@@ -272,13 +273,13 @@ def test_inl_picks_the_larger_of_two_end_spikes(low, high):
     ((0.1,) * 16, RAMP_MV, "rise"),
 ])
 def test_garbled_ramp_fails(levels, errors, match):
-    with pytest.raises(SwitchCheckError, match=match):
-        switchcheck.inl(levels, errors)
+    with pytest.raises(sw.SwitchError, match=match):
+        sw.inl(levels, errors)
 
 
 def test_ramp_levels_of_the_specification():
     spec = switchcheck.specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
-    assert switchcheck.ramp_levels(spec) == pytest.approx(LEVELS, abs=1e-12)
+    assert spec.ramp_levels == pytest.approx(LEVELS, abs=1e-12)
 
 
 # ------------------------------------------------------------------------------
