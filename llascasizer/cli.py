@@ -34,6 +34,7 @@ PROGRAMS = {
     "prediction": ("prediction", "compares the gm/ID lookups with fresh operating points"),
     "switchcheck": ("switchcheck", "compares the switch model with a simulation of the cell at ss"),
     "plot": ("plots", "[--corner C] OUT.png plots the gm/ID tables"),
+    "loopgain": ("loopgain", "FILE --name NAME prints the phase margin of a loop-gain run"),
 }
 
 
