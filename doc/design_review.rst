@@ -16,7 +16,9 @@ that cover the findings do not exist yet, so the last column gives the step of
 the order of work that adds each one. Steps 1 to 3 are built: the ``sca_cell``
 netlist and layout, the hand calculation (doc/hand_calculation.rst), the
 measured simulation rate (doc/simulation_rate.rst), the gm/ID tables
-(doc/gmid_tables.rst) and the switch sizing (doc/switch_sizing.rst).
+(doc/gmid_tables.rst) and the switch sizing (doc/switch_sizing.rst). Step 4,
+the write amplifier and the return-bus follower with the write bench, is in
+progress.
 
 The table lists the findings with their fix and the test or run that covers
 them.
@@ -140,14 +142,51 @@ them.
 2. Second review
 ================
 
-A second review of the plan was filed as an issue. It raised the two cases
-below from hand reasoning, without simulation. Each case was run here on the
-shortest bench that shows it, with the cs1p0 cell rendered from
-specs/hand/cs1p0.toml. Its switches were S1 and S3 transmission gates of
-15 um and 7 um, S2 of 6 um in 2 fingers (XM2) and S4 of 3.7 um, all at
-L = 0.13 um. The decks are in benches/review/ and ``benches/review/run``
-renders the cell, copies the decks into build/review/ and runs them. Every
-figure in this section comes from that command, run on 2026-12-19.
+A second review of the plan was filed as an issue. It raised two cases from
+hand reasoning, without simulation. The table lists them as C1 and C2 in the
+form of section 1. C1 is treated below as case 2.1 and C2 as case 2.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by (step)
+   * - C1
+     - medium
+     - A cell samples 0.60 V while the input falls 0.5 V in 3 ns, so both
+       plates fall before S1 opens. The reference plate ends near VSS with
+       0.30 V across S2. The planned droop bench held a quiet level and would
+       not see this. With the hand sizes the case gave 0.59 mV at ss,
+       2.83 mV at tt and 6.35 mV at ff, all at 85 °C, against 0.1 mV.
+     - Section 4.4 of the plan is corrected. S1 leakage moves both plates
+       and so sets the S2 and S4 leakage. The droop bench uses the falling
+       input and writes into other cells during the hold.
+     - Review decks (1), built: hold_ss85.sp, hold_tt85.sp and hold_ff85.sp
+       in benches/review/ (section 2.1). droop bench (12).
+   * - C2
+     - medium
+     - VREFW stood both for the return-bus level and for the gate of a
+       flipped follower, whose VGS spans 423 mV to 494 mV over the corners.
+       A fixed VREFW then moves VRET by about ±35 mV, and every row that
+       removes an offset still passes.
+     - VREFW is 0.30 V and ret_buf has unity gain. VRET must equal VREFW
+       within 10 mV at every corner, and a goal holds write.vret_mv. No bench
+       trims VREFW.
+     - write bench with the goal on write.vret_mv (4), in progress. The goal
+       and the bench are added in step 4, and their figures are entered in
+       section 2.2 once the write bench runs.
+
+Each case was run here on the shortest bench that shows it, with the cs1p0
+cell rendered from specs/hand/cs1p0.toml. Its switches were S1 and S3
+transmission gates of 15 um and 7 um, S2 of 6 um in 2 fingers (XM2) and S4 of
+3.7 um, all at L = 0.13 um. The decks are in benches/review/ and
+``benches/review/run`` renders the cell, copies the decks into build/review/
+and runs them. Every figure in this section comes from that command, run on
+2026-12-19.
 
 The status of each case is one of: fixed, already handled, not built yet,
 still open, or wrong.
@@ -329,3 +368,111 @@ The status is not built yet. ret_buf and the write bench are added in step
   it.
 
 The level table of the plan should list VREFW = 0.30 V beside VRET.
+
+3. Review of the revised simulation budget
+==========================================
+
+The rate measured in step 1 showed that the simulation budget of section 4.5
+of the plan did not close. Sections 2.3, 3, 4.4, 4.5, 7.1, 7.4 and 7.5 of the
+plan were revised and then reviewed once more, by one reviewer who had only
+the requirements and the plan. The reviewer recomputed the budget and ran a
+few small ngspice decks. Each finding was fixed in the plan and no limit was
+eased.
+
+The table lists the findings with their fix and the step whose test or run
+covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by (step)
+   * - B1
+     - high
+     - The time table priced one reference for each settling bench, although
+       the write and read benches step in both directions. It priced the
+       droop and PSRR benches as quiet, although both write, and charged
+       cs0p5 0.8 of the cost of cs1p0, although both variants extract to the
+       same instance count once every switch is one finger. Priced as
+       written, CI needed about 70 min on 2 cores.
+     - The table is restated with two quiet references for each settling
+       bench (TMAX 10 ns once the step has settled), clocked droop and PSRR
+       benches, equal variants, 12 instances for each column driver and
+       noise reads of 50 ns. The restated estimate is 66 min on 2 cores
+       against 60 min, and it stays in signoff/pending with its figure until
+       a measured run closes it.
+     - CI wall time on 2 cores under ``taskset`` after each step that adds
+       simulation, built. Section 6 of doc/simulation_rate.rst gives the
+       whole ``.ci/run`` of commits 172cd50, f254588 and 4c46c02, still
+       without the channel, as 4 min 25 s, 5 min 11 s and 5 min 59 s. The
+       CI-time row of signoff/pending keeps the budget open, with one
+       sign-off run of the channel estimated at 70.6 min at the row rate
+       against 29 min. Rate of the channel with its column drivers (5).
+   * - B2
+     - high
+     - Every step of a trnoise source is a breakpoint. On a clocked cell row
+       a step of 0.25 ns gave 7.7 times the points of the clocked run, and a
+       check counted 1,762 points in 1 us without the source and 19,976 with
+       it. Steps at round values that fell on gate edges stopped ngspice with
+       a time step too small, and a step of twice the track time constant
+       reproduced only 0.46 of the ``.noise`` variance.
+     - Each sampled noise term is a single trnoise source that steps once a
+       write period, which the track network passes whole, with its rms taken
+       from ``.noise``. No step falls on a clock edge, and the noise bench is
+       priced from a measured run.
+     - Static trnoise against ``.noise`` within 10 %, and every noise deck
+       run once through a full write and read at every corner (10), not
+       built.
+   * - B3
+     - medium
+     - While the schematic rows stay outside CI, a row before extraction can
+       regress without failing any landing.
+     - Not adopted as a CI gate, because the schematic runs would add about
+       40 min on 2 cores. ``make characterise`` runs them at three corners,
+       fails on a miss that signoff/pending does not list and names its run
+       in the datasheet. It is run in every issue that changes a circuit.
+     - ``make characterise`` (9), not built. Nothing runs the schematic rows
+       yet, and signoff/pending lists them as an open item
+       (``llascasizer:bench:schematic_rows``).
+   * - B4
+     - medium
+     - Section 7.5 of the plan counted on a locked pending row
+       ``llascasizer:*`` that the lock did not hold. The project had
+       therefore marked all 48 of its own rows 'tool:', and signoff printed
+       them as faults of signoff itself.
+     - The locked list now holds ``llascasizer:*``, and 'tool:' is kept for
+       faults of signoff.
+     - ``signoff lock`` with the marks dropped (4), done. On 2026-12-20
+       ``grep -c 'tool:' signoff/pending`` gave 0, and ``signoff lock``
+       printed LOCK PASS with 0 of 1 locked files missing or changed and
+       0 pending rows off the locked list.
+   * - B5
+     - medium
+     - The droop bench read the held cell right after the write and again
+       after the hold. The first read left the reference plate near 0.32 V,
+       far from the level at which S2 and S4 leak, so the figure hardly moved
+       with the hold (0.01 mV between 0.3 us and 2.5 us) and measured the
+       read injection instead. It overstated ss by 4.6 times and understated
+       ff by 42 %.
+     - Three cells hold the same sample and each is read once, the first
+       right after the writes, the second after 0.5 us and the third after
+       2.5 us. A quiet case is run as well, and the worse figure counts.
+     - droop bench at two hold times (12), not built.
+
+The reviewer also checked the following points and found no fault:
+
+* VREFW of 0.30 V into a unity-gain buffer with a PMOS input leaves at least
+  0.36 V for the tail and 0.39 V across the pair at every corner.
+* The pedestal read of 50 ns leaves 0.24 mV unsettled, which is common to
+  every cell within about 1 uV.
+* Seeding the pattern bench by ``.ic`` changes the reconnection charge by 1 %
+  to 2 %.
+* A single S1 finger of 15 um fits beside the array of 41 um.
+
+One point is not confirmed. Under a layout fault a bench probes only nets
+that are labelled in the top cell, and the write bench reads the gates of S1
+and S2 for write.sample_delay_ns.
