@@ -44,7 +44,7 @@ class Sizer:
 
         # sign-off corners at their limits-file temperatures, then the skewed ones
         wanted = [(corner.name, corner.process, corner.temp_c, corner.cap) for corner in spec.corners]
-        wanted += [(name, name, tablemod.CORNERS[name], "typ") for name in EXTRA_CORNERS]
+        wanted += [(name, name, tablemod.CORNERS[name].temp_c, "typ") for name in EXTRA_CORNERS]
         self.corners = []
         for name, process, temp_c, cap in wanted:
             table = tablemod.load(process, table_dir, kit)

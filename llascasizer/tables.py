@@ -16,11 +16,28 @@ import numpy as np
 from . import ToolError, decks
 from . import kit as kitmod
 
-FORMAT = 1
+FORMAT = 2
 KINDS = ("nmos", "pmos")
 
-# sign-off temperature of each process, 27 C for the skewed ones
-CORNERS = {"tt": 27.0, "ss": 85.0, "ff": -20.0, "sf": 27.0, "fs": 27.0}
+
+@dataclass(frozen=True)
+class Corner:
+    """One table: its name, the process section of cornerMOSlv and a temperature."""
+    name: str
+    process: str
+    temp_c: float
+
+
+# Each process at its sign-off temperature, 27 C for the skewed ones, and
+# ss once more at the cold end for the VDS - VDSsat margin of the write path.
+CORNERS = {corner.name: corner for corner in (
+    Corner("tt",      "tt",  27.0),
+    Corner("ss",      "ss",  85.0),
+    Corner("ff",      "ff", -20.0),
+    Corner("sf",      "sf",  27.0),
+    Corner("fs",      "fs",  27.0),
+    Corner("ss_cold", "ss", -20.0),
+)}
 
 
 def _steps(start, stop, step):
@@ -42,7 +59,7 @@ GRID = {
     "vgs":   _steps(0.0, 1.2, 0.025),
 }
 
-# stored quantities, each per um of gate width
+# stored quantities, per um of gate width except the voltages
 QUANTITIES = {
     "id":  "drain current, A/um",
     "gm":  "transconductance, S/um",
@@ -53,7 +70,9 @@ QUANTITIES = {
     "qch": "channel charge into drain and source as the gate rises from 0 V, C/um",
     "sid": "thermal drain noise current density, A^2/Hz/um",
     "sfl": "flicker drain noise current density at 1 Hz, A^2/Hz/um",
+    "vdss": "drain saturation voltage, V",
 }
+VOLTAGES = ("vdss",)
 
 # Overlap and drain junction, per width, of one finger and of two fingers
 # at the shortest L. PSP gives a multi-finger device less overlap per width
@@ -73,7 +92,7 @@ FINGER_AXES = ("wf_um", "vsb", "vds", "vgs")
 
 # operating-point values read from the PSP instance of each device
 SAVED = ("ids", "gm", "gds", "cgg", "cgd", "cdd", "cdg", "csg",
-         "cgsol", "cgdol", "cjd", "sid", "sfl")
+         "cgsol", "cgdol", "cjd", "sid", "sfl", "vdss")
 PAIR_SAVED = ("cgsol", "cgdol", "cjd")
 
 MODEL_FILES = ("libs.tech/ngspice/models/cornerMOSlv.lib",
@@ -115,15 +134,20 @@ def probe(kind, name, value):
     return f"@n.{name}.n{kitmod.DEVICES[kind]}[{value}]"
 
 
+def corner_of(name):
+    if name not in CORNERS:
+        raise TableError(f"no table corner '{name}': the corners are {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
 def deck(corner, kit):
     """ngspice deck that sweeps every device of the grid at one corner."""
-    if corner not in CORNERS:
-        raise TableError(f"no table corner '{corner}': the corners are {', '.join(CORNERS)}")
+    chosen = corner_of(corner)
     vgs = GRID["vgs"]
     lines = [
         f"gm/ID tables, {corner}",
-        kit.model_lines(corner)[0],
-        f".temp {CORNERS[corner]:g}",
+        kit.model_lines(chosen.process)[0],
+        f".temp {chosen.temp_c:g}",
         "",
         "* nmos terminals; the pmos ones mirror them below ground",
         "vgn gn 0 0",
@@ -229,6 +253,7 @@ def _quantities(get):
         "qch": _rising(get("cdg") + get("csg")),
         "sid": get("sid"),
         "sfl": get("sfl"),
+        "vdss": get("vdss"),
     }
 
 
@@ -274,7 +299,8 @@ def collect(run):
             index_w = GRID["wf_um"].index(wf_um)
             get = _reader(vectors, kind, name, vgs.size, vds.size)
             for quantity, values in _quantities(get).items():
-                arrays[(kind, quantity)][index_l, index_w, index_vsb] = values / wf_um
+                width = 1.0 if quantity in VOLTAGES else wf_um
+                arrays[(kind, quantity)][index_l, index_w, index_vsb] = values / width
             if index_l == 0:
                 for quantity, values in _overlaps(get).items():
                     arrays[(kind, f"{quantity}1")][index_w, index_vsb] = values / wf_um
@@ -286,11 +312,12 @@ def collect(run):
     return arrays
 
 
-def save(path, corner, temp_c, kit_text, grid, arrays, seconds=0.0):
-    """Write one table file: its grid, corner, temperature, kit and arrays."""
+def save(path, corner, process, temp_c, kit_text, grid, arrays, seconds=0.0):
+    """Write one table file: its grid, corner, process, temperature, kit and arrays."""
     content = {
         "format": np.array(FORMAT),
         "corner": np.array(corner),
+        "process": np.array(process),
         "temp_c": np.array(temp_c),
         "kit": np.array(kit_text),
         "seconds": np.array(seconds),
@@ -311,6 +338,7 @@ def save(path, corner, temp_c, kit_text, grid, arrays, seconds=0.0):
 def build(corner, folder, kit=None, timeout_s=1800):
     """Run the sweep of one corner and write build/tables/CORNER.npz."""
     kit = kit or kitmod.load()
+    chosen = corner_of(corner)
     text = deck(corner, kit)
     folder = Path(folder)
     run = folder / f"run_{corner}"
@@ -331,7 +359,7 @@ def build(corner, folder, kit=None, timeout_s=1800):
         first = problems[0] if problems else f"exit status {status}"
         raise TableError(f"{corner}: ngspice run failed ({first}); see {run / 'tables.log'}")
 
-    path = save(folder / f"{corner}.npz", corner, CORNERS[corner], kit_version(kit),
+    path = save(folder / f"{corner}.npz", corner, chosen.process, chosen.temp_c, kit_version(kit),
                 GRID, collect(run), seconds)
 
     # the raw files are three times the table, so only the deck and log stay
@@ -360,6 +388,8 @@ class Point:
         return self.values[name]
 
     def per_um(self, name):
+        if name in VOLTAGES:
+            raise TableError(f"{name} is a voltage of the whole device, not a value per um")
         return self.values[name] / self.w_um
 
     def _ratio(self, top, bottom, name):
@@ -421,9 +451,10 @@ def _interpolate(array, stencil):
 
 
 class Table:
-    def __init__(self, path, corner, temp_c, kit, grid, arrays):
+    def __init__(self, path, corner, process, temp_c, kit, grid, arrays):
         self.path = Path(path)
         self.corner = corner
+        self.process = process
         self.temp_c = temp_c
         self.kit = kit
         self.grid = grid
@@ -433,7 +464,8 @@ class Table:
                       for axis in AXES}
 
     @classmethod
-    def load(cls, path, kit=None):
+    def load(cls, path, kit=None, corner=None):
+        """A table file, refused unless it matches its corner, the asked corner and kit."""
         path = Path(path)
         if not path.is_file():
             raise TableError(f"table {path} is missing; run 'llascasizer tables'")
@@ -454,14 +486,22 @@ class Table:
                 raise TableError(f"table {path}: '{key}' is not a finite number")
             return value.item()
 
-        if number("format") != FORMAT:
-            raise TableError(f"table {path} is not of format {FORMAT}")
-        corner = str(field("corner"))
-        if corner not in CORNERS:
-            raise TableError(f"table {path} names the corner '{corner}', not one of {', '.join(CORNERS)}")
+        stored_format = number("format")
+        if stored_format != FORMAT:
+            raise TableError(f"table {path} is of format {stored_format:g}, not {FORMAT}; "
+                             "run 'llascasizer tables' to rebuild it")
+        name = str(field("corner"))
+        if name not in CORNERS:
+            raise TableError(f"table {path} names the corner '{name}', not one of {', '.join(CORNERS)}")
+        if corner is not None and name != corner:
+            raise TableError(f"table {path} holds corner {name}, not the asked {corner}")
+        expected = CORNERS[name]
+        process = str(field("process"))
+        if process != expected.process:
+            raise TableError(f"table {path} is of process {process}, not of the {expected.process} of corner {name}")
         temp_c = number("temp_c")
-        if temp_c != CORNERS[corner]:
-            raise TableError(f"table {path} is at {temp_c:g} C, not at the {CORNERS[corner]:g} C of corner {corner}")
+        if temp_c != expected.temp_c:
+            raise TableError(f"table {path} is at {temp_c:g} C, not at the {expected.temp_c:g} C of corner {name}")
         grid = {}
         for axis in AXES:
             # a cubic needs four points, and five on VDS, whose first interval is a line
@@ -486,7 +526,7 @@ class Table:
                 if not np.all(np.isfinite(values)) or np.any(values < 0):
                     raise TableError(f"table {path}: {kind}_{quantity} holds a value that is not a finite magnitude")
                 arrays[(kind, quantity)] = values.astype(float)
-        table = cls(path, corner, temp_c, str(field("kit")), grid, arrays)
+        table = cls(path, name, process, temp_c, str(field("kit")), grid, arrays)
         if kit is not None and table.kit != kit_version(kit):
             raise TableError(f"table {path} was made with another kit ({table.kit}); run 'llascasizer tables'")
         return table
@@ -515,7 +555,8 @@ class Table:
         """Quantities of a device of total width w_um in whole fingers.
 
         Voltages are magnitudes with the source as reference, for both kinds.
-        A list of quantities limits the work to those.
+        A list of quantities limits the work to those. The voltage quantities
+        (vdss) are those of the device and do not scale with width.
         """
         if kind not in KINDS:
             raise TableError(f"device kind '{kind}' is not one of {', '.join(KINDS)}")
@@ -530,9 +571,11 @@ class Table:
         if unknown:
             raise TableError(f"no quantity {', '.join(unknown)} in the tables")
         per_um = {quantity: _interpolate(self.arrays[(kind, quantity)], full)
-                  for quantity in QUANTITIES if quantity in wanted}
+                  for quantity in QUANTITIES if quantity in wanted and quantity not in VOLTAGES}
+        voltages = {quantity: _interpolate(self.arrays[(kind, quantity)], full)
+                    for quantity in VOLTAGES if quantity in wanted}
         if not set(wanted) & {"cgg", "cgd", "cdd", "qov"}:
-            return Point({quantity: value * w_um for quantity, value in per_um.items()}, w_um)
+            return Point({**{quantity: value * w_um for quantity, value in per_um.items()}, **voltages}, w_um)
 
         # overlap and junction of the finger count in place of one finger's
         finger = [stencil[axis] for axis in FINGER_AXES]
@@ -548,7 +591,7 @@ class Table:
             per_um["cgd"] += drain - side["ovd1"]
         if "cdd" in per_um:
             per_um["cdd"] += drain - side["ovd1"] + junction - side["jd1"]
-        return Point({quantity: value * w_um for quantity, value in per_um.items()}, w_um)
+        return Point({**{quantity: value * w_um for quantity, value in per_um.items()}, **voltages}, w_um)
 
 
 def table_path(corner, folder="build/tables"):
@@ -556,14 +599,14 @@ def table_path(corner, folder="build/tables"):
 
 
 def load(corner, folder="build/tables", kit=None):
-    return Table.load(table_path(corner, folder), kit)
+    return Table.load(table_path(corner, folder), kit, corner)
 
 
 def main(argv):
     import argparse
     parser = argparse.ArgumentParser(prog="llascasizer tables")
     parser.add_argument("--corner", action="append", choices=list(CORNERS),
-                        help="one corner (repeatable); default: all five")
+                        help="one corner (repeatable); default: all six")
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("LLASCASIZER_JOBS", "2")))
     args = parser.parse_args(argv)

@@ -39,6 +39,7 @@ QUANTITY_VALUES = {
     "qch": lambda l_um, wf_um, vsb, vds, vgs: 1e-15 * vgs ** 2 * l_um,
     "sid": lambda l_um, wf_um, vsb, vds, vgs: 4e-24 * (1 + vgs),
     "sfl": lambda l_um, wf_um, vsb, vds, vgs: 1e-20 * (1 + vgs) / l_um,
+    "vdss": lambda l_um, wf_um, vsb, vds, vgs: 0.05 + 0.3 * vgs * (1 + 0.2 * vsb) / (1 + l_um),
 }
 
 # overlaps and junctions, over FINGER_AXES
@@ -94,7 +95,13 @@ def synthetic_arrays():
 @pytest.fixture(scope="module")
 def table_file(tmp_path_factory):
     path = tmp_path_factory.mktemp("tables") / "tt.npz"
-    return tables.save(path, "tt", 27.0, KIT_TEXT, GRID, synthetic_arrays())
+    return tables.save(path, "tt", "tt", 27.0, KIT_TEXT, GRID, synthetic_arrays())
+
+
+@pytest.fixture(scope="module")
+def cold_file(tmp_path_factory):
+    path = tmp_path_factory.mktemp("tables") / "ss_cold.npz"
+    return tables.save(path, "ss_cold", "ss", -20.0, KIT_TEXT, GRID, synthetic_arrays())
 
 
 @pytest.fixture(scope="module")
@@ -134,7 +141,30 @@ def test_node_is_stored_value_times_width(table, kind):
     point = table.lookup(kind, 3.0, 0.2, vgs=0.6, vds=0.1, vsb=0.8)
     bias = {"l_um": 0.2, "wf_um": 3.0, "vsb": 0.8, "vds": 0.1, "vgs": 0.6}
     for quantity in tables.QUANTITIES:
-        assert point[quantity] == pytest.approx(3.0 * stored(kind, quantity, **bias), rel=1e-6), quantity
+        width = 1.0 if quantity in tables.VOLTAGES else 3.0
+        assert point[quantity] == pytest.approx(width * stored(kind, quantity, **bias), rel=1e-6), quantity
+
+
+@pytest.mark.parametrize("kind", tables.KINDS)
+def test_saturation_voltage_is_not_scaled_by_width(table, kind):
+    bias = {"l_um": 0.2, "wf_um": 3.0, "vsb": 0.8, "vds": 0.1, "vgs": 0.6}
+    single = table.lookup(kind, 3.0, 0.2, vgs=0.6, vds=0.1, vsb=0.8, fingers=1, quantities=["vdss"])
+    several = table.lookup(kind, 12.0, 0.2, vgs=0.6, vds=0.1, vsb=0.8, fingers=4, quantities=["vdss", "cgg"])
+    assert single["vdss"] == pytest.approx(stored(kind, "vdss", **bias), rel=1e-6)
+    assert several["vdss"] == pytest.approx(single["vdss"], rel=1e-9)
+    assert set(single.values) == {"vdss"}
+
+
+def test_saturation_voltage_is_interpolated(table):
+    point = table.lookup("nmos", 2.0, 0.7, vgs=0.5, vds=0.3, vsb=0.6, fingers=2)
+    expected = 0.05 + 0.3 * 0.5 * (1 + 0.2 * 0.6) / (1 + 0.7)
+    assert point["vdss"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_saturation_voltage_per_um_fails(table):
+    point = table.lookup("nmos", 2.0, 0.5, vgs=0.45, vds=0.4, vsb=0.4)
+    with pytest.raises(TableError, match="vdss"):
+        point.per_um("vdss")
 
 
 def test_exponential_is_interpolated_in_log_space(table):
@@ -277,8 +307,52 @@ def test_point_ratio_of_zero_fails(ratio, bottom, value):
 # table files
 # ------------------------------------------------------------------------------
 def test_synthetic_table_loads(table):
-    assert (table.corner, table.temp_c, table.kit) == ("tt", 27.0, KIT_TEXT)
+    assert (table.corner, table.process, table.temp_c, table.kit) == ("tt", "tt", 27.0, KIT_TEXT)
     assert tuple(table.grid["vds"]) == GRID["vds"]
+
+
+def test_cold_table_is_ss_at_minus_20(cold_file):
+    table = tables.Table.load(cold_file, corner="ss_cold")
+    assert (table.corner, table.process, table.temp_c) == ("ss_cold", "ss", -20.0)
+
+
+def test_corners_keep_name_process_and_temperature_apart():
+    found = {name: (corner.process, corner.temp_c) for name, corner in tables.CORNERS.items()}
+    assert found == {"tt": ("tt", 27.0), "ss": ("ss", 85.0), "ff": ("ff", -20.0),
+                     "sf": ("sf", 27.0), "fs": ("fs", 27.0), "ss_cold": ("ss", -20.0)}
+    assert all(corner.name == name for name, corner in tables.CORNERS.items())
+
+
+@pytest.mark.parametrize("edits", [
+    {"temp_c": lambda values: np.array(85.0)},
+    {"temp_c": lambda values: np.array(27.0)},
+    {"process": lambda values: np.array("tt")},
+    {"process": lambda values: np.array("ss_cold")},
+    {"process": lambda values: None},
+    {"corner": lambda values: np.array("ss")},
+], ids=["at 85 C", "at 27 C", "process tt", "process named as the table", "no process", "named ss at -20 C"])
+def test_cold_table_of_another_process_or_temperature_fails(cold_file, tmp_path, edits):
+    with pytest.raises(TableError, match="process|C,|asked"):
+        tables.Table.load(rewritten(cold_file, tmp_path, edits), corner="ss_cold")
+
+
+def test_hot_ss_table_under_the_cold_name_fails(tmp_path):
+    # a copy of the ss table placed as ss_cold.npz must not pass for it
+    tables.save(tmp_path / "ss_cold.npz", "ss", "ss", 85.0, KIT_TEXT, GRID, synthetic_arrays())
+    with pytest.raises(TableError, match="holds corner ss, not the asked ss_cold"):
+        tables.load("ss_cold", tmp_path)
+
+
+def test_table_under_its_own_name_loads(cold_file):
+    assert tables.load("ss_cold", cold_file.parent).temp_c == -20.0
+
+
+def test_old_format_table_fails_with_rebuild_message(table_file, tmp_path):
+    # a format 1 file has no process and no vdss arrays
+    old = {"format": lambda values: np.array(1), "process": lambda values: None,
+           "nmos_vdss": lambda values: None, "pmos_vdss": lambda values: None}
+    with pytest.raises(TableError, match=r"format 1, not 2; run 'llascasizer tables'"):
+        tables.Table.load(rewritten(table_file, tmp_path, old))
 
 
 def test_missing_table_fails(tmp_path):
@@ -305,9 +379,10 @@ def test_garbled_table_fails():
     ("axis_vgs",   lambda values: np.array([0.0, 0.15, 0.15, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2])),
     ("axis_l_um",  lambda values: values[::-1].copy()),
     ("axis_vsb",   lambda values: np.array([0.0, 0.4, np.nan, 1.2])),
-    ("format",     lambda values: np.array(2)),
+    ("format",     lambda values: np.array(tables.FORMAT + 1)),
+    ("format",     lambda values: np.array(tables.FORMAT - 1)),
     ("format",     lambda values: np.array(0)),
-    ("format",     lambda values: np.array([1])),
+    ("format",     lambda values: np.array([tables.FORMAT])),
     ("temp_c",     lambda values: np.array(np.nan)),
     ("temp_c",     lambda values: np.array(85.0)),
     ("corner",     lambda values: np.array("xx")),
@@ -317,11 +392,18 @@ def test_garbled_table_fails():
     ("axis_vds",   lambda values: values + 0.01),
     ("axis_vds",   lambda values: values[:4]),
     ("nmos_gds",   lambda values: values.astype(str)),
+    ("pmos_vdss",  lambda values: None),
+    ("nmos_vdss",  lambda values: spoiled(values, -0.1)),
+    ("nmos_vdss",  lambda values: spoiled(values, np.nan)),
+    ("process",    lambda values: None),
+    ("process",    lambda values: np.array("ss")),
+    ("temp_c",     lambda values: np.array(-20.0)),
 ], ids=["no array", "no finger array", "no axis", "no format", "short", "extra axis", "nan",
         "inf", "negative", "negative finger", "flat axis", "falling axis", "nan axis",
-        "format 2", "format 0", "format list", "nan temperature", "temperature of another corner",
-        "unknown corner", "inf axis", "zero length", "negative width", "vds past 0",
-        "four vds points", "text array"])
+        "format next", "format previous", "format 0", "format list", "nan temperature",
+        "temperature of another corner", "unknown corner", "inf axis", "zero length", "negative width",
+        "vds past 0", "four vds points", "text array", "no vdss", "negative vdss", "nan vdss",
+        "no process", "process of another corner", "temperature of the cold corner"])
 def test_broken_table_fails(table_file, tmp_path, key, edit):
     with pytest.raises(TableError):
         tables.Table.load(rewritten(table_file, tmp_path, {key: edit}))
@@ -353,9 +435,11 @@ def test_table_of_another_kit_fails(table_file, monkeypatch):
         tables.Table.load(table_file, kit=object())
 
 
-def test_built_table_matches_kit(kit):
-    table = tables.load("tt", BUILT, kit)
-    assert (table.corner, table.temp_c) == ("tt", 27.0)
+@pytest.mark.parametrize("corner", list(tables.CORNERS))
+def test_built_table_matches_kit(kit, corner):
+    table = tables.load(corner, BUILT, kit)
+    assert (table.corner, table.process, table.temp_c) == \
+        (corner, tables.CORNERS[corner].process, tables.CORNERS[corner].temp_c)
     assert table.kit == tables.kit_version(kit)
 
 
@@ -430,12 +514,20 @@ class StandInKit:
         return [f".lib /nokit/cornerMOSlv.lib mos_{corner}", ".lib /nokit/cornerCAP.lib cap_typ"]
 
 
-@pytest.mark.parametrize("corner, temp", [("tt", "27"), ("ss", "85"), ("ff", "-20"), ("sf", "27"), ("fs", "27")])
-def test_deck_sets_corner_temperature(corner, temp):
+@pytest.mark.parametrize("corner, process, temp", [
+    ("tt", "tt", "27"), ("ss", "ss", "85"), ("ff", "ff", "-20"), ("sf", "sf", "27"), ("fs", "fs", "27"),
+    ("ss_cold", "ss", "-20"),
+])
+def test_deck_sets_corner_temperature(corner, process, temp):
     lines = tables.deck(corner, StandInKit()).splitlines()
     assert f".temp {temp}" in lines
-    assert f".lib /nokit/cornerMOSlv.lib mos_{corner}" in lines
+    assert f".lib /nokit/cornerMOSlv.lib mos_{process}" in lines
     assert "set num_threads=1" in lines
+
+
+def test_deck_saves_saturation_voltage():
+    text = tables.deck("ss_cold", StandInKit())
+    assert "@n.xn0.nsg13_lv_nmos[vdss]" in text and "@n.xp0.nsg13_lv_pmos[vdss]" in text
 
 
 def test_deck_has_one_line_per_device():
