@@ -11,7 +11,7 @@ from . import pending as pendingmod
 from . import tables
 
 LIMIT = 0.10
-FIGURES = ("gm", "gds", "ft")
+FIGURES = ("gm", "gds", "ft", "vdss")
 
 
 @dataclass(frozen=True)
@@ -31,32 +31,36 @@ class Device:
 # Every device lies between grid points in L, finger width, VSB, VDS and
 # VGS, and has more than one finger.
 DEVICES = (
-    Device("tt_n1", "tt",  "nmos",  2.0,   2,  0.2,    0.4625,  0.625,  0.1),
-    Device("tt_n2", "tt",  "nmos",  12.0,  4,  0.47,   0.5125,  0.375,  0.3),
-    Device("tt_p1", "tt",  "pmos",  5.0,   2,  0.65,   0.5625,  0.475,  0.5),
-    Device("tt_p2", "tt",  "pmos",  2.1,   3,  0.3,    0.7125,  0.125,  0.7),
-    Device("tt_n3", "tt",  "nmos",  1.2,   3,  0.165,  0.9625,  0.075,  0.5),
-    Device("ss_n1", "ss",  "nmos",  7.0,   2,  1.0,    0.4875,  0.725,  0.1),
-    Device("ss_n2", "ss",  "nmos",  0.9,   2,  0.32,   0.6125,  0.275,  0.9),
-    Device("ss_p1", "ss",  "pmos",  9.0,   2,  0.7,    0.6625,  0.575,  0.3),
-    Device("ss_p2", "ss",  "pmos",  16.0,  2,  1.6,    0.4375,  0.925,  0.1),
-    Device("ff_n1", "ff",  "nmos",  3.4,   2,  0.2,    0.3875,  0.425,  0.3),
-    Device("ff_n2", "ff",  "nmos",  20.0,  4,  0.65,   0.5375,  0.225,  0.5),
-    Device("ff_p1", "ff",  "pmos",  1.8,   2,  0.47,   0.5875,  0.825,  0.1),
-    Device("ff_p2", "ff",  "pmos",  24.0,  3,  0.165,  0.8125,  0.325,  1.1),
-    Device("sf_n1", "sf",  "nmos",  4.0,   2,  0.3,    0.4125,  0.525,  0.7),
-    Device("sf_n2", "sf",  "nmos",  9.5,   2,  1.6,    0.6375,  1.025,  0.1),
-    Device("sf_p1", "sf",  "pmos",  2.8,   4,  0.2,    0.4625,  0.675,  0.3),
-    Device("sf_p2", "sf",  "pmos",  8.0,   2,  0.47,   0.7375,  0.175,  0.5),
-    Device("fs_n1", "fs",  "nmos",  4.8,   3,  0.65,   0.4375,  0.325,  0.5),
-    Device("fs_n2", "fs",  "nmos",  1.3,   2,  0.165,  0.5625,  0.875,  0.3),
-    Device("fs_p1", "fs",  "pmos",  12.0,  4,  1.0,    0.5125,  0.725,  0.1),
-    Device("fs_p2", "fs",  "pmos",  6.0,   2,  0.32,   0.6875,  0.425,  0.9),
-    Device("fs_p3", "fs",  "pmos",  3.0,   2,  0.2,    0.9125,  0.575,  0.3),
+    Device("tt_n1",      "tt",      "nmos", 2.0,  2, 0.2,   0.4625, 0.625, 0.1),
+    Device("tt_n2",      "tt",      "nmos", 12.0, 4, 0.47,  0.5125, 0.375, 0.3),
+    Device("tt_p1",      "tt",      "pmos", 5.0,  2, 0.65,  0.5625, 0.475, 0.5),
+    Device("tt_p2",      "tt",      "pmos", 2.1,  3, 0.3,   0.7125, 0.125, 0.7),
+    Device("tt_n3",      "tt",      "nmos", 1.2,  3, 0.165, 0.9625, 0.075, 0.5),
+    Device("ss_n1",      "ss",      "nmos", 7.0,  2, 1.0,   0.4875, 0.725, 0.1),
+    Device("ss_n2",      "ss",      "nmos", 0.9,  2, 0.32,  0.6125, 0.275, 0.9),
+    Device("ss_p1",      "ss",      "pmos", 9.0,  2, 0.7,   0.6625, 0.575, 0.3),
+    Device("ss_p2",      "ss",      "pmos", 16.0, 2, 1.6,   0.4375, 0.925, 0.1),
+    Device("ff_n1",      "ff",      "nmos", 3.4,  2, 0.2,   0.3875, 0.425, 0.3),
+    Device("ff_n2",      "ff",      "nmos", 20.0, 4, 0.65,  0.5375, 0.225, 0.5),
+    Device("ff_p1",      "ff",      "pmos", 1.8,  2, 0.47,  0.5875, 0.825, 0.1),
+    Device("ff_p2",      "ff",      "pmos", 24.0, 3, 0.165, 0.8125, 0.325, 1.1),
+    Device("sf_n1",      "sf",      "nmos", 4.0,  2, 0.3,   0.4125, 0.525, 0.7),
+    Device("sf_n2",      "sf",      "nmos", 9.5,  2, 1.6,   0.6375, 1.025, 0.1),
+    Device("sf_p1",      "sf",      "pmos", 2.8,  4, 0.2,   0.4625, 0.675, 0.3),
+    Device("sf_p2",      "sf",      "pmos", 8.0,  2, 0.47,  0.7375, 0.175, 0.5),
+    Device("fs_n1",      "fs",      "nmos", 4.8,  3, 0.65,  0.4375, 0.325, 0.5),
+    Device("fs_n2",      "fs",      "nmos", 1.3,  2, 0.165, 0.5625, 0.875, 0.3),
+    Device("fs_p1",      "fs",      "pmos", 12.0, 4, 1.0,   0.5125, 0.725, 0.1),
+    Device("fs_p2",      "fs",      "pmos", 6.0,  2, 0.32,  0.6875, 0.425, 0.9),
+    Device("fs_p3",      "fs",      "pmos", 3.0,  2, 0.2,   0.9125, 0.575, 0.3),
+    Device("ss_cold_n1", "ss_cold", "nmos", 3.0,  2, 0.47,  0.2875, 0.475, 0.1),
+    Device("ss_cold_n2", "ss_cold", "nmos", 7.0,  2, 0.3,   0.7125, 0.275, 0.3),
+    Device("ss_cold_p1", "ss_cold", "pmos", 5.0,  2, 0.2,   0.8375, 0.325, 0.3),
+    Device("ss_cold_p2", "ss_cold", "pmos", 2.1,  3, 1.0,   0.3375, 0.625, 0.1),
 )
 
-# PSP values behind the three figures of a fresh operating point
-OP_VALUES = ("gm", "gds", "cgg", "cgsol", "cgdol")
+# PSP values behind the figures of a fresh operating point
+OP_VALUES = ("gm", "gds", "cgg", "cgsol", "cgdol", "vdss")
 
 
 class PredictionError(ToolError):
@@ -65,8 +69,9 @@ class PredictionError(ToolError):
 
 def deck(corner, devices, kit):
     """One operating point of every test device of a corner, printed as figures."""
-    lines = [f"gm/ID prediction, {corner}", kit.model_lines(corner)[0],
-             f".temp {tables.CORNERS[corner]:g}", ""]
+    chosen = tables.corner_of(corner)
+    lines = [f"gm/ID prediction, {corner}", kit.model_lines(chosen.process)[0],
+             f".temp {chosen.temp_c:g}", ""]
     for index, device in enumerate(devices):
         sign = 1 if device.kind == "nmos" else -1
         lines += [
@@ -86,7 +91,7 @@ def deck(corner, devices, kit):
 
 
 def simulate(devices, folder, kit=None, timeout_s=600):
-    """Fresh gm, gds and fT of every device, one ngspice run a corner."""
+    """Fresh figures of every device, one ngspice run a corner."""
     kit = kit or kitmod.load()
     found = {}
     for corner in sorted({device.corner for device in devices}):
@@ -106,7 +111,7 @@ def simulate(devices, folder, kit=None, timeout_s=600):
 
 
 def figures(log, devices):
-    """gm, gds and fT of each device from an operating-point log; anything amiss fails."""
+    """gm, gds, fT and vdss of each device from an operating-point log; anything amiss fails."""
     printed, problems = decks.parse(log)
     if problems:
         raise PredictionError(f"operating-point log: {problems[0]}")
@@ -121,19 +126,20 @@ def figures(log, devices):
         gate = op["cgg"] + op["cgsol"] + op["cgdol"]
         if not gate > 0:
             raise PredictionError(f"{device.name}: the gate capacitance is {gate:g}, so fT is undefined")
-        found[device.name] = {"gm": op["gm"], "gds": op["gds"], "ft": op["gm"] / (2 * math.pi * gate)}
+        found[device.name] = {"gm": op["gm"], "gds": op["gds"], "ft": op["gm"] / (2 * math.pi * gate),
+                              "vdss": op["vdss"]}
     return found
 
 
 def predict(devices, folder="build/tables", kit=None):
-    """gm, gds and fT of every device from the tables."""
+    """gm, gds, fT and vdss of every device from the tables."""
     loaded, found = {}, {}
     for device in devices:
         if device.corner not in loaded:
             loaded[device.corner] = tables.load(device.corner, folder, kit)
         point = loaded[device.corner].lookup(device.kind, device.w_um, device.l_um, device.vgs,
                                              device.vds, device.vsb, device.fingers)
-        found[device.name] = {"gm": point["gm"], "gds": point["gds"], "ft": point.ft_hz}
+        found[device.name] = {"gm": point["gm"], "gds": point["gds"], "ft": point.ft_hz, "vdss": point["vdss"]}
     return found
 
 
@@ -169,9 +175,9 @@ def misses(found, limit=LIMIT):
 
 
 def report(found):
-    lines = [f"{'device':8s} {'gm':>8s} {'gds':>8s} {'fT':>8s}"]
+    lines = [f"{'device':10s} {'gm':>8s} {'gds':>8s} {'fT':>8s} {'vdss':>8s}"]
     for name, figures in found.items():
-        lines.append(f"{name:8s} " + " ".join(f"{100 * figures[figure]:+7.2f}%" for figure in FIGURES))
+        lines.append(f"{name:10s} " + " ".join(f"{100 * figures[figure]:+7.2f}%" for figure in FIGURES))
     name, figure, error = worst(found)
     lines.append(f"worst: {name} {figure} {100 * error:+.2f}% (limit {100 * LIMIT:.0f}%)")
     return "\n".join(lines)

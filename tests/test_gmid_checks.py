@@ -20,9 +20,10 @@ def tt(kit):
     return tables.load("tt", TABLES, kit)
 
 
-def run(kit, folder, title, circuit, control):
-    """Figures of one tt deck run beside the kit's .spiceinit; any trouble fails."""
-    text = "\n".join([title, kit.model_lines("tt")[0], ".temp 27", *circuit,
+def run(kit, folder, title, circuit, control, corner="tt"):
+    """Figures of one deck at a table corner, run beside the kit's .spiceinit; any trouble fails."""
+    chosen = tables.CORNERS[corner]
+    text = "\n".join([title, kit.model_lines(chosen.process)[0], f".temp {chosen.temp_c:g}", *circuit,
                       ".control", "set num_threads=1", *control, ".endc", ".end"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "check.sp").write_text(text)
@@ -103,6 +104,32 @@ def test_every_quantity_against_operating_point(tt, kit, tmp_path, kind):
     }
     for quantity, value in expected.items():
         assert point[quantity] == pytest.approx(abs(value), rel=0.05), quantity
+
+
+# prediction devices of the cold table, by inversion region
+REGIONS = {"ss_cold_n1": "weak", "ss_cold_n2": "strong", "ss_cold_p1": "strong", "ss_cold_p2": "weak"}
+
+
+@pytest.mark.parametrize("name, region", REGIONS.items())
+def test_saturation_voltage_against_operating_point(kit, tmp_path, name, region):
+    device = {device.name: device for device in prediction.DEVICES}[name]
+    sign = SIGN[device.kind]
+    probe = f"@n.x1.n{kitmod.DEVICES[device.kind]}"
+    op = run(kit, tmp_path, "saturation voltage against one operating point",
+             [f"vg g 0 {sign * device.vgs:g}", f"vd d 0 {sign * device.vds:g}", f"vb b 0 {-sign * device.vsb:g}",
+              f"x1 d g 0 b {kitmod.DEVICES[device.kind]} w={device.w_um:g}u l={device.l_um:g}u "
+              f"ng={device.fingers}"],
+             ["op", *[f"let v = {probe}[{value}]\necho \"op.{value} = $&v\"" for value in ("vdss", "vth")]],
+             corner=device.corner)
+
+    # weak inversion below threshold, strong inversion 0.1 V above it
+    overdrive = device.vgs - abs(op["op.vth"])
+    assert overdrive < 0 if region == "weak" else overdrive > 0.1, overdrive
+
+    table = tables.load(device.corner, TABLES, kit)
+    point = table.lookup(device.kind, device.w_um, device.l_um, device.vgs, device.vds, device.vsb,
+                         device.fingers, quantities=["vdss"])
+    assert point["vdss"] == pytest.approx(abs(op["op.vdss"]), rel=0.10)
 
 
 @pytest.mark.parametrize("kind", tables.KINDS)

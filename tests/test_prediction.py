@@ -20,7 +20,8 @@ class StandInKit:
 
 
 def op_log(name, **values):
-    figures = {"gm": "2.5e-05", "gds": "4e-07", "cgg": "1.2e-15", "cgsol": "3e-16", "cgdol": "2e-16"}
+    figures = {"gm": "2.5e-05", "gds": "4e-07", "cgg": "1.2e-15", "cgsol": "3e-16", "cgdol": "2e-16",
+               "vdss": "0.21"}
     figures.update(values)
     return "".join(f"op.{name}.{key} = {value}\n" for key, value in figures.items() if value is not None)
 
@@ -110,9 +111,10 @@ def test_figures_are_read():
     assert found["tt_n1"]["gm"] == 2.5e-05 and found["tt_n1"]["gds"] == 4e-07
     assert found["tt_p1"]["gm"] == 1e-05
     assert found["tt_n1"]["ft"] == pytest.approx(2.5e-05 / (2 * math.pi * (1.2e-15 + 3e-16 + 2e-16)))
+    assert found["tt_n1"]["vdss"] == 0.21
 
 
-@pytest.mark.parametrize("value", ["gm", "gds", "cgg", "cgsol", "cgdol"])
+@pytest.mark.parametrize("value", ["gm", "gds", "cgg", "cgsol", "cgdol", "vdss"])
 def test_missing_figure_fails(value):
     with pytest.raises(PredictionError, match=f"tt_n1.{value}"):
         prediction.figures(op_log("tt_n1", **{value: None}), [NMOS])
@@ -144,38 +146,48 @@ def test_zero_capacitance_fails_as_prediction_error():
 # relative errors
 # ------------------------------------------------------------------------------
 def test_error_is_prediction_over_simulation_less_one():
-    predicted = {"a": {"gm": 1.2, "gds": 1.0, "ft": 3.0}}
-    simulated = {"a": {"gm": 1.0, "gds": 1.25, "ft": 3.0}}
+    predicted = {"a": {"gm": 1.2, "gds": 1.0, "ft": 3.0, "vdss": 0.22}}
+    simulated = {"a": {"gm": 1.0, "gds": 1.25, "ft": 3.0, "vdss": 0.2}}
     found = prediction.errors(predicted, simulated)
     assert found["a"]["gm"] == pytest.approx(0.2)
     assert found["a"]["gds"] == pytest.approx(-0.2)
     assert found["a"]["ft"] == 0.0
+    assert found["a"]["vdss"] == pytest.approx(0.1)
 
 
+@pytest.mark.parametrize("vdss, missed", [(0.2201, True), (0.1799, True), (0.2199, False), (0.1801, False)])
+def test_saturation_voltage_miss_limit(vdss, missed):
+    figures = {"gm": 1.0, "gds": 1.0, "ft": 1.0}
+    found = prediction.errors({"a": {**figures, "vdss": vdss}}, {"a": {**figures, "vdss": 0.2}})
+    assert ("a" in prediction.misses(found)) is missed
+
+
+@pytest.mark.parametrize("figure", ["gds", "vdss"])
 @pytest.mark.parametrize("value", [0.0, -1.0, math.nan])
-def test_simulated_value_not_positive_fails(value):
-    simulated = {"a": {"gm": 1.0, "gds": value, "ft": 1.0}}
-    with pytest.raises(PredictionError, match="gds"):
-        prediction.errors({"a": {"gm": 1.0, "gds": 1.0, "ft": 1.0}}, simulated)
+def test_simulated_value_not_positive_fails(value, figure):
+    simulated = {"a": {"gm": 1.0, "gds": 1.0, "ft": 1.0, "vdss": 0.2, figure: value}}
+    with pytest.raises(PredictionError, match=figure):
+        prediction.errors({"a": {"gm": 1.0, "gds": 1.0, "ft": 1.0, "vdss": 0.2}}, simulated)
 
 
 def test_device_without_prediction_fails():
     with pytest.raises(PredictionError, match="b"):
-        prediction.errors({"a": {"gm": 1.0, "gds": 1.0, "ft": 1.0}},
-                          {"b": {"gm": 1.0, "gds": 1.0, "ft": 1.0}})
+        prediction.errors({"a": {"gm": 1.0, "gds": 1.0, "ft": 1.0, "vdss": 0.2}},
+                          {"b": {"gm": 1.0, "gds": 1.0, "ft": 1.0, "vdss": 0.2}})
 
 
+@pytest.mark.parametrize("figure", ["ft", "vdss"])
 @pytest.mark.parametrize("side", ["predicted", "simulated"])
-def test_missing_figure_of_a_device_fails(side):
-    figures = {"a": {"gm": 1.0, "gds": 1.0, "ft": 1.0}}
-    lacking = {"a": {"gm": 1.0, "gds": 1.0}}
+def test_missing_figure_of_a_device_fails(side, figure):
+    figures = {"a": {"gm": 1.0, "gds": 1.0, "ft": 1.0, "vdss": 0.2}}
+    lacking = {"a": {name: value for name, value in figures["a"].items() if name != figure}}
     pair = (lacking, figures) if side == "predicted" else (figures, lacking)
-    with pytest.raises(PredictionError, match="ft"):
+    with pytest.raises(PredictionError, match=figure):
         prediction.errors(*pair)
 
 
 def test_device_without_simulation_fails():
-    figures = {"gm": 1.0, "gds": 1.0, "ft": 1.0}
+    figures = {"gm": 1.0, "gds": 1.0, "ft": 1.0, "vdss": 0.2}
     with pytest.raises(PredictionError):
         prediction.errors({"a": figures, "b": figures}, {"a": figures})
 
@@ -227,11 +239,17 @@ def test_deck_instances_carry_finger_count():
     assert "x1 d1 g1 0 b1 sg13_lv_pmos w=5u l=0.65u ng=3" in lines
 
 
-@pytest.mark.parametrize("corner, temp", [("tt", "27"), ("ss", "85"), ("ff", "-20")])
-def test_deck_runs_one_thread_at_corner_temperature(corner, temp):
+@pytest.mark.parametrize("corner, process, temp", [
+    ("tt", "tt", "27"), ("ss", "ss", "85"), ("ff", "ff", "-20"), ("ss_cold", "ss", "-20")])
+def test_deck_runs_one_thread_at_corner_temperature(corner, process, temp):
     lines = prediction.deck(corner, [NMOS], StandInKit()).splitlines()
     assert "set num_threads=1" in lines and f".temp {temp}" in lines
-    assert f".lib /nokit/cornerMOSlv.lib mos_{corner}" in lines
+    assert f".lib /nokit/cornerMOSlv.lib mos_{process}" in lines
+
+
+def test_deck_of_unknown_corner_fails():
+    with pytest.raises(tables.TableError, match="ss_hot"):
+        prediction.deck("ss_hot", [NMOS], StandInKit())
 
 
 def test_deck_prints_every_value():
