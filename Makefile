@@ -6,7 +6,7 @@ PYTHON3  ?= python3.11
 VENV     := .venv
 PY       := $(VENV)/bin/python
 JOBS     ?= 2
-CORNERS  := tt ss ff sf fs
+CORNERS  := tt ss ff sf fs ss_cold
 TABLES   := $(foreach c,$(CORNERS),build/tables/$(c).npz)
 
 export PDK             := ihp-sg13g2
