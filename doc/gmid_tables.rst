@@ -11,32 +11,39 @@ gm/ID tables of the lv devices
 
 Every sizing step reads the small-signal and charge figures of ``sg13_lv_nmos``
 and ``sg13_lv_pmos`` from tables instead of guessing them. ``llascasizer
-tables`` runs one ngspice deck for each corner of ``cornerMOSlv``. The deck
-loads the models once, places one single-finger device of every L and finger
-width of the grid for each kind, and sweeps VGS and VDS with a nested DC sweep
-at each VSB. The operating-point values of each PSP instance are saved to
-binary raw files and collected into build/tables/CORNER.npz. Tables are built
-by ``make`` and are never committed.
+tables`` runs one ngspice deck for each table. The deck loads one process
+section of ``cornerMOSlv`` once, places one single-finger device of every L and
+finger width of the grid for each kind, and sweeps VGS and VDS with a nested
+DC sweep at each VSB. The operating-point values of each PSP instance are
+saved to binary raw files and collected into build/tables/NAME.npz. Tables are
+built by ``make`` and are never committed.
 
-Each table is made at the temperature of the sign-off corner of the same
-process, as listed below.
+Each table is made at the temperature of the sign-off corner of its process,
+as listed below. The ss process has a second table, ss_cold, at −20 °C,
+because the sizer judges the VDS − VDSsat margin of the amplifier devices at
+ss, ff and ss −20 °C (Design review of the SCA channel, section 1, R1).
 
 .. table::
 
-   ======  ===========  ===========
-   table   section      temperature
-   ======  ===========  ===========
-   tt      ``mos_tt``   27 °C
-   ss      ``mos_ss``   85 °C
-   ff      ``mos_ff``   −20 °C
-   sf      ``mos_sf``   27 °C
-   fs      ``mos_fs``   27 °C
-   ======  ===========  ===========
+   ========  ===========  ===========
+   table     section      temperature
+   ========  ===========  ===========
+   tt        ``mos_tt``   27 °C
+   ss        ``mos_ss``   85 °C
+   ff        ``mos_ff``   −20 °C
+   sf        ``mos_sf``   27 °C
+   fs        ``mos_fs``   27 °C
+   ss_cold   ``mos_ss``   −20 °C
+   ========  ===========  ===========
 
-A table records its grid, corner, temperature and the kit it was made with.
-The kit is named by the heading of its CHANGELOG.md and the SHA-256 digests of
-cornerMOSlv.lib, sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and psp103.osdi.
-A lookup given the kit refuses a table made with other model files.
+A table file (format 2) records its grid, its name, process and temperature,
+and the kit it was made with. A load refuses a file whose name, process or
+temperature is not that of the asked table, so the ss table copied to
+ss_cold.npz is refused. A file of format 1, which has no process and no vdss,
+is refused with a request to rebuild the tables. The kit is named by the
+heading of its CHANGELOG.md and the SHA-256 digests of cornerMOSlv.lib,
+sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and psp103.osdi. A lookup given
+the kit refuses a table made with other model files.
 
 2. Grid
 =======
@@ -67,8 +74,8 @@ voltages.
 3. Stored quantities
 ====================
 
-Every quantity is stored per um of gate width, as float32, over the five axes
-of the grid. The table lists them.
+Every quantity is stored as float32 over the five axes of the grid, and all
+but vdss are stored per um of gate width. The table lists them.
 
 .. table::
 
@@ -85,11 +92,16 @@ of the grid. The table lists them.
              rises from 0 V, the integral of cdg + csg over VGS
    sid       thermal drain noise current density (A²/Hz)
    sfl       flicker drain noise current density at 1 Hz (A²/Hz)
+   vdss      drain saturation voltage (V), PSP's ``vdss``
    ========  ==============================================================
 
 The PSP operating-point values cgg, cgd and cdd are intrinsic only, so the
 overlaps (cgsol, cgdol) and the drain junction (cjd) are added to them. PSP's
 own unity-gain frequency ``fug`` equals gm / (2π cgg) with this cgg.
+
+vdss is a voltage of the device and does not scale with width. PSP's ``vsat``
+output is VDS − vdss, so the saturation margin of a device is its VDS less the
+looked-up vdss.
 
 The overlap of a multi-finger device is less than the finger count times that
 of one finger, because PSP adds a part of one finger's width only once. The
@@ -104,8 +116,9 @@ L = 0.13 um, over finger width, VSB, VDS and VGS.
 ``Table.lookup(kind, w_um, l_um, vgs, vds, vsb, fingers)`` returns the
 quantities of a whole device of total width ``w_um`` built from ``fingers``
 equal fingers. It reads the table at finger width ``w_um / fingers`` and
-scales by ``w_um``. The result also gives gm/ID, gm/gds, fT = gm / (2π Cgg),
-the overlap charge ``qov`` and each value per um. A ratio whose denominator is
+scales every quantity except vdss by ``w_um``. The result also gives gm/ID,
+gm/gds, fT = gm / (2π Cgg), the overlap charge ``qov`` and each value per um.
+Asking for vdss per um stops with a message. A ratio whose denominator is
 zero stops with a message instead of returning infinity.
 
 The lookup is a cubic through the four nearest grid points of every axis, on
@@ -131,12 +144,12 @@ drain junction per um is the two-finger value for an even count, and
 -------------------------------------
 
 The prediction test (``llascasizer prediction``, also run by pytest) places
-22 devices of two to four fingers whose L, finger width, VSB, VDS and VGS all
-lie between grid points, spread over the five corners. Each is compared with
-a fresh ngspice operating point of the same device, and gm, gds and fT must
-lie within 10 %. A device that misses must be listed in signoff/pending as
-``llascasizer:gmid_prediction:DEVICE``, and a listed device that no longer
-misses fails the test as well. The largest errors of the run of 2026-12-19
+26 devices of two to four fingers whose L, finger width, VSB, VDS and VGS all
+lie between grid points, spread over the six tables. Each is compared with a
+fresh ngspice operating point of the same device, and gm, gds, fT and vdss
+must lie within 10 %. A device that misses must be listed in signoff/pending
+as ``llascasizer:gmid_prediction:DEVICE``, and a listed device that no longer
+misses fails the test as well. The largest errors of the run of 2026-12-20
 are given below.
 
 .. table::
@@ -147,6 +160,7 @@ are given below.
    gm       +1.58 %   tt_n3     10 %      none
    gds      +1.50 %   ff_n2     10 %      none
    fT       +1.58 %   tt_n3     10 %      none
+   vdss     −0.09 %   fs_n2     10 %      none
    =======  ========  ========  ========  ==================
 
 Device tt_n3 (L = 0.165 um, VDS = 75 mV, VGS = 0.9625 V) is the short switch
@@ -154,15 +168,17 @@ in triode, where gm changes fastest with L. A random draw of 100 devices a
 corner is a score and not a gate. It is made by ``llascasizer prediction
 --draw 100 --seed 1 --corner C`` with L, finger width, one to four fingers,
 VGS from 0.25 V, VDS from 5 mV and VSB all drawn over the grid. In the run of
-2026-12-19 all 500 devices lay within 10 %. The largest error was in gds,
-+6.8 % at fs and +1.9 % at ss.
+2026-12-19, which compared gm, gds and fT at the five tables of that day, all
+500 devices lay within 10 %. The largest error was in gds, +6.8 % at fs and
++1.9 % at ss.
 
 5.2 Hand calculations and second simulations
 --------------------------------------------
 
 Each stored quantity is compared at one point with a hand calculation or a
 second simulation in tests/test_gmid_checks.py. The figures below are from
-the runs of 2026-12-19 at tt. The pmos rows of the operating-point and charge
+the runs of 2026-12-19 at tt, except those of vdss, which are from the run of
+2026-12-20 at ss_cold. The pmos rows of the operating-point and charge
 checks test the sign handling of the pmos sweep.
 
 .. table::
@@ -183,6 +199,10 @@ checks test the sign handling of the pmos sweep.
                 sources, nmos and pmos
    sid + sfl/f  ``.noise`` through a noiseless 1 Ω resistor,   −0.13 %,    .noise      5 %
                 at 100 MHz and 1 kHz                           +0.01 %
+   vdss         one fresh operating point of each of the four  +0.000 %    op          10 %
+                ss_cold devices of section 5.1, ss_cold_n1     to
+                and ss_cold_p2 below PSP's vth, the other two  +0.009 %
+                more than 0.1 V above it
    ===========  =============================================  ==========  ==========  =========
 
 The operating-point row covers id, gm, gds, cgg, cgd, cdd and sid. The three-finger device also exercises the odd-count junction rule of section
@@ -194,8 +214,8 @@ The operating-point row covers id, gm, gds, cgg, cgd, cdd and sid. The three-fin
 tests/faults/gmid_swapped.patch makes the table loader read the nmos arrays
 for the pmos and the other way round. Sign-off applies it to a copy of the
 project as the ``[[fault]]`` entry ``gmid_swapped``, whose command is the
-prediction test, and the test must fail. In the run of 2026-12-19 every one
-of the 22 devices missed under the patch.
+prediction test, and the test must fail. In the run of 2026-12-20 every one
+of the 26 devices missed under the patch.
 
 6. Curves at tt
 ===============
@@ -219,26 +239,30 @@ several hundred. Gain stages that need more must use pmos or cascodes.
 7. Cost
 =======
 
-The tables were built on 2026-12-19 with ``taskset -c 0,1 llascasizer tables
---jobs 2`` on an AMD EPYC machine, one ngspice thread a run. The table lists
-the result.
+The six tables were built on 2026-12-20 at commit 8db1759 with
+``llascasizer tables --jobs 2`` on an AMD EPYC machine, one ngspice thread a
+run. The ss_cold table was also built alone, as one ngspice run timed with
+``time llascasizer tables --corner ss_cold``, on 2026-12-20 at commit 03e2e9a.
+The table lists the result.
 
 .. table::
 
    =======================================  ===============
    figure                                   value
    =======================================  ===============
-   devices a corner                         176 (160 one-finger, 16 two-finger)
-   ngspice run a corner                     46 s to 56 s
-   wall time of five corners on 2 cores     155 s
-   processor time, all corners              267 s
-   size of one table                        60.2 MB
-   size of five tables                      301 MB
+   devices a table                          176 (160 one-finger, 16 two-finger)
+   ngspice run a table                      56.5 s to 62.7 s
+   ss_cold alone, wall time                 57.7 s (56.1 s in ngspice)
+   wall time of six tables on 2 cores       185 s
+   processor time, all tables               358 s
+   size of one table                        66.4 MB
+   size of six tables                       398 MB
    =======================================  ===============
 
-The tables are part of ``make`` and so of every CI run. Their 2.6 minutes on
+The tables are part of ``make`` and so of every CI run. Their 3.1 minutes on
 2 cores come out of the 8 minutes that architecture section 4.5 gives to
-pytest, the own checks and the builds of both variants.
+pytest, the own checks and the builds of both variants. The five tables of
+2026-12-19, without vdss, had taken 155 s.
 
 8. Running
 ==========
@@ -248,11 +272,11 @@ changes.
 
 .. code-block:: sh
 
-   llascasizer tables                         # all five corners, two at a time
-   llascasizer tables --corner ss             # one corner
-   llascasizer prediction                     # the 22 test devices
+   llascasizer tables                         # all six tables, two at a time
+   llascasizer tables --corner ss_cold        # one table
+   llascasizer prediction                     # the 26 test devices
    llascasizer prediction --draw 100 --seed 1 --corner ff
    make figures                               # doc/figures/gmid_tt.png
 
-Each corner runs in build/tables/run_CORNER/, which keeps the deck and its
+Each table runs in build/tables/run_NAME/, which keeps the deck and its
 log. The raw files are deleted once the table is written.
