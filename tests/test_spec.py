@@ -22,13 +22,17 @@ def toml_value(value):
     return repr(value).replace("'", '"')
 
 
-def spec_text(data):
+def table_lines(data, prefix=""):
     lines = [f"{key} = {toml_value(value)}" for key, value in data.items() if not isinstance(value, dict)]
     for name, table in data.items():
         if isinstance(table, dict):
-            lines.append(f"[{name}]")
-            lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
-    return "\n".join(lines) + "\n"
+            lines.append(f"[{prefix}{name}]")
+            lines += table_lines(table, f"{prefix}{name}.")
+    return lines
+
+
+def spec_text(data):
+    return "\n".join(table_lines(data)) + "\n"
 
 
 @pytest.fixture
@@ -141,6 +145,55 @@ def test_output_range_above_the_supply_fails(spec_case):
 def test_blanking_must_fill_the_period(spec_case):
     with pytest.raises(SpecError, match="'timing.blank_ns'"):
         specmod.load(spec_case("timing.blank_ns", 2.5))
+
+
+# ------------------------------------------------------------------------------
+# write amplifier and return-bus follower
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_committed_blocks_load(variant):
+    spec = specmod.load(ROOT / "specs" / f"{variant}.toml", ROOT)
+    for name in specmod.BLOCKS:
+        block = spec.block(name)
+        assert block["itail_ua"] == 150 and block["cc_pf"] == 0.8
+        assert {f"{role}.{key}" for role in specmod.ROLES for key in ("gm_id", "l_um")} <= set(block)
+    assert spec.block("ret_buf")["decoupling_pf"] == 0
+
+
+@pytest.mark.parametrize("field", [
+    "write_amp.itail_ua", "write_amp.cc_pf", "write_amp.pair.gm_id", "write_amp.out_n.l_um",
+    "ret_buf.iq_ua", "ret_buf.decoupling_pf", "ret_buf.mirror_p.gm_id", "ret_buf.shift_p.l_um",
+])
+def test_missing_block_field_is_named(spec_case, field):
+    with pytest.raises(SpecError, match=re.escape(f"'{field}' is missing")):
+        specmod.load(spec_case(field, None))
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("write_amp.itail_ua", "150 uA", "is not a number"),
+    ("write_amp.cc_pf", True, "is not a number"),
+    ("write_amp.pair.gm_id", 35.5, "is outside 3 to 35 1/V"),
+    ("write_amp.float_p.l_um", 0.125, "is outside 0.13 to 2 um"),
+    ("write_amp.pm_deg", 90.5, "is outside 0 to 90 deg"),
+    ("ret_buf.icasc_ua", "40", "is not a number"),
+    ("ret_buf.out_n.gm_id", 2.9, "is outside 3 to 35 1/V"),
+    ("ret_buf.shift_n.l_um", 0.252, "is off the 0.005 um grid"),
+    ("ret_buf.decoupling_pf", -0.1, "is outside 0 to 100 pF"),
+])
+def test_garbled_block_value_is_named(spec_case, field, value, message):
+    with pytest.raises(SpecError, match=re.escape(f"'{field}'") + ".*" + re.escape(message)):
+        specmod.load(spec_case(field, value))
+
+
+@pytest.mark.parametrize("field, value", [("write_amp.pair.gm_id", 35.0), ("ret_buf.out_n.gm_id", 3.0),
+                                          ("ret_buf.shift_n.l_um", 0.255)])
+def test_block_value_at_its_bound_loads(spec_case, field, value):
+    assert specmod.load(spec_case(field, value))[field] == value
+
+
+def test_role_without_its_table_fails(spec_case):
+    with pytest.raises(SpecError, match="unknown field 'write_amp.pair'"):
+        specmod.load(spec_case("write_amp.pair", 25.9))
 
 
 # ------------------------------------------------------------------------------
