@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import json
 import math
+import re
 import shutil
 import tomllib
 
@@ -10,6 +11,8 @@ import pytest
 
 from llascasizer import VARIANTS
 from llascasizer import sizes as sizemod
+
+from conftest import edited
 
 SizeError = sizemod.SizeError
 
@@ -207,3 +210,95 @@ def test_json_not_an_object_fails(tmp_path):
     path.write_text(json.dumps([1, 2]))
     with pytest.raises(SizeError, match="not a sizes file"):
         sizemod.read_json(path)
+
+
+# ------------------------------------------------------------------------------
+# write_amp and ret_buf in sizes.json
+# ------------------------------------------------------------------------------
+BLOCK_CASE = "cs1p0_blocks.json"
+AMPLIFIERS = ("write_amp", "ret_buf")
+
+
+@pytest.fixture
+def block_case(tmp_path, cases_dir):
+    """Path of a copy of the block case with one dotted field set, or removed by None."""
+    def write(field=None, value=None):
+        data = json.loads((cases_dir / "sizes" / BLOCK_CASE).read_text())
+        if field:
+            data = edited(data, field, value)
+        path = tmp_path / "sizes.json"
+        path.write_text(json.dumps(data))
+        return path
+    return write
+
+
+@pytest.mark.parametrize("name", AMPLIFIERS)
+def test_block_case_loads(cases_dir, name):
+    block = sizemod.read_block(cases_dir / "sizes" / BLOCK_CASE, name, "cs1p0")
+    assert block["cc_pf"] == 0.8
+    assert len(block["devices"]) == 29
+    assert block["devices"]["MON"] == {"name": "MON", "kind": "nmos", "role": "out_n", "drain": "OUT",
+                                       "gate": "GN", "source": "VSS", "bulk": "VSS", "branch": "quiescent",
+                                       "w_um": 23.7, "l_um": 0.18, "fingers": 3}
+
+
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_blocks_of_build_load(variant):
+    path = sizemod.json_path(variant, sizemod.ROOT / "build")
+    for name in AMPLIFIERS:
+        assert len(sizemod.read_block(path, name, variant)["devices"]) == 29
+
+
+def test_sizes_without_blocks_fail(cases_dir):
+    with pytest.raises(SizeError, match=r"cs1p0\.json holds no sizes of write_amp; run 'llascasizer size"):
+        sizemod.read_block(cases_dir / "sizes" / "cs1p0.json", "write_amp", "cs1p0")
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("blocks.ret_buf", None, "holds no sizes of ret_buf"),
+    ("blocks.ret_buf", [], "holds no sizes of ret_buf"),
+    ("blocks.ret_buf.devices", None, r"blocks\.ret_buf: no devices"),
+    ("blocks.ret_buf.devices", {}, r"blocks\.ret_buf: no devices"),
+    ("blocks.ret_buf.cc_pf", None, "size 'cc_pf' is missing"),
+    ("blocks.ret_buf.cc_pf", "0.8", "size 'cc_pf' = '0.8' is not a number"),
+    ("variant", "cs0p5", "holds the variant 'cs0p5', not 'cs1p0'"),
+])
+def test_bad_block_is_named(block_case, field, value, message):
+    with pytest.raises(SizeError, match=message):
+        sizemod.read_block(block_case(field, value), "ret_buf", "cs1p0")
+
+
+@pytest.mark.parametrize("key", ["kind", "gate", "bulk", "branch", "w_um", "l_um", "fingers"])
+def test_missing_device_field_is_named(block_case, key):
+    with pytest.raises(SizeError, match=rf"blocks\.write_amp\.M4B: .*'{key}' is missing"):
+        sizemod.read_block(block_case(f"blocks.write_amp.devices.M4B.{key}", None), "write_amp", "cs1p0")
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("w_um", "32.2", "'w_um' = '32.2' is not a number"),
+    ("w_um", True, "'w_um' = True is not a number"),
+    ("l_um", math.nan, "'l_um' = nan is not a number"),
+    ("fingers", 4.0, "'fingers' = 4.0 is not a whole number"),
+    ("fingers", "4", "'fingers' = '4' is not a whole number"),
+    ("drain", "", "'drain' is missing or not a name"),
+    ("source", 3, "'source' is missing or not a name"),
+    ("kind", "nfet", "kind 'nfet' is not nmos or pmos"),
+    ("w_um", 32.21, "'w_um per finger' = 8.0525 um is off the 0.005 um grid"),
+])
+def test_garbled_device_field_is_named(block_case, key, value, message):
+    with pytest.raises(SizeError, match=r"blocks\.write_amp\.M4B: .*" + re.escape(message)):
+        sizemod.read_block(block_case(f"blocks.write_amp.devices.M4B.{key}", value), "write_amp", "cs1p0")
+
+
+def test_device_that_is_not_a_table_fails(block_case):
+    with pytest.raises(SizeError, match=r"blocks\.write_amp\.MON: not a table"):
+        sizemod.read_block(block_case("blocks.write_amp.devices.MON", 23.7), "write_amp", "cs1p0")
+
+
+# M4B has four fingers
+@pytest.mark.parametrize("key, past, at", [("w_um", 1.18, 1.2), ("l_um", 0.125, 0.13), ("fingers", 0, 1)])
+def test_device_past_its_drawn_limit_fails(block_case, key, past, at):
+    field = f"blocks.write_amp.devices.M4B.{key}"
+    with pytest.raises(SizeError, match=r"blocks\.write_amp\.M4B: .* is below the drawn limits"):
+        sizemod.read_block(block_case(field, past), "write_amp", "cs1p0")
+    assert sizemod.read_block(block_case(field, at), "write_amp", "cs1p0")["devices"]["M4B"][key] == at
