@@ -143,10 +143,20 @@ def command_kit(monkeypatch, kit):
 def test_command_reads_sizes_of_build(tmp_path, cases_dir, command_kit):
     build = tmp_path / "build"
     (build / "cs1p0").mkdir(parents=True)
-    (build / "cs1p0" / "sizes.json").write_text((cases_dir / "sizes" / "cs1p0.json").read_text())
+    (build / "cs1p0" / "sizes.json").write_text((cases_dir / "sizes" / "cs1p0_blocks.json").read_text())
     assert cli.main(["netlist", "--variant", "cs1p0", "--build", str(build)]) == 0
-    text = (build / "cs1p0" / "sca_cell.spice").read_text()
-    assert f"netlist from {(build / 'cs1p0' / 'sizes.json').as_posix()};" in text
+    for name in ("sca_cell", "write_amp", "ret_buf"):
+        text = (build / "cs1p0" / f"{name}.spice").read_text()
+        assert f"netlist from {(build / 'cs1p0' / 'sizes.json').as_posix()};" in text, name
+
+
+def test_command_without_block_sizes_fails(tmp_path, cases_dir, capsys, command_kit):
+    sizes = cases_dir / "sizes" / "cs1p0.json"
+    argv = ["netlist", "--variant", "cs1p0", "--sizes", str(sizes), "--build", str(tmp_path)]
+    assert cli.main(argv) == 1
+    assert "cs1p0.json holds no sizes of write_amp; run 'llascasizer size" in capsys.readouterr().err
+    assert not (tmp_path / "cs1p0" / "write_amp.spice").exists()
+    assert not (tmp_path / "cs1p0" / "ret_buf.spice").exists()
 
 
 @pytest.mark.parametrize("command, output", [
