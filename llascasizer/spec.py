@@ -36,9 +36,33 @@ FIELDS = {
     "switches.step_um":      (float, 0.005, 1.0,   "um"),
     "switches.level_step_mv": (float, 0.1,  50.0,  "mV"),
 }
+
+# write amplifier and return-bus follower: currents, Miller capacitance, load
+# wiring, targets, and the gm/ID and L of every device role
+BLOCKS = ("write_amp", "ret_buf")
+ROLES = ("mirror_n", "mirror_p", "pair", "cascode_n", "source_p", "cascode_p",
+         "float_n", "float_p", "out_n", "out_p", "shift_n", "shift_p")
+BLOCK_FIELDS = {
+    "iref_ua":       (float, 1.0,  100.0,  "uA"),
+    "itail_ua":      (float, 1.0,  1000.0, "uA"),
+    "icasc_ua":      (float, 1.0,  1000.0, "uA"),
+    "iq_ua":         (float, 1.0,  2000.0, "uA"),
+    "cc_pf":         (float, 0.05, 10.0,   "pF"),
+    "wiring_pf":     (float, 0.0,  10.0,   "pF"),
+    "slew_ns":       (float, 0.1,  25.0,   "ns"),
+    "tau_ns":        (float, 0.05, 25.0,   "ns"),
+    "pm_deg":        (float, 0.0,  90.0,   "deg"),
+}
+for block in BLOCKS:
+    FIELDS.update({f"{block}.{name}": rule for name, rule in BLOCK_FIELDS.items()})
+    for role in ROLES:
+        FIELDS[f"{block}.{role}.gm_id"] = (float, 3.0, 35.0, "1/V")
+        FIELDS[f"{block}.{role}.l_um"] = (float, 0.13, 2.0, "um")
+FIELDS["ret_buf.decoupling_pf"] = (float, 0.0, 100.0, "pF")
 TEXT_FIELDS = ("variant", "limits")
 GRID_UM = 0.005
-ON_GRID = ("cs.unit_um", "switches.l_um", "switches.max_finger_um", "switches.step_um")
+ON_GRID = ("cs.unit_um", "switches.l_um", "switches.max_finger_um", "switches.step_um") + tuple(
+    f"{block}.{role}.l_um" for block in BLOCKS for role in ROLES)
 
 # corner parameters of the limits file that the sizer reads
 LIMIT_PARAMS = ("range_v", "period_ns", "track_ns", "read_ns", "read_load_pf")
@@ -64,6 +88,11 @@ class Spec:
 
     def __getitem__(self, field):
         return self.values[field]
+
+    def block(self, name):
+        """Fields of write_amp or ret_buf, without the block's prefix."""
+        prefix = f"{name}."
+        return {field[len(prefix):]: value for field, value in self.values.items() if field.startswith(prefix)}
 
     @property
     def vdd(self):
