@@ -12,6 +12,7 @@ from . import sizes as sizemod
 from . import spec as specmod
 from . import switches as sw
 from . import tables as tablemod
+from . import writepath
 from .sizes import CellSizes, Mos, SizeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -281,9 +282,11 @@ def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None)
     sizer = Sizer(spec, kit, table_dir)
     cell = sizer.size()
     figures = sizer.predict(cell)
+    blocks = writepath.size_blocks(spec, figures, kit, table_dir,
+                                   tuple(corner.name for corner in spec.corners))
     path = sizemod.write_json(sizemod.json_path(spec.variant, build), cell,
-                              f"llascasizer size {spec_path}", figures)
-    return path, cell, figures
+                              f"llascasizer size {spec_path}", figures, blocks)
+    return path, cell, figures, blocks
 
 
 def main(argv):
@@ -293,7 +296,8 @@ def main(argv):
     parser.add_argument("--tables", default="build/tables")
     args = parser.parse_args(argv)
     start = time.monotonic()
-    path, cell, figures = run(args.spec, args.build, args.tables)
+    path, cell, figures, blocks = run(args.spec, args.build, args.tables)
     print(report(cell, figures))
+    print(writepath.report(blocks))
     print(f"wrote {path} ({time.monotonic() - start:.1f} s)")
     return 0

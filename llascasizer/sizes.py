@@ -148,7 +148,7 @@ def cell_table(cell_sizes):
     return table
 
 
-def write_json(path, cell_sizes, generator, predicted):
+def write_json(path, cell_sizes, generator, predicted, blocks=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     data = {
@@ -158,6 +158,8 @@ def write_json(path, cell_sizes, generator, predicted):
         "cell": cell_table(cell_sizes),
         "predicted": predicted,
     }
+    if blocks is not None:
+        data["blocks"] = blocks
     path.write_text(json.dumps(data, indent=2, sort_keys=False) + "\n")
     return path
 
@@ -188,3 +190,49 @@ def read(variant, path=None, build="build"):
     if path.suffix == ".toml":
         return _toml(path, variant)
     return read_json(path, variant)[0]
+
+
+# fields of every device of write_amp and ret_buf in sizes.json
+BLOCK_DEVICE_FIELDS = {"kind": str, "role": str, "drain": str, "gate": str, "source": str, "bulk": str,
+                       "branch": str, "w_um": float, "l_um": float, "fingers": int}
+
+
+def read_block(path, name, variant=None):
+    """One amplifier's entry of sizes.json, with every device checked."""
+    path = Path(path)
+    read_json(path, variant)
+    data = json.loads(path.read_text())
+    blocks = data.get("blocks")
+    if not isinstance(blocks, dict) or not isinstance(blocks.get(name), dict):
+        raise SizeError(f"{path} holds no sizes of {name}; run 'llascasizer size specs/VARIANT.toml'")
+    block = blocks[name]
+    where = f"{path.name}.blocks.{name}"
+    if not 0.05 <= _number(block, "cc_pf", where) <= 10.0:
+        raise SizeError(f"{where}: cc_pf = {block['cc_pf']} is outside 0.05 to 10 pF")
+    currents = block.get("currents_ua")
+    if not isinstance(currents, dict):
+        raise SizeError(f"{where}: currents_ua is missing")
+    for branch in ("ref", "tail", "casc", "quiescent"):
+        if not _number(currents, branch, f"{where}.currents_ua") > 0:
+            raise SizeError(f"{where}.currents_ua: {branch} is not positive")
+    if "decoupling_pf" in block and not 0 <= _number(block, "decoupling_pf", where) <= 100:
+        raise SizeError(f"{where}: decoupling_pf = {block['decoupling_pf']} is outside 0 to 100 pF")
+    devices = block.get("devices")
+    if not isinstance(devices, dict) or not devices:
+        raise SizeError(f"{where}: no devices")
+    for device, entry in devices.items():
+        if not isinstance(entry, dict):
+            raise SizeError(f"{where}.{device}: not a table")
+        for key, kind in BLOCK_DEVICE_FIELDS.items():
+            if kind is str:
+                if not isinstance(entry.get(key), str) or not entry[key]:
+                    raise SizeError(f"{where}.{device}: '{key}' is missing or not a name")
+            else:
+                _number(entry, key, f"{where}.{device}", kind)
+        if entry["kind"] not in ("nmos", "pmos"):
+            raise SizeError(f"{where}.{device}: kind {entry['kind']!r} is not nmos or pmos")
+        if entry["fingers"] < 1 or entry["l_um"] < L_MIN_UM or entry["w_um"] / entry["fingers"] < W_FINGER_MIN_UM - 1e-9:
+            raise SizeError(f"{where}.{device}: {entry['fingers']} x {entry['w_um']} um / {entry['l_um']} um "
+                            f"is below the drawn limits")
+        _on_grid(round(entry["w_um"] / entry["fingers"], 6), "w_um per finger", f"{where}.{device}")
+    return block
