@@ -17,7 +17,10 @@ SIZES    := $(foreach v,$(VARIANTS),build/$(v)/sizes.json)
 
 .PHONY: all sizes check test hand review rate prediction switchcheck figures signoff pending clean
 
-all: $(TABLES) $(SIZES) $(foreach v,$(VARIANTS),build/$(v)/sca_cell.spice build/$(v)/gds/sca_cell.gds)
+BLOCKS   := sca_cell write_amp ret_buf
+NETLISTS := $(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/$(v)/$(b).spice))
+
+all: $(TABLES) $(SIZES) $(NETLISTS) $(foreach v,$(VARIANTS),build/$(v)/gds/sca_cell.gds)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
@@ -35,7 +38,7 @@ build/%/sizes.json: specs/%.toml signoff/sca_channel.limits.toml $(TABLES) $(SOU
 
 # netlist and layout from build/VARIANT/sizes.json; the hand sizes in
 # specs/hand/ serve only the hand and review decks
-build/%/sca_cell.spice: build/%/sizes.json $(SOURCES) $(VENV)/.installed
+build/%/sca_cell.spice build/%/write_amp.spice build/%/ret_buf.spice &: build/%/sizes.json $(SOURCES) $(VENV)/.installed
 	$(PY) -m llascasizer netlist --variant $*
 
 build/%/gds/sca_cell.gds: build/%/sizes.json $(SOURCES) $(VENV)/.installed

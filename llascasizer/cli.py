@@ -16,8 +16,14 @@ def _sizes_path(args):
 
 def _netlist(args):
     from . import netlist
-    path = netlist.write(args.variant, Path(args.build) / args.variant, sizes_path=_sizes_path(args))
+    sizes_path = _sizes_path(args)
+    path = netlist.write(args.variant, Path(args.build) / args.variant, sizes_path=sizes_path)
     print(f"wrote {path}")
+
+    # the hand sizes of specs/hand/ hold the cell only
+    if sizes_path.suffix == ".json":
+        for path in netlist.write_blocks(args.variant, Path(args.build) / args.variant, sizes_path=sizes_path):
+            print(f"wrote {path}")
 
 
 def _layout(args):
@@ -28,11 +34,12 @@ def _layout(args):
 
 # commands with parsers of their own, and the module that runs each
 PROGRAMS = {
-    "size": ("sizer", "specs/VARIANT.toml sizes the switches of sca_cell"),
+    "size": ("sizer", "specs/VARIANT.toml sizes sca_cell, write_amp and ret_buf"),
     "decks": ("decks", "SOURCE OUT [DECK ...] runs ngspice decks"),
     "tables": ("tables", "[--corner C] builds the gm/ID tables"),
     "prediction": ("prediction", "compares the gm/ID lookups with fresh operating points"),
     "switchcheck": ("switchcheck", "compares the switch model with a simulation of the cell at ss"),
+    "writecheck": ("writecheck", "compares the write-path predictions with a simulation at ss"),
     "plot": ("plots", "[--corner C] OUT.png plots the gm/ID tables"),
     "loopgain": ("loopgain", "FILE --name NAME prints the phase margin of a loop-gain run"),
 }
@@ -57,7 +64,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="llascasizer", epilog=epilog)
     commands = parser.add_subparsers(dest="command", required=True)
     for name, action, about in (
-        ("netlist", _netlist, "render the SPICE netlist of sca_cell"),
+        ("netlist", _netlist, "render the SPICE netlists of sca_cell, write_amp and ret_buf"),
         ("layout", _layout, "draw the layout of sca_cell"),
     ):
         command = commands.add_parser(name, help=about)

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # netlist.py: SPICE netlists rendered from the Jinja2 templates
 # ------------------------------------------------------------------------------
+import math
 from pathlib import Path
 
 import jinja2
@@ -62,3 +63,81 @@ def write(variant, out_dir, kit=None, sizes_path=None):
     path = out_dir / "sca_cell.spice"
     path.write_text(sca_cell(cell_sizes, kit, source.as_posix()))
     return path
+
+
+def write_blocks(variant, out_dir, kit=None, sizes_path=None):
+    """Netlists of write_amp and ret_buf from a sizes.json."""
+    kit = kit or kitmod.load()
+    source = Path(sizes_path) if sizes_path else sizemod.json_path(variant)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name in ABOUT:
+        block = sizemod.read_block(source, name, variant)
+        path = out_dir / f"{name}.spice"
+        path.write_text(amplifier(name, block, kit, variant, source.as_posix()))
+        paths.append(path)
+    return paths
+
+
+# ------------------------------------------------------------------------------
+# write amplifier and return-bus follower
+# ------------------------------------------------------------------------------
+AMPLIFIER_GROUPS = (
+    ("bias from IB", ("MB1", "MB3", "MB7", "MB9", "MB2", "MB5", "MB8", "MB4A", "MB4B", "MB6",
+                      "MR1", "MR2", "MR3", "MR4")),
+    ("tail, pair with its well on the common source, fold and cascodes",
+     ("MT", "M1A", "M1B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "M6A", "M6B")),
+    ("floating class-AB control and output", ("MFP", "MFN", "MOP", "MON")),
+)
+ABOUT = {"write_amp": "write amplifier", "ret_buf": "return-bus follower"}
+
+# largest side of one decoupling unit of the return bus
+DECOUPLING_SIDE_UM = 20.0
+
+
+def cmim_side(capacitance_f, kit, section="cap_typ"):
+    """Side of a square cap_cmim of a capacitance, on the 5 nm grid."""
+    if not capacitance_f > 0:
+        raise sizemod.SizeError(f"a cap_cmim of {capacitance_f!r} F cannot be drawn")
+    area, fringe = kit.cmim(section)
+    side = (-4 * fringe + math.sqrt(16 * fringe ** 2 + 4 * area * capacitance_f)) / (2 * area)
+    side = round(side / 0.005) * 0.005
+    if not sizemod.MIM_MIN_UM <= side <= sizemod.MIM_MAX_UM:
+        raise sizemod.SizeError(f"a cap_cmim of {capacitance_f * 1e15:.1f} fF needs a side of {side:.3f} um, "
+                                f"outside {sizemod.MIM_MIN_UM} to {sizemod.MIM_MAX_UM} um")
+    return side
+
+
+def amplifier(name, block, kit, variant, source="build/VARIANT/sizes.json"):
+    """Netlist text of write_amp or ret_buf from its entry in sizes.json."""
+    devices = block["devices"]
+    missing = [device for _, names in AMPLIFIER_GROUPS for device in names if device not in devices]
+    if missing:
+        raise sizemod.SizeError(f"{source}: {name} lacks the devices {', '.join(missing)}")
+    groups = []
+    for group, names in AMPLIFIER_GROUPS:
+        rows = []
+        for device in names:
+            entry = devices[device]
+            rows.append({"name": device, "drain": entry["drain"], "gate": entry["gate"],
+                         "source": entry["source"], "bulk": entry["bulk"],
+                         "model": kitmod.DEVICES[entry["kind"]], "w": _um(entry["w_um"]),
+                         "l": _um(entry["l_um"]), "ng": entry["fingers"]})
+        groups.append((group, rows))
+    half = block["cc_pf"] * 1e-12 / 2
+    miller = [{"name": "CCN", "node": "FB", "side": _um(cmim_side(half, kit))},
+              {"name": "CCP", "node": "SB", "side": _um(cmim_side(half, kit))}]
+    decoupling = None
+    if block.get("decoupling_pf", 0) > 0:
+        area, fringe = kit.cmim()
+        largest = area * DECOUPLING_SIDE_UM ** 2 + fringe * 4 * DECOUPLING_SIDE_UM
+        units = max(1, math.ceil(block["decoupling_pf"] * 1e-12 / largest - 1e-9))
+        decoupling = {"units": units, "side": _um(cmim_side(block["decoupling_pf"] * 1e-12 / units, kit))}
+    values = {
+        "name": name, "about": ABOUT[name], "variant": variant, "source": source,
+        "iref_ua": f"{block['currents_ua']['ref']:g}", "itail_ua": f"{block['currents_ua']['tail']:g}",
+        "icasc_ua": f"{block['currents_ua']['casc']:g}", "iq_ua": f"{block['currents_ua']['quiescent']:g}",
+        "groups": groups, "miller": miller, "cmim": kitmod.DEVICES["cmim"], "decoupling": decoupling,
+    }
+    return _environment().get_template("follower.spice.j2").render(**values)
