@@ -91,9 +91,8 @@ def test_no_margins_fail():
         amp.check_margins([], EXEMPT)
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError, reason="check_margins takes the least of no entries")
 def test_only_exempt_margins_fail_by_name():
-    with pytest.raises(AmplifierError, match="no VDS - VDSsat margin"):
+    with pytest.raises(AmplifierError, match="margin is exempt"):
         amp.check_margins([margin("MON", 20, "ss", LOW)], EXEMPT)
 
 
@@ -110,12 +109,8 @@ def test_nan_margin_fails(device):
 WIDTHS = (0.05, 0.29, 0.32, 0.7, 3.32, 4.99, 5.0, 5.01, 9.955, 9.99, 10.0, 10.01, 14.9, 49.37, 361.3)
 
 
-# A maximum off the step grid is exceeded where the finger rounds up to the
-# next step (9.955 um in two fingers of 5.0 um against 4.98 um).
-OFF_STEP = pytest.mark.xfail(strict=True, reason="whole_fingers rounds a finger up past a maximum off the step")
 
-
-@pytest.mark.parametrize("max_finger_um", [5.0, 10.0, pytest.param(4.98, marks=OFF_STEP)])
+@pytest.mark.parametrize("max_finger_um", [5.0, 10.0, 4.98])
 def test_fingers_stay_within_the_maximum_on_the_step(max_finger_um):
     for width in WIDTHS:
         fingers, total = amp.whole_fingers(width, max_finger_um, 0.05)

@@ -125,8 +125,6 @@ def test_missing_device_writes_no_block_netlist(kit, case_path, tmp_path):
     assert not (tmp_path / "out" / "write_amp.spice").exists()
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="read_block does not check currents_ua, so the netlist stops on a KeyError")
 def test_block_without_its_currents_fails_by_name(kit, case_path, tmp_path):
     data = read_case(case_path)
     del data["blocks"]["ret_buf"]["currents_ua"]
@@ -136,7 +134,6 @@ def test_block_without_its_currents_fails_by_name(kit, case_path, tmp_path):
         netlist.write_blocks("cs1p0", tmp_path / "out", kit, sizes)
 
 
-@pytest.mark.xfail(strict=True, reason="neither read_block nor cmim_side bounds the Miller capacitance")
 @pytest.mark.parametrize("cc_pf", [0.0, 0.002])
 def test_miller_capacitor_below_the_smallest_mim_fails(kit, case_path, tmp_path, cc_pf):
     # each half of 0.002 pF is a square of 0.765 um, below the 1.14 um least side of a MIM
@@ -148,8 +145,6 @@ def test_miller_capacitor_below_the_smallest_mim_fails(kit, case_path, tmp_path,
         netlist.write_blocks("cs1p0", tmp_path / "out", kit, sizes)
 
 
-@pytest.mark.xfail(strict=True, reason="the netlist draws decoupling from decoupling_units and "
-                   "decoupling_side_um, which the sizer never writes, so decoupling_pf is not drawn")
 def test_decoupling_of_the_return_bus_is_drawn(kit, case_path):
     block = sizemod.read_block(case_path, "ret_buf", "cs1p0")
     block["decoupling_pf"] = 2.0
@@ -165,10 +160,6 @@ def test_decoupling_of_the_return_bus_is_drawn(kit, case_path):
 # ------------------------------------------------------------------------------
 VDD = 1.2
 
-# The model copies the B side of the fold onto the A side, and ngspice puts FA
-# about 15 mV above it at ss and ff.
-FOLD_SIDES = pytest.mark.xfail(strict=True, reason="FA and the margins of M1A, M3A and M4A of the model "
-                                "are 12 to 15 mV off at ss, 0.10 V")
 
 
 def design_of(name, block):
@@ -184,7 +175,7 @@ def spice_node(node):
 
 
 # ss at -20 C at the top of the range, and ss at the least margin of the sizer
-@pytest.mark.parametrize("corner, vin", [("ss_cold", 0.60), pytest.param("ss", 0.10, marks=FOLD_SIDES)])
+@pytest.mark.parametrize("corner, vin", [("ss_cold", 0.60), ("ss", 0.10)])
 def test_operating_point_against_ngspice(kit, tmp_path, capsys, corner, vin):
     sizes = sizemod.json_path("cs1p0", ROOT / "build")
     block = sizemod.read_block(sizes, "write_amp", "cs1p0")
