@@ -15,7 +15,7 @@ export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SIZES    := $(foreach v,$(VARIANTS),build/$(v)/sizes.json)
 
-.PHONY: all sizes check test hand review rate prediction switchcheck figures signoff pending clean
+.PHONY: all sizes check test hand review rate prediction switchcheck writecheck figures signoff pending clean
 
 BLOCKS   := sca_cell write_amp ret_buf
 NETLISTS := $(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/$(v)/$(b).spice))
@@ -59,6 +59,10 @@ prediction: $(TABLES)
 switchcheck: all
 	$(PY) -m llascasizer switchcheck
 
+# write-path predictions against a run at ss
+writecheck: all
+	$(PY) -m llascasizer writecheck
+
 # figure of doc/gmid_tables.rst, committed
 figures: $(TABLES)
 	$(PY) -m llascasizer plot --corner tt doc/figures/gmid_tt.png
@@ -85,6 +89,7 @@ pending:
 
 check: all
 	$(MAKE) test
+	$(MAKE) writecheck
 	$(MAKE) hand
 	$(MAKE) review
 	$(MAKE) rate
