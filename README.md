@@ -2,7 +2,7 @@
 
 llascasizer sizes, draws and signs off a 40 MHz switched-capacitor analog memory channel (SCA) on IHP SG13G2 at 1.2 V. The channel writes the input into a ring of 16 storage capacitors with bottom-plate sampling and reads a chosen sample back with the capacitor in the feedback loop of the read amplifier. Two variants are built, `cs1p0` (Cs = 1 pF) and `cs0p5` (Cs = 0.5 pF), and both must meet the same specification.
 
-The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its switches are sized by `llascasizer size` from a specification file in specs/ and the gm/ID tables of the lv devices at the five MOS corners. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The rest of the channel is not built yet, and signoff/pending lists every open item.
+The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its switches are sized by `llascasizer size` from a specification file in specs/ and the gm/ID tables of the lv devices at the MOS corners. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The write amplifier `write_amp` and the return-bus follower `ret_buf` are sized by the same command and exist as netlists; their layouts are not drawn yet. The rest of the channel is not built yet, and signoff/pending lists every open item.
 
 ## 1. Set-up
 
@@ -33,9 +33,11 @@ The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found un
 
 | command | output |
 |---|---|
-| `llascasizer size specs/V.toml` | build/V/sizes.json, the switch sizes of the cell and their predicted figures (`make sizes` for both variants) |
+| `llascasizer size specs/V.toml` | build/V/sizes.json, the switch sizes of the cell, the devices of write_amp and ret_buf, and their predicted figures (`make sizes` for both variants); refuses a design that misses the VDS - VDSsat margin of design review R1 |
 | `llascasizer switchcheck [--variant V]` | the switch model against a transient of the sized cell at ss; fails on an unlisted miss (`make switchcheck`) |
-| `llascasizer netlist --variant V [--sizes PATH] [--build DIR]` | DIR/V/sca_cell.spice from DIR/V/sizes.json, or from PATH, a sizes.json or a hand TOML file; DIR is build by default |
+| `llascasizer netlist --variant V [--sizes PATH] [--build DIR]` | DIR/V/sca_cell.spice, write_amp.spice and ret_buf.spice from DIR/V/sizes.json, or sca_cell.spice alone from a hand TOML file given as PATH; DIR is build by default |
+| `llascasizer writecheck [--variant V]` | slew, bandwidth and phase margin of write_amp, output impedance and phase margins of ret_buf, predicted against one run at ss; fails on an unlisted miss (`make writecheck`) |
+| `llascasizer loopgain --pair FILE NAME` | phase margin, crossover and low-frequency gain of an ngspice `wrdata` loop-gain file, as printed figures |
 | `llascasizer layout --variant V [--sizes PATH] [--build DIR]` | DIR/V/gds/sca_cell.gds from the same sizes |
 | `llascasizer tables [--corner C]` | build/tables/C.npz, the gm/ID tables of the five MOS corners |
 | `llascasizer prediction` | lookups of 22 untabulated devices against fresh operating points; fails on an unlisted miss |
