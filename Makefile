@@ -80,8 +80,8 @@ rate: all
 	PYTHON=$(PY) bash benches/rate/run
 
 signoff: all
-	signoff run signoff/sca_channel.toml -D variant=cs1p0
-	signoff run signoff/sca_channel.toml -D variant=cs0p5
+	signoff run signoff/sca_channel.toml -D variant=cs1p0 -j $(JOBS)
+	signoff run signoff/sca_channel.toml -D variant=cs0p5 -j $(JOBS)
 
 pending:
 	@echo "---- signoff/pending"
