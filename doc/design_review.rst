@@ -44,7 +44,15 @@ them.
        write output NMOS may enter triode at 0.10 V and carries 0.1 mV of
        INL.
      - Sizer test with a design short of margin at one end, which must be
-       rejected (4). inl bench at three corners (5).
+       rejected (4), built: ``llascasizer size`` refuses such a design, and
+       tests/test_amplifier.py holds devices 1 mV short at 0.10 V and at
+       0.60 V. With the tool sizes of 2026-12-20 the least margin is 50 mV
+       (M6B of write_amp at ss, 0.10 V), and a fresh operating point agrees
+       within 2.4 mV (doc/write_path.rst section 4). The rule decides the
+       design: the tail at ss −20 °C and 0.60 V forces a weak-inversion pair
+       (gm/ID 26), which fixes the ratio of bandwidth to slew rate, and a
+       narrower pair or a larger Miller capacitor was refused by the rule.
+       inl bench at three corners (5).
    * - R2
      - high
      - With S1 opened before S2, the charge S1 injects onto Cs falls almost
