@@ -16,9 +16,9 @@ that cover the findings do not exist yet, so the last column gives the step of
 the order of work that adds each one. Steps 1 to 3 are built: the ``sca_cell``
 netlist and layout, the hand calculation (doc/hand_calculation.rst), the
 measured simulation rate (doc/simulation_rate.rst), the gm/ID tables
-(doc/gmid_tables.rst) and the switch sizing (doc/switch_sizing.rst). Step 4,
-the write amplifier and the return-bus follower with the write bench, is in
-progress.
+(doc/gmid_tables.rst) and the switch sizing (doc/switch_sizing.rst). Step 4
+is built too: the write amplifier and the return-bus follower as netlists,
+with the write and loop-gain benches (doc/write_path.rst).
 
 The table lists the findings with their fix and the test or run that covers
 them.
@@ -107,7 +107,14 @@ them.
        stability check in both load states. The budgets carry its slewing
        term and 220 uA. The write bench steps into a cell holding the
        opposite end, and the pattern bench inverts on every pass.
-     - write bench in both directions at three corners (4). pattern bench
+     - write bench in both directions at three corners (4), built: ret_buf
+       is a class-AB follower whose output stage sources and sinks well
+       beyond its 150 uA, with no decoupling capacitor, and its phase
+       margins are 59° to 79° with S2 closed and open. In the signoff run of
+       2026-12-20 (commit 6ce8c13) VRET ends each track within 2.2 mV of
+       VREFW in both directions at tt, ff and ss for both variants
+       (doc/write_path.rst section 5). The settling error of the same bench
+       misses spec:write_settle through write_amp (section 6). pattern bench
        (6). droop bench (12).
    * - R6
      - medium
@@ -184,9 +191,11 @@ form of section 1. C1 is treated below as case 2.1 and C2 as case 2.2.
      - VREFW is 0.30 V and ret_buf has unity gain. VRET must equal VREFW
        within 10 mV at every corner, and a goal holds write.vret_mv. No bench
        trims VREFW.
-     - write bench with the goal on write.vret_mv (4), in progress. The goal
-       and the bench are added in step 4, and their figures are entered in
-       section 2.2 once the write bench runs.
+     - write bench with the goal on write.vret_mv (4), built: the largest
+       deviation of VRET at the end of a track is 2.19 mV over both
+       variants, directions and corners (signoff run of 2026-12-20, commit
+       6ce8c13; section 2.2). A project row of the same bound judges the
+       goal, which signoff cannot read.
 
 Each case was run here on the shortest bench that shows it, with the cs1p0
 cell rendered from specs/hand/cs1p0.toml. Its switches were S1 and S3
@@ -360,8 +369,10 @@ three sign-off corners (ff −20 °C, tt 27 °C, ss 85 °C) VGS spans 423 mV to
 +35 mV with it. The sizer holds only 50 mV of VDS − VDSsat at the ends of the
 output range, so most of that margin would be gone.
 
-The status is not built yet. ret_buf and the write bench are added in step
-4, and they must follow these rules:
+ret_buf and the write bench were added in step 4 and follow these rules. In
+the signoff run of 2026-12-20 (commit 6ce8c13) the largest deviation of VRET at
+the end of a track, in magnitude, was 2.19 mV (cs1p0) and 1.76 mV (cs0p5), both at ss, against
+10 mV (doc/write_path.rst section 5). The rules are:
 
 * VREFW is 0.30 V in every bench and at every corner, and is never adjusted
   per corner.
@@ -371,9 +382,11 @@ The status is not built yet. ret_buf and the write bench are added in step
 * VRET must equal VREFW within ±10 mV at every corner, after the write charge
   has settled. The tolerance is a fifth of the 50 mV saturation margin at the
   ends of the output range, so at least 40 mV of that margin is left.
-* The write bench prints write.vret_mv, the difference VRET − VREFW in mV at
-  the end of the track, and a project goal with min = −10 and max = 10 holds
-  it.
+* The write bench prints write.vret_mv, the magnitude of VRET − VREFW in mV
+  at the end of each track, and a project goal with max = 10 holds it.
+  signoff's goals check reads only the figures of its own rows, so a project
+  row of the same bound judges it (the tool: row sca_channel:goals:write.vret_mv
+  of signoff/pending).
 
 The level table of the plan should list VREFW = 0.30 V beside VRET.
 
