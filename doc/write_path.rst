@@ -74,6 +74,12 @@ figures: 16 times the capacitance of an open S1 (or S2) on the bus, 0.1 pF of
 wiring, and Cs through Ron(S1) + Ron(S2) + 100 Ω for the connected cell. One
 variant takes about 65 s.
 
+The slew time is predicted for ``write_amp`` only, as the range times the
+Miller capacitance over the tail current. The input of ``ret_buf`` never
+moves, and the write charge reaches it as a load step that its class-AB output
+answers; the model holds no limit of that output, so no slew time of
+``ret_buf`` is predicted, and the write bench's VRET figure stands for it.
+
 3. Device sizes
 ===============
 
