@@ -25,3 +25,15 @@ def rows(path, prefix, allowed, need, error):
             raise error(f"{path}: row '{line.strip()}' needs {need} and a reason")
         found.add(parts)
     return found
+
+
+def judge(missed, rows):
+    """Unlisted misses, and listed rows of the checked variants that do not miss.
+
+    missed maps each checked variant to its missing figures, and rows holds
+    the (variant, figure) pairs of the open-items list.
+    """
+    found = {(variant, figure) for variant, figures in missed.items() for figure in figures}
+    unlisted = sorted(found - set(rows))
+    stale = sorted(row for row in set(rows) - found if row[0] in missed)
+    return unlisted, stale

@@ -358,15 +358,7 @@ def listed(pending):
                            SwitchCheckError)
 
 
-def judge(missed, rows):
-    """Unlisted misses, and listed rows of the checked variants that do not miss.
-
-    missed maps each checked variant to its missing figures.
-    """
-    found = {(variant, figure) for variant, figures in missed.items() for figure in figures}
-    unlisted = sorted(found - rows)
-    stale = sorted(row for row in rows - found if row[0] in missed)
-    return unlisted, stale
+judge = pendingmod.judge
 
 
 # ------------------------------------------------------------------------------

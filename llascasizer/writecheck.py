@@ -229,13 +229,7 @@ def listed(path):
                            "a variant and a figure", WriteCheckError)
 
 
-def judge(missed, rows):
-    """Misses that signoff/pending does not list, and rows under which nothing misses."""
-    unlisted = sorted((variant, figure) for variant, figures in missed.items() for figure in figures
-                      if (variant, figure) not in rows)
-    stale = sorted((variant, figure) for variant, figure in rows
-                   if variant in missed and figure not in missed[variant])
-    return unlisted, stale
+judge = pendingmod.judge
 
 
 # ------------------------------------------------------------------------------
