@@ -189,23 +189,32 @@ check of section 3 is outside its limit.
 
 The whole ``.ci/run`` is run on a fresh clone, pinned to 2 cores with
 ``taskset -c 0,1``, with an empty HOME and ``CI=true``, on an AMD EPYC, not
-the machine of section 2. The table lists the parts of three runs, one of
-commit 172cd50 on 2026-12-19 and two on 2026-12-20, of commits f254588 and
+the machine of section 2. The table lists the parts of five runs: one of
+commit 172cd50 on 2026-12-19, and four on 2026-12-20, of commits f254588 and
 4c46c02, which add the switch sizing of both variants and ``llascasizer
-switchcheck``.
+switchcheck``, and of commits 246b7e3 and d3c9d51, which add the sixth gm/ID
+table, the sizing of ``write_amp`` and ``ret_buf``, ``llascasizer
+writecheck``, and the write and loop-gain benches at three corners in both
+``signoff run``. Commit d3c9d51 runs ``make -j2 check``, so the two variants
+are sized at the same time.
 
 .. table::
 
-   =========================================  ===========  ===========  ===========
-   part                                       172cd50      f254588      4c46c02
-   =========================================  ===========  ===========  ===========
-   gm/ID tables, five corners, two at a time  156.5 s      128.5 s      143.6 s
-   everything else                            108 s        182 s        215 s
-   whole ``.ci/run``                          4 min 25 s   5 min 11 s   5 min 59 s
-   =========================================  ===========  ===========  ===========
+   ================================  ==========  ==========  ==========  ==========  ==========
+   part                              172cd50     f254588     4c46c02     246b7e3     d3c9d51
+   ================================  ==========  ==========  ==========  ==========  ==========
+   gm/ID tables, two at a time       156.5 s     128.5 s     143.6 s     137.1 s     122.4 s
+   everything else                   108 s       182 s       215 s       346 s       303 s
+   whole ``.ci/run``                 4 min 25 s  5 min 11 s  5 min 59 s  8 min 3 s   7 min 5 s
+   ================================  ==========  ==========  ==========  ==========  ==========
 
-The runs hold the builds, pytest (393, 659 and 667 tests), the hand and review
-decks, the rate bench and both ``signoff run`` of ``sca_cell``. The rate
+The tables are five corners in the first three runs and six in the last two.
+Sizing one variant takes 60 s to 72 s, most of it in the operating points of
+the two amplifiers.
+
+The runs hold the builds, pytest (393, 659, 667, 900 and 900 tests), the hand
+and review decks, the rate bench and both ``signoff run``, of ``sca_cell``
+alone in the first three runs. The rate
 bench of the first run measured 9.48 s per simulated us for cs1p0 and
 6.16 s for cs0p5 with the hand sizes, and that of the second 8.79 s and
 8.69 s with the sizes of the tool, the two variants sharing the 2 cores.
@@ -215,6 +224,6 @@ machine.
 The budgets of section 4 were set before architecture section 4.5 was
 revised. The revised budget gives one sign-off run of a variant 29 min on
 2 cores, pytest with the own checks and both builds 8 min, and the whole
-``.ci/run`` 60 min. The gm/ID tables take 2.6 min of those 8 min. Section 4
+``.ci/run`` 60 min. The six gm/ID tables take 2.0 min to 2.3 min of those 8 min. Section 4
 is restated once the rate of the channel with its column drivers has been
 measured (order of work step 5).
