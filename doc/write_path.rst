@@ -84,8 +84,9 @@ answers; the model holds no limit of that output, so no slew time of
 ===============
 
 Both variants use the same specification sections and get the same devices.
-The table gives fingers × finger width / L in um from build/cs1p0/sizes.json that
-``make`` wrote on 2026-12-20 with the code of commit 0f86ae6. The roles share a gm/ID: mirror_n 24.6, mirror_p
+The table gives fingers × finger width / L in um from
+build/cs1p0/sizes.json that ``make`` wrote on 2026-12-20 with the code of
+commit 0f86ae6. The roles share a gm/ID: mirror_n 24.6, mirror_p
 21.7, pair 25.9, cascode_n 19.8, source_p 12.5, cascode_p 17, float_n and
 float_p 24, out_n 15, out_p 13, shift_n 28.5, shift_p 5.
 
@@ -189,7 +190,8 @@ S2 closed and with every S2 open. The write bench (benches/write/write.sp)
 steps VIN over the full range in both directions into a cell that holds the
 other end, with the gates from bench sources. Both benches ran inside
 ``signoff run`` on 2026-12-20 at commit 6ce8c13, on the netlists of the two
-blocks and the extracted ``sca_cell``. The predictions are those of
+blocks and the extracted ``sca_cell``, and the CI run of commit d3c9d51 gave
+the same worst figures. The predictions are those of
 build/VARIANT/sizes.json of the same day. The table gives the phase margins in
 degrees.
 
