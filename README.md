@@ -57,7 +57,7 @@ signoff run signoff/sca_channel.toml -D variant=cs1p0
 signoff run signoff/sca_channel.toml -D variant=cs0p5
 ```
 
-A verdict of SIGNOFF OPEN means that everything that failed is on signoff/pending. No release is made while that list holds a row.
+A verdict of SIGNOFF OPEN means that everything that failed is on signoff/pending. No release is made while that list holds a row. Each run leaves its report, decks and logs in build/signoff/sca_channel-VARIANT/.
 
 ## 5. Documents
 
