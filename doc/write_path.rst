@@ -246,7 +246,16 @@ Single copies without it gave the same margins within 0.001°.
 =================
 
 At tt ``write_amp`` overshoots the 0.5 V step by about 60 mV and rings with a
-period of about 11 ns, which leaves about 2 mV at the end of the 23 ns track.
+period of about 11 ns, and at the end of the 23 ns track it still lacks about
+2 mV. A hand run of the write bench at tt on cs1p0 (2026-12-20) split the
+error: the write bus ended 2.27 mV short of its 1 us value on the up step and
+2.21 mV short on the down step, while VRET was within 0.27 mV of its own. The
+residue is a slow tail of ``write_amp``, not of ``ret_buf``. Its source is the
+low-voltage cascode mirror: M5A and M5B, of 171 um at L 2 um, load DA with
+5.2 pF of gate capacitance, so with 0.81 mS of gm the mirror pole sits at
+25 MHz (operating point of the tt table at 0.35 V), far below the crossover,
+and its pole-zero doublet settles with a time constant of several
+nanoseconds.
 The design is caught between the margin rule and the settling budget. At ss
 −20 °C with the input at 0.60 V the tail keeps about 0.13 V, which a PMOS pair
 leaves only in weak inversion, so the pair runs at a gm/ID of 26. The ratio of
@@ -279,9 +288,17 @@ Among the refused designs were an output of 300 uA with out_n at gm/ID 17
 (M4B 49 mV), an output of 220 uA alone (M6B 49 mV at ss, 0.10 V), output
 gm/IDs of 12 and 11 (MFN −28 mV at ss −20 °C, 0.60 V), a pair at gm/ID 22 (MT
 39 mV at ss −20 °C, 0.60 V) and 1.2 pF with a 220 uA tail (M5B 48 mV at ss
-−20 °C). No design of this topology at these currents reached 0.5 mV at both
-corners, so spec:write_settle stands in signoff/pending as missed with
-2.70 mV, its worst figure.
+−20 °C). A shorter mirror moves the doublet up. At L 1 um the tool predicted 36° of
+phase margin and the bench gave 2.25 mV and 6.10 mV at tt and 1.58 mV and
+12.1 mV at ss, because the pole then falls near the crossover. At L 0.5 um,
+where the pole would lie well above it, the mirror's VDSsat no longer fits
+between the margins of M6B at ss and of M5B at ss −20 °C, and the margin rule
+refused all ten designs with the mirror at L 0.5 um that were tried (mirror
+gm/ID 9 to 13, with shift_p, cascode_p and out_p moved). No design of this topology at these currents
+reached 0.5 mV at both corners, so spec:write_settle stands in
+signoff/pending as missed with 2.70 mV, its worst figure. The next attempt
+needs a mirror whose pole clears the crossover, for example one that does
+not share the supply headroom of the output branch.
 
 7. Model against simulation
 ===========================
