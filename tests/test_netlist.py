@@ -11,6 +11,7 @@ from llascasizer import VARIANTS
 from llascasizer import cli
 from llascasizer import netlist
 from llascasizer import sizes as sizemod
+from subckt_text import parse as parse_text
 
 PORTS = "WB RET RO RB P1 P1B P2 P3 P3B P4 VDD VSS".split()
 
@@ -34,19 +35,7 @@ def um(text):
 
 
 def parse(path):
-    """Subckt header, and instances by name as (nodes, model, parameters)."""
-    header, instances = None, {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            header = words
-        elif words[0].upper().startswith("X"):
-            params = dict(word.split("=", 1) for word in words if "=" in word)
-            plain = [word for word in words[1:] if "=" not in word]
-            instances[words[0]] = (plain[:-1], plain[-1], params)
-    return header, instances
+    return parse_text(path.read_text())
 
 
 def sizes_table(path):

@@ -12,6 +12,7 @@ from llascasizer import decks
 from llascasizer import netlist
 from llascasizer import sizes as sizemod
 from llascasizer import tables
+from subckt_text import parse
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
@@ -33,22 +34,6 @@ def um(text):
     match = re.fullmatch(r"([0-9.]+)u", text)
     assert match, f"value {text!r} is not in um"
     return float(match.group(1))
-
-
-def parse(text):
-    """Subckt header, and instances by name as (nodes, model, parameters)."""
-    header, instances = None, {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            header = words
-        elif words[0].upper().startswith("X"):
-            params = dict(word.split("=", 1) for word in words if "=" in word)
-            plain = [word for word in words[1:] if "=" not in word]
-            instances[words[0]] = (plain[:-1], plain[-1], params)
-    return header, instances
 
 
 def cmim_ff(side_um, kit):
