@@ -9,6 +9,7 @@ from scipy.optimize import brentq
 
 from . import ToolError
 from . import loopgain
+from . import network
 
 MARGIN_V = 0.050
 MIN_FINGER_UM = 0.3
@@ -412,74 +413,48 @@ class Load:
     branch_c_f: float = 0.0
 
 
-def _system(design, op, load, frequency, mode):
-    """Node voltages of the linear model at one frequency.
+# every node that moves, the bias nodes among them, because the diodes that
+# hold them carry only the reference current and their poles fall near the loop's
+SIGNAL_NODES = ("TAIL", "FA", "FB", "DA", "SA", "SB", "GN", "GP", "OUT") + BIAS_NODES
 
-    mode 'loop' drives INN with 1 V and leaves OUT open; 'closed' drives INP with
-    1 V and ties INN to OUT; 'impedance' injects 1 A into OUT with INN on OUT.
-    """
-    omega = 2 * math.pi * frequency
-    signal = ["TAIL", "FA", "FB", "DA", "SA", "SB", "GN", "GP", "OUT"]
-    if load.branch_c_f > 0:
-        signal.append("LOAD")
-    index = {name: position for position, name in enumerate(signal)}
-    size = len(signal)
-    matrix = np.zeros((size, size), dtype=complex)
-    rhs = np.zeros(size, dtype=complex)
-    driven = {"INP": 0.0, "INN": 0.0}
-    if mode == "loop":
-        driven["INN"] = 1.0
-    elif mode == "closed":
-        driven["INP"] = 1.0
 
-    def name_of(node):
-        if mode != "loop" and node == "INN":
-            return "OUT"
-        return node
-
-    def stamp(row, column, value):
-        row, column = name_of(row), name_of(column)
-        if row not in index:
-            return
-        if column in index:
-            matrix[index[row], index[column]] += value
-        elif column in driven:
-            rhs[index[row]] -= value * driven[column]
-
-    def admittance(first, second, value):
-        stamp(first, first, value)
-        stamp(first, second, -value)
-        stamp(second, second, value)
-        stamp(second, first, -value)
-
+def stamp_block(net, design, op, prefix=""):
+    """Transistors and Miller capacitors of one block into a network."""
     for device in design.devices.values():
-        values = op["devices"][device.name]
-        drain, gate, source = device.drain, device.gate, device.source
-        gm, gds = values["gm"], values["gds"]
-        stamp(drain, gate, gm)
-        stamp(drain, source, -gm - gds)
-        stamp(drain, drain, gds)
-        stamp(source, gate, -gm)
-        stamp(source, source, gm + gds)
-        stamp(source, drain, -gds)
-        gate_drain = values["cgd"]
-        admittance(gate, drain, 1j * omega * gate_drain)
-        admittance(gate, source, 1j * omega * max(values["cgg"] - gate_drain, 0.0))
-        admittance(drain, "VSS", 1j * omega * max(values["cdd"] - gate_drain, 0.0))
+        values = network.op_values(design.name, device.name, op)
+        net.mos(network.Mos(f"{prefix}{device.name}", device.kind, f"{prefix}{device.drain}",
+                            f"{prefix}{device.gate}", f"{prefix}{device.source}", values))
     for _, node in MILLER:
-        admittance(node, "OUT", 1j * omega * design.cc_f / 2)
-    admittance("OUT", "VSS", 1j * omega * load.c_f)
+        net.capacitance(f"{prefix}{node}", f"{prefix}OUT", design.cc_f / 2)
+
+
+def block_network(design, op, load, mode):
+    """Linear network of one block with its load.
+
+    mode 'loop' drives INN and leaves OUT open; 'closed' drives INP and ties
+    INN to OUT; 'impedance' grounds INP and ties INN to OUT.
+    """
+    nodes = list(SIGNAL_NODES) + (["LOAD"] if load.branch_c_f > 0 else [])
+    alias = {"loop": {"INN": network.DRIVEN, "INP": network.GROUND},
+             "closed": {"INP": network.DRIVEN, "INN": "OUT"},
+             "impedance": {"INP": network.GROUND, "INN": "OUT"}}[mode]
+    net = network.Network(nodes, alias)
+    stamp_block(net, design, op)
+    net.capacitance("OUT", network.GROUND, load.c_f)
     if load.branch_c_f > 0:
-        admittance("OUT", "LOAD", 1 / load.branch_r_ohm)
-        admittance("LOAD", "VSS", 1j * omega * load.branch_c_f)
-    if mode == "impedance":
-        rhs[index["OUT"]] += 1.0
-    solution = np.linalg.solve(matrix, rhs)
-    return {name: solution[position] for name, position in index.items()}
+        net.conductance("OUT", "LOAD", 1 / load.branch_r_ohm)
+        net.capacitance("LOAD", network.GROUND, load.branch_c_f)
+    return net
+
+
+def _output(net, frequency, mode):
+    rhs = net.inject("OUT") if mode == "impedance" else None
+    return net.solve(frequency, rhs)[net.index["OUT"]]
 
 
 def sweep(design, op, load, mode, frequencies):
-    return np.array([_system(design, op, load, frequency, mode)["OUT"] for frequency in frequencies])
+    net = block_network(design, op, load, mode)
+    return np.array([_output(net, frequency, mode) for frequency in frequencies])
 
 
 FREQUENCIES = np.logspace(0, 10, 201)
@@ -506,8 +481,8 @@ def closed_tau(design, op, load):
 
 
 def output_impedance(design, op, load, frequency):
-    return abs(_system(design, op, load, frequency, "impedance")["OUT"])
+    return abs(_output(block_network(design, op, load, "impedance"), frequency, "impedance"))
 
 
 def dc_gain(design, op, load):
-    return abs(_system(design, op, load, 1.0, "loop")["OUT"])
+    return abs(_output(block_network(design, op, load, "loop"), 1.0, "loop"))

@@ -154,3 +154,40 @@ def test_density_gives_its_gm_id_back(tt, kind, l_um, gm_id):
 def test_unreachable_gm_id_fails(tt, kind, l_um, gm_id):
     with pytest.raises(AmplifierError, match=f"{kind} at L = {l_um:g} um reaches no gm/ID of {gm_id:g} in table tt"):
         amp.density(tt, kind, l_um, gm_id, 10.0)
+
+
+# ------------------------------------------------------------------------------
+# edge of the gm/ID band
+# ------------------------------------------------------------------------------
+# last and lowest VGS of the 40 halvings in density()
+LOWEST_VGS = 1.2 / 2 ** 40
+
+# PMOS gm/ID rises by about 2 % above its value at the lowest VGS before it
+# falls, so half a percent past the reach is met on that rise there. Only the
+# NMOS lengths land on the band edge itself.
+EDGES = [("nmos", 0.5), ("nmos", 1.0), ("pmos", 0.26), ("pmos", 2.0)]
+
+
+def table_gm_id(table, kind, l_um, vgs):
+    return table.lookup(kind, 10.0, l_um, vgs, 0.3, 0.0, 1, quantities=("id", "gm")).gm_id
+
+
+def reach(table, kind, l_um):
+    return table_gm_id(table, kind, l_um, LOWEST_VGS)
+
+
+def peak(table, kind, l_um):
+    return max(table_gm_id(table, kind, l_um, LOWEST_VGS + step * 0.0025) for step in range(481))
+
+
+@pytest.mark.parametrize("kind, l_um", EDGES)
+def test_gm_id_half_a_percent_past_the_reach_is_found(tt, kind, l_um):
+    assert amp.density(tt, kind, l_um, 1.005 * reach(tt, kind, l_um), 10.0) > 0
+
+
+@pytest.mark.parametrize("limit, factor", [(reach, 1.30), (peak, 1.025)], ids=["reach", "peak"])
+@pytest.mark.parametrize("kind, l_um", EDGES)
+def test_gm_id_past_the_band_fails(tt, kind, l_um, limit, factor):
+    gm_id = factor * limit(tt, kind, l_um)
+    with pytest.raises(AmplifierError, match=f"{kind} at L = {l_um:g} um reaches no gm/ID of {gm_id:g} in table tt"):
+        amp.density(tt, kind, l_um, gm_id, 10.0)

@@ -11,7 +11,9 @@ from llascasizer import amplifier as amp
 from llascasizer import decks
 from llascasizer import netlist
 from llascasizer import sizes as sizemod
+from llascasizer import spec as specmod
 from llascasizer import tables
+from llascasizer import writepath
 from subckt_text import parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,6 +140,45 @@ def test_decoupling_of_the_return_bus_is_drawn(kit, case_path):
                 for nodes, model, params in instances.values()
                 if model == "cap_cmim" and nodes == ["OUT", "VSS"])
     assert drawn == pytest.approx(2000, rel=0.005)
+
+
+# ------------------------------------------------------------------------------
+# loads of both blocks
+# ------------------------------------------------------------------------------
+HAND_SPEC = {"cells": 16, "write_amp.wiring_pf": 0.7, "ret_buf.wiring_pf": 0.9,
+             "ret_buf.decoupling_pf": 2.0, "track.rout_ohm": 150.0}
+
+HAND_FIGURES = {
+    "corners":  {"tt": {"cs_pf": 0.50}, "ss": {"cs_pf": 0.45}},
+    "switches": {
+        "s1": {"tt": {"ron_ohm": 410.0, "bus_ff": 2.5}, "ss": {"ron_ohm": 520.0, "bus_ff": 2.2}},
+        "s2": {"tt": {"ron_ohm": 270.0, "bus_ff": 3.0}, "ss": {"ron_ohm": 330.0, "bus_ff": 3.5}},
+    },
+}
+
+# C in pF, branch R in ohm and branch C in pF of each load
+# tt: 0.7 + 16 x 2.5 fF, 0.9 + 2.0 + 16 x 3.0 fF, 410 + 270 + 150 ohm
+# ss: 0.7 + 16 x 2.2 fF, 0.9 + 2.0 + 16 x 3.5 fF, 520 + 330 + 150 ohm
+HAND_LOADS = {
+    "tt": {"write_amp":      (0.7400, 830.0,  0.50),
+           "ret_buf_closed": (2.9480, 680.0,  0.50),
+           "ret_buf_open":   (2.9480, 0.0,    0.0)},
+    "ss": {"write_amp":      (0.7352, 1000.0, 0.45),
+           "ret_buf_closed": (2.9560, 850.0,  0.45),
+           "ret_buf_open":   (2.9560, 0.0,    0.0)},
+}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_loads_against_hand_calculation(corner):
+    spec = specmod.Spec(None, "cs1p0", None, HAND_SPEC, (), {})
+    found = writepath.loads(spec, HAND_FIGURES, corner)
+    assert sorted(found) == sorted(HAND_LOADS[corner])
+    for name, (c_pf, branch_r_ohm, branch_c_pf) in HAND_LOADS[corner].items():
+        load = found[name]
+        assert load.c_f * 1e12 == pytest.approx(c_pf, rel=1e-9, abs=1e-12), name
+        assert load.branch_r_ohm == pytest.approx(branch_r_ohm, rel=1e-9, abs=1e-12), name
+        assert load.branch_c_f * 1e12 == pytest.approx(branch_c_pf, rel=1e-9, abs=1e-12), name
 
 
 # ------------------------------------------------------------------------------
