@@ -7,7 +7,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import amplifier as amp
 from . import kit as kitmod
+from . import settling
 from . import sizes as sizemod
 from . import spec as specmod
 from . import switches as sw
@@ -282,11 +284,14 @@ def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None)
     sizer = Sizer(spec, kit, table_dir)
     cell = sizer.size()
     figures = sizer.predict(cell)
-    blocks = writepath.size_blocks(spec, figures, kit, table_dir,
-                                   tuple(corner.name for corner in spec.corners))
+    corners = tuple(corner.name for corner in spec.corners)
+    blocks = writepath.size_blocks(spec, figures, kit, table_dir, corners)
+    designs = {name: amp.design_from(name, entry) for name, entry in blocks.items()}
+    tables = {name: tablemod.load(name, table_dir, kit) for name in corners}
+    steps = settling.predict(spec, figures, designs, tables, corners)
     path = sizemod.write_json(sizemod.json_path(spec.variant, build), cell,
-                              f"llascasizer size {spec_path}", figures, blocks)
-    return path, cell, figures, blocks
+                              f"llascasizer size {spec_path}", figures, blocks, steps)
+    return path, cell, figures, blocks, steps
 
 
 def main(argv):
@@ -296,8 +301,9 @@ def main(argv):
     parser.add_argument("--tables", default="build/tables")
     args = parser.parse_args(argv)
     start = time.monotonic()
-    path, cell, figures, blocks = run(args.spec, args.build, args.tables)
+    path, cell, figures, blocks, steps = run(args.spec, args.build, args.tables)
     print(report(cell, figures))
     print(writepath.report(blocks))
+    print(settling.report(steps))
     print(f"wrote {path} ({time.monotonic() - start:.1f} s)")
     return 0

@@ -148,7 +148,7 @@ def cell_table(cell_sizes):
     return table
 
 
-def write_json(path, cell_sizes, generator, predicted, blocks=None):
+def write_json(path, cell_sizes, generator, predicted, blocks=None, settling=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     data = {
@@ -160,6 +160,8 @@ def write_json(path, cell_sizes, generator, predicted, blocks=None):
     }
     if blocks is not None:
         data["blocks"] = blocks
+    if settling is not None:
+        data["settling"] = settling
     path.write_text(json.dumps(data, indent=2, sort_keys=False) + "\n")
     return path
 

@@ -110,6 +110,18 @@ class Spec:
         return tuple(low + (high - low) * index / (self.values["cells"] - 1)
                      for index in range(self.values["cells"]))
 
+    def limit(self, row):
+        """Bound of a [[spec]] row of the limits file."""
+        data = _read_toml(self.limits_path, "limits file")
+        for entry in data.get("spec", []):
+            if entry.get("name") != row:
+                continue
+            bounds = [entry[key] for key in ("max", "min") if key in entry]
+            if len(bounds) != 1:
+                raise SpecError(f"{self.limits_path}: row {row} has no single bound")
+            return _number(self.limits_path, f"{row}.bound", bounds[0], float, -math.inf, math.inf, "")
+        raise SpecError(f"{self.limits_path}: no [[spec]] row {row}")
+
     @property
     def vout_range(self):
         shift = self.values["levels.vcmr_v"] - self.values["levels.vret_v"]

@@ -107,7 +107,6 @@ def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("
                 load = corner_loads["write_amp"]
                 margin = amp.loop_margin(design, op, load)
                 values.update({
-                    "slew_ns": spec.params["range_v"] * design.cc_f / op["devices"]["MT"]["current"] * 1e9,
                     "tau_ns": amp.closed_tau(design, op, load) * 1e9,
                     "pm_deg": margin.pm_deg, "ugf_mhz": margin.ugf_hz / 1e6, "loop_db": margin.dc_db,
                     "zout_ohm": amp.output_impedance(design, op, load, ZOUT_HZ),

@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# test_settling.py: settling model of the write path
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from llascasizer import amplifier as amp
+from llascasizer import network, settling
+from llascasizer.network import NetworkError
+from llascasizer.settling import SettlingError
+
+# single-pole follower of the hand check in doc/write_path.rst section 8
+GM_S = 1e-3
+CURRENT_A = 100e-6
+LOAD_F = 2e-12
+STEP_V = 0.5
+REST_V = 0.6
+
+
+def follower():
+    """One transconductor into a capacitor, fed back from its own output."""
+    net = network.Network(["OUT"])
+    values = {"current": CURRENT_A, "vgs": REST_V, "vds": 0.6, "vsb": 0.0, "gm": GM_S, "gds": 0.0,
+              "cgg": 0.0, "cgd": 0.0, "cdd": 0.0}
+    net.mos(network.Mos("M1", "nmos", "VDD", network.DRIVEN, "OUT", values))
+    net.capacitance("OUT", network.GROUND, LOAD_F)
+    currents = np.clip(CURRENT_A + GM_S * (settling.GRID - REST_V), 0.0, 2 * CURRENT_A)
+    curves = {"M1": (currents, np.gradient(currents, settling.GRID), REST_V)}
+    return net, settling.Devices(net, curves)
+
+
+# ------------------------------------------------------------------------------
+# hand check: a slew segment, then one pole
+# ------------------------------------------------------------------------------
+def hand_error(time):
+    """Slew at I/C until the error is I/gm, then decay with C/gm."""
+    rate = CURRENT_A / LOAD_F
+    linear = CURRENT_A / GM_S
+    end = (STEP_V - linear) / rate
+    if time < end:
+        return -(STEP_V - rate * time)
+    return -linear * math.exp(-(time - end) / (LOAD_F / GM_S))
+
+
+@pytest.fixture(scope="module")
+def follower_run():
+    net, devices = follower()
+    start = settling.steady(net, devices, -STEP_V)
+    run = settling.transient(net, devices, start, settling.ramp(0.0, STEP_V, 1e-15), 0.0, 30e-9)
+    return run.t, run.y[0]
+
+
+@pytest.mark.parametrize("moment_ns", settling.TIMES_NS)
+def test_hand_check_error_within_five_percent(follower_run, moment_ns):
+    times, error = follower_run
+    found = settling.errors_at(times, error, [moment_ns * 1e-9])[moment_ns * 1e-9]
+    assert found == pytest.approx(hand_error(moment_ns * 1e-9), rel=0.05)
+
+
+def test_hand_check_slew_time_within_five_percent(follower_run):
+    times, error = follower_run
+    assert settling.slew_time(times, error) == pytest.approx(STEP_V * LOAD_F / CURRENT_A, rel=0.05)
+
+
+def test_hand_check_steady_start_is_the_old_level():
+    net, devices = follower()
+    assert settling.steady(net, devices, -STEP_V)[0] == pytest.approx(-STEP_V, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# readings of a response
+# ------------------------------------------------------------------------------
+def test_response_ending_before_the_last_time_fails():
+    times = np.linspace(0, 22e-9, 100)
+    with pytest.raises(SettlingError, match="before 23 ns"):
+        settling.errors_at(times, np.zeros(100), [15e-9, 19e-9, 23e-9])
+
+
+def test_error_keeps_its_sign():
+    times = np.linspace(0, 30e-9, 301)
+    error = -1e-3 * np.cos(2 * math.pi * times / 8e-9)
+    found = settling.errors_at(times, error, [16e-9, 20e-9])
+    assert found[16e-9] == pytest.approx(-1e-3, rel=1e-3)
+    assert found[20e-9] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_slew_reads_the_first_crossing_of_a_ringing_edge():
+    times = np.linspace(0, 40e-9, 4001)
+    covered = np.minimum(times / 10e-9, 1.0) + 0.4 * np.sin(2 * math.pi * times / 10e-9) * (times > 10e-9)
+    error = -STEP_V * (1 - covered)
+    assert settling.slew_time(times, error) == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_step_never_covered_fails():
+    times = np.linspace(0, 30e-9, 31)
+    with pytest.raises(SettlingError, match="70%"):
+        settling.slew_time(times, -STEP_V * (1 - 0.5 * times / times[-1]))
+
+
+def test_settle_time_is_the_last_exit_from_the_limit():
+    times = np.linspace(0, 40e-9, 401)
+    error = 5e-3 * np.exp(-times / 4e-9)
+    assert settling.settle_time(times, error, 0.5e-3) == pytest.approx(4e-9 * math.log(10), rel=1e-3)
+
+
+def test_response_that_never_settles_has_no_settle_time():
+    times = np.linspace(0, 40e-9, 401)
+    assert settling.settle_time(times, np.full(401, 1e-3), 0.5e-3) is None
+
+
+# ------------------------------------------------------------------------------
+# the slower stage
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("limits, name", [({"first stage": 2.8e-9, "output stage": 3.1e-9}, "output stage"),
+                                          ({"first stage": 3.1e-9, "output stage": 2.8e-9}, "first stage")])
+def test_slew_limit_is_the_slower_stage_in_either_order(limits, name):
+    assert settling.slower(limits) == (name, max(limits.values()))
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-9, math.nan, None])
+def test_garbled_slew_limit_fails(value):
+    with pytest.raises(SettlingError, match="output stage"):
+        settling.slower({"first stage": 2e-9, "output stage": value})
+
+
+def test_no_slew_limit_fails():
+    with pytest.raises(SettlingError):
+        settling.slower({})
+
+
+# ------------------------------------------------------------------------------
+# operating points
+# ------------------------------------------------------------------------------
+LOADS = {"write_bus_f": 0.4e-12, "return_bus_f": 0.2e-12, "s1_ohm": 500.0, "s2_ohm": 220.0,
+         "cs_f": 1.1e-12, "plate_sig_f": 8e-15, "plate_ref_f": 3e-15}
+
+
+@pytest.fixture(scope="module")
+def design_and_op():
+    design = amp.Design("write_amp", {}, 0.8e-12)
+    for name, kind, role, drain, gate, source, bulk, branch in amp.TOPOLOGY:
+        design.devices[name] = amp.Device(name, kind, role, drain, gate, source, bulk, branch, 10.0, 0.5, 1)
+    values = {"current": 50e-6, "vgs": 0.5, "vds": 0.3, "vsb": 0.0, "gm": 1e-3, "gds": 2e-5,
+              "cgg": 20e-15, "cgd": 5e-15, "cdd": 10e-15}
+    op = {"devices": {name: dict(values) for name in design.devices}}
+    return design, op
+
+
+def test_whole_operating_points_build_the_path(design_and_op):
+    design, op = design_and_op
+    net = settling.path_network(design, op, design, op, LOADS, cell=True)
+    assert len(net.nodes) == 2 * len(amp.SIGNAL_NODES) + 2
+    assert net.state_space({"SIG": 1.0, "REF": -1.0}).A.shape == (len(net.nodes), len(net.nodes))
+
+
+def test_missing_operating_point_fails(design_and_op):
+    design, op = design_and_op
+    short = {"devices": {name: values for name, values in op["devices"].items() if name != "M5A"}}
+    with pytest.raises(NetworkError, match="M5A"):
+        settling.path_network(design, short, design, op, LOADS, cell=True)
+
+
+@pytest.mark.parametrize("field, value", [("gm", "fast"), ("cgg", math.nan), ("current", -1e-6), ("gds", None)])
+def test_garbled_operating_point_fails(design_and_op, field, value):
+    design, op = design_and_op
+    garbled = {"devices": {name: dict(values) for name, values in op["devices"].items()}}
+    garbled["devices"]["MOP"][field] = value
+    with pytest.raises(NetworkError, match=f"MOP.*{field}"):
+        settling.path_network(design, op, design, garbled, LOADS, cell=False)
+
+
+def test_missing_curve_fails(design_and_op):
+    design, op = design_and_op
+    net = settling.path_network(design, op, design, op, LOADS, cell=False)
+    with pytest.raises(SettlingError, match="no current curve of W.MB1"):
+        settling.Devices(net, {})
+
+
+def test_node_without_capacitance_has_no_state_form():
+    net = network.Network(["A", "B"])
+    net.conductance("A", "B", 1e-3)
+    net.capacitance("A", network.GROUND, 1e-12)
+    with pytest.raises(NetworkError, match="node B"):
+        net.state_space({"A": 1.0})
