@@ -351,13 +351,13 @@ def operating_point(design, table, vin, vdd, passes=3):
         vsb = sign * (node[device.source] - node[device.bulk])
         point = table.lookup(device.kind, device.w_um, device.l_um, min(max(vgs, 0.0), 1.2),
                              min(max(vds, 0.0), 1.2), min(max(vsb, 0.0), 1.2), device.fingers,
-                             quantities=("id", "gm", "gds", "cgg", "cgd", "cdd", "vdss"))
+                             quantities=("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cdg", "vdss"))
         scale = current / point["id"] if point["id"] > 0 else 0.0
         result["devices"][device.name] = {
             "current": current, "vgs": vgs, "vds": vds, "vsb": vsb,
             "vdsat": point["vdss"], "margin": vds - point["vdss"],
-            "gm": point["gm"] * scale, "gds": point["gds"] * scale,
-            "cgg": point["cgg"], "cgd": point["cgd"], "cdd": point["cdd"],
+            "gm": point["gm"] * scale, "gds": point["gds"] * scale, "gmb": point["gmb"] * scale,
+            "cgg": point["cgg"], "cgd": point["cgd"], "cdd": point["cdd"], "cdg": point["cdg"],
         }
     return result
 
@@ -407,10 +407,15 @@ def check_margins(margins, exempt=(), least=MARGIN_V):
 # ------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Load:
-    """Output load: a capacitance to ground and an RC branch (Cs through the switches)."""
+    """Output load: a capacitance to ground and an RC branch (Cs through the switches).
+
+    mim_scale is the corner's MIM capacitance over the typical one, which
+    the block's own Miller capacitors follow too.
+    """
     c_f: float
     branch_r_ohm: float = 0.0
     branch_c_f: float = 0.0
+    mim_scale: float = 1.0
 
 
 # every node that moves, the bias nodes among them, because the diodes that
@@ -418,14 +423,15 @@ class Load:
 SIGNAL_NODES = ("TAIL", "FA", "FB", "DA", "SA", "SB", "GN", "GP", "OUT") + BIAS_NODES
 
 
-def stamp_block(net, design, op, prefix=""):
+def stamp_block(net, design, op, prefix="", mim_scale=1.0):
     """Transistors and Miller capacitors of one block into a network."""
     for device in design.devices.values():
         values = network.op_values(design.name, device.name, op)
         net.mos(network.Mos(f"{prefix}{device.name}", device.kind, f"{prefix}{device.drain}",
-                            f"{prefix}{device.gate}", f"{prefix}{device.source}", values))
+                            f"{prefix}{device.gate}", f"{prefix}{device.source}", values,
+                            f"{prefix}{device.bulk}"))
     for _, node in MILLER:
-        net.capacitance(f"{prefix}{node}", f"{prefix}OUT", design.cc_f / 2)
+        net.capacitance(f"{prefix}{node}", f"{prefix}OUT", mim_scale * design.cc_f / 2)
 
 
 def block_network(design, op, load, mode):
@@ -439,7 +445,7 @@ def block_network(design, op, load, mode):
              "closed": {"INP": network.DRIVEN, "INN": "OUT"},
              "impedance": {"INP": network.GROUND, "INN": "OUT"}}[mode]
     net = network.Network(nodes, alias)
-    stamp_block(net, design, op)
+    stamp_block(net, design, op, mim_scale=load.mim_scale)
     net.capacitance("OUT", network.GROUND, load.c_f)
     if load.branch_c_f > 0:
         net.conductance("OUT", "LOAD", 1 / load.branch_r_ohm)

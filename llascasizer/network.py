@@ -15,7 +15,7 @@ DRIVEN = "U"
 SUPPLIES = ("VDD", "VSS", "0", GROUND)
 
 # device quantities that the network reads from an operating point
-OP_FIELDS = ("current", "vgs", "vds", "vsb", "gm", "gds", "cgg", "cgd", "cdd")
+OP_FIELDS = ("current", "vgs", "vds", "vsb", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cdg")
 
 
 class NetworkError(ToolError):
@@ -31,6 +31,7 @@ class Mos:
     gate: str
     source: str
     values: dict
+    bulk: str = GROUND
 
 
 def op_values(block, device, op):
@@ -44,7 +45,7 @@ def op_values(block, device, op):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise NetworkError(f"{block} {device}: operating-point {key} is {value!r}")
         values[key] = float(value)
-    for key in ("current", "gm", "gds", "cgg", "cdd"):
+    for key in ("current", "gm", "gds", "gmb", "cgg", "cdd"):
         if values[key] < 0:
             raise NetworkError(f"{block} {device}: operating-point {key} is negative ({values[key]:g})")
     return values
@@ -98,17 +99,26 @@ class Network:
         self._branch(self.c, self.b1, first, second, value)
 
     def mos(self, device):
-        """Small-signal stamps of one transistor: gm, gds and its three capacitances."""
+        """Small-signal stamps of one transistor: gm, gmb, gds, three capacitances and a transcapacitance."""
         values = device.values
-        drain, gate, source = device.drain, device.gate, device.source
-        gm, gds = values["gm"], values["gds"]
-        for row, column, value in ((drain, gate, gm), (drain, source, -gm - gds), (drain, drain, gds),
-                                   (source, gate, -gm), (source, source, gm + gds), (source, drain, -gds)):
+        drain, gate, source, bulk = device.drain, device.gate, device.source, device.bulk
+        gm, gds, gmb = values["gm"], values["gds"], values["gmb"]
+        for row, column, value in ((drain, gate, gm), (drain, source, -gm - gds - gmb), (drain, drain, gds),
+                                   (drain, bulk, gmb), (source, gate, -gm), (source, source, gm + gds + gmb),
+                                   (source, drain, -gds), (source, bulk, -gmb)):
             self._stamp(self.g, self.b0, row, column, value)
         gate_drain = values["cgd"]
         self.capacitance(gate, drain, gate_drain)
         self.capacitance(gate, source, max(values["cgg"] - gate_drain, 0.0))
         self.capacitance(drain, GROUND, max(values["cdd"] - gate_drain, 0.0))
+
+        # In saturation the channel charge moves to the drain with VGS, while
+        # the gate sees almost no drain: cdg exceeds cgd, by a third of the
+        # gate capacitance in a long device. The excess is a capacitive gm.
+        excess = values["cdg"] - gate_drain
+        for row, column, value in ((drain, gate, -excess), (drain, source, excess),
+                                   (source, gate, excess), (source, source, -excess)):
+            self._stamp(self.c, self.b1, row, column, value)
         self.devices.append(device)
 
     def inject(self, node):

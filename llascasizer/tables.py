@@ -16,7 +16,7 @@ import numpy as np
 from . import ToolError, decks
 from . import kit as kitmod
 
-FORMAT = 2
+FORMAT = 3
 KINDS = ("nmos", "pmos")
 
 
@@ -64,9 +64,11 @@ QUANTITIES = {
     "id":  "drain current, A/um",
     "gm":  "transconductance, S/um",
     "gds": "output conductance, S/um",
+    "gmb": "body transconductance, S/um",
     "cgg": "gate capacitance with both overlaps, F/um",
     "cgd": "gate-drain capacitance with the drain overlap, F/um",
     "cdd": "drain capacitance with overlap and junction, F/um",
+    "cdg": "drain charge against the gate, -dQd/dVg, with the drain overlap, F/um",
     "qch": "channel charge into drain and source as the gate rises from 0 V, C/um",
     "sid": "thermal drain noise current density, A^2/Hz/um",
     "sfl": "flicker drain noise current density at 1 Hz, A^2/Hz/um",
@@ -91,7 +93,7 @@ FINGER_QUANTITIES = {
 FINGER_AXES = ("wf_um", "vsb", "vds", "vgs")
 
 # operating-point values read from the PSP instance of each device
-SAVED = ("ids", "gm", "gds", "cgg", "cgd", "cdd", "cdg", "csg",
+SAVED = ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cdg", "csg",
          "cgsol", "cgdol", "cjd", "sid", "sfl", "vdss")
 PAIR_SAVED = ("cgsol", "cgdol", "cjd")
 
@@ -247,9 +249,11 @@ def _quantities(get):
         "id": get("ids"),
         "gm": get("gm"),
         "gds": get("gds"),
+        "gmb": get("gmb"),
         "cgg": get("cgg") + get("cgsol") + get("cgdol"),
         "cgd": get("cgd") + get("cgdol"),
         "cdd": get("cdd") + get("cgdol") + get("cjd"),
+        "cdg": get("cdg") + get("cgdol"),
         "qch": _rising(get("cdg") + get("csg")),
         "sid": get("sid"),
         "sfl": get("sfl"),
@@ -574,7 +578,7 @@ class Table:
                   for quantity in QUANTITIES if quantity in wanted and quantity not in VOLTAGES}
         voltages = {quantity: _interpolate(self.arrays[(kind, quantity)], full)
                     for quantity in VOLTAGES if quantity in wanted}
-        if not set(wanted) & {"cgg", "cgd", "cdd", "qov"}:
+        if not set(wanted) & {"cgg", "cgd", "cdd", "cdg", "qov"}:
             return Point({**{quantity: value * w_um for quantity, value in per_um.items()}, **voltages}, w_um)
 
         # overlap and junction of the finger count in place of one finger's
@@ -589,6 +593,8 @@ class Table:
             per_um["cgg"] += gate - side["ovg1"]
         if "cgd" in per_um:
             per_um["cgd"] += drain - side["ovd1"]
+        if "cdg" in per_um:
+            per_um["cdg"] += drain - side["ovd1"]
         if "cdd" in per_um:
             per_um["cdd"] += drain - side["ovd1"] + junction - side["jd1"]
         return Point({**{quantity: value * w_um for quantity, value in per_um.items()}, **voltages}, w_um)

@@ -348,10 +348,10 @@ def test_table_under_its_own_name_loads(cold_file):
 
 
 def test_old_format_table_fails_with_rebuild_message(table_file, tmp_path):
-    # a format 1 file has no process and no vdss arrays
-    old = {"format": lambda values: np.array(1), "process": lambda values: None,
-           "nmos_vdss": lambda values: None, "pmos_vdss": lambda values: None}
-    with pytest.raises(TableError, match=r"format 1, not 2; run 'llascasizer tables'"):
+    # a format 2 file has no cdg and gmb arrays
+    old = {"format": lambda values: np.array(2), "nmos_cdg": lambda values: None, "pmos_cdg": lambda values: None,
+           "nmos_gmb": lambda values: None, "pmos_gmb": lambda values: None}
+    with pytest.raises(TableError, match=r"format 2, not 3; run 'llascasizer tables'"):
         tables.Table.load(rewritten(table_file, tmp_path, old))
 
 
