@@ -51,8 +51,8 @@ def path_network(write, write_op, ret, ret_op, loads, cell):
     nodes = _block_nodes("W.") + _block_nodes("R.") + (["SIG", "REF"] if cell else [])
     net = network.Network(nodes, {"W.INP": network.DRIVEN, "W.INN": "W.OUT",
                                   "R.INP": network.GROUND, "R.INN": "R.OUT"})
-    amp.stamp_block(net, write, write_op, "W.")
-    amp.stamp_block(net, ret, ret_op, "R.")
+    amp.stamp_block(net, write, write_op, "W.", loads["mim_scale"])
+    amp.stamp_block(net, ret, ret_op, "R.", loads["mim_scale"])
     net.capacitance("W.OUT", network.GROUND, loads["write_bus_f"])
     net.capacitance("R.OUT", network.GROUND, loads["return_bus_f"])
     if cell:
@@ -64,6 +64,16 @@ def path_network(write, write_op, ret, ret_op, loads, cell):
     return net
 
 
+def _ron_curve(figures, corner):
+    curve = figures.get("ron_curve")
+    if not isinstance(curve, list) or len(curve) < 2:
+        raise SettlingError(f"the switch figures lack the Ron(S1) curve at {corner}")
+    levels, ohms = np.array(curve, dtype=float).T
+    if not (np.all(np.isfinite(ohms)) and np.all(ohms > 0) and np.all(np.diff(levels) > 0)):
+        raise SettlingError(f"the Ron(S1) curve at {corner} is garbled")
+    return levels, ohms
+
+
 def cell_loads(spec, figures, corner, decoupling_pf=0.0):
     """Bus and cell elements at one corner, from the predicted switch figures.
 
@@ -73,17 +83,20 @@ def cell_loads(spec, figures, corner, decoupling_pf=0.0):
     try:
         switches = {name: figures["switches"][name][corner] for name in ("s1", "s2", "s3", "s4")}
         cs_f = figures["corners"][corner]["cs_pf"] * 1e-12
+        mim = figures["corners"][corner]["mim_scale"]
     except (KeyError, TypeError):
         raise SettlingError(f"the switch figures lack corner {corner}") from None
     return {
         "write_bus_f": spec["write_amp.wiring_pf"] * 1e-12 + cells * switches["s1"]["bus_ff"] * 1e-15,
-        "return_bus_f": (spec["ret_buf.wiring_pf"] + decoupling_pf) * 1e-12
+        "return_bus_f": (spec["ret_buf.wiring_pf"] + mim * decoupling_pf) * 1e-12
         + cells * switches["s2"]["bus_ff"] * 1e-15,
         "s1_ohm": switches["s1"]["ron_ohm"],
+        "s1_curve": _ron_curve(switches["s1"], corner),
         "s2_ohm": switches["s2"]["ron_ohm"],
         "cs_f": cs_f,
         "plate_sig_f": switches["s3"]["bus_ff"] * 1e-15,
         "plate_ref_f": switches["s4"]["bus_ff"] * 1e-15,
+        "mim_scale": mim,
     }
 
 
@@ -101,8 +114,9 @@ class Devices:
     quiescent current.
     """
 
-    def __init__(self, net, curves):
+    def __init__(self, net, curves, switch=None):
         size = len(net.nodes)
+        self.switch = switch
 
         def position(node):
             node = net.name(node)
@@ -160,7 +174,39 @@ class Devices:
             np.add.at(jacobian, (terminal, self.gate), sign * by_vgs)
             np.add.at(jacobian, (terminal, self.source), sign * (-by_vgs - by_vds))
             np.add.at(jacobian, (terminal, self.drain), sign * by_vds)
+        if self.switch is not None:
+            self.switch.add(voltages, out, jacobian)
         return out[:self.size], jacobian[:self.size, :self.size]
+
+
+class Switch:
+    """S1 with its Ron at the mean level of its two ends, beyond the linear stamp.
+
+    A transmission gate conducts best near the bottom of the range, so the
+    charge sharing of a falling step runs through a fraction of the Ron at
+    the worst level.
+    """
+
+    def __init__(self, net, first, second, curve, rest_v, linear_s):
+        self.first, self.second = net.index[first], net.index[second]
+        levels, ohms = curve
+        self.levels = levels
+        self.conductance = 1 / ohms
+        self.slope = np.gradient(self.conductance, levels)
+        self.rest = rest_v
+        self.linear = linear_s
+
+    def add(self, voltages, out, jacobian):
+        across = voltages[self.first] - voltages[self.second]
+        level = self.rest + (voltages[self.first] + voltages[self.second]) / 2
+        excess = np.interp(level, self.levels, self.conductance) - self.linear
+        slope = np.interp(level, self.levels, self.slope)
+        current = across * excess
+        out[self.first] += current
+        out[self.second] -= current
+        for row, sign in ((self.first, 1.0), (self.second, -1.0)):
+            jacobian[row, self.first] += sign * (excess + across * slope / 2)
+            jacobian[row, self.second] += sign * (-excess + across * slope / 2)
 
 
 GRID = np.round(np.arange(0.0, VDD_V + VGS_STEP_V / 2, VGS_STEP_V), 6)
@@ -332,12 +378,12 @@ def output_limit(curves, device):
     return float(np.interp(rest + OVERDRIVE_V, GRID, currents))
 
 
-def step(write, write_op, write_curves, ret, ret_op, ret_curves, loads, change, blank, limit):
-    """Settling of one cell after a step of the input by change.
+def step(write, write_op, write_curves, ret, ret_op, ret_curves, loads, level, change, blank, limit):
+    """Settling of one cell after a step of the input by change to level.
 
     The operating points and curves are those at the new level, the cell
     holds the old one, and the write amplifier's input moves blank ahead of
-    the track start.
+    the track start. loads["s1_ohm"] is Ron(S1) at the new level.
     """
     curves = {**prefixed(write_curves, "W."), **prefixed(ret_curves, "R.")}
 
@@ -353,7 +399,8 @@ def step(write, write_op, write_curves, ret, ret_op, ret_curves, loads, change, 
     for node, position in free.index.items():
         start[path.index[node]] = blanking.y[position, -1]
     start[path.index["SIG"]] = -change
-    track = transient(path, Devices(path, curves), start, quiet, 0.0, STOP_NS * 1e-9)
+    switch = Switch(path, "W.OUT", "SIG", loads["s1_curve"], level, 1 / loads["s1_ohm"])
+    track = transient(path, Devices(path, curves, switch), start, quiet, 0.0, STOP_NS * 1e-9)
 
     times = track.t
     sig, ref, bus = (track.y[path.index[node]] for node in ("SIG", "REF", "R.OUT"))
@@ -387,7 +434,7 @@ def predict(spec, figures, designs, tables, corners):
         loads = cell_loads(spec, figures, corner, spec["ret_buf.decoupling_pf"])
         ret_op = amp.operating_point(ret, table, spec["levels.vret_v"], vdd)
         ret_curves = curves_of(ret, ret_op, table)
-        load_f = loads["write_bus_f"] + loads["cs_f"] + write.cc_f
+        load_f = loads["write_bus_f"] + loads["cs_f"] + loads["mim_scale"] * write.cc_f
         charge = loads["cs_f"] * (high - low)
         entry = {}
         for direction in DIRECTIONS:
@@ -399,12 +446,15 @@ def predict(spec, figures, designs, tables, corners):
             # slew limits of both stages, and the return bus's answer to the write charge
             output = output_limit(write_curves, "MOP" if sign > 0 else "MON")
             returned = output_limit(ret_curves, "MON" if sign > 0 else "MOP")
-            limits = {"first stage": (high - low) * write.cc_f / write_op["devices"]["MT"]["current"],
+            limits = {"first stage": (high - low) * loads["mim_scale"] * write.cc_f
+                                     / write_op["devices"]["MT"]["current"],
                       "output stage": (high - low) * load_f / output}
             name, _ = slower(limits)
 
-            figures_now = step(write, write_op, write_curves, ret, ret_op, ret_curves, loads,
-                               new - old, blank, limit)
+            levels, ohms = loads["s1_curve"]
+            at_level = dict(loads, s1_ohm=float(np.interp(new, levels, ohms)))
+            figures_now = step(write, write_op, write_curves, ret, ret_op, ret_curves, at_level,
+                               new, new - old, blank, limit)
             figures_now.update({
                 "slew_limit_ns": {key: value * 1e9 for key, value in limits.items()},
                 "slew_limited_by": name,

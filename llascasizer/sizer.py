@@ -23,6 +23,9 @@ ROOT = Path(__file__).resolve().parent.parent
 EXTRA_CORNERS = ("sf", "fs")
 CAP_SECTIONS = {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 
+# levels at which Ron(S1) is tabulated over the input range
+RON_LEVELS = 11
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -40,6 +43,7 @@ class Sizer:
         self.unit_um = spec["cs.unit_um"]
 
         unit_f = CellSizes(spec.variant, 1, self.unit_um, {}).cs_f(kit)
+        self.typical_cs_f = None
         self.units = max(1, round(spec["cs.value_pf"] * 1e-12 / unit_f))
         if abs(self.units * unit_f / (spec["cs.value_pf"] * 1e-12) - 1) > 0.1:
             raise SizeError(f"{spec.path}: {spec['cs.value_pf']:g} pF is not within 10 % of a whole "
@@ -58,6 +62,7 @@ class Sizer:
             cs_f = CellSizes(spec.variant, self.units, self.unit_um, {}).cs_f(kit, CAP_SECTIONS[cap])
             self.corners.append(Corner(name, process, temp_c, table, cs_f))
         self.signoff = [corner for corner in self.corners if corner.name not in EXTRA_CORNERS]
+        self.typical_cs_f = CellSizes(spec.variant, self.units, self.unit_um, {}).cs_f(kit, CAP_SECTIONS["typ"])
 
         # The size searches try the slowest corner first, so that most trial
         # sizes are refused after one corner.
@@ -201,6 +206,7 @@ class Sizer:
         for corner in self.corners:
             figures["corners"][corner.name] = {"process": corner.process, "temp_c": corner.temp_c,
                                                "cs_pf": corner.cs_f * 1e12,
+                                               "mim_scale": corner.cs_f / self.typical_cs_f,
                                                "signoff": corner in self.signoff}
             for name, (devices, low, high) in ranges.items():
                 level, ron = self.ron_worst(devices, corner, low, high)
@@ -209,6 +215,9 @@ class Sizer:
                 figures["switches"].setdefault(name, {})[corner.name] = {
                     "worst_level_v": level, "ron_ohm": ron, "bus_ff": bus * 1e15,
                     "released_fc": released * 1e15}
+            levels = [in_low + (in_high - in_low) * index / (RON_LEVELS - 1) for index in range(RON_LEVELS)]
+            figures["switches"]["s1"][corner.name]["ron_curve"] = [
+                [level, sw.ron(corner.table, s1, level, self.vdd)] for level in levels]
 
             level, tau = self.track_tau(s1, s2, s3, s4, corner)
             figures["track"][corner.name] = {"worst_level_v": level, "tau_ns": tau * 1e9}

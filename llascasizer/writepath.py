@@ -36,13 +36,14 @@ def loads(spec, figures, corner):
     cs_f = figures["corners"][corner]["cs_pf"] * 1e-12
     ron1 = switches["s1"][corner]["ron_ohm"]
     ron2 = switches["s2"][corner]["ron_ohm"]
+    mim = figures["corners"][corner].get("mim_scale", 1.0)
     write_bus = spec["write_amp.wiring_pf"] * 1e-12 + cells * switches["s1"][corner]["bus_ff"] * 1e-15
-    return_bus = (spec["ret_buf.wiring_pf"] + spec["ret_buf.decoupling_pf"]) * 1e-12 \
+    return_bus = (spec["ret_buf.wiring_pf"] + mim * spec["ret_buf.decoupling_pf"]) * 1e-12 \
         + cells * switches["s2"][corner]["bus_ff"] * 1e-15
     return {
-        "write_amp": amp.Load(write_bus, ron1 + ron2 + spec["track.rout_ohm"], cs_f),
-        "ret_buf_closed": amp.Load(return_bus, ron1 + ron2, cs_f),
-        "ret_buf_open": amp.Load(return_bus),
+        "write_amp": amp.Load(write_bus, ron1 + ron2 + spec["track.rout_ohm"], cs_f, mim),
+        "ret_buf_closed": amp.Load(return_bus, ron1 + ron2, cs_f, mim),
+        "ret_buf_open": amp.Load(return_bus, mim_scale=mim),
     }
 
 

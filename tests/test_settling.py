@@ -22,8 +22,8 @@ REST_V = 0.6
 def follower():
     """One transconductor into a capacitor, fed back from its own output."""
     net = network.Network(["OUT"])
-    values = {"current": CURRENT_A, "vgs": REST_V, "vds": 0.6, "vsb": 0.0, "gm": GM_S, "gds": 0.0,
-              "cgg": 0.0, "cgd": 0.0, "cdd": 0.0}
+    values = {"current": CURRENT_A, "vgs": REST_V, "vds": 0.6, "vsb": 0.0, "gm": GM_S, "gds": 0.0, "gmb": 0.0,
+              "cgg": 0.0, "cgd": 0.0, "cdd": 0.0, "cdg": 0.0}
     net.mos(network.Mos("M1", "nmos", "VDD", network.DRIVEN, "OUT", values))
     net.capacitance("OUT", network.GROUND, LOAD_F)
     currents = np.clip(CURRENT_A + GM_S * (settling.GRID - REST_V), 0.0, 2 * CURRENT_A)
@@ -134,7 +134,7 @@ def test_no_slew_limit_fails():
 # operating points
 # ------------------------------------------------------------------------------
 LOADS = {"write_bus_f": 0.4e-12, "return_bus_f": 0.2e-12, "s1_ohm": 500.0, "s2_ohm": 220.0,
-         "cs_f": 1.1e-12, "plate_sig_f": 8e-15, "plate_ref_f": 3e-15}
+         "cs_f": 1.1e-12, "plate_sig_f": 8e-15, "plate_ref_f": 3e-15, "mim_scale": 1.1}
 
 
 @pytest.fixture(scope="module")
@@ -142,8 +142,8 @@ def design_and_op():
     design = amp.Design("write_amp", {}, 0.8e-12)
     for name, kind, role, drain, gate, source, bulk, branch in amp.TOPOLOGY:
         design.devices[name] = amp.Device(name, kind, role, drain, gate, source, bulk, branch, 10.0, 0.5, 1)
-    values = {"current": 50e-6, "vgs": 0.5, "vds": 0.3, "vsb": 0.0, "gm": 1e-3, "gds": 2e-5,
-              "cgg": 20e-15, "cgd": 5e-15, "cdd": 10e-15}
+    values = {"current": 50e-6, "vgs": 0.5, "vds": 0.3, "vsb": 0.0, "gm": 1e-3, "gds": 2e-5, "gmb": 1e-4,
+              "cgg": 20e-15, "cgd": 5e-15, "cdd": 10e-15, "cdg": 8e-15}
     op = {"devices": {name: dict(values) for name in design.devices}}
     return design, op
 
@@ -184,3 +184,33 @@ def test_node_without_capacitance_has_no_state_form():
     net.capacitance("A", network.GROUND, 1e-12)
     with pytest.raises(NetworkError, match="node B"):
         net.state_space({"A": 1.0})
+
+
+# ------------------------------------------------------------------------------
+# Ron(S1) over the range
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("curve", [None, [[0.1, 300.0]], [[0.1, 300.0], [0.6, -5.0]],
+                                   [[0.6, 300.0], [0.1, 500.0]], [[0.1, math.nan], [0.6, 500.0]]])
+def test_missing_or_garbled_ron_curve_fails(curve):
+    figures = {} if curve is None else {"ron_curve": curve}
+    with pytest.raises(SettlingError, match="Ron"):
+        settling._ron_curve(figures, "ss")
+
+
+def test_switch_adds_the_conductance_beyond_the_linear_stamp():
+    net = network.Network(["A", "B"])
+    curve = (np.array([0.0, 1.0]), np.array([1000.0, 500.0]))
+    switch = settling.Switch(net, "A", "B", curve, 0.5, 1 / 1000.0)
+    voltages = np.array([0.1, -0.1, 0.0, 0.0])
+    out, jacobian = np.zeros(4), np.zeros((4, 4))
+    switch.add(voltages, out, jacobian)
+
+    # at the mean level 0.5 V the switch conducts 1/667 S, 1/2000 S beyond the stamp
+    conductance = 1 / 1000.0 + 0.5 * (1 / 500.0 - 1 / 1000.0)
+    assert out[0] == pytest.approx(0.2 * (conductance - 1e-3))
+    assert out[1] == pytest.approx(-out[0])
+    step = 1e-6
+    shifted = voltages + np.array([step, 0.0, 0.0, 0.0])
+    moved = np.zeros(4)
+    switch.add(shifted, moved, np.zeros((4, 4)))
+    assert (moved[0] - out[0]) / step == pytest.approx(jacobian[0, 0], rel=1e-4)

@@ -210,3 +210,29 @@ def test_limits_corner_without_its_parameters_fails(spec_case, tmp_path):
     broken.write_text(text.replace("track_ns = 23, ", "", 1))
     with pytest.raises(SpecError, match="track_ns"):
         specmod.load(spec_case("limits", str(broken)))
+
+
+# ------------------------------------------------------------------------------
+# bounds of the limits file
+# ------------------------------------------------------------------------------
+def test_row_bound_is_read_from_the_limits_file():
+    spec = specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
+    assert spec.limit("write_settle") == 0.5
+    assert spec.limit("inl") == 0.2
+
+
+def test_unknown_row_fails():
+    spec = specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
+    with pytest.raises(SpecError, match="no \\[\\[spec\\]\\] row settle"):
+        spec.limit("settle")
+
+
+@pytest.mark.parametrize("row", ['max = "half"', "max = 0.5\nmin = 0.1", ""])
+def test_garbled_row_bound_fails(tmp_path, spec_case, row):
+    limits = tmp_path / "limits.toml"
+    text = (ROOT / "signoff" / "sca_channel.limits.toml").read_text()
+    limits.write_text(text.replace('figure = "write.settle_error_mv"\nmax    = 0.5',
+                                   f'figure = "write.settle_error_mv"\n{row}'))
+    spec = specmod.load(spec_case(raw=(r"^limits = .*$", f'limits = "{limits}"')))
+    with pytest.raises(SpecError, match="write_settle"):
+        spec.limit("write_settle")
