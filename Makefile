@@ -59,9 +59,24 @@ prediction: $(TABLES)
 switchcheck: all
 	$(PY) -m llascasizer switchcheck
 
-# write-path predictions against a run at ss
-writecheck: all
-	$(PY) -m llascasizer writecheck
+# designs of the settling comparison beside the two variants, sized from
+# tests/cases/specs/VARIANT_DESIGN.toml into build/designs/DESIGN/VARIANT/
+CASE_DESIGNS  := miller1p1 out300
+CASE_NETLISTS := $(foreach d,$(CASE_DESIGNS),$(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/designs/$(d)/$(v)/$(b).spice)))
+
+define case_design
+build/designs/$(1)/$(2)/sizes.json: tests/cases/specs/$(2)_$(1).toml signoff/sca_channel.limits.toml $(TABLES) $(SOURCES) $(VENV)/.installed
+	$(PY) -m llascasizer size $$< --build build/designs/$(1)
+
+build/designs/$(1)/$(2)/sca_cell.spice build/designs/$(1)/$(2)/write_amp.spice build/designs/$(1)/$(2)/ret_buf.spice &: build/designs/$(1)/$(2)/sizes.json $(SOURCES) $(VENV)/.installed
+	$(PY) -m llascasizer netlist --variant $(2) --build build/designs/$(1)
+endef
+$(foreach d,$(CASE_DESIGNS),$(foreach v,$(VARIANTS),$(eval $(call case_design,$(d),$(v)))))
+
+# write-path predictions at ss, and the settling model against the write
+# bench with a 60 ns track on every design at tt, ss and ff
+writecheck: all $(CASE_NETLISTS)
+	$(PY) -m llascasizer writecheck --jobs $(JOBS)
 
 # figure of doc/gmid_tables.rst, committed
 figures: $(TABLES)

@@ -1,9 +1,12 @@
 # ------------------------------------------------------------------------------
-# writecheck.py: write-path predictions against one simulation at ss
+# writecheck.py: write-path predictions against ngspice runs
 # ------------------------------------------------------------------------------
 import json
 import math
+import re
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -24,26 +27,66 @@ CORNER = "ss"
 # largest relative error of each figure, prediction against simulation
 LIMIT = 0.20
 FIGURES = {
-    "write_slew":     ("write_amp", "slew_ns",       "ns"),
-    "write_tau":      ("write_amp", "tau_ns",        "ns"),
-    "write_pm":       ("write_amp", "pm_deg",        "deg"),
-    "return_zout":    ("ret_buf",   "zout_ohm",      "ohm"),
-    "return_pm_open": ("ret_buf",   "pm_open_deg",   "deg"),
-    "return_pm_closed": ("ret_buf", "pm_closed_deg", "deg"),
+    "write_tau":        ("write_amp", "tau_ns",        "ns"),
+    "write_pm":         ("write_amp", "pm_deg",        "deg"),
+    "return_zout":      ("ret_buf",   "zout_ohm",      "ohm"),
+    "return_pm_open":   ("ret_buf",   "pm_open_deg",   "deg"),
+    "return_pm_closed": ("ret_buf",   "pm_closed_deg", "deg"),
 }
 PENDING_PREFIX = "llascasizer:write_model:"
 
 CELLS = 16
-STEP_AT_NS = 5.0
-EDGE_PS = 100
-STOP_NS = 40.0
-TMAX_PS = 20
 ZOUT_HZ = 100e6
 TIMEOUT_S = 600
-DECKS = ("step.sp", "bandwidth.sp", "impedance.sp", "loop_write.sp", "loop_closed.sp", "loop_open.sp")
+DECKS = ("bandwidth.sp", "impedance.sp", "loop_write.sp", "loop_closed.sp", "loop_open.sp")
 
 # loop-gain files of the three broken loops
 LOOPS = {"write_pm": "loop_write.txt", "return_pm_closed": "loop_closed.txt", "return_pm_open": "loop_open.txt"}
+
+# settling of the write bench with a long track
+BENCH = ROOT / "benches" / "write" / "write.sp"
+SETTLE_DECK = "settle.sp"
+SETTLE_TRACK_NS = 60.0
+SETTLE_TIMES_NS = (15, 19, 23)
+SETTLE_CORNERS = ("tt", "ss", "ff")
+DIRECTIONS = ("up", "down")
+DESIGNS = ("design", "miller1p1", "out300")
+KINDS = ("error", "slew")
+NETLISTS = ("sca_cell", "write_amp", "ret_buf")
+SETTLE_PREFIX = "llascasizer:settle_model:"
+
+# agreement of the settling model
+RATIO_LIMIT = 1.4
+SLEW_LIMIT = 0.20
+RESOLUTION_MV = 0.025
+SLEW_LOW, SLEW_HIGH = 0.3, 0.7
+
+WAVEFORMS = {"clocked": "settle_clocked.txt", "up": "settle_up.txt", "down": "settle_down.txt"}
+TIMING = ("settle.up_start_s", "settle.up_end_s", "settle.blank_s", "settle.settled_s")
+
+# Lines of write.sp that the long-track variant follows with its own, each
+# found exactly once after blanks are collapsed.
+ANCHORS = {
+    "meas tran ret_down_v find v(ret) at=$&down_end": [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata {WAVEFORMS['clocked']} cs1 cs2",
+        'echo "settle.up_start_s = $&up_start"',
+        'echo "settle.up_end_s = $&up_end"',
+        'echo "settle.blank_s = $&blank"',
+        'echo "settle.settled_s = $&settled"',
+    ],
+    "meas tran reference_down_v find cs2 at=$down_stop": [f"wrdata {WAVEFORMS['down']} cs2"],
+    "meas tran reference_up_v find cs1 at=$up_stop": [f"wrdata {WAVEFORMS['up']} cs1"],
+}
+
+# write.sp prints its own figures as "name = value", with "error" in some names
+BENCH_FIGURE = re.compile(r"^[A-Za-z]\w*\s*=\s*[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+RUN_TIME = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.M)
+
+# times of a run that differ by less than this are the same
+TIME_TOLERANCE_S = 1e-12
 
 
 class WriteCheckError(ToolError):
@@ -116,35 +159,6 @@ def _head(spec, model_lines, temp_c, title, nodes):
     ]
 
 
-def step_deck(spec, model_lines, temp_c, nodes):
-    """Full-range step of the write amplifier with one cell tracking.
-
-    The rate is taken between 30 % and 70 % of the step, because the input
-    pair's gate capacitance throws the bus up by tens of millivolts at the
-    input edge, faster than any slew.
-    """
-    low, high = spec.vin_range
-    step, edge = STEP_AT_NS * 1e-9, EDGE_PS * 1e-12
-    lines = _head(spec, model_lines, temp_c, "writecheck step: slew of the write amplifier at ss", nodes)
-    lines += [
-        f"vstep step 0 pwl(0 {low:g} {step:g} {low:g} {step + edge:g} {high:g})",
-        *_copy("s", None, True, "step"),
-        "",
-        ".control",
-        "set num_threads=1",
-        f"tran 1p {STOP_NS:g}n 0 {TMAX_PS:g}p",
-        f"meas tran lower when v(swb)={low + 0.3 * (high - low):g} rise=last",
-        f"meas tran upper when v(swb)={low + 0.7 * (high - low):g} rise=last",
-        "let rate = 0.4 * {:g} / (upper - lower)".format(high - low),
-        "echo \"write.rate_v_per_s = $&rate\"",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
 # One AC deck a copy: five copies in one deck failed their operating point
 # in every gmin and source step, while each alone converges.
 AC_COPIES = {
@@ -181,12 +195,11 @@ def ac_deck(spec, model_lines, temp_c, nodes, name):
 # ------------------------------------------------------------------------------
 # judging
 # ------------------------------------------------------------------------------
-def simulated(printed, run, range_v):
-    for name in ("write.rate_v_per_s", "write.f3db_hz", "return.zout_ohm"):
+def simulated(printed, run):
+    for name in ("write.f3db_hz", "return.zout_ohm"):
         if name not in printed or not printed[name] > 0:
             raise WriteCheckError(f"the run printed no positive {name}")
     found = {
-        "write_slew": range_v / printed["write.rate_v_per_s"] * 1e9,
         "write_tau": 1 / (2 * math.pi * printed["write.f3db_hz"]) * 1e9,
         "return_zout": printed["return.zout_ohm"],
     }
@@ -233,6 +246,401 @@ judge = pendingmod.judge
 
 
 # ------------------------------------------------------------------------------
+# long-track write bench
+# ------------------------------------------------------------------------------
+def _one(lines, match, what, source):
+    found = [index for index, line in enumerate(lines) if match(line)]
+    if not found:
+        raise WriteCheckError(f"{source} has no line {what}")
+    if len(found) > 1:
+        raise WriteCheckError(f"{source} has {len(found)} lines {what}, not one")
+    return found[0]
+
+
+def settle_deck(text, model_lines, temp_c, params, source=BENCH.name):
+    """write.sp with the corner's models, local netlists, new parameters and saved waveforms.
+
+    params maps each .param of the bench that changes to its value.
+    """
+    lines = [line for line in text.splitlines() if not re.match(r"\.temp\b", line.strip(), re.I)]
+    replace = [
+        (r"\.lib\s+\S*cornerMOSlv\.lib\s", "'.lib cornerMOSlv.lib'", [model_lines[0]]),
+        (r"\.lib\s+\S*cornerCAP\.lib\s", "'.lib cornerCAP.lib'", [model_lines[1], f".temp {temp_c:g}"]),
+        *[(rf"\.include\s+\S*\b{name}\.spice\s*$", f"'.include {name}.spice'", [f".include {name}.spice"])
+          for name in NETLISTS],
+        *[(rf"\.param\s+{name}\s*=", f"'.param {name}'", [f".param {name} = {value:g}"])
+          for name, value in params.items()],
+    ]
+    edits = {}
+    for pattern, what, new in replace:
+        index = _one(lines, lambda line: re.match(pattern, line.strip(), re.I), what, source)
+        edits[index] = new
+    for anchor, new in ANCHORS.items():
+        index = _one(lines, lambda line: " ".join(line.split()) == anchor, f"'{anchor}'", source)
+        edits[index] = [lines[index], *new]
+
+    out = [lines[0], f"* {source} as llascasizer writecheck runs it"]
+    for index, line in enumerate(lines[1:], 1):
+        out += edits.get(index, [line])
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# waveforms
+# ------------------------------------------------------------------------------
+def waveform(path, names):
+    """Time and the named columns of a wrdata file with one time column and a header."""
+    path = Path(path)
+    if not path.is_file():
+        raise WriteCheckError(f"waveform {path} is missing")
+    header = ["time", *names]
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].split() != header:
+        raise WriteCheckError(f"{path} does not start with the columns '{' '.join(header)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != len(header):
+            raise WriteCheckError(f"{path}: line {number} is not {len(header)} numbers: '{line.strip()}'")
+        if not all(math.isfinite(value) for value in row):
+            raise WriteCheckError(f"{path}: line {number} holds a value that is not a finite number")
+        rows.append(row)
+    if len(rows) < 2:
+        raise WriteCheckError(f"{path} holds fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise WriteCheckError(f"{path}: the time does not rise")
+    return data[:, 0], {name: data[:, index] for index, name in enumerate(names, 1)}
+
+
+def value_at(time, values, at, what):
+    """Linear interpolation, for a time that the waveform covers."""
+    if not time[0] - TIME_TOLERANCE_S <= at <= time[-1] + TIME_TOLERANCE_S:
+        raise WriteCheckError(f"{what} runs from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
+                              f"and does not reach {at * 1e9:.3f} ns")
+    return float(np.interp(at, time, values))
+
+
+def errors_mv(time, values, start, reference, what="the waveform"):
+    """Cell voltage less its settled value at each read time after the track start, mV."""
+    return {str(after): (value_at(time, values, start + after * 1e-9, what) - reference) * 1e3
+            for after in SETTLE_TIMES_NS}
+
+
+def _first_crossing(time, share, level, what):
+    reached = np.nonzero(share >= level)[0]
+    if reached.size == 0:
+        raise WriteCheckError(f"{what} never covers {100 * level:.0f} % of its step in the track")
+    index = reached[0]
+    t0, t1, s0, s1 = time[index - 1], time[index], share[index - 1], share[index]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+
+def slew_ns(time, values, start, reference, end, what="the waveform"):
+    """(t70 - t30) / 0.4, from the first crossings after the track start, ns.
+
+    The share of the step is 0 at the track start, so the first sample
+    searched lies below either level.
+    """
+    first = value_at(time, values, start, what)
+    step = reference - first
+    if not abs(step) > 0:
+        raise WriteCheckError(f"{what} starts the track at its settled value")
+    inside = (time > start) & (time <= end)
+    times = np.concatenate(([start], time[inside]))
+    share = np.concatenate(([0.0], (values[inside] - first) / step))
+    low = _first_crossing(times, share, SLEW_LOW, what)
+    high = _first_crossing(times, share, SLEW_HIGH, what)
+    return (high - low) / (SLEW_HIGH - SLEW_LOW) * 1e9
+
+
+# ------------------------------------------------------------------------------
+# settling model against the bench
+# ------------------------------------------------------------------------------
+def _predicted_number(value, where, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise WriteCheckError(f"{where} is {value!r}, not a number")
+    if positive and not value > 0:
+        raise WriteCheckError(f"{where} is {value!r}, not a positive number")
+    return float(value)
+
+
+def settle_predictions(path, corners=SETTLE_CORNERS, variant=None):
+    """Slew time and errors of each corner and direction from the 'settling' section of sizes.json."""
+    path = Path(path)
+    sizemod.read_json(path, variant)
+    data = json.loads(path.read_text())
+    section = data.get("settling")
+    if not isinstance(section, dict):
+        raise WriteCheckError(f"{path} has no 'settling' section; run 'llascasizer size'")
+    found = {}
+    for corner in corners:
+        for direction in DIRECTIONS:
+            where = f"{path}: settling.{corner}.{direction}"
+            entry = section.get(corner)
+            entry = entry.get(direction) if isinstance(entry, dict) else None
+            if not isinstance(entry, dict):
+                raise WriteCheckError(f"{where} is missing")
+            errors = entry.get("error_mv")
+            if not isinstance(errors, dict):
+                raise WriteCheckError(f"{where}.error_mv is missing")
+            found.setdefault(corner, {})[direction] = {
+                "slew_ns": _predicted_number(entry.get("slew_ns"), f"{where}.slew_ns", positive=True),
+                "error_mv": {str(after): _predicted_number(errors.get(str(after)), f"{where}.error_mv.{after}")
+                             for after in SETTLE_TIMES_NS},
+            }
+    return found
+
+
+def error_point(predicted, simulated, limit=RATIO_LIMIT, floor=RESOLUTION_MV):
+    """Ratio and mark of one error, '' when it agrees and 'MISS' when not."""
+    if simulated != 0:
+        ratio = predicted / simulated
+    else:
+        ratio = math.copysign(math.inf, predicted) if predicted != 0 else math.nan
+    if abs(predicted) <= floor and abs(simulated) <= floor:
+        return ratio, "below resolution"
+    agrees = ratio > 0 and 1 / limit <= ratio <= limit
+    return ratio, "" if agrees else "MISS"
+
+
+def slew_point(predicted, simulated, limit=SLEW_LIMIT):
+    if not (math.isfinite(simulated) and simulated > 0):
+        raise WriteCheckError(f"simulated slew time is {simulated!r}, not a positive number")
+    ratio = predicted / simulated
+    return ratio, "" if abs(ratio - 1) <= limit else "MISS"
+
+
+def distance(ratio):
+    """How far a ratio lies from 1 in the logarithm; every ratio of opposite
+    signs, or of 0, lies beyond every positive one."""
+    if math.isfinite(ratio) and ratio > 0:
+        return (0, abs(math.log(ratio)))
+    size = abs(ratio)
+    return (1, abs(math.log(size)) if 0 < size < math.inf else math.inf)
+
+
+def worst(points):
+    """The point whose ratio lies farthest from 1; points below resolution are left out."""
+    judged = [point for point in points if point["mark"] != "below resolution"]
+    return max(judged, key=lambda point: distance(point["ratio"]), default=None)
+
+
+def compare(run, predicted):
+    """Points of one run: each error time and the slew time, both directions."""
+    points = []
+    for direction in DIRECTIONS:
+        found, guess = run["simulated"][direction], predicted[direction]
+        base = {key: run[key] for key in ("variant", "design", "corner")}
+        for after in SETTLE_TIMES_NS:
+            simulated, expected = found["error_mv"][str(after)], guess["error_mv"][str(after)]
+            ratio, mark = error_point(expected, simulated)
+            points.append({**base, "direction": direction, "kind": "error", "time": f"{after} ns",
+                           "simulated": simulated, "predicted": expected, "unit": "mV",
+                           "ratio": ratio, "mark": mark})
+        ratio, mark = slew_point(guess["slew_ns"], found["slew_ns"])
+        points.append({**base, "direction": direction, "kind": "slew", "time": "slew",
+                       "simulated": found["slew_ns"], "predicted": guess["slew_ns"], "unit": "ns",
+                       "ratio": ratio, "mark": mark})
+    return points
+
+
+def settle_misses(points):
+    """Kinds that miss, for each (variant, design) of the points."""
+    missed = {}
+    for point in points:
+        kinds = missed.setdefault((point["variant"], point["design"]), [])
+        if point["mark"] == "MISS" and point["kind"] not in kinds:
+            kinds.append(point["kind"])
+    return missed
+
+
+def settle_listed(path):
+    return pendingmod.rows(path, SETTLE_PREFIX, (VARIANTS, DESIGNS, KINDS),
+                           f"a variant, a design of {', '.join(DESIGNS)}, error or slew", WriteCheckError)
+
+
+def settle_judge(points, rows):
+    """Unlisted misses and stale rows, each as (variant, design, kind)."""
+    unlisted, stale = pendingmod.judge(settle_misses(points), {(row[:2], row[2]) for row in rows})
+    return [(*key, kind) for key, kind in unlisted], [(*key, kind) for key, kind in stale]
+
+
+# ------------------------------------------------------------------------------
+# settle runs
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Design:
+    """A design of one variant: its specification file, and the folder of
+    its netlists and sizes."""
+    name: str
+    variant: str
+    spec: Path
+    folder: Path
+    sizes: Path
+
+
+def designs(variants=VARIANTS, names=DESIGNS, build="build", designs_root=None, specs="specs",
+            cases="tests/cases/specs"):
+    found = []
+    for variant in variants:
+        for name in names:
+            if name == "design":
+                folder, spec = Path(build) / variant, Path(specs) / f"{variant}.toml"
+            else:
+                folder = Path(designs_root or Path(build) / "designs") / name / variant
+                spec = Path(cases) / f"{variant}_{name}.toml"
+            found.append(Design(name, variant, spec, folder, folder / "sizes.json"))
+    return found
+
+
+def settle_printed(log, where):
+    """Timing figures of a run's log; any trouble other than the bench's own figures fails."""
+    printed, _ = decks.parse(log)
+    problems = [line for line in decks.trouble(log) if not BENCH_FIGURE.match(line)]
+    if problems:
+        raise WriteCheckError(f"{where}: {problems[0]}")
+    missing = [name for name in TIMING if name not in printed]
+    if missing:
+        raise WriteCheckError(f"{where}: the log lacks {', '.join(missing)}")
+    return printed
+
+
+def settle_simulated(folder, printed, blank_ns, track_ns=SETTLE_TRACK_NS):
+    """Errors and slew time of both directions from one run's waveforms."""
+    folder = Path(folder)
+    blank, settled = printed["settle.blank_s"], printed["settle.settled_s"]
+    starts = {"up": printed["settle.up_start_s"], "down": printed["settle.up_end_s"] + blank}
+    period = starts["down"] - starts["up"]
+    if abs(blank - blank_ns * 1e-9) > TIME_TOLERANCE_S:
+        raise WriteCheckError(f"{folder}: the deck blanks {blank * 1e9:g} ns, not {blank_ns:g} ns")
+    if abs(period - (track_ns + blank_ns) * 1e-9) > TIME_TOLERANCE_S:
+        raise WriteCheckError(f"{folder}: the deck's period is {period * 1e9:g} ns, "
+                              f"not {track_ns + blank_ns:g} ns")
+
+    time_s, clocked = waveform(folder / WAVEFORMS["clocked"], ("cs1", "cs2"))
+    found = {}
+    for direction, column in (("up", "cs1"), ("down", "cs2")):
+        start = starts[direction]
+        name = WAVEFORMS[direction]
+        quiet_time, quiet = waveform(folder / name, (column,))
+        reference = value_at(quiet_time, quiet[column], start + settled, f"{name}")
+        what = f"{WAVEFORMS['clocked']} ({column})"
+        found[direction] = {
+            "error_mv": errors_mv(time_s, clocked[column], start, reference, what),
+            "slew_ns": slew_ns(time_s, clocked[column], start, reference, start + track_ns * 1e-9, what),
+            "reference_v": reference,
+            "start_ns": start * 1e9,
+        }
+    return found
+
+
+def settle_run(design, corner, blank_ns, deck_text, out, kit):
+    """One ngspice run of the long-track bench in its own folder."""
+    folder = Path(out) / "settle" / design.variant / design.name / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (*folder.glob("*.txt"), folder / "settle.log"):
+        stale.unlink(missing_ok=True)
+    for name in NETLISTS:
+        source = design.folder / f"{name}.spice"
+        if not source.is_file():
+            raise WriteCheckError(f"{source} is missing; run 'make writecheck'")
+        (folder / f"{name}.spice").write_text(source.read_text())
+    (folder / SETTLE_DECK).write_text(deck_text)
+    kit.place_spiceinit(folder)
+
+    start = time.monotonic()
+    try:
+        status, log = decks.ngspice(SETTLE_DECK, folder, kit.environment(), TIMEOUT_S)
+    except decks.DeckError as error:
+        raise WriteCheckError(str(error)) from None
+    wall = time.monotonic() - start
+    where = f"{design.variant} {design.name} {corner.name}, {folder / 'settle.log'}"
+    if status != 0:
+        raise WriteCheckError(f"{where}: ngspice exited with {status}")
+    printed = settle_printed(log, where)
+    logged = RUN_TIME.search(log)
+    return {"variant": design.variant, "design": design.name, "corner": corner.name,
+            "temp_c": corner.temp_c, "simulated": settle_simulated(folder, printed, blank_ns),
+            "ngspice_s": float(logged.group(1)) if logged else None, "wall_s": wall, "deck": str(folder)}
+
+
+def settle_plan(chosen, corners=SETTLE_CORNERS, kit=None, bench=BENCH):
+    """Deck of every design and corner, and the predictions of every design.
+
+    Everything is read before the first run, so a missing anchor or
+    prediction fails at once.
+    """
+    kit = kit or kitmod.load()
+    bench = Path(bench)
+    if not bench.is_file():
+        raise WriteCheckError(f"write bench {bench} is missing")
+    text = bench.read_text()
+    work, guesses = [], {}
+    for design in chosen:
+        spec = specmod.load(design.spec, ROOT)
+        if spec.variant != design.variant:
+            raise WriteCheckError(f"{design.spec} is the specification of {spec.variant}, not of {design.variant}")
+        guesses[design.variant, design.name] = settle_predictions(design.sizes, corners, design.variant)
+        blank_ns = spec["timing.blank_ns"]
+        params = {"vdd": spec.vdd, "range_v": spec.params["range_v"],
+                  "period_ns": SETTLE_TRACK_NS + blank_ns, "track_ns": SETTLE_TRACK_NS}
+        for name in corners:
+            corner = next((entry for entry in spec.corners if entry.name == name), None)
+            if corner is None:
+                raise WriteCheckError(f"{spec.limits_path} has no corner {name}")
+            model_lines = [f".lib {kit.mos_lib} {kit.mos_corner(corner.process)}",
+                           f".lib {kit.cap_lib} cap_{corner.cap}"]
+            deck_text = settle_deck(text, model_lines, corner.temp_c, params, bench.name)
+            work.append((design, corner, blank_ns, deck_text))
+    return work, guesses
+
+
+def settle(plan, out, jobs=2, kit=None):
+    """The runs of a plan, several at once, and the points of their comparison."""
+    kit = kit or kitmod.load()
+    work, guesses = plan
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = list(pool.map(lambda job: settle_run(*job, out, kit), work))
+    points = [point for run in runs
+              for point in compare(run, guesses[run["variant"], run["design"]][run["corner"]])]
+    return runs, points
+
+
+def settle_report(runs, points):
+    lines = []
+    for variant, name in dict.fromkeys((run["variant"], run["design"]) for run in runs):
+        these = [run for run in runs if (run["variant"], run["design"]) == (variant, name)]
+        lines.append(f"settling, {variant} {name}: {SETTLE_TRACK_NS:g} ns track against the 1 us references")
+        lines.append(f"  {'corner':6s} {'dir':4s} {'time':6s} {'simulated':>10s} {'predicted':>10s} "
+                     f"{'unit':4s} {'ratio':>8s}  mark")
+        for point in points:
+            if (point["variant"], point["design"]) != (variant, name):
+                continue
+            lines.append(f"  {point['corner']:6s} {point['direction']:4s} {point['time']:6s} "
+                         f"{point['simulated']:10.4f} {point['predicted']:10.4f} {point['unit']:4s} "
+                         f"{point['ratio']:8.3f}  {point['mark']}".rstrip())
+        times = ", ".join(f"{run['corner']} {run['ngspice_s']:.1f} s" if run["ngspice_s"] is not None
+                          else f"{run['corner']} not logged" for run in these)
+        lines.append(f"  ngspice {times} ({Path(these[0]['deck']).parent})")
+    for kind in KINDS:
+        point = worst([point for point in points if point["kind"] == kind])
+        lines.append(f"worst {kind} ratio: " + (describe(point) if point else "none, every point below resolution"))
+    return "\n".join(lines)
+
+
+def describe(point):
+    return (f"{point['ratio']:.3f} at {point['variant']} {point['design']} {point['corner']} "
+            f"{point['direction']} {point['time']} ({point['predicted']:.4f} {point['unit']} predicted, "
+            f"{point['simulated']:.4f} {point['unit']} simulated)")
+
+
+# ------------------------------------------------------------------------------
 # one variant
 # ------------------------------------------------------------------------------
 def check(variant, build="build", out=None, specs="specs", table_dir="build/tables", kit=None):
@@ -263,7 +671,6 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
     for name, block in blocks.items():
         op = amp.operating_point(amp.design_from(name, block), table, levels[name], spec.vdd)
         nodes[name] = {node: op["node"][node] for node in INNER}
-    (run / "step.sp").write_text(step_deck(spec, model_lines, corner.temp_c, nodes))
     for name in AC_COPIES:
         (run / name).write_text(ac_deck(spec, model_lines, corner.temp_c, nodes, name))
     kit.place_spiceinit(run)
@@ -282,7 +689,7 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
         printed.update(these)
     seconds = time.monotonic() - start
     try:
-        found = simulated(printed, run, spec.params["range_v"])
+        found = simulated(printed, run)
     except ToolError as error:
         raise WriteCheckError(f"{variant}: {error}; see {run / 'writecheck.log'}") from None
 
@@ -307,23 +714,63 @@ def report(results):
     return "\n".join(lines)
 
 
+def _finite(value):
+    """JSON of a result, with a ratio that is not finite written as null."""
+    if isinstance(value, float) and not math.isfinite(value):
+        return None
+    if isinstance(value, dict):
+        return {key: _finite(item) for key, item in value.items()}
+    if isinstance(value, list):
+        return [_finite(item) for item in value]
+    return value
+
+
 def main(argv):
     import argparse
     parser = argparse.ArgumentParser(prog="llascasizer writecheck")
     parser.add_argument("--variant", action="append", choices=VARIANTS,
                         help="one variant (repeatable); default: both")
+    parser.add_argument("--design", action="append", choices=DESIGNS,
+                        help="one design of the settling runs (repeatable); default: all three")
     parser.add_argument("--build", default="build")
-    parser.add_argument("--out", help="run folder, VARIANT/ below it (default: BUILD/writecheck)")
+    parser.add_argument("--designs", help="folder of the case designs, DESIGN/VARIANT/ below it "
+                                          "(default: BUILD/designs)")
+    parser.add_argument("--cases", default="tests/cases/specs", help="specification files of the case designs")
+    parser.add_argument("--out", help="run folder (default: BUILD/writecheck)")
     parser.add_argument("--specs", default="specs")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once of the settling runs")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
 
     rows = listed(args.pending)
+    settle_rows = settle_listed(args.pending)
     kit = kitmod.load()
     variants = list(dict.fromkeys(args.variant or VARIANTS))
-    results = [check(variant, args.build, args.out, args.specs, args.tables, kit) for variant in variants]
+    out = Path(args.out or Path(args.build) / "writecheck")
+    chosen = designs(variants, list(dict.fromkeys(args.design or DESIGNS)), args.build, args.designs,
+                     args.specs, args.cases)
+    plan = settle_plan(chosen, kit=kit)
+
+    start = time.monotonic()
+    results = [check(variant, args.build, out, args.specs, args.tables, kit) for variant in variants]
     print(report(results))
+    runs, points = settle(plan, out, args.jobs, kit)
+    print(settle_report(runs, points))
+    wall = time.monotonic() - start
+    print(f"wall time {wall:.1f} s, {args.jobs} settling runs at once")
+
+    worst_points = {kind: worst([point for point in points if point["kind"] == kind]) for kind in KINDS}
+    summary = {"small_signal": results,
+               "settling": {"track_ns": SETTLE_TRACK_NS, "ratio_limit": RATIO_LIMIT, "slew_limit": SLEW_LIMIT,
+                            "resolution_mv": RESOLUTION_MV, "worst": worst_points, "runs": runs,
+                            "points": points},
+               "wall_s": wall}
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "writecheck.json").write_text(json.dumps(_finite(summary), indent=2) + "\n")
+
     unlisted, stale = judge({result["variant"]: misses(result["errors"]) for result in results}, rows)
     for variant, figure in unlisted:
         print(f"write model: {variant} {figure} misses {100 * LIMIT:.0f}% and signoff/pending "
@@ -331,4 +778,13 @@ def main(argv):
     for variant, figure in stale:
         print(f"write model: {PENDING_PREFIX}{variant}:{figure} is listed in signoff/pending, but "
               f"{figure} is within {100 * LIMIT:.0f}%")
-    return 1 if unlisted or stale else 0
+    settle_unlisted, settle_stale = settle_judge(points, settle_rows)
+    for variant, name, kind in settle_unlisted:
+        point = worst([point for point in points
+                       if (point["variant"], point["design"], point["kind"]) == (variant, name, kind)])
+        print(f"settle model: {variant} {name} {kind} misses, worst {describe(point)}, and "
+              f"signoff/pending does not list {SETTLE_PREFIX}{variant}:{name}:{kind}")
+    for variant, name, kind in settle_stale:
+        print(f"settle model: {SETTLE_PREFIX}{variant}:{name}:{kind} is listed in signoff/pending, "
+              f"but every {kind} point agrees")
+    return 1 if unlisted or stale or settle_unlisted or settle_stale else 0

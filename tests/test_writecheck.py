@@ -1,19 +1,26 @@
 # ------------------------------------------------------------------------------
-# test_writecheck.py: write-path predictions against a run at ss
+# test_writecheck.py: write-path predictions against ngspice runs
 # ------------------------------------------------------------------------------
+import json
 import math
+import re
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from llascasizer import writecheck
 from llascasizer.writecheck import FIGURES, LIMIT, WriteCheckError
 
-SIMULATED = {"write_slew": 6.26, "write_tau": 0.956, "write_pm": 55.6,
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+SIMULATED = {"write_tau": 0.956, "write_pm": 55.6,
              "return_zout": 168.5, "return_pm_open": 66.8, "return_pm_closed": 59.3}
 
 
 def blocks(**changes):
-    predicted = {"write_amp": {"slew_ns": 2.73, "tau_ns": 0.59, "pm_deg": 57.5},
+    predicted = {"write_amp": {"tau_ns": 0.59, "pm_deg": 57.5},
                  "ret_buf": {"zout_ohm": 127.1, "pm_open_deg": 68.8, "pm_closed_deg": 61.6}}
     for key, value in changes.items():
         block, name = key.split("__")
@@ -57,12 +64,17 @@ def test_error_that_is_not_a_number_misses():
     assert writecheck.misses({"write_pm": math.nan, "write_tau": 0.0}) == ["write_pm"]
 
 
+def test_step_deck_and_its_slew_are_gone():
+    assert "write_slew" not in FIGURES
+    assert "step.sp" not in writecheck.DECKS
+
+
 # ------------------------------------------------------------------------------
 # predictions of sizes.json
 # ------------------------------------------------------------------------------
 def test_predictions_are_read():
     found = writecheck.predictions(blocks())
-    assert found["write_slew"] == 2.73 and found["return_pm_closed"] == 61.6
+    assert found["write_tau"] == 0.59 and found["return_pm_closed"] == 61.6
 
 
 @pytest.mark.parametrize("value", [None, "fast", -0.5, math.inf])
@@ -98,6 +110,7 @@ def test_listed_rows_are_read(tmp_path):
 @pytest.mark.parametrize("row", ["llascasizer:write_model:cs1p0:write_tau",
                                  "llascasizer:write_model:nokit:write_tau  a reason",
                                  "llascasizer:write_model:cs1p0:gain  a reason",
+                                 "llascasizer:write_model:cs1p0:write_slew  the step deck is gone",
                                  "llascasizer:write_model:cs1p0  a reason"])
 def test_garbled_row_fails(tmp_path, row):
     path = tmp_path / "pending"
@@ -121,8 +134,502 @@ def test_unlisted_miss_and_stale_row_in_both_orders():
 
 
 def test_listed_miss_passes():
-    assert writecheck.judge({"cs1p0": ["write_slew"]}, {("cs1p0", "write_slew")}) == ([], [])
+    assert writecheck.judge({"cs1p0": ["write_tau"]}, {("cs1p0", "write_tau")}) == ([], [])
 
 
 def test_row_of_a_variant_not_run_is_kept():
-    assert writecheck.judge({"cs1p0": []}, {("cs0p5", "write_slew")}) == ([], [])
+    assert writecheck.judge({"cs1p0": []}, {("cs0p5", "write_tau")}) == ([], [])
+
+
+# ------------------------------------------------------------------------------
+# long-track deck from write.sp
+# ------------------------------------------------------------------------------
+MODEL_LINES = [".lib /kit/cornerMOSlv.lib mos_ss", ".lib /kit/cornerCAP.lib cap_wcs"]
+PARAMS = {"vdd": 1.2, "range_v": 0.5, "period_ns": 62, "track_ns": 60}
+
+
+def bench_text():
+    return writecheck.BENCH.read_text()
+
+
+def test_deck_from_write_sp():
+    text = writecheck.settle_deck(bench_text(), MODEL_LINES, 85, PARAMS)
+    lines = [" ".join(line.split()) for line in text.splitlines()]
+    assert lines[0] == bench_text().splitlines()[0]
+    for line in (*MODEL_LINES, ".temp 85", ".include sca_cell.spice", ".include write_amp.spice",
+                 ".include ret_buf.spice", ".param period_ns = 62", ".param track_ns = 60",
+                 "wrdata settle_clocked.txt cs1 cs2", "wrdata settle_up.txt cs1", "wrdata settle_down.txt cs2",
+                 'echo "settle.up_start_s = $&up_start"', 'echo "settle.settled_s = $&settled"'):
+        assert lines.count(line) == 1, line
+    assert not any("cornerMOSlv.lib mos_tt" in line or "../../build" in line for line in lines)
+    assert lines.index("wrdata settle_clocked.txt cs1 cs2") > lines.index("tran 1n $clocked_stop 0 0.2n")
+    assert lines.index("wrdata settle_down.txt cs2") < lines.index("alterparam up_end = 1")
+    assert lines.index("wrdata settle_up.txt cs1") > lines.index("alterparam up_end = 1")
+
+
+def test_deck_keeps_every_other_line():
+    original = bench_text().splitlines()
+    derived = writecheck.settle_deck(bench_text(), MODEL_LINES, 85, PARAMS).splitlines()
+    kept = [line for line in original if not line.startswith((".lib", ".include", ".param period_ns",
+                                                              ".param track_ns", ".param vdd", ".param range_v"))]
+    assert [line for line in derived if line in kept] == kept
+
+
+@pytest.mark.parametrize("anchor", list(writecheck.ANCHORS))
+def test_missing_anchor_fails_naming_it(anchor):
+    lines = [line for line in bench_text().splitlines() if " ".join(line.split()) != anchor]
+    with pytest.raises(WriteCheckError, match=re.escape(anchor)):
+        writecheck.settle_deck("\n".join(lines), MODEL_LINES, 85, PARAMS)
+
+
+def test_doubled_anchor_fails():
+    anchor = next(iter(writecheck.ANCHORS))
+    text = bench_text().replace(".endc", anchor + "\n.endc")
+    with pytest.raises(WriteCheckError, match="2 lines"):
+        writecheck.settle_deck(text, MODEL_LINES, 85, PARAMS)
+
+
+@pytest.mark.parametrize("start, name", [(".lib cornerCAP.lib", ".lib cornerCAP.lib"),
+                                         (".include ../../build/cs1p0/ret_buf.spice", ".include ret_buf.spice"),
+                                         (".param track_ns", ".param track_ns")])
+def test_missing_replaced_line_fails_naming_it(start, name):
+    lines = [line for line in bench_text().splitlines() if not line.startswith(start)]
+    with pytest.raises(WriteCheckError, match=name):
+        writecheck.settle_deck("\n".join(lines), MODEL_LINES, 85, PARAMS)
+
+
+# ------------------------------------------------------------------------------
+# waveforms
+# ------------------------------------------------------------------------------
+START = 7e-9
+REFERENCE = 0.3
+
+
+def grid(stop_ns=40.0, step_ns=0.1):
+    return np.round(np.arange(0, stop_ns + step_ns / 2, step_ns), 6) * 1e-9
+
+
+def write_wave(path, time, columns, header=None):
+    names = list(columns)
+    lines = [" " + (header or " ".join(["time", *names]))]
+    for index, moment in enumerate(time):
+        lines.append(" " + " ".join(f"{value:.12e}" for value in [moment, *(columns[n][index] for n in names)]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def settling(time, amplitude, tau_ns=5.0, period_ns=None):
+    after = np.clip(time - START, 0, None) * 1e9
+    ring = np.cos(2 * np.pi * after / period_ns) if period_ns else 1.0
+    return REFERENCE + amplitude * np.exp(-after / tau_ns) * ring
+
+
+@pytest.mark.parametrize("amplitude", [-0.010, 0.010])
+def test_error_sign_follows_the_reference(tmp_path, amplitude):
+    time = grid()
+    path = write_wave(tmp_path / "clocked.txt", time, {"cs1": settling(time, amplitude)})
+    read_time, columns = writecheck.waveform(path, ("cs1",))
+    found = writecheck.errors_mv(read_time, columns["cs1"], START, REFERENCE)
+    for after in writecheck.SETTLE_TIMES_NS:
+        expected = amplitude * 1e3 * math.exp(-after / 5.0)
+        assert found[str(after)] == pytest.approx(expected, rel=1e-6)
+        assert math.copysign(1, found[str(after)]) == math.copysign(1, amplitude)
+
+
+def test_error_of_a_ringing_waveform_keeps_each_sign(tmp_path):
+    time = grid()
+    values = settling(time, -0.2, tau_ns=6.0, period_ns=8.0)
+    path = write_wave(tmp_path / "clocked.txt", time, {"cs1": values, "cs2": -values})
+    read_time, columns = writecheck.waveform(path, ("cs1", "cs2"))
+    found = writecheck.errors_mv(read_time, columns["cs1"], START, REFERENCE)
+    assert found["15"] < 0 < found["19"] and found["23"] < 0
+    for after in writecheck.SETTLE_TIMES_NS:
+        expected = -200 * math.exp(-after / 6.0) * math.cos(2 * math.pi * after / 8.0)
+        assert found[str(after)] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("stop_ns, read_ns", [(START * 1e9 + 22.9, 30), (START * 1e9 + 18.0, 26)])
+def test_waveform_that_ends_before_23_ns_fails(tmp_path, stop_ns, read_ns):
+    time = grid(stop_ns)
+    path = write_wave(tmp_path / "clocked.txt", time, {"cs1": settling(time, 0.01)})
+    read_time, columns = writecheck.waveform(path, ("cs1",))
+    with pytest.raises(WriteCheckError, match=f"does not reach {read_ns}.000 ns"):
+        writecheck.errors_mv(read_time, columns["cs1"], START, REFERENCE)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(WriteCheckError, match="missing"):
+        writecheck.waveform(tmp_path / "clocked.txt", ("cs1", "cs2"))
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "columns"),
+    (" time cs1\n 0 0.1\n 1e-9 0.2\n", "columns 'time cs1 cs2'"),
+    (" time cs1 cs2\n 0 0.1 0.2\n 1e-9 0.2 abc\n", "line 3"),
+    (" time cs1 cs2\n 0 0.1 0.2\n 1e-9 0.2\n", "line 3"),
+    (" time cs1 cs2\n 0 0.1 0.2\n 1e-9 0.2 0.3 0.4\n", "line 3"),
+    (" time cs1 cs2\n 0 0.1 0.2\n 1e-9 nan 0.3\n", "finite"),
+    (" time cs1 cs2\n 0 0.1 0.2\n 1e-9 0.2 inf\n", "finite"),
+    (" time cs1 cs2\n 0 0.1 0.2\n", "fewer than two"),
+    (" time cs1 cs2\n 0 0.1 0.2\n 2e-9 0.2 0.3\n 1e-9 0.2 0.3\n", "does not rise"),
+])
+def test_garbled_waveform_fails(tmp_path, text, match):
+    path = tmp_path / "clocked.txt"
+    path.write_text(text)
+    with pytest.raises(WriteCheckError, match=match):
+        writecheck.waveform(path, ("cs1", "cs2"))
+
+
+# piecewise-linear share of the step: a fast edge that overshoots and rings
+# back below 30 %, then a slow rise through both levels
+RINGING = [(0.0, 0.0), (3.0, 1.2), (5.0, 0.2), (13.0, 1.0), (40.0, 1.0)]
+
+
+@pytest.mark.parametrize("first, settled", [(-0.2, 0.3), (0.3, -0.2)])
+def test_slew_takes_the_first_crossings_of_a_ringing_edge(tmp_path, first, settled):
+    time = grid(START * 1e9 + 40, 0.05)
+    after = (time - START) * 1e9
+    share = np.interp(after, *zip(*RINGING))
+    path = write_wave(tmp_path / "clocked.txt", time, {"cs1": first + share * (settled - first)})
+    read_time, columns = writecheck.waveform(path, ("cs1",))
+    found = writecheck.slew_ns(read_time, columns["cs1"], START, settled, START + 60e-9)
+    # first crossings at 0.75 ns and 1.75 ns, the last ones at 6 ns and 10 ns
+    assert found == pytest.approx((1.75 - 0.75) / 0.4, rel=1e-6)
+
+
+def test_slew_that_never_covers_70_percent_fails(tmp_path):
+    time = grid()
+    values = 0.1 + 0.6 * 0.5 * np.clip((time - START) / 5e-9, 0, 1)
+    with pytest.raises(WriteCheckError, match="70 %"):
+        writecheck.slew_ns(time, values, START, 0.7, START + 60e-9)
+
+
+def test_slew_without_a_step_fails():
+    time = grid()
+    with pytest.raises(WriteCheckError, match="settled value"):
+        writecheck.slew_ns(time, np.full(time.size, 0.3), START, 0.3, START + 60e-9)
+
+
+# ------------------------------------------------------------------------------
+# one run's files
+# ------------------------------------------------------------------------------
+TIMING_LOG = """held_up_v           =  2.997002e-01
+settle.up_start_s = 7E-09
+settle.up_end_s = 6.7E-08
+settle.blank_s = 2E-09
+settle.settled_s = 1E-06
+settle_error_mv = 0.0213
+settle_error_mv = 0.0231
+vret_mv = 1.3701
+Total elapsed time (seconds) = 12.215
+"""
+
+
+def run_folder(tmp_path, write=("clocked", "up", "down")):
+    time = np.round(np.arange(0, 129.05, 0.1), 6) * 1e-9
+    up = settling(time, -0.5)
+    down = -0.2 + (0.3 - (-0.2)) * np.exp(-np.clip(time - 69e-9, 0, None) / 5e-9)
+    files = {"clocked": (time, {"cs1": up, "cs2": down})}
+    for name, column, start in (("up", "cs1", 7e-9), ("down", "cs2", 69e-9)):
+        quiet = np.concatenate((np.arange(0, 1000, 2.0), [1000.0])) * 1e-9 + start
+        final = REFERENCE if name == "up" else -0.2
+        files[name] = (quiet, {column: np.full(quiet.size, final)})
+    for name in write:
+        write_wave(tmp_path / writecheck.WAVEFORMS[name], *files[name])
+    return writecheck.settle_printed(TIMING_LOG, "test")
+
+
+def test_run_files_are_read(tmp_path):
+    printed = run_folder(tmp_path)
+    found = writecheck.settle_simulated(tmp_path, printed, 2.0)
+    assert found["up"]["start_ns"] == pytest.approx(7.0) and found["down"]["start_ns"] == pytest.approx(69.0)
+    assert found["up"]["error_mv"]["15"] == pytest.approx(-500 * math.exp(-3), rel=1e-6)
+    assert found["down"]["error_mv"]["23"] == pytest.approx(500 * math.exp(-23 / 5), rel=1e-3)
+    assert found["up"]["reference_v"] == REFERENCE and found["down"]["reference_v"] == -0.2
+
+
+@pytest.mark.parametrize("missing", ["up", "down", "clocked"])
+def test_reference_not_written_fails(tmp_path, missing):
+    printed = run_folder(tmp_path, [name for name in ("clocked", "up", "down") if name != missing])
+    with pytest.raises(WriteCheckError, match=writecheck.WAVEFORMS[missing]):
+        writecheck.settle_simulated(tmp_path, printed, 2.0)
+
+
+def test_short_reference_fails(tmp_path):
+    printed = run_folder(tmp_path)
+    path = tmp_path / writecheck.WAVEFORMS["up"]
+    path.write_text("\n".join(path.read_text().splitlines()[:-10]) + "\n")
+    with pytest.raises(WriteCheckError, match="does not reach 1007.000 ns"):
+        writecheck.settle_simulated(tmp_path, printed, 2.0)
+
+
+@pytest.mark.parametrize("blank_ns, match", [(2.5, "blanks 2 ns"), (1.0, "blanks")])
+def test_deck_of_another_blank_fails(tmp_path, blank_ns, match):
+    printed = run_folder(tmp_path)
+    with pytest.raises(WriteCheckError, match=match):
+        writecheck.settle_simulated(tmp_path, printed, blank_ns)
+
+
+def test_deck_of_another_period_fails(tmp_path):
+    printed = run_folder(tmp_path)
+    with pytest.raises(WriteCheckError, match="period is 62 ns, not 25 ns"):
+        writecheck.settle_simulated(tmp_path, printed, 2.0, track_ns=23)
+
+
+@pytest.mark.parametrize("name", writecheck.TIMING)
+def test_missing_timing_fails(name):
+    log = "\n".join(line for line in TIMING_LOG.splitlines() if not line.startswith(name))
+    with pytest.raises(WriteCheckError, match=name):
+        writecheck.settle_printed(log, "test")
+
+
+@pytest.mark.parametrize("line", ["Error: measure  held_up_v  find(AT) : out of interval",
+                                  "settle_error_mv = nan",
+                                  "Warning: garbled line ignored"])
+def test_trouble_in_the_log_fails(line):
+    with pytest.raises(WriteCheckError, match="test"):
+        writecheck.settle_printed(TIMING_LOG + line + "\n", "test")
+
+
+# ------------------------------------------------------------------------------
+# settling predictions
+# ------------------------------------------------------------------------------
+def hand_settling():
+    return json.loads((CASES / "settling" / "settling.json").read_text())
+
+
+def sizes_with(tmp_path, settling_section=None, drop=False):
+    data = json.loads((CASES / "sizes" / "cs1p0_blocks.json").read_text())
+    if not drop:
+        data["settling"] = hand_settling() if settling_section is None else settling_section
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_settling_predictions_are_read(tmp_path):
+    found = writecheck.settle_predictions(sizes_with(tmp_path), variant="cs1p0")
+    assert found["tt"]["up"]["error_mv"] == {"15": -12.3, "19": 0.47, "23": -2.2}
+    assert found["ff"]["down"]["slew_ns"] == 1.2
+
+
+def test_missing_settling_section_fails(tmp_path):
+    with pytest.raises(WriteCheckError, match="'settling'"):
+        writecheck.settle_predictions(sizes_with(tmp_path, drop=True))
+
+
+def edited_settling(path, value):
+    data = hand_settling()
+    *keys, last = path.split(".")
+    table = data
+    for key in keys:
+        table = table[key]
+    if value is None:
+        del table[last]
+    else:
+        table[last] = value
+    return data
+
+
+@pytest.mark.parametrize("where, value", [
+    ("ss", None), ("tt.down", None), ("tt.down", 3.0), ("ff.up.error_mv", None), ("ff.up.error_mv", [1, 2, 3]),
+    ("ss.up.error_mv.19", None), ("ss.up.error_mv.19", "small"), ("ss.up.error_mv.19", math.nan),
+    ("ss.up.error_mv.19", True), ("tt.up.slew_ns", None), ("tt.up.slew_ns", 0.0), ("tt.up.slew_ns", -5.1),
+    ("tt.up.slew_ns", math.inf),
+])
+def test_garbled_settling_prediction_fails_naming_it(tmp_path, where, value):
+    path = sizes_with(tmp_path, edited_settling(where, value))
+    with pytest.raises(WriteCheckError, match=f"settling.{where.split('.')[0]}"):
+        writecheck.settle_predictions(path)
+
+
+@pytest.mark.parametrize("section", [[], "none", 3.0])
+def test_settling_section_that_is_no_table_fails(tmp_path, section):
+    with pytest.raises(WriteCheckError, match="'settling'"):
+        writecheck.settle_predictions(sizes_with(tmp_path, section))
+
+
+def test_settling_of_garbled_sizes_file_fails(tmp_path, cases_dir):
+    with pytest.raises(writecheck.ToolError, match="garbled.json"):
+        writecheck.settle_predictions(cases_dir / "sizes" / "garbled.json")
+
+
+def test_settling_of_another_variant_fails(tmp_path):
+    with pytest.raises(writecheck.ToolError, match="cs0p5"):
+        writecheck.settle_predictions(sizes_with(tmp_path), variant="cs0p5")
+
+
+# ------------------------------------------------------------------------------
+# comparison
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("ratio, mark", [(1.399, ""), (1.401, "MISS"), (1 / 1.399, ""), (1 / 1.401, "MISS"),
+                                         (1.4, ""), (1 / 1.4, "")])
+@pytest.mark.parametrize("simulated", [2.0, -2.0])
+def test_ratio_just_inside_and_outside_the_limit(ratio, mark, simulated):
+    found, found_mark = writecheck.error_point(simulated * ratio, simulated)
+    assert found == pytest.approx(ratio) and found_mark == mark
+
+
+@pytest.mark.parametrize("predicted, simulated", [(-1.0, 1.0), (1.0, -1.0), (0.3, -0.03), (-0.03, 0.3)])
+def test_opposite_signs_never_agree(predicted, simulated):
+    ratio, mark = writecheck.error_point(predicted, simulated)
+    assert ratio < 0 and mark == "MISS"
+
+
+@pytest.mark.parametrize("predicted, simulated, mark", [
+    (0.025, -0.025, "below resolution"),
+    (-0.025, 0.0, "below resolution"),
+    (0.0251, -0.02, "MISS"),
+    (-0.02, 0.0251, "MISS"),
+    (0.0251, 0.02, ""),
+    (0.02, 0.0251, ""),
+    (0.0351, 0.025, "MISS"),
+    (0.025, 0.0351, "MISS"),
+    (0.0, 0.0251, "MISS"),
+    (0.0251, 0.0, "MISS"),
+])
+def test_resolution_floor(predicted, simulated, mark):
+    assert writecheck.error_point(predicted, simulated)[1] == mark
+
+
+@pytest.mark.parametrize("predicted, mark", [(1.199, ""), (1.201, "MISS"), (0.801, ""), (0.799, "MISS")])
+def test_slew_limit(predicted, mark):
+    ratio, found = writecheck.slew_point(predicted, 1.0)
+    assert ratio == pytest.approx(predicted) and found == mark
+
+
+@pytest.mark.parametrize("simulated", [0.0, -1.0, math.nan])
+def test_slew_not_simulated_fails(simulated):
+    with pytest.raises(WriteCheckError, match="slew"):
+        writecheck.slew_point(1.0, simulated)
+
+
+def point(ratio, mark="", kind="error", design="design"):
+    return {"variant": "cs1p0", "design": design, "corner": "tt", "direction": "up", "kind": kind,
+            "time": "15 ns", "simulated": 1.0, "predicted": ratio, "unit": "mV", "ratio": ratio, "mark": mark}
+
+
+@pytest.mark.parametrize("ratios, expected", [((1.3, 1 / 1.5), 1 / 1.5), ((1.5, 1 / 1.3), 1.5),
+                                              ((0.9, 3.0, -0.9), -0.9), ((0.2, -1.0), -1.0),
+                                              ((1.2, 0.0), 0.0), ((2.0, math.inf), math.inf)])
+def test_worst_ratio_in_both_orders(ratios, expected):
+    for order in (ratios, ratios[::-1]):
+        assert writecheck.worst([point(ratio) for ratio in order])["ratio"] == expected
+
+
+def test_worst_leaves_out_points_below_resolution():
+    points = [point(1.1), point(-5.0, "below resolution")]
+    assert writecheck.worst(points)["ratio"] == 1.1
+    assert writecheck.worst(points[1:]) is None
+
+
+def simulated_run(corner="tt"):
+    predicted = hand_settling()[corner]
+    simulated = {direction: {"error_mv": {key: value / 1.2 for key, value in entry["error_mv"].items()},
+                             "slew_ns": entry["slew_ns"] * 1.3}
+                 for direction, entry in predicted.items()}
+    return {"variant": "cs1p0", "design": "design", "corner": corner, "simulated": simulated}, predicted
+
+
+def test_compare_gives_each_point_of_a_run():
+    run, predicted = simulated_run()
+    points = writecheck.compare(run, predicted)
+    assert [(p["direction"], p["time"]) for p in points] == [
+        (d, t) for d in ("up", "down") for t in ("15 ns", "19 ns", "23 ns", "slew")]
+    errors = [p for p in points if p["kind"] == "error"]
+    assert all(p["ratio"] == pytest.approx(1.2) and p["mark"] == "" for p in errors)
+    assert all(p["mark"] == "MISS" for p in points if p["kind"] == "slew")
+    assert writecheck.settle_misses(points) == {("cs1p0", "design"): ["slew"]}
+
+
+# ------------------------------------------------------------------------------
+# rows of the settling comparison
+# ------------------------------------------------------------------------------
+def test_settle_rows_are_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("llascasizer:settle_model:cs1p0:miller1p1:error  ratio 0.25 at ss up 23 ns\n"
+                    "llascasizer:write_model:cs1p0:write_tau  not read here\n")
+    assert writecheck.settle_listed(path) == {("cs1p0", "miller1p1", "error")}
+
+
+@pytest.mark.parametrize("row", ["llascasizer:settle_model:cs1p0:design:error",
+                                 "llascasizer:settle_model:nokit:design:error  a reason",
+                                 "llascasizer:settle_model:cs1p0:other:error  a reason",
+                                 "llascasizer:settle_model:cs1p0:design:tau  a reason",
+                                 "llascasizer:settle_model:cs1p0:error  a reason",
+                                 "llascasizer:settle_model:cs1p0:design:error:tt  a reason"])
+def test_garbled_settle_row_fails(tmp_path, row):
+    path = tmp_path / "pending"
+    path.write_text(row + "\n")
+    with pytest.raises(WriteCheckError, match="design"):
+        writecheck.settle_listed(path)
+
+
+def test_unlisted_settle_miss_and_stale_row_in_both_orders():
+    points = [point(2.0, "MISS", design="out300"), point(1.0, design="design")]
+    rows = {("cs1p0", "design", "error")}
+    assert writecheck.settle_judge(points, rows) == ([("cs1p0", "out300", "error")],
+                                                     [("cs1p0", "design", "error")])
+    points = [point(1.0, design="out300"), point(2.0, "MISS", design="design")]
+    rows = {("cs1p0", "out300", "error")}
+    assert writecheck.settle_judge(points, rows) == ([("cs1p0", "design", "error")],
+                                                     [("cs1p0", "out300", "error")])
+
+
+def test_listed_settle_miss_passes_and_other_kind_is_stale():
+    points = [point(2.0, "MISS"), point(1.0, kind="slew")]
+    rows = {("cs1p0", "design", "error"), ("cs1p0", "design", "slew")}
+    assert writecheck.settle_judge(points, rows) == ([], [("cs1p0", "design", "slew")])
+
+
+def test_settle_row_of_a_design_not_run_is_kept():
+    assert writecheck.settle_judge([point(1.0)], {("cs1p0", "miller1p1", "slew")}) == ([], [])
+
+
+def test_case_designs_are_found_in_their_folders():
+    found = {design.name: design for design in writecheck.designs(["cs0p5"])}
+    assert found["design"].folder == Path("build/cs0p5")
+    assert found["design"].spec == Path("specs/cs0p5.toml")
+    assert found["out300"].folder == Path("build/designs/out300/cs0p5")
+    assert found["out300"].spec == Path("tests/cases/specs/cs0p5_out300.toml")
+    assert found["miller1p1"].sizes == Path("build/designs/miller1p1/cs0p5/sizes.json")
+
+
+@pytest.mark.parametrize("design, fields", [("miller1p1", {"cc_pf": 1.1}),
+                                            ("out300", {"iq_ua": 300.0, "out_n.gm_id": 16.0})])
+@pytest.mark.parametrize("variant", ["cs1p0", "cs0p5"])
+def test_case_specifications_differ_only_as_named(variant, design, fields):
+    spec = writecheck.specmod.load(ROOT / "specs" / f"{variant}.toml", ROOT)
+    case = writecheck.specmod.load(CASES / "specs" / f"{variant}_{design}.toml", ROOT)
+    changed = {field: value for field, value in case.values.items() if spec.values[field] != value}
+    assert changed == {f"{block}.{name}": value for block in ("write_amp", "ret_buf")
+                       for name, value in fields.items()}
+
+
+# ------------------------------------------------------------------------------
+# one run with ngspice
+# ------------------------------------------------------------------------------
+def test_settle_run_of_one_design_at_tt(tmp_path, kit):
+    build = ROOT / "build" / "cs1p0"
+    data = json.loads((build / "sizes.json").read_text())
+    data["settling"] = hand_settling()
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(json.dumps(data))
+    design = writecheck.Design("design", "cs1p0", ROOT / "specs" / "cs1p0.toml", build, sizes)
+
+    plan = writecheck.settle_plan([design], ("tt",), kit)
+    runs, points = writecheck.settle(plan, tmp_path / "out", 1, kit)
+    assert len(runs) == 1 and len(points) == 8
+    run = runs[0]
+    assert (tmp_path / "out" / "settle" / "cs1p0" / "design" / "tt" / "settle_clocked.txt").is_file()
+    assert run["ngspice_s"] > 0
+    assert run["simulated"]["up"]["start_ns"] == pytest.approx(7.0)
+    assert run["simulated"]["down"]["start_ns"] == pytest.approx(69.0)
+    assert run["simulated"]["up"]["reference_v"] == pytest.approx(0.3, abs=0.01)
+    assert run["simulated"]["down"]["reference_v"] == pytest.approx(-0.2, abs=0.01)
+    for item in points:
+        assert math.isfinite(item["simulated"]) and item["simulated"] != 0
+        assert item["ratio"] == item["predicted"] / item["simulated"]
+        assert item["mark"] in ("", "MISS", "below resolution")
+    assert writecheck.worst(points) is not None
+    assert "settling, cs1p0 design" in writecheck.settle_report(runs, points)
