@@ -378,12 +378,13 @@ def output_limit(curves, device):
     return float(np.interp(rest + OVERDRIVE_V, GRID, currents))
 
 
-def step(write, write_op, write_curves, ret, ret_op, ret_curves, loads, level, change, blank, limit):
-    """Settling of one cell after a step of the input by change to level.
+def run_step(write, write_op, write_curves, ret, ret_op, ret_curves, loads, level, change, blank):
+    """Large-signal run of one cell after a step of the input by change to level.
 
     The operating points and curves are those at the new level, the cell
     holds the old one, and the write amplifier's input moves blank ahead of
-    the track start. loads["s1_ohm"] is Ron(S1) at the new level.
+    the track start. loads["s1_ohm"] is Ron(S1) at the new level. Returns
+    the track network, its start state and the run from the track start.
     """
     curves = {**prefixed(write_curves, "W."), **prefixed(ret_curves, "R.")}
 
@@ -401,7 +402,13 @@ def step(write, write_op, write_curves, ret, ret_op, ret_curves, loads, level, c
     start[path.index["SIG"]] = -change
     switch = Switch(path, "W.OUT", "SIG", loads["s1_curve"], level, 1 / loads["s1_ohm"])
     track = transient(path, Devices(path, curves, switch), start, quiet, 0.0, STOP_NS * 1e-9)
+    return path, start, track
 
+
+def step(write, write_op, write_curves, ret, ret_op, ret_curves, loads, level, change, blank, limit):
+    """Settling figures of one cell after a step of the input by change to level."""
+    path, start, track = run_step(write, write_op, write_curves, ret, ret_op, ret_curves, loads, level,
+                                  change, blank)
     times = track.t
     sig, ref, bus = (track.y[path.index[node]] for node in ("SIG", "REF", "R.OUT"))
     error = sig - ref
