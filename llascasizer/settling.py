@@ -141,6 +141,7 @@ class Devices:
         self.gradient = np.array([row[1] for row in rows])
         self.rest = np.array([row[2] for row in rows])
         self.lanes = np.arange(len(rows))
+        self.surfaces = [(position, row[3], row[4]) for position, row in enumerate(rows) if len(row) > 3]
 
     def _extended(self, x, u):
         return np.concatenate([x, [0.0, u]])
@@ -159,13 +160,17 @@ class Devices:
         drive = self.currents[self.lanes, below] * (1 - share) + self.currents[self.lanes, below + 1] * share
         slope = self.gradient[self.lanes, below] * (1 - share) + self.gradient[self.lanes, below + 1] * share
         total = drive + self.gds * vds
+        output = np.full(len(total), self.gds)
+        for position, surface, rest_vds in self.surfaces:
+            total[position], slope[position], output[position] = surface.at(
+                self.rest[position] + vgs[position], rest_vds + vds[position])
         on = total > 0
         total = np.where(on, total, 0.0)
         extra = self.sign * (total - self.current - linear)
 
         # d(extra)/d(vgs) and d(extra)/d(vds), each device
         by_vgs = np.where(on, slope, 0.0) - self.gm
-        by_vds = np.where(on, self.gds, 0.0) - self.gds
+        by_vds = np.where(on, output, 0.0) - self.gds
         out = np.zeros(self.size + 2)
         np.add.at(out, self.drain, extra)
         np.add.at(out, self.source, -extra)
@@ -212,8 +217,52 @@ class Switch:
 GRID = np.round(np.arange(0.0, VDD_V + VGS_STEP_V / 2, VGS_STEP_V), 6)
 
 
+class Surface:
+    """Drain current of a device over VGS and VDS, bilinear between table points.
+
+    The output devices leave saturation in a slew, and at the bottom of the
+    range the output NMOS rests in triode, so their current needs its VDS
+    as well as its VGS.
+    """
+
+    VGS = np.round(np.arange(0.0, VDD_V + 1e-9, 0.025), 6)
+    VDS = np.round(np.arange(0.0, VDD_V + 1e-9, 0.05), 6)
+
+    def __init__(self, table, device, vsb, scale_to=None):
+        currents = np.zeros((len(self.VGS), len(self.VDS)))
+        for row, vgs in enumerate(self.VGS):
+            for column, vds in enumerate(self.VDS[1:], 1):
+                currents[row, column] = table.lookup(device.kind, device.w_um, device.l_um, vgs, vds, vsb,
+                                                     device.fingers, quantities=("id",))["id"]
+        self.currents = currents
+        if scale_to is not None:
+            vgs, vds, current = scale_to
+            at_rest = self.at(vgs, vds)[0]
+            if not at_rest > 0:
+                raise SettlingError(f"{device.name}: the table gives no current at its operating point")
+            self.currents = currents * current / at_rest
+
+    def at(self, vgs, vds):
+        """Current and its derivatives in VGS and VDS."""
+        step_g, step_d = self.VGS[1], self.VDS[1]
+        place_g = min(max(vgs / step_g, 0.0), len(self.VGS) - 1.0)
+        place_d = min(max(vds / step_d, 0.0), len(self.VDS) - 1.0)
+        row, column = min(int(place_g), len(self.VGS) - 2), min(int(place_d), len(self.VDS) - 2)
+        share_g, share_d = place_g - row, place_d - column
+        corners = self.currents[row:row + 2, column:column + 2]
+        low = corners[0, 0] * (1 - share_d) + corners[0, 1] * share_d
+        high = corners[1, 0] * (1 - share_d) + corners[1, 1] * share_d
+        left = corners[0, 0] * (1 - share_g) + corners[1, 0] * share_g
+        right = corners[0, 1] * (1 - share_g) + corners[1, 1] * share_g
+        current = low * (1 - share_g) + high * share_g
+        return current, (high - low) / step_g, (right - left) / step_d
+
+
 def curves_of(design, op, table):
-    """Current against VGS of every device of a block, from the table."""
+    """Current against VGS of every device of a block, from the table.
+
+    The output devices get a surface over VGS and VDS beside their curve.
+    """
     grid = GRID
     found = {}
     for device in design.devices.values():
@@ -228,6 +277,9 @@ def curves_of(design, op, table):
             raise SettlingError(f"{design.name} {device.name}: the table gives no current at its operating point")
         currents = currents * values["current"] / at_rest
         found[device.name] = (currents, np.gradient(currents, grid), rest)
+        if device.branch == "quiescent":
+            surface = Surface(table, device, vsb, (rest, values["vds"], values["current"]))
+            found[device.name] += (surface, values["vds"])
     return found
 
 
@@ -374,7 +426,7 @@ def linear_errors(net, start, times):
 
 def output_limit(curves, device):
     """Current of an output device with its gate moved OVERDRIVE_V past its rest."""
-    currents, _, rest = curves[device]
+    currents, _, rest = curves[device][:3]
     return float(np.interp(rest + OVERDRIVE_V, GRID, currents))
 
 

@@ -214,3 +214,45 @@ def test_switch_adds_the_conductance_beyond_the_linear_stamp():
     moved = np.zeros(4)
     switch.add(shifted, moved, np.zeros((4, 4)))
     assert (moved[0] - out[0]) / step == pytest.approx(jacobian[0, 0], rel=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# current over VGS and VDS
+# ------------------------------------------------------------------------------
+class SquareLaw:
+    """Table stand-in: a square-law device with a triode region, 1 mA/V^2."""
+
+    def lookup(self, kind, w_um, l_um, vgs, vds, vsb, fingers, quantities):
+        overdrive = max(vgs - 0.4, 0.0)
+        if vds < overdrive:
+            return {"id": 1e-3 * (overdrive - vds / 2) * vds}
+        return {"id": 0.5e-3 * overdrive ** 2}
+
+
+@pytest.fixture(scope="module")
+def surface():
+    device = amp.Device("MON", "nmos", "out_n", "OUT", "GN", "VSS", "VSS", "quiescent", 10.0, 0.18, 1)
+    return settling.Surface(SquareLaw(), device, 0.0, (0.6, 0.5, 40e-6))
+
+
+def test_surface_is_scaled_to_the_operating_current(surface):
+    assert surface.at(0.6, 0.5)[0] == pytest.approx(40e-6, rel=1e-9)
+
+
+def test_surface_leaves_saturation_in_triode(surface):
+    # at VGS 0.8 V the square law gives 80 uA in saturation and 35 uA at VDS 0.1 V
+    saturated, triode = surface.at(0.8, 0.5)[0], surface.at(0.8, 0.1)[0]
+    assert triode / saturated == pytest.approx(35 / 80, rel=1e-6)
+
+
+def test_surface_derivatives_match_its_slopes(surface):
+    current, by_vgs, by_vds = surface.at(0.71, 0.12)
+    step = 1e-4
+    assert (surface.at(0.71 + step, 0.12)[0] - current) / step == pytest.approx(by_vgs, rel=1e-6)
+    assert (surface.at(0.71, 0.12 + step)[0] - current) / step == pytest.approx(by_vds, rel=1e-6)
+
+
+def test_surface_without_current_at_rest_fails():
+    device = amp.Device("MON", "nmos", "out_n", "OUT", "GN", "VSS", "VSS", "quiescent", 10.0, 0.18, 1)
+    with pytest.raises(SettlingError, match="MON"):
+        settling.Surface(SquareLaw(), device, 0.0, (0.3, 0.5, 40e-6))
