@@ -36,11 +36,13 @@ ss, ff and ss −20 °C (Design review of the SCA channel, section 1, R1).
    ss_cold   ``mos_ss``   −20 °C
    ========  ===========  ===========
 
-A table file (format 2) records its grid, its name, process and temperature,
+A table file (format 3) records its grid, its name, process and temperature,
 and the kit it was made with. A load refuses a file whose name, process or
 temperature is not that of the asked table, so the ss table copied to
-ss_cold.npz is refused. A file of format 1, which has no process and no vdss,
-is refused with a request to rebuild the tables. The kit is named by the
+ss_cold.npz is refused. A file of an older format, which lacks the body
+transconductance and the drain transcapacitance of format 3 (format 2) or the
+process and vdss as well (format 1), is refused with a request to rebuild the
+tables. The kit is named by the
 heading of its CHANGELOG.md and the SHA-256 digests of cornerMOSlv.lib,
 sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and psp103.osdi. A lookup given
 the kit refuses a table made with other model files.
@@ -85,9 +87,12 @@ but vdss are stored per um of gate width. The table lists them.
    id        drain current
    gm        transconductance
    gds       output conductance
+   gmb       body transconductance
    cgg       gate capacitance, intrinsic plus both overlaps
    cgd       gate-drain capacitance, intrinsic plus the drain overlap
    cdd       drain capacitance, intrinsic plus overlap and drain junction
+   cdg       drain charge against the gate, −dQd/dVg, intrinsic plus the
+             drain overlap
    qch       channel charge that flows into drain and source as the gate
              rises from 0 V, the integral of cdg + csg over VGS
    sid       thermal drain noise current density (A²/Hz)
@@ -97,7 +102,11 @@ but vdss are stored per um of gate width. The table lists them.
 
 The PSP operating-point values cgg, cgd and cdd are intrinsic only, so the
 overlaps (cgsol, cgdol) and the drain junction (cjd) are added to them. PSP's
-own unity-gain frequency ``fug`` equals gm / (2π cgg) with this cgg.
+own unity-gain frequency ``fug`` equals gm / (2π cgg) with this cgg. In
+saturation cdg is far larger than cgd, because the channel charge moves to the
+drain with VGS while the gate hardly sees the drain (a third of cgg in the
+2 um mirror of ``write_amp``), and the small-signal model of the amplifiers
+uses the difference as a transcapacitance (doc/write_path.rst section 8).
 
 vdss is a voltage of the device and does not scale with width. PSP's ``vsat``
 output is VDS − vdss, so the saturation margin of a device is its VDS less the
@@ -205,7 +214,7 @@ checks test the sign handling of the pmos sweep.
                 more than 0.1 V above it
    ===========  =============================================  ==========  ==========  =========
 
-The operating-point row covers id, gm, gds, cgg, cgd, cdd and sid. The three-finger device also exercises the odd-count junction rule of section
+The operating-point row covers id, gm, gds, gmb, cgg, cgd, cdd, cdg and sid. The three-finger device also exercises the odd-count junction rule of section
 4, because cdd there holds the kit's drain area of three fingers.
 
 5.3 Planted fault

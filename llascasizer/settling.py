@@ -357,6 +357,15 @@ def errors_at(times, error, at):
     return found
 
 
+def envelope(times, error, start):
+    """Largest error from a time to the end of the response."""
+    if start > times[-1] or start < times[0]:
+        raise SettlingError(f"the response ends at {times[-1] * 1e9:.2f} ns, before {start * 1e9:g} ns")
+    inside = np.abs(error[times >= start])
+    at_start = abs(float(np.interp(start, times, error)))
+    return float(max(at_start, inside.max())) if inside.size else at_start
+
+
 def crossing(times, covered, fraction):
     """First time at which the covered share of the step reaches a fraction."""
     above = np.nonzero(covered >= fraction)[0]
@@ -473,6 +482,7 @@ def step(write, write_op, write_curves, ret, ret_op, ret_curves, loads, level, c
         "slew_ns": slew_time(times, error) * 1e9,
         "tau_ns": closed_tau(path) * 1e9,
         "error_mv": {f"{moment:g}": at[moment * 1e-9] * 1e3 for moment in TIMES_NS},
+        "envelope_mv": {f"{moment:g}": envelope(times, error, moment * 1e-9) * 1e3 for moment in TIMES_NS},
         "linear_error_mv": {f"{moment:g}": linear[moment * 1e-9] * 1e3 for moment in TIMES_NS},
         "return_share_mv": {f"{moment:g}": returned[moment * 1e-9] * 1e3 for moment in TIMES_NS},
         "vret_end_mv": float(np.interp(TIMES_NS[-1] * 1e-9, times, bus)) * 1e3,

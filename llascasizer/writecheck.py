@@ -52,6 +52,11 @@ SETTLE_CORNERS = ("tt", "ss", "ff")
 DIRECTIONS = ("up", "down")
 DESIGNS = ("design", "miller1p1", "out300")
 KINDS = ("error", "slew")
+
+# The largest error from each read time on is compared too, but not judged:
+# it holds where a ringing error crosses zero, so its worst ratio is the one
+# that can set a design margin.
+ENVELOPE = "envelope"
 NETLISTS = ("sca_cell", "write_amp", "ret_buf")
 SETTLE_PREFIX = "llascasizer:settle_model:"
 
@@ -332,6 +337,17 @@ def errors_mv(time, values, start, reference, what="the waveform"):
             for after in SETTLE_TIMES_NS}
 
 
+def envelope_mv(time, values, start, end, reference, what="the waveform"):
+    """Largest error from each read time to the end of the track, mV."""
+    found = {}
+    for after in SETTLE_TIMES_NS:
+        first = start + after * 1e-9
+        edges = [value_at(time, values, moment, what) for moment in (first, end)]
+        inside = values[(time > first) & (time < end)]
+        found[str(after)] = float(np.max(np.abs(np.concatenate([edges, inside]) - reference))) * 1e3
+    return found
+
+
 def _first_crossing(time, share, level, what):
     reached = np.nonzero(share >= level)[0]
     if reached.size == 0:
@@ -386,13 +402,18 @@ def settle_predictions(path, corners=SETTLE_CORNERS, variant=None):
             entry = entry.get(direction) if isinstance(entry, dict) else None
             if not isinstance(entry, dict):
                 raise WriteCheckError(f"{where} is missing")
-            errors = entry.get("error_mv")
+            errors, envelopes = entry.get("error_mv"), entry.get("envelope_mv")
             if not isinstance(errors, dict):
                 raise WriteCheckError(f"{where}.error_mv is missing")
+            if not isinstance(envelopes, dict):
+                raise WriteCheckError(f"{where}.envelope_mv is missing")
             found.setdefault(corner, {})[direction] = {
                 "slew_ns": _predicted_number(entry.get("slew_ns"), f"{where}.slew_ns", positive=True),
                 "error_mv": {str(after): _predicted_number(errors.get(str(after)), f"{where}.error_mv.{after}")
                              for after in SETTLE_TIMES_NS},
+                "envelope_mv": {str(after): _predicted_number(envelopes.get(str(after)),
+                                                              f"{where}.envelope_mv.{after}", positive=True)
+                                for after in SETTLE_TIMES_NS},
             }
     return found
 
@@ -443,6 +464,12 @@ def compare(run, predicted):
             points.append({**base, "direction": direction, "kind": "error", "time": f"{after} ns",
                            "simulated": simulated, "predicted": expected, "unit": "mV",
                            "ratio": ratio, "mark": mark})
+        for after in SETTLE_TIMES_NS:
+            simulated, expected = found["envelope_mv"][str(after)], guess["envelope_mv"][str(after)]
+            ratio, mark = error_point(expected, simulated)
+            points.append({**base, "direction": direction, "kind": ENVELOPE, "time": f"{after} ns",
+                           "simulated": simulated, "predicted": expected, "unit": "mV", "ratio": ratio,
+                           "mark": "beyond" if mark == "MISS" else mark})
         ratio, mark = slew_point(guess["slew_ns"], found["slew_ns"])
         points.append({**base, "direction": direction, "kind": "slew", "time": "slew",
                        "simulated": found["slew_ns"], "predicted": guess["slew_ns"], "unit": "ns",
@@ -533,6 +560,7 @@ def settle_simulated(folder, printed, blank_ns, track_ns=SETTLE_TRACK_NS):
         what = f"{WAVEFORMS['clocked']} ({column})"
         found[direction] = {
             "error_mv": errors_mv(time_s, clocked[column], start, reference, what),
+            "envelope_mv": envelope_mv(time_s, clocked[column], start, start + track_ns * 1e-9, reference, what),
             "slew_ns": slew_ns(time_s, clocked[column], start, reference, start + track_ns * 1e-9, what),
             "reference_v": reference,
             "start_ns": start * 1e9,
@@ -628,7 +656,7 @@ def settle_report(runs, points):
         times = ", ".join(f"{run['corner']} {run['ngspice_s']:.1f} s" if run["ngspice_s"] is not None
                           else f"{run['corner']} not logged" for run in these)
         lines.append(f"  ngspice {times} ({Path(these[0]['deck']).parent})")
-    for kind in KINDS:
+    for kind in (*KINDS, ENVELOPE):
         point = worst([point for point in points if point["kind"] == kind])
         lines.append(f"worst {kind} ratio: " + (describe(point) if point else "none, every point below resolution"))
     return "\n".join(lines)
@@ -762,7 +790,7 @@ def main(argv):
     wall = time.monotonic() - start
     print(f"wall time {wall:.1f} s, {args.jobs} settling runs at once")
 
-    worst_points = {kind: worst([point for point in points if point["kind"] == kind]) for kind in KINDS}
+    worst_points = {kind: worst([point for point in points if point["kind"] == kind]) for kind in (*KINDS, ENVELOPE)}
     summary = {"small_signal": results,
                "settling": {"track_ns": SETTLE_TRACK_NS, "ratio_limit": RATIO_LIMIT, "slew_limit": SLEW_LIMIT,
                             "resolution_mv": RESOLUTION_MV, "worst": worst_points, "runs": runs,

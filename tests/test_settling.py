@@ -256,3 +256,15 @@ def test_surface_without_current_at_rest_fails():
     device = amp.Device("MON", "nmos", "out_n", "OUT", "GN", "VSS", "VSS", "quiescent", 10.0, 0.18, 1)
     with pytest.raises(SettlingError, match="MON"):
         settling.Surface(SquareLaw(), device, 0.0, (0.3, 0.5, 40e-6))
+
+
+def test_envelope_is_the_next_peak_of_a_ringing_error():
+    times = np.linspace(0, 60e-9, 6001)
+    error = 2e-3 * np.exp(-times / 10e-9) * np.cos(2 * math.pi * times / 8e-9)
+    assert settling.envelope(times, error, 19e-9) == pytest.approx(2e-3 * math.exp(-2.0), rel=0.01)
+
+
+def test_envelope_past_the_response_fails():
+    times = np.linspace(0, 20e-9, 201)
+    with pytest.raises(SettlingError, match="before 23 ns"):
+        settling.envelope(times, np.zeros(201), 23e-9)

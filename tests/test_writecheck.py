@@ -526,6 +526,7 @@ def test_worst_leaves_out_points_below_resolution():
 def simulated_run(corner="tt"):
     predicted = hand_settling()[corner]
     simulated = {direction: {"error_mv": {key: value / 1.2 for key, value in entry["error_mv"].items()},
+                             "envelope_mv": {key: value / 1.5 for key, value in entry["envelope_mv"].items()},
                              "slew_ns": entry["slew_ns"] * 1.3}
                  for direction, entry in predicted.items()}
     return {"variant": "cs1p0", "design": "design", "corner": corner, "simulated": simulated}, predicted
@@ -534,12 +535,47 @@ def simulated_run(corner="tt"):
 def test_compare_gives_each_point_of_a_run():
     run, predicted = simulated_run()
     points = writecheck.compare(run, predicted)
-    assert [(p["direction"], p["time"]) for p in points] == [
-        (d, t) for d in ("up", "down") for t in ("15 ns", "19 ns", "23 ns", "slew")]
+    assert [(p["direction"], p["kind"], p["time"]) for p in points] == [
+        (d, k, t) for d in ("up", "down")
+        for k, t in [("error", "15 ns"), ("error", "19 ns"), ("error", "23 ns"), ("envelope", "15 ns"),
+                     ("envelope", "19 ns"), ("envelope", "23 ns"), ("slew", "slew")]]
     errors = [p for p in points if p["kind"] == "error"]
     assert all(p["ratio"] == pytest.approx(1.2) and p["mark"] == "" for p in errors)
+    envelopes = [p for p in points if p["kind"] == "envelope"]
+    assert all(p["ratio"] == pytest.approx(1.5) and p["mark"] == "beyond" for p in envelopes)
     assert all(p["mark"] == "MISS" for p in points if p["kind"] == "slew")
     assert writecheck.settle_misses(points) == {("cs1p0", "design"): ["slew"]}
+
+
+# ------------------------------------------------------------------------------
+# envelope of the error
+# ------------------------------------------------------------------------------
+def test_envelope_holds_a_ringing_error_through_zero():
+    time = np.linspace(0, 70e-9, 7001)
+    values = 0.3 + 2e-3 * np.exp(-time / 10e-9) * np.cos(2 * np.pi * time / 8e-9)
+    found = writecheck.envelope_mv(time, values, 0.0, 60e-9, 0.3)
+    # each envelope is the next peak of the ringing, at 16 ns, 20 ns and 24 ns
+    assert found["15"] == pytest.approx(2 * np.exp(-1.6), rel=0.01)
+    assert found["19"] == pytest.approx(2 * np.exp(-2.0), rel=0.01)
+    assert found["23"] == pytest.approx(2 * np.exp(-2.4), rel=0.01)
+
+
+def test_envelope_of_a_waveform_that_ends_early_fails():
+    time = np.linspace(0, 50e-9, 501)
+    with pytest.raises(WriteCheckError, match="does not reach"):
+        writecheck.envelope_mv(time, np.full(501, 0.3), 0.0, 60e-9, 0.3)
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -0.2, math.nan])
+def test_garbled_predicted_envelope_fails(tmp_path, value):
+    data = hand_settling()
+    if value is None:
+        del data["ss"]["down"]["envelope_mv"]["19"]
+    else:
+        data["ss"]["down"]["envelope_mv"]["19"] = value
+    path = sizes_with(tmp_path, data)
+    with pytest.raises(WriteCheckError, match="envelope_mv.19"):
+        writecheck.settle_predictions(path)
 
 
 # ------------------------------------------------------------------------------
@@ -619,7 +655,7 @@ def test_settle_run_of_one_design_at_tt(tmp_path, kit):
 
     plan = writecheck.settle_plan([design], ("tt",), kit)
     runs, points = writecheck.settle(plan, tmp_path / "out", 1, kit)
-    assert len(runs) == 1 and len(points) == 8
+    assert len(runs) == 1 and len(points) == 14
     run = runs[0]
     assert (tmp_path / "out" / "settle" / "cs1p0" / "design" / "tt" / "settle_clocked.txt").is_file()
     assert run["ngspice_s"] > 0
@@ -630,6 +666,6 @@ def test_settle_run_of_one_design_at_tt(tmp_path, kit):
     for item in points:
         assert math.isfinite(item["simulated"]) and item["simulated"] != 0
         assert item["ratio"] == item["predicted"] / item["simulated"]
-        assert item["mark"] in ("", "MISS", "below resolution")
+        assert item["mark"] in ("", "MISS", "beyond", "below resolution")
     assert writecheck.worst(points) is not None
     assert "settling, cs1p0 design" in writecheck.settle_report(runs, points)
