@@ -659,7 +659,16 @@ def settle_report(runs, points):
     for kind in (*KINDS, ENVELOPE):
         point = worst([point for point in points if point["kind"] == kind])
         lines.append(f"worst {kind} ratio: " + (describe(point) if point else "none, every point below resolution"))
+    point = end_of_track(points)
+    lines.append("worst envelope ratio at the end of the track: "
+                 + (describe(point) if point else "none, every point below resolution"))
     return "\n".join(lines)
+
+
+def end_of_track(points):
+    """Worst envelope point at the last read time, the one the settling target holds."""
+    last = f"{SETTLE_TIMES_NS[-1]} ns"
+    return worst([point for point in points if point["kind"] == ENVELOPE and point["time"] == last])
 
 
 def describe(point):
@@ -791,6 +800,7 @@ def main(argv):
     print(f"wall time {wall:.1f} s, {args.jobs} settling runs at once")
 
     worst_points = {kind: worst([point for point in points if point["kind"] == kind]) for kind in (*KINDS, ENVELOPE)}
+    worst_points["envelope_end"] = end_of_track(points)
     summary = {"small_signal": results,
                "settling": {"track_ns": SETTLE_TRACK_NS, "ratio_limit": RATIO_LIMIT, "slew_limit": SLEW_LIMIT,
                             "resolution_mv": RESOLUTION_MV, "worst": worst_points, "runs": runs,

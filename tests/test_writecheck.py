@@ -669,3 +669,10 @@ def test_settle_run_of_one_design_at_tt(tmp_path, kit):
         assert item["mark"] in ("", "MISS", "beyond", "below resolution")
     assert writecheck.worst(points) is not None
     assert "settling, cs1p0 design" in writecheck.settle_report(runs, points)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_end_of_track_takes_the_worst_envelope_at_23_ns(order):
+    points = [dict(point(0.7, kind="envelope"), time="23 ns"), dict(point(1.3, kind="envelope"), time="23 ns"),
+              dict(point(0.2, kind="envelope"), time="15 ns"), point(0.1)][::order]
+    assert writecheck.end_of_track(points)["ratio"] == 0.7
