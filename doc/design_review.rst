@@ -18,7 +18,8 @@ netlist and layout, the hand calculation (doc/hand_calculation.rst), the
 measured simulation rate (doc/simulation_rate.rst), the gm/ID tables
 (doc/gmid_tables.rst) and the switch sizing (doc/switch_sizing.rst). Step 4
 is built too: the write amplifier and the return-bus follower as netlists,
-with the write and loop-gain benches (doc/write_path.rst).
+with the write and loop-gain benches and the settling model of the write path
+(doc/write_path.rst).
 
 The table lists the findings with their fix and the test or run that covers
 them.
@@ -497,3 +498,80 @@ The reviewer also checked the following points and found no fault:
 One point is not confirmed. Under a layout fault a bench probes only nets
 that are labelled in the top cell, and the write bench reads the gates of S1
 and S2 for write.sample_delay_ns.
+
+4. Review of the revised write path
+===================================
+
+The first write path missed the settling row and the power budget, so the plan
+was revised: the amplifiers are sized by search on a settling model, the write
+amplifier among three candidate topologies, and the return-bus follower
+becomes a servoed source follower. One reviewer with only the requirements and
+the plan worked cases through it by hand and with the project's gm/ID tables.
+Each finding was fixed in the plan and no limit was eased.
+
+The table lists the findings with their fix and the test or run that covers
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - high
+     - Moving the input range down to 0.05 V with VCMR and VRET fixed puts
+       the read output at 0.15 V, where the output NMOS of the read
+       amplifier keeps −6 mV to 21 mV of margin at ss 85 °C, against 50 mV.
+     - VCMR moves with the floor (VCMR = VRET + 0.20 V − VIN low), so the read
+       output starts at 0.20 V, and the read amplifier is checked at both new
+       ends.
+     - The range study of the write-amplifier search and the read
+       amplifier's margin test, not built.
+   * - D2
+     - high
+     - A search that holds the predicted error at 23 ns to half the limit
+       sits on that target. A bench 20 % slower than the model has 2.7 times
+       the limit at 23 ns, yet a 20 % test of the time to settle passes.
+     - The model is compared with the error itself at 15 ns, 19 ns and 23 ns
+       on a bench with a 60 ns track, in both directions at three corners,
+       within a factor of 1.4, and the slew time within 20 %. The worst ratio
+       sets the design margin where it exceeds 2.
+     - ``llascasizer writecheck`` on three designs of each variant at tt, ss
+       and ff, built (doc/write_path.rst section 8, run of 2026-12-20 at
+       commit 05590c3). 44 of 108 errors and 6 of 36 slew times fall
+       outside their bounds and stand in signoff/pending. The worst ratio of
+       the errors has no bound, because the bench's ringing crosses zero
+       near some read times, so the largest error from each read time on is
+       compared as well. Its worst ratio at 23 ns is 0.745 (the bench 1.34
+       times the model), under 2, so the margin of 2 stands.
+   * - D3
+     - medium
+     - During RST the read amplifier's input follows its output to VCMR, and
+       a 6.9 ns follower time constant leaves 8.2 mV at 30 ns, which R then
+       puts on the bottom read bus as 1.46 mV at the output.
+     - The sizer holds the reset residue at the output to 0.1 mV, and the
+       read bench adds a read that follows a read of the other end.
+     - Read bench with the opposite-end read at three corners, not built.
+   * - D4
+     - medium
+     - A servoed source follower of 150 uA has about 0.2 pF of Cgs to the
+       return bus and a gate held only by the servo's output, so the write
+       charge moves the gate and leaves 1.1 mV to 5.9 mV at 23 ns.
+     - The follower's model includes its gate node, and the gate capacitor
+       and the servo's output stage are search variables.
+     - Write bench with the servoed ret_buf and the model against it, not
+       built. The settling model already holds the return bus as part of
+       the write path's network.
+   * - D5
+     - medium
+     - The margin rule applied to the RST, R and bus-reset switches and to a
+       lead-compensation MOS, all at VDS near zero, so every read amplifier
+       and every candidate C failed it.
+     - The rule applies by device role, with switches and resistor-mode
+       devices exempt and named in sizes.json.
+     - Margin-rule tests with a switch and a lead MOS, and the search's
+       report of each candidate, not built.

@@ -67,18 +67,19 @@ in the tables) at any of those points, except the output NMOS of
 ``write_amp`` at 0.10 V. The message names the device, the corner and the
 level.
 
-A linear model built from the gm, gds and capacitances of the same operating
-points gives the loop gain with the load broken at INN, the closed-loop
-bandwidth and the output impedance. The loads come from the predicted switch
-figures: 16 times the capacitance of an open S1 (or S2) on the bus, 0.1 pF of
-wiring, and Cs through Ron(S1) + Ron(S2) + 100 Ω for the connected cell. One
-variant takes about 65 s.
+A linear model built from the same operating points gives the loop gain with
+the load broken at INN, the closed-loop bandwidth and the output impedance.
+Every node of the block is a node of the model, the bias nodes included, and
+each device contributes gm, gmb, gds, its gate and drain capacitances and the
+excess of cdg over cgd as a transcapacitance. The Miller capacitors follow the
+MIM corner of the sign-off corner (+10 % at ss, −10 % at ff). The loads come
+from the predicted switch figures: 16 times the capacitance of an open S1 (or
+S2) on the bus, 0.1 pF of wiring, and Cs through Ron(S1) + Ron(S2) + 100 Ω
+for the connected cell.
 
-The slew time is predicted for ``write_amp`` only, as the range times the
-Miller capacitance over the tail current. The input of ``ret_buf`` never
-moves, and the write charge reaches it as a load step that its class-AB output
-answers; the model holds no limit of that output, so no slew time of
-``ret_buf`` is predicted, and the write bench's VRET figure stands for it.
+The write itself, with its slew, is predicted by the settling model of
+section 8, which joins both blocks and the cell in one network. One variant,
+with the settling model at three corners, takes about 140 s.
 
 3. Device sizes
 ===============
@@ -192,8 +193,8 @@ other end, with the gates from bench sources. Both benches ran inside
 ``signoff run`` on 2026-12-20 at commit 6ce8c13, on the netlists of the two
 blocks and the extracted ``sca_cell``, and the CI run of commit d3c9d51 gave
 the same worst figures. The predictions are those of
-build/VARIANT/sizes.json of the same day. The table gives the phase margins in
-degrees.
+build/VARIANT/sizes.json written by ``make`` at commit 05590c3, whose device
+sizes are those of the benches. The table gives the phase margins in degrees.
 
 .. table::
 
@@ -201,16 +202,18 @@ degrees.
    variant  corner  write_amp        ret_buf, S2      ret_buf, S2
                     pred. / sim.     closed           open
    =======  ======  ===============  ===============  ===============
-   cs1p0    tt      57.6 / 58.2      62.0 / 63.4      69.6 / 71.7
-   cs1p0    ss      57.2 / 54.9      61.3 / 59.0      68.4 / 66.6
-   cs1p0    ff      58.1 / 62.0      63.2 / 69.7      71.1 / 79.0
-   cs0p5    tt      62.6 / 64.7      66.0 / 68.1      69.9 / 72.0
-   cs0p5    ss      62.1 / 61.0      65.0 / 63.3      68.7 / 66.9
-   cs0p5    ff      63.4 / 69.2      67.4 / 75.0      71.3 / 79.3
+   cs1p0    tt      63.9 / 58.2      66.8 / 63.4      73.7 / 71.7
+   cs1p0    ss      60.1 / 54.9      61.9 / 59.0      68.0 / 66.6
+   cs1p0    ff      68.8 / 62.0      74.3 / 69.7      82.5 / 79.0
+   cs0p5    tt      68.9 / 64.7      70.4 / 68.1      73.9 / 72.0
+   cs0p5    ss      64.5 / 61.0      65.1 / 63.3      68.1 / 66.9
+   cs0p5    ff      74.5 / 69.2      78.6 / 75.0      82.7 / 79.3
    =======  ======  ===============  ===============  ===============
 
 ``write_amp`` of cs1p0 misses the 60° goal at ss and tt, and the row stands in
-signoff/pending. Every margin of ``ret_buf`` exceeds its 45° goal.
+signoff/pending. Every margin of ``ret_buf`` exceeds its 45° goal. The model
+lies 2° to 7° above the loop bench, most at ff (section 7), so a search that
+holds the predicted margin to 60° must leave room for it.
 
 The write bench gives the settling error and the deviation of VRET from VREFW
 at the end of each track, up step first, in mV.
@@ -303,39 +306,205 @@ not share the supply headroom of the output branch.
 7. Model against simulation
 ===========================
 
-``llascasizer writecheck`` compares the predictions at ss with one run of
-each variant: a full-range step with one cell tracking (the slew rate between
-30 % and 70 % of the step), an AC run of the closed loop (the time constant
-from the −3 dB bandwidth), the output impedance of ``ret_buf`` at 100 MHz with
-every S2 open, and the three broken loops. Each figure must agree within 20 %
-or stand in signoff/pending with both figures. The table gives the run of
-2026-12-20 at commit 6ab093d.
+``llascasizer writecheck`` compares the small-signal predictions at ss with
+AC runs of each variant: the closed loop with one cell tracking (the time
+constant from the −3 dB bandwidth of the write bus), the output impedance of
+``ret_buf`` at 100 MHz with every S2 open, and the three broken loops. Each
+figure must agree within 20 % or stand in signoff/pending with both figures.
+The table gives the run of 2026-12-20 at commit 9df0b76.
 
 .. table::
 
-   ==========================  ======  ==========  =========  ==========  ======
-   figure                      unit    cs1p0 pred  cs1p0 sim  cs0p5 pred  cs0p5
-                                                                          sim
-   ==========================  ======  ==========  =========  ==========  ======
-   write_amp slew time         ns      2.73        6.26       2.73        6.38
-   write_amp time constant     ns      0.584       0.956      0.496       0.941
-   write_amp phase margin      deg     57.2        55.6       62.1        61.8
-   ret_buf output impedance    ohm     127         168        127         168
-   ret_buf margin, S2 open     deg     68.4        66.9       68.7        67.0
-   ret_buf margin, S2 closed   deg     61.3        59.3       65.0        63.5
-   ==========================  ======  ==========  =========  ==========  ======
+   ==========================  ======  ==========  =========  ==========  =========
+   figure                      unit    cs1p0 pred  cs1p0 sim  cs0p5 pred  cs0p5 sim
+   ==========================  ======  ==========  =========  ==========  =========
+   write_amp time constant     ns      1.107       0.956      1.109       0.941
+   write_amp phase margin      deg     60.1        55.6       64.5        61.8
+   ret_buf output impedance    ohm     161.5       168.3      161.1       167.8
+   ret_buf margin, S2 open     deg     68.0        66.8       68.1        67.0
+   ret_buf margin, S2 closed   deg     61.9        59.3       65.1        63.5
+   ==========================  ======  ==========  =========  ==========  =========
 
-The phase margins agree within 4 % here, and within 10 % of the loop-gain
-bench at every corner of section 5, where the model is low at ff. The slew time, the time constant and the output
-impedance miss. The slew model takes the tail current into the Miller
-capacitors, but with the full load the class-AB output carries little more
-than its quiescent current while it slews, so the rate is 80 V/us instead of
-180 V/us. The bandwidth and the output impedance miss by 25 % to 47 % although
-the crossover agrees, which points at the capacitance of the output node and
-of the wide output devices. The misses stand in signoff/pending as
-``llascasizer:write_model:VARIANT:FIGURE``.
+Every figure agrees within 20 %. The first model of this block, which held the
+bias nodes as AC ground and no body effect or transcapacitance, missed the
+time constant by 39 % and the output impedance by 25 % (run at commit 6ab093d).
+Four additions brought the figures in, each checked against the AC runs of the
+same day.
 
-8. Open items
+* The bias nodes became nodes of the model. Their diodes carry only the 10 uA
+  reference, so they follow the signal near the crossover, and they hold the
+  slow tail of the step (section 8).
+* Each device carries gmb, read from format 3 of the tables, which matters
+  for the cascodes and the stacked bias diodes.
+* Each device carries the excess of cdg over cgd as a transcapacitance. In
+  saturation cdg is a large part of cgg while cgd is almost only the overlap,
+  so the gate of the 2 um mirror device M5B, the largest in the block, moves
+  a large charge onto its drain. This addition moved the crossover most.
+* The Miller capacitors follow the MIM corner, +10 % at ss.
+
+The model's phase margin of ``write_amp`` is still 3° to 6° high, because it
+lacks about 6° of phase lag at 150 MHz to 200 MHz against the loop bench. The
+loop bench of section 5 gives the margin that the phase-margin row judges.
+
+8. Settling model
+=================
+
+``llascasizer size`` predicts the write of one cell from the operating points
+of both blocks (``settling.py``). The write amplifier and the return-bus
+follower are joined in one nodal network with the small-signal stamps of
+section 2: the two buses with the open switches of 16 cells, and the tracking
+cell with S1, Cs and Ron(S2) between the two outputs. The bias nodes are nodes
+of this network, and they hold the slow tail of the step, because the diodes
+that set them carry only the 10 uA reference. A first model with the bias
+nodes as AC ground settled long before the end of the track, while the bench
+was still about 2 mV short.
+
+The large-signal part follows each device's own drain current against VGS
+from the table, at its VDS and VSB and scaled to its operating current, with
+gds linear in VDS and the current never below zero. The output devices follow
+the table over VGS and VDS, because they leave saturation in a slew and the
+output NMOS rests in triode at the bottom of the range. S1 takes its Ron at
+the mean level of its two ends, from Ron(S1) over the input range at that
+corner (sizes.json, ``ron_curve``). The pair therefore hands its whole tail to
+one side, a mirror's gm falls with its current, and the class-AB output
+carries what its gate drive gives.
+
+The run follows the write bench. The input steps 2 ns before the track starts,
+with the cell disconnected, and the cell, which holds the other end of the
+range, then joins both buses. scipy's Radau integrates the network over 60 ns,
+and the linear closed loop from the same start is run through
+``scipy.signal.lsim`` for comparison. sizes.json holds, for tt, ss and ff and
+both directions, the figures in the table below (key ``settling``).
+
+.. table::
+
+   =================  ==========================================================
+   figure             meaning
+   =================  ==========================================================
+   error_mv           cell voltage less its settled value at 15, 19 and 23 ns
+                      after the track starts, signed
+   envelope_mv        the largest error from each of those times to 60 ns
+   linear_error_mv    error_mv from the linear model alone
+   return_share_mv    the part of the error on the reference plate
+   slew_ns            (t70 − t30) / 0.4 of the step across Cs
+   tau_ns             closed-loop time constant of the write bus
+   settle_ns          last time outside 0.5 mV, none when still outside at 60 ns
+   slew_limit_ns      range × Cc / tail current (first stage), and range × load /
+                      output current at 0.3 V of gate overdrive (output stage)
+   return_limit_ua    the follower's output current at 0.3 V of gate overdrive
+   return_charge_ns   the write charge Cs × 0.5 V at that current
+   return_zout_ohm    output impedance of the return bus with every S2 open, at
+                      1 MHz to 300 MHz
+   vret_end_mv        deviation of the return bus at 23 ns
+   =================  ==========================================================
+
+The slew limits are bounds, not the slew time. The output devices carry more
+than 1 mA at 0.3 V of overdrive, but in the step their gates are driven only by
+the cascode branches, so the run gives the slew time.
+
+8.1 Hand check
+--------------
+
+A follower built from one transconductor of gm = 1 mS, which carries at most
+100 uA either way, into 2 pF reduces the model to one pole and a slew
+segment. For a 0.5 V step it slews at 100 uA / 2 pF = 50 V/us until the error
+is 100 uA / 1 mS = 0.1 V, which takes 0.4 V / 50 V/us = 8 ns, and then
+decays with C/gm = 2 ns. The error is 0.1 V × exp(−(t − 8 ns) / 2 ns), which
+is 3.02 mV at 15 ns, 0.409 mV at 19 ns and 0.0553 mV at 23 ns, and the slew
+time is 0.5 V / 50 V/us = 10 ns. tests/test_settling.py runs this follower
+through the model and holds the three errors and the slew time within 5 %.
+
+8.2 Against the write bench
+---------------------------
+
+``llascasizer writecheck`` runs the write bench itself with a 60 ns track, one
+run for each design, variant and corner, and reads the cell voltage against
+its 1 us quiet reference at 15 ns, 19 ns and 23 ns after each track start.
+Each error must agree with the model within a factor of 1.4, with the same
+sign, or both lie within the bench's resolution of 0.025 mV. The slew time
+must agree within 20 %. Three designs of each variant are run: the design of
+section 3, one with 1.1 pF of Miller capacitance (``miller1p1``) and one with
+300 uA output stages and out_n at gm/ID 16 (``out300``), each sized by the
+tool from a specification file in tests/cases/specs/. These are the designs
+"Miller capacitance 1.1 pF" and "output 300 uA" of section 6.
+
+The table gives the run of 2026-12-20 at commit 05590c3 for the design of
+section 3, as simulated / predicted in mV (slew time in ns). A star marks a
+point outside its bound.
+
+.. table::
+
+   =======  ======  =====  ==================  ==================  ==================  ==============  ===============
+   variant  corner  step   15 ns               19 ns               23 ns               23 ns envelope  slew (ns)
+   =======  ======  =====  ==================  ==================  ==================  ==============  ===============
+   cs1p0    tt      up     -12.34 / -17.64 *   +0.46 / +1.12 *     -2.20 / -1.82       2.58 / 3.03     5.45 / 4.58
+   cs1p0    tt      down   +4.31 / +1.81 *     +3.27 / +2.58       +2.36 / +1.77       2.36 / 1.77     1.43 / 1.56
+   cs1p0    ss      up     -3.25 / -4.40       -7.66 / -10.51      +0.97 / +2.10 *     2.45 / 2.74     6.17 / 5.25
+   cs1p0    ss      down   +8.92 / +9.15       +0.69 / -1.07 *     +2.70 / +2.13       2.88 / 2.55     1.84 / 2.20
+   cs1p0    ff      up     -2.79 / -6.59 *     -1.73 / -0.45 *     -2.11 / -2.24       2.11 / 2.24     4.59 / 3.76
+   cs1p0    ff      down   +5.64 / +3.50 *     +3.38 / +2.76       +1.95 / +1.47       1.95 / 1.47     1.19 / 1.22
+   cs0p5    tt      up     -9.15 / -13.41 *    -0.94 / -0.41 *     -1.96 / -1.75       2.20 / 2.44     5.71 / 4.80
+   cs0p5    tt      down   +4.93 / +2.94 *     +2.99 / +2.28       +2.25 / +1.68       2.25 / 1.68     1.46 / 1.58
+   cs0p5    ss      up     -0.63 / -2.05 *     -6.40 / -8.58       -0.44 / +0.46 *     2.00 / 2.23     6.46 / 5.47
+   cs0p5    ss      down   +8.88 / +8.42       +1.82 / +0.45 *     +2.22 / +1.73       2.33 / 1.98     1.87 / 2.20
+   cs0p5    ff      up     -3.18 / -5.70 *     -1.78 / -0.97 *     -2.05 / -2.04       2.05 / 2.04     4.83 / 3.98
+   cs0p5    ff      down   +5.32 / +3.36 *     +3.20 / +2.59       +1.85 / +1.45       1.85 / 1.45     1.14 / 1.19
+   =======  ======  =====  ==================  ==================  ==================  ==============  ===============
+
+Over all six design runs, 44 of 108 errors fall outside the factor of 1.4: 22
+at 15 ns, 14 at 19 ns and 8 at 23 ns. Six of 36 slew times miss 20 %, all on
+the down step of ``miller1p1`` and ``out300``. The model rings with the period
+of the bench, about 11 ns at tt, and holds the slow tail, but for the design of
+section 3 its error at 15 ns is 1.3 to 3.3 times the bench's on the up step
+and 0.4 to 1.0 times on the down step. Its loop phase margin is 3° to 6° high (section 7),
+and its early down step is slower, because the bench's write bus undershoots
+the new level faster in the first 2 ns and the cell covers most of the 30 % to
+70 % of its step by charge sharing with that bus. Points near a zero crossing
+of the ringing cannot agree within a factor at all. Each (variant, design,
+kind) that misses stands in signoff/pending as
+``llascasizer:settle_model:VARIANT:DESIGN:KIND`` with its worst point.
+
+8.3 Design margin
+-----------------
+
+The worst ratio of the point errors has no bound. At cs1p0 ``out300``, ss, up
+step, 23 ns the bench gives −0.86 mV where the model gives +0.001 mV, because
+the model's ringing crosses zero there. A settling target on the point error
+would therefore get no usable margin from this comparison. The largest error
+from each read time to 60 ns (the envelope) does not cross zero, and at 23 ns
+all 36 envelope ratios lie between 0.745 and 1.24 (35 of 36 within 1.4 at
+19 ns, 14 of 36 at 15 ns). The worst at the end of the track is cs1p0
+``out300``, ff, down step, 1.33 mV predicted against 1.79 mV simulated, so the
+bench exceeds the model by at most 1.34 times there. That lies under 2, so a
+search that holds the predicted envelope at 23 ns to half the limit keeps the
+margin of architecture section 5.5. ``llascasizer writecheck`` prints this
+ratio as the worst envelope ratio at the end of the track.
+
+8.4 Attempts
+------------
+
+The model was brought to this state in steps, each judged by the same
+comparison on all six design runs. A version with the bias nodes as AC ground,
+run by hand before the first commit, settled long before 23 ns. The table
+gives the misses of each committed step.
+
+.. table::
+
+   ========  ============================================================  ===========  ===========
+   commit    model                                                          error        slew
+                                                                            misses       misses
+   ========  ============================================================  ===========  ===========
+   c8620e3   bias nodes as nodes, each device's current over VGS            59 of 108    23 of 36
+   79d16d7   with gmb, the drain transcapacitance, the MIM corner and       44 of 108    13 of 36
+             Ron(S1) over the range
+   9df0b76   with the output devices over VGS and VDS                       44 of 108    6 of 36
+   ========  ============================================================  ===========  ===========
+
+Surfaces over VDS for every device within 150 mV of the edge of saturation
+were tried on top of 9df0b76 and gave 59 error misses and 5 slew misses, so
+they were left out.
+
+9. Open items
 =============
 
 signoff/pending holds the rows of this document. The two blocks have no

@@ -39,7 +39,7 @@ PROGRAMS = {
     "tables": ("tables", "[--corner C] builds the gm/ID tables"),
     "prediction": ("prediction", "compares the gm/ID lookups with fresh operating points"),
     "switchcheck": ("switchcheck", "compares the switch model with a simulation of the cell at ss"),
-    "writecheck": ("writecheck", "compares the write-path predictions with a simulation at ss"),
+    "writecheck": ("writecheck", "compares the write-path predictions with the benches"),
     "plot": ("plots", "[--corner C] OUT.png plots the gm/ID tables"),
     "loopgain": ("loopgain", "FILE --name NAME prints the phase margin of a loop-gain run"),
 }

@@ -30,6 +30,9 @@ OVERDRIVE_V = 0.3
 
 DIRECTIONS = ("up", "down")
 
+# frequencies of the return bus's impedance with every S2 open
+ZOUT_HZ = (1e6, 1e7, 3e7, 1e8, 3e8)
+
 
 class SettlingError(ToolError):
     pass
@@ -505,6 +508,8 @@ def predict(spec, figures, designs, tables, corners):
         ret_curves = curves_of(ret, ret_op, table)
         load_f = loads["write_bus_f"] + loads["cs_f"] + loads["mim_scale"] * write.cc_f
         charge = loads["cs_f"] * (high - low)
+        bus = amp.Load(loads["return_bus_f"], mim_scale=loads["mim_scale"])
+        impedance = {f"{frequency:g}": amp.output_impedance(ret, ret_op, bus, frequency) for frequency in ZOUT_HZ}
         entry = {}
         for direction in DIRECTIONS:
             new, old = (high, low) if direction == "up" else (low, high)
@@ -530,6 +535,7 @@ def predict(spec, figures, designs, tables, corners):
                 "output_limit_ua": output * 1e6,
                 "return_limit_ua": returned * 1e6,
                 "return_charge_ns": charge / returned * 1e9,
+                "return_zout_ohm": impedance,
             })
             entry[direction] = figures_now
         result[corner] = entry

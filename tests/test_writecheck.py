@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import edited
 from llascasizer import writecheck
 from llascasizer.writecheck import FIGURES, LIMIT, WriteCheckError
 
@@ -419,16 +420,7 @@ def test_missing_settling_section_fails(tmp_path):
 
 
 def edited_settling(path, value):
-    data = hand_settling()
-    *keys, last = path.split(".")
-    table = data
-    for key in keys:
-        table = table[key]
-    if value is None:
-        del table[last]
-    else:
-        table[last] = value
-    return data
+    return edited(hand_settling(), path, value)
 
 
 @pytest.mark.parametrize("where, value", [

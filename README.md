@@ -33,13 +33,13 @@ The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found un
 
 | command | output |
 |---|---|
-| `llascasizer size specs/V.toml` | build/V/sizes.json, the switch sizes of the cell, the devices of write_amp and ret_buf, and their predicted figures (`make sizes` for both variants); refuses a design that misses the VDS - VDSsat margin of design review R1 |
+| `llascasizer size specs/V.toml [--build DIR]` | DIR/V/sizes.json, the switch sizes of the cell, the devices of write_amp and ret_buf, their predicted figures, and the predicted settling of one cell after a full-range step at tt, ss and ff (`make sizes` for both variants); refuses a design that misses the VDS - VDSsat margin of design review R1 |
 | `llascasizer switchcheck [--variant V]` | the switch model against a transient of the sized cell at ss; fails on an unlisted miss (`make switchcheck`) |
 | `llascasizer netlist --variant V [--sizes PATH] [--build DIR]` | DIR/V/sca_cell.spice, write_amp.spice and ret_buf.spice from DIR/V/sizes.json, or sca_cell.spice alone from a hand TOML file given as PATH; DIR is build by default |
-| `llascasizer writecheck [--variant V]` | slew, bandwidth and phase margin of write_amp, output impedance and phase margins of ret_buf, predicted against one run at ss; fails on an unlisted miss (`make writecheck`) |
+| `llascasizer writecheck [--variant V] [--design D] [--jobs N]` | bandwidth and phase margin of write_amp, output impedance and phase margins of ret_buf, predicted against AC runs at ss, and the predicted settling against the write bench with a 60 ns track on three designs at tt, ss and ff; fails on an unlisted miss (`make writecheck`, which sizes the two case designs of tests/cases/specs/ into build/designs/) |
 | `llascasizer loopgain --pair FILE NAME` | phase margin, crossover and low-frequency gain of an ngspice `wrdata` loop-gain file, as printed figures |
 | `llascasizer layout --variant V [--sizes PATH] [--build DIR]` | DIR/V/gds/sca_cell.gds from the same sizes |
-| `llascasizer tables [--corner C]` | build/tables/C.npz, the gm/ID tables of the five MOS corners |
+| `llascasizer tables [--corner C]` | build/tables/C.npz, the gm/ID tables of the five MOS corners and ss at -20 C |
 | `llascasizer prediction` | lookups of 22 untabulated devices against fresh operating points; fails on an unlisted miss |
 | `llascasizer plot --corner C OUT.png` | gm/ID curves of one corner |
 | `llascasizer decks SOURCE OUT [DECK ...]` | runs ngspice decks beside the kit's .spiceinit and collects their `name = value` figures |
@@ -66,6 +66,7 @@ A verdict of SIGNOFF OPEN means that everything that failed is on signoff/pendin
 | doc/sca_cell.rst | the storage cell: ports, sizes, netlist, layout and sign-off |
 | doc/gmid_tables.rst | the gm/ID tables: grid, quantities, lookups, accuracy and cost |
 | doc/switch_sizing.rst | the switch model, the specification files and the sizes of the tool |
+| doc/write_path.rst | the write amplifier, the return-bus follower, their benches and the settling model |
 | doc/hand_calculation.rst | first sizes of the storage cell, by hand |
 | doc/simulation_rate.rst | cost of a transient of the cell row and the CI time budget |
 | doc/design_review.rst | the design review's cases and the test or run that covers each |
