@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
 # test_settling.py: settling model of the write path
 # ------------------------------------------------------------------------------
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +12,8 @@ from llascasizer import amplifier as amp
 from llascasizer import network, settling
 from llascasizer.network import NetworkError
 from llascasizer.settling import SettlingError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # single-pole follower of the hand check in doc/write_path.rst section 8
 GM_S = 1e-3
@@ -268,3 +272,20 @@ def test_envelope_past_the_response_fails():
     times = np.linspace(0, 20e-9, 201)
     with pytest.raises(SettlingError, match="before 23 ns"):
         settling.envelope(times, np.zeros(201), 23e-9)
+
+
+# ------------------------------------------------------------------------------
+# sizes.json of both variants
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("variant", ["cs1p0", "cs0p5"])
+def test_sizes_hold_the_settling_figures(variant):
+    data = json.loads((ROOT / "build" / variant / "sizes.json").read_text())
+    for corner in ("tt", "ss", "ff"):
+        for direction in settling.DIRECTIONS:
+            entry = data["settling"][corner][direction]
+            assert entry["slew_ns"] > 0 and entry["tau_ns"] > 0
+            for moment in settling.TIMES_NS:
+                error, envelope = entry["error_mv"][f"{moment}"], entry["envelope_mv"][f"{moment}"]
+                assert math.isfinite(error) and envelope >= abs(error)
+            assert entry["slew_limited_by"] in entry["slew_limit_ns"]
+            assert len(entry["return_zout_ohm"]) == len(settling.ZOUT_HZ)
