@@ -351,13 +351,14 @@ def operating_point(design, table, vin, vdd, passes=3):
         vsb = sign * (node[device.source] - node[device.bulk])
         point = table.lookup(device.kind, device.w_um, device.l_um, min(max(vgs, 0.0), 1.2),
                              min(max(vds, 0.0), 1.2), min(max(vsb, 0.0), 1.2), device.fingers,
-                             quantities=("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cdg", "vdss"))
+                             quantities=("id", "gm", "gds", "gmb", "cgg", "cgd", "cgb", "cdd", "cdg", "vdss"))
         scale = current / point["id"] if point["id"] > 0 else 0.0
         result["devices"][device.name] = {
             "current": current, "vgs": vgs, "vds": vds, "vsb": vsb,
             "vdsat": point["vdss"], "margin": vds - point["vdss"],
             "gm": point["gm"] * scale, "gds": point["gds"] * scale, "gmb": point["gmb"] * scale,
-            "cgg": point["cgg"], "cgd": point["cgd"], "cdd": point["cdd"], "cdg": point["cdg"],
+            "cgg": point["cgg"], "cgd": point["cgd"], "cgb": point["cgb"], "cdd": point["cdd"],
+            "cdg": point["cdg"],
         }
     return result
 

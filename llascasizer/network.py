@@ -15,7 +15,7 @@ DRIVEN = "U"
 SUPPLIES = ("VDD", "VSS", "0", GROUND)
 
 # device quantities that the network reads from an operating point
-OP_FIELDS = ("current", "vgs", "vds", "vsb", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cdg")
+OP_FIELDS = ("current", "vgs", "vds", "vsb", "gm", "gds", "gmb", "cgg", "cgd", "cgb", "cdd", "cdg")
 
 
 class NetworkError(ToolError):
@@ -45,7 +45,7 @@ def op_values(block, device, op):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise NetworkError(f"{block} {device}: operating-point {key} is {value!r}")
         values[key] = float(value)
-    for key in ("current", "gm", "gds", "gmb", "cgg", "cdd"):
+    for key in ("current", "gm", "gds", "gmb", "cgg", "cgb", "cdd"):
         if values[key] < 0:
             raise NetworkError(f"{block} {device}: operating-point {key} is negative ({values[key]:g})")
     return values
@@ -107,9 +107,10 @@ class Network:
                                    (drain, bulk, gmb), (source, gate, -gm), (source, source, gm + gds + gmb),
                                    (source, drain, -gds), (source, bulk, -gmb)):
             self._stamp(self.g, self.b0, row, column, value)
-        gate_drain = values["cgd"]
+        gate_drain, gate_bulk = values["cgd"], values["cgb"]
         self.capacitance(gate, drain, gate_drain)
-        self.capacitance(gate, source, max(values["cgg"] - gate_drain, 0.0))
+        self.capacitance(gate, source, max(values["cgg"] - gate_drain - gate_bulk, 0.0))
+        self.capacitance(gate, bulk, gate_bulk)
         self.capacitance(drain, GROUND, max(values["cdd"] - gate_drain, 0.0))
 
         # In saturation the channel charge moves to the drain with VGS, while

@@ -67,6 +67,7 @@ QUANTITIES = {
     "gmb": "body transconductance, S/um",
     "cgg": "gate capacitance with both overlaps, F/um",
     "cgd": "gate-drain capacitance with the drain overlap, F/um",
+    "cgb": "gate-bulk capacitance, F/um",
     "cdd": "drain capacitance with overlap and junction, F/um",
     "cdg": "drain charge against the gate, -dQd/dVg, with the drain overlap, F/um",
     "qch": "channel charge into drain and source as the gate rises from 0 V, C/um",
@@ -93,7 +94,7 @@ FINGER_QUANTITIES = {
 FINGER_AXES = ("wf_um", "vsb", "vds", "vgs")
 
 # operating-point values read from the PSP instance of each device
-SAVED = ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cdg", "csg",
+SAVED = ("ids", "gm", "gds", "gmb", "cgg", "cgb", "cgd", "cdd", "cdg", "csg",
          "cgsol", "cgdol", "cjd", "sid", "sfl", "vdss")
 PAIR_SAVED = ("cgsol", "cgdol", "cjd")
 
@@ -252,6 +253,7 @@ def _quantities(get):
         "gmb": get("gmb"),
         "cgg": get("cgg") + get("cgsol") + get("cgdol"),
         "cgd": get("cgd") + get("cgdol"),
+        "cgb": get("cgb"),
         "cdd": get("cdd") + get("cgdol") + get("cjd"),
         "cdg": get("cdg") + get("cgdol"),
         "qch": _rising(get("cdg") + get("csg")),

@@ -87,7 +87,7 @@ def test_every_quantity_against_operating_point(tt, kit, tmp_path, kind):
     # Three fingers check the odd-count drain junction rule of the lookup.
     sign = SIGN[kind]
     device = f"@n.x1.n{kitmod.DEVICES[kind]}"
-    values = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cgd", "cdd", "cdg", "cjd", "sid")
+    values = ("ids", "gm", "gds", "gmb", "cgg", "cgb", "cgsol", "cgdol", "cgd", "cdd", "cdg", "cjd", "sid")
     op = run(kit, tmp_path, "quantities against one operating point",
              [f"vg g 0 {sign * 0.7125:g}", f"vd d 0 {sign * 0.525:g}", f"vb b 0 {-sign * 0.3:g}",
               f"x1 d g 0 b {kitmod.DEVICES[kind]} w=5.1u l=0.3u ng=3"],
@@ -100,6 +100,7 @@ def test_every_quantity_against_operating_point(tt, kit, tmp_path, kind):
         "gmb": op["op.gmb"],
         "cgg": op["op.cgg"] + op["op.cgsol"] + op["op.cgdol"],
         "cgd": op["op.cgd"] + op["op.cgdol"],
+        "cgb": op["op.cgb"],
         "cdd": op["op.cdd"] + op["op.cgdol"] + op["op.cjd"],
         "cdg": op["op.cdg"] + op["op.cgdol"],
         "sid": op["op.sid"],

@@ -10,7 +10,7 @@ from llascasizer import network
 from llascasizer.network import NetworkError
 
 VALUES = {"current": 40e-6, "vgs": 0.5, "vds": 0.4, "vsb": 0.2, "gm": 1.0e-3, "gds": 3e-5, "gmb": 2e-4,
-          "cgg": 60e-15, "cgd": 4e-15, "cdd": 15e-15, "cdg": 22e-15}
+          "cgg": 60e-15, "cgd": 4e-15, "cgb": 9e-15, "cdd": 15e-15, "cdg": 22e-15}
 
 
 def one_device(**changes):

@@ -27,7 +27,7 @@ def follower():
     """One transconductor into a capacitor, fed back from its own output."""
     net = network.Network(["OUT"])
     values = {"current": CURRENT_A, "vgs": REST_V, "vds": 0.6, "vsb": 0.0, "gm": GM_S, "gds": 0.0, "gmb": 0.0,
-              "cgg": 0.0, "cgd": 0.0, "cdd": 0.0, "cdg": 0.0}
+              "cgg": 0.0, "cgd": 0.0, "cgb": 0.0, "cdd": 0.0, "cdg": 0.0}
     net.mos(network.Mos("M1", "nmos", "VDD", network.DRIVEN, "OUT", values))
     net.capacitance("OUT", network.GROUND, LOAD_F)
     currents = np.clip(CURRENT_A + GM_S * (settling.GRID - REST_V), 0.0, 2 * CURRENT_A)
@@ -147,7 +147,7 @@ def design_and_op():
     for name, kind, role, drain, gate, source, bulk, branch in amp.TOPOLOGY:
         design.devices[name] = amp.Device(name, kind, role, drain, gate, source, bulk, branch, 10.0, 0.5, 1)
     values = {"current": 50e-6, "vgs": 0.5, "vds": 0.3, "vsb": 0.0, "gm": 1e-3, "gds": 2e-5, "gmb": 1e-4,
-              "cgg": 20e-15, "cgd": 5e-15, "cdd": 10e-15, "cdg": 8e-15}
+              "cgg": 20e-15, "cgd": 5e-15, "cgb": 3e-15, "cdd": 10e-15, "cdg": 8e-15}
     op = {"devices": {name: dict(values) for name in design.devices}}
     return design, op
 

@@ -348,9 +348,9 @@ def test_table_under_its_own_name_loads(cold_file):
 
 
 def test_old_format_table_fails_with_rebuild_message(table_file, tmp_path):
-    # a format 2 file has no cdg and gmb arrays
-    old = {"format": lambda values: np.array(2), "nmos_cdg": lambda values: None, "pmos_cdg": lambda values: None,
-           "nmos_gmb": lambda values: None, "pmos_gmb": lambda values: None}
+    # a format 2 file has no cdg, gmb and cgb arrays
+    old = {"format": lambda values: np.array(2), **{f"{kind}_{quantity}": lambda values: None
+                                                    for kind in ("nmos", "pmos") for quantity in ("cdg", "gmb", "cgb")}}
     with pytest.raises(TableError, match=r"format 2, not 3; run 'llascasizer tables'"):
         tables.Table.load(rewritten(table_file, tmp_path, old))
 
