@@ -542,11 +542,11 @@ them.
        sets the design margin where it exceeds 2.
      - ``llascasizer writecheck`` on three designs of each variant at tt, ss
        and ff, built (doc/write_path.rst section 8, run of 2026-12-20 at
-       commit 05590c3). 44 of 108 errors and 6 of 36 slew times fall
+       commit 552a0f6). 34 of 108 errors and 7 of 36 slew times fall
        outside their bounds and stand in signoff/pending. The worst ratio of
        the errors has no bound, because the bench's ringing crosses zero
        near some read times, so the largest error from each read time on is
-       compared as well. Its worst ratio at 23 ns is 0.745 (the bench 1.34
+       compared as well. Its worst ratio at 23 ns is 0.664 (the bench 1.51
        times the model), under 2, so the margin of 2 stands.
    * - D3
      - medium

@@ -70,8 +70,8 @@ level.
 A linear model built from the same operating points gives the loop gain with
 the load broken at INN, the closed-loop bandwidth and the output impedance.
 Every node of the block is a node of the model, the bias nodes included, and
-each device contributes gm, gmb, gds, its gate and drain capacitances and the
-excess of cdg over cgd as a transcapacitance. The Miller capacitors follow the
+each device contributes gm, gmb, gds, its gate, drain and gate-bulk
+capacitances and the excess of cdg over cgd as a transcapacitance. The Miller capacitors follow the
 MIM corner of the sign-off corner (+10 % at ss, −10 % at ff). The loads come
 from the predicted switch figures: 16 times the capacitance of an open S1 (or
 S2) on the bus, 0.1 pF of wiring, and Cs through Ron(S1) + Ron(S2) + 100 Ω
@@ -193,7 +193,7 @@ other end, with the gates from bench sources. Both benches ran inside
 ``signoff run`` on 2026-12-20 at commit 6ce8c13, on the netlists of the two
 blocks and the extracted ``sca_cell``, and the CI run of commit d3c9d51 gave
 the same worst figures. The predictions are those of
-build/VARIANT/sizes.json written by ``make`` at commit 05590c3, whose device
+build/VARIANT/sizes.json written by ``make`` at commit 552a0f6, whose device
 sizes are those of the benches. The table gives the phase margins in degrees.
 
 .. table::
@@ -202,18 +202,18 @@ sizes are those of the benches. The table gives the phase margins in degrees.
    variant  corner  write_amp        ret_buf, S2      ret_buf, S2
                     pred. / sim.     closed           open
    =======  ======  ===============  ===============  ===============
-   cs1p0    tt      63.9 / 58.2      66.8 / 63.4      73.7 / 71.7
-   cs1p0    ss      60.1 / 54.9      61.9 / 59.0      68.0 / 66.6
-   cs1p0    ff      68.8 / 62.0      74.3 / 69.7      82.5 / 79.0
-   cs0p5    tt      68.9 / 64.7      70.4 / 68.1      73.9 / 72.0
-   cs0p5    ss      64.5 / 61.0      65.1 / 63.3      68.1 / 66.9
-   cs0p5    ff      74.5 / 69.2      78.6 / 75.0      82.7 / 79.3
+   cs1p0    tt      62.5 / 58.2      66.2 / 63.4      72.8 / 71.7
+   cs1p0    ss      59.7 / 54.9      62.0 / 59.0      67.9 / 66.6
+   cs1p0    ff      65.8 / 62.0      71.9 / 69.7      79.5 / 79.0
+   cs0p5    tt      67.3 / 64.7      69.6 / 68.1      72.9 / 72.0
+   cs0p5    ss      64.0 / 61.0      65.1 / 63.3      68.0 / 66.9
+   cs0p5    ff      71.1 / 69.2      75.9 / 75.0      79.7 / 79.3
    =======  ======  ===============  ===============  ===============
 
 ``write_amp`` of cs1p0 misses the 60° goal at ss and tt, and the row stands in
 signoff/pending. Every margin of ``ret_buf`` exceeds its 45° goal. The model
-lies 2° to 7° above the loop bench, most at ff (section 7), so a search that
-holds the predicted margin to 60° must leave room for it.
+of ``write_amp`` lies 1.9° to 4.8° above the loop bench (section 7), so a
+search that holds the predicted margin to 60° must leave room for it.
 
 The write bench gives the settling error and the deviation of VRET from VREFW
 at the end of each track, up step first, in mV.
@@ -311,24 +311,24 @@ AC runs of each variant: the closed loop with one cell tracking (the time
 constant from the −3 dB bandwidth of the write bus), the output impedance of
 ``ret_buf`` at 100 MHz with every S2 open, and the three broken loops. Each
 figure must agree within 20 % or stand in signoff/pending with both figures.
-The table gives the run of 2026-12-20 at commit 9df0b76.
+The table gives the run of 2026-12-20 at commit 552a0f6.
 
 .. table::
 
    ==========================  ======  ==========  =========  ==========  =========
    figure                      unit    cs1p0 pred  cs1p0 sim  cs0p5 pred  cs0p5 sim
    ==========================  ======  ==========  =========  ==========  =========
-   write_amp time constant     ns      1.107       0.956      1.109       0.941
-   write_amp phase margin      deg     60.1        55.6       64.5        61.8
-   ret_buf output impedance    ohm     161.5       168.3      161.1       167.8
-   ret_buf margin, S2 open     deg     68.0        66.8       68.1        67.0
-   ret_buf margin, S2 closed   deg     61.9        59.3       65.1        63.5
+   write_amp time constant     ns      1.012       0.956      1.015       0.941
+   write_amp phase margin      deg     59.7        55.6       64.0        61.8
+   ret_buf output impedance    ohm     151.4       168.3      151.0       167.8
+   ret_buf margin, S2 open     deg     67.9        66.8       68.0        67.0
+   ret_buf margin, S2 closed   deg     62.1        59.3       65.1        63.5
    ==========================  ======  ==========  =========  ==========  =========
 
 Every figure agrees within 20 %. The first model of this block, which held the
 bias nodes as AC ground and no body effect or transcapacitance, missed the
 time constant by 39 % and the output impedance by 25 % (run at commit 6ab093d).
-Four additions brought the figures in, each checked against the AC runs of the
+Five additions brought the figures in, each checked against the AC runs of the
 same day.
 
 * The bias nodes became nodes of the model. Their diodes carry only the 10 uA
@@ -340,10 +340,13 @@ same day.
   saturation cdg is a large part of cgg while cgd is almost only the overlap,
   so the gate of the 2 um mirror device M5B, the largest in the block, moves
   a large charge onto its drain. This addition moved the crossover most.
+* The gate-bulk capacitance goes to the bulk, not to the source, which
+  matters for every device whose source moves.
 * The Miller capacitors follow the MIM corner, +10 % at ss.
 
-The model's phase margin of ``write_amp`` is still 3° to 6° high, because it
-lacks about 6° of phase lag at 150 MHz to 200 MHz against the loop bench. The
+The model's phase margin of ``write_amp`` is still 2° to 4° high at ss,
+because it lacks a few degrees of phase lag at 150 MHz to 300 MHz against the
+loop bench. The
 loop bench of section 5 gives the margin that the phase-margin row judges.
 
 8. Settling model
@@ -398,9 +401,10 @@ both directions, the figures in the table below (key ``settling``).
    vret_end_mv        deviation of the return bus at 23 ns
    =================  ==========================================================
 
-The slew limits are bounds, not the slew time. The output devices carry more
-than 1 mA at 0.3 V of overdrive, but in the step their gates are driven only by
-the cascode branches, so the run gives the slew time.
+The slew limits are bounds, not the slew time. The output devices carry
+0.97 mA to 2.0 mA at 0.3 V of overdrive (sizes.json at commit 552a0f6), but in
+the step their gates are driven only by the cascode branches, so the run gives
+the slew time.
 
 8.1 Hand check
 --------------
@@ -428,7 +432,7 @@ section 3, one with 1.1 pF of Miller capacitance (``miller1p1``) and one with
 tool from a specification file in tests/cases/specs/. These are the designs
 "Miller capacitance 1.1 pF" and "output 300 uA" of section 6.
 
-The table gives the run of 2026-12-20 at commit 05590c3 for the design of
+The table gives the run of 2026-12-20 at commit 552a0f6 for the design of
 section 3, as simulated / predicted in mV (slew time in ns). A star marks a
 point outside its bound.
 
@@ -437,48 +441,50 @@ point outside its bound.
    =======  ======  =====  ==================  ==================  ==================  ==============  ===============
    variant  corner  step   15 ns               19 ns               23 ns               23 ns envelope  slew (ns)
    =======  ======  =====  ==================  ==================  ==================  ==============  ===============
-   cs1p0    tt      up     -12.34 / -17.64 *   +0.46 / +1.12 *     -2.20 / -1.82       2.58 / 3.03     5.45 / 4.58
-   cs1p0    tt      down   +4.31 / +1.81 *     +3.27 / +2.58       +2.36 / +1.77       2.36 / 1.77     1.43 / 1.56
-   cs1p0    ss      up     -3.25 / -4.40       -7.66 / -10.51      +0.97 / +2.10 *     2.45 / 2.74     6.17 / 5.25
-   cs1p0    ss      down   +8.92 / +9.15       +0.69 / -1.07 *     +2.70 / +2.13       2.88 / 2.55     1.84 / 2.20
-   cs1p0    ff      up     -2.79 / -6.59 *     -1.73 / -0.45 *     -2.11 / -2.24       2.11 / 2.24     4.59 / 3.76
-   cs1p0    ff      down   +5.64 / +3.50 *     +3.38 / +2.76       +1.95 / +1.47       1.95 / 1.47     1.19 / 1.22
-   cs0p5    tt      up     -9.15 / -13.41 *    -0.94 / -0.41 *     -1.96 / -1.75       2.20 / 2.44     5.71 / 4.80
-   cs0p5    tt      down   +4.93 / +2.94 *     +2.99 / +2.28       +2.25 / +1.68       2.25 / 1.68     1.46 / 1.58
-   cs0p5    ss      up     -0.63 / -2.05 *     -6.40 / -8.58       -0.44 / +0.46 *     2.00 / 2.23     6.46 / 5.47
-   cs0p5    ss      down   +8.88 / +8.42       +1.82 / +0.45 *     +2.22 / +1.73       2.33 / 1.98     1.87 / 2.20
-   cs0p5    ff      up     -3.18 / -5.70 *     -1.78 / -0.97 *     -2.05 / -2.04       2.05 / 2.04     4.83 / 3.98
-   cs0p5    ff      down   +5.32 / +3.36 *     +3.20 / +2.59       +1.85 / +1.45       1.85 / 1.45     1.14 / 1.19
+   cs1p0    tt      up     -12.34 / -14.55     +0.46 / +0.92 *     -2.20 / -2.24       2.58 / 2.68     5.45 / 4.51
+   cs1p0    tt      down   +4.31 / +2.40 *     +3.27 / +2.72       +2.36 / +1.57 *     2.36 / 1.57     1.43 / 1.50
+   cs1p0    ss      up     -3.25 / -5.48 *     -7.66 / -7.71       +0.97 / +1.14       2.45 / 2.42     6.17 / 5.20
+   cs1p0    ss      down   +8.92 / +6.69       +0.69 / +0.14 *     +2.70 / +2.23       2.88 / 2.31     1.84 / 2.11
+   cs1p0    ff      up     -2.79 / -3.81       -1.73 / -1.37       -2.11 / -1.95       2.11 / 1.95     4.59 / 3.64 *
+   cs1p0    ff      down   +5.64 / +3.78 *     +3.38 / +2.65       +1.95 / +1.48       1.95 / 1.48     1.19 / 1.18
+   cs0p5    tt      up     -9.15 / -11.00      -0.94 / -0.56 *     -1.96 / -1.97       2.20 / 2.25     5.71 / 4.74
+   cs0p5    tt      down   +4.93 / +3.23 *     +2.99 / +2.41       +2.25 / +1.57 *     2.25 / 1.57     1.46 / 1.54
+   cs0p5    ss      up     -0.63 / -2.72 *     -6.40 / -6.67       -0.44 / -0.13 *     2.00 / 2.05     6.46 / 5.43
+   cs0p5    ss      down   +8.88 / +6.79       +1.82 / +1.12 *     +2.22 / +1.84       2.33 / 1.89     1.87 / 2.14
+   cs0p5    ff      up     -3.18 / -4.00       -1.78 / -1.44       -2.05 / -1.90       2.05 / 1.90     4.83 / 3.89
+   cs0p5    ff      down   +5.32 / +3.59 *     +3.20 / +2.55       +1.85 / +1.44       1.85 / 1.44     1.14 / 1.17
    =======  ======  =====  ==================  ==================  ==================  ==============  ===============
 
-Over all six design runs, 44 of 108 errors fall outside the factor of 1.4: 22
-at 15 ns, 14 at 19 ns and 8 at 23 ns. Six of 36 slew times miss 20 %, all on
-the down step of ``miller1p1`` and ``out300``. The model rings with the period
-of the bench, about 11 ns at tt, and holds the slow tail, but for the design of
-section 3 its error at 15 ns is 1.3 to 3.3 times the bench's on the up step
-and 0.4 to 1.0 times on the down step. Its loop phase margin is 3° to 6° high (section 7),
-and its early down step is slower, because the bench's write bus undershoots
-the new level faster in the first 2 ns and the cell covers most of the 30 % to
-70 % of its step by charge sharing with that bus. Points near a zero crossing
-of the ringing cannot agree within a factor at all. Each (variant, design,
-kind) that misses stands in signoff/pending as
+Over all six design runs, 34 of 108 errors fall outside the factor of 1.4: 16
+at 15 ns, 10 at 19 ns and 8 at 23 ns. Seven of 36 slew times miss 20 %, six of
+them on the down step of ``miller1p1`` and ``out300`` and one on the up step
+of cs1p0 at ff. The model rings with the period of the bench, about 11 ns at
+tt, and holds the slow tail, but for the design of section 3 its error at
+15 ns is 1.2 to 4.3 times the bench's on the up step and 0.56 to 0.76 times on
+the down step. Its loop phase margin is 2° to 4° high at ss (section 7). Its
+early down step is slower, because the bench's write bus undershoots the new
+level faster in the first 2 ns and the cell covers most of the 30 % to 70 %
+of its step by charge sharing with that bus. Points near a zero crossing of
+the ringing cannot agree within a factor at all. Each (variant, design, kind)
+that misses stands in signoff/pending as
 ``llascasizer:settle_model:VARIANT:DESIGN:KIND`` with its worst point.
 
 8.3 Design margin
 -----------------
 
-The worst ratio of the point errors has no bound. At cs1p0 ``out300``, ss, up
-step, 23 ns the bench gives −0.86 mV where the model gives +0.001 mV, because
-the model's ringing crosses zero there. A settling target on the point error
-would therefore get no usable margin from this comparison. The largest error
-from each read time to 60 ns (the envelope) does not cross zero, and at 23 ns
-all 36 envelope ratios lie between 0.745 and 1.24 (35 of 36 within 1.4 at
-19 ns, 14 of 36 at 15 ns). The worst at the end of the track is cs1p0
-``out300``, ff, down step, 1.33 mV predicted against 1.79 mV simulated, so the
-bench exceeds the model by at most 1.34 times there. That lies under 2, so a
-search that holds the predicted envelope at 23 ns to half the limit keeps the
-margin of architecture section 5.5. ``llascasizer writecheck`` prints this
-ratio as the worst envelope ratio at the end of the track.
+The worst ratio of the point errors has no bound. At cs0p5 ``miller1p1``, ss,
+down step, 23 ns the bench gives +0.166 mV where the model gives −0.003 mV,
+because the model's ringing crosses zero there. A settling target on the
+point error would therefore get no usable margin from this comparison. The
+largest error from each read time to 60 ns (the envelope) does not cross
+zero. At 23 ns 34 of 36 envelope ratios lie within the factor of 1.4, and all
+between 0.664 and 1.095 (34 of 36 within 1.4 at 19 ns, 26 of 36 at 15 ns).
+The worst at the end of the track is the design of section 3 on cs1p0, tt,
+down step, 1.57 mV predicted against 2.36 mV simulated, so the bench exceeds
+the model by at most 1.51 times there. That lies under 2, so a search that
+holds the predicted envelope at 23 ns to half the limit keeps the margin of
+architecture section 5.5. ``llascasizer writecheck`` prints this ratio as the
+worst envelope ratio at the end of the track.
 
 8.4 Attempts
 ------------
@@ -498,6 +504,7 @@ gives the misses of each committed step.
    79d16d7   with gmb, the drain transcapacitance, the MIM corner and       44 of 108    13 of 36
              Ron(S1) over the range
    9df0b76   with the output devices over VGS and VDS                       44 of 108    6 of 36
+   552a0f6   with the gate-bulk capacitance on the bulk                     34 of 108    7 of 36
    ========  ============================================================  ===========  ===========
 
 Surfaces over VDS for every device within 150 mV of the edge of saturation
