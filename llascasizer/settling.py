@@ -149,8 +149,8 @@ class Devices:
     def _extended(self, x, u):
         return np.concatenate([x, [0.0, u]])
 
-    def correction(self, x, u):
-        """Current leaving each node beyond the linear stamps, with its derivative."""
+    def correction(self, x, u, derivative=True):
+        """Current leaving each node beyond the linear stamps, with its derivative when asked."""
         voltages = self._extended(x, u)
         vgs = self.sign * (voltages[self.gate] - voltages[self.source])
         vds = self.sign * (voltages[self.drain] - voltages[self.source])
@@ -174,10 +174,13 @@ class Devices:
         # d(extra)/d(vgs) and d(extra)/d(vds), each device
         by_vgs = np.where(on, slope, 0.0) - self.gm
         by_vds = np.where(on, output, 0.0) - self.gds
-        out = np.zeros(self.size + 2)
-        np.add.at(out, self.drain, extra)
-        np.add.at(out, self.source, -extra)
-        jacobian = np.zeros((self.size + 2, self.size + 2))
+        length = self.size + 2
+        out = np.bincount(self.drain, extra, length) - np.bincount(self.source, extra, length)
+        if not derivative:
+            if self.switch is not None:
+                self.switch.add(voltages, out, None)
+            return out[:self.size], None
+        jacobian = np.zeros((length, length))
         for terminal, sign in ((self.drain, 1.0), (self.source, -1.0)):
             np.add.at(jacobian, (terminal, self.gate), sign * by_vgs)
             np.add.at(jacobian, (terminal, self.source), sign * (-by_vgs - by_vds))
@@ -212,6 +215,8 @@ class Switch:
         current = across * excess
         out[self.first] += current
         out[self.second] -= current
+        if jacobian is None:
+            return
         for row, sign in ((self.first, 1.0), (self.second, -1.0)):
             jacobian[row, self.first] += sign * (excess + across * slope / 2)
             jacobian[row, self.second] += sign * (-excess + across * slope / 2)
@@ -302,7 +307,7 @@ def transient(net, devices, x0, drive, t_start, t_stop, max_step=MAX_STEP_PS * 1
 
     def rate(time, state):
         value, slope = drive(time)
-        extra, _ = devices.correction(state, value)
+        extra, _ = devices.correction(state, value, derivative=False)
         return inverse @ (-net.g @ state + net.b0 * value + net.b1 * slope - extra)
 
     def jacobian(time, state):
