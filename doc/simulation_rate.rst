@@ -212,6 +212,33 @@ The tables are five corners in the first three runs and six in the last two.
 Sizing one variant takes 60 s to 72 s, most of it in the operating points of
 the two amplifiers.
 
+The settling model of the write path and its comparison with the write bench
+(doc/write_path.rst section 8) were added next. Three runs of 2026-12-20, of
+commits 5731b98, fa68ad9 and 62c7341, took 16 min 56 s, 16 min 10 s and
+17 min 3 s, with 1083, 1095 and 1095 tests. The table lists the parts of the
+run of commit 62c7341.
+
+.. table::
+
+   ==============================================================  ==========
+   part                                                            62c7341
+   ==============================================================  ==========
+   gm/ID tables, two at a time                                      201.9 s
+   sizing of cs1p0 and cs0p5 at the same time                      152.6 s
+   sizing of the four case designs of the comparison, two at a      153.1 s and
+   time                                                            138.9 s
+   pytest                                                           68.8 s
+   settling runs of ``llascasizer writecheck``, two at a time       97.4 s
+   whole ``.ci/run``                                                17 min 3 s
+   ==============================================================  ==========
+
+Sizing one variant now takes 131 s to 153 s on a shared core, of which the
+settling model at three corners takes about half, most of it in its
+large-signal runs. From commit 609a1b6 on, the rate of those runs is computed
+without its Jacobian, and one corner of cs1p0 took 22.5 s on an idle core (a
+hand run of ``settling.predict``). The search of the next step sizes many
+designs a variant, so it needs the model faster still.
+
 The runs hold the builds, pytest (393, 659, 667, 900 and 900 tests), the hand
 and review decks, the rate bench and both ``signoff run``, of ``sca_cell``
 alone in the first three runs. The rate
