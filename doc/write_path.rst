@@ -521,3 +521,5 @@ are 605 fingers against 90 extracted instances of the instance budget. The
 goals on VRET and on the phase margins are written, but signoff reads only
 the figures of its own rows, so rows of the same bounds run the benches. The
 write bench prints no sample delay until the column driver exists (step 5).
+The settling model misses its bounds at the points of section 8.2, and each
+design and kind of miss stands in signoff/pending with its worst point.
