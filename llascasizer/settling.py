@@ -10,6 +10,7 @@ import scipy.signal
 from . import ToolError
 from . import amplifier as amp
 from . import network
+from . import writepath
 
 # times after the track start at which the error is predicted, ns
 TIMES_NS = (15, 19, 23)
@@ -77,22 +78,20 @@ def _ron_curve(figures, corner):
     return levels, ohms
 
 
-def cell_loads(spec, figures, corner, decoupling_pf=0.0):
+def cell_loads(spec, figures, corner):
     """Bus and cell elements at one corner, from the predicted switch figures.
 
-    The open S3 and S4 load the plates, and every open S1 and S2 loads its bus.
+    The open S3 and S4 load the plates.
     """
-    cells = spec["cells"]
     try:
         switches = {name: figures["switches"][name][corner] for name in ("s1", "s2", "s3", "s4")}
         cs_f = figures["corners"][corner]["cs_pf"] * 1e-12
-        mim = figures["corners"][corner]["mim_scale"]
+        write_bus, return_bus, mim = writepath.buses(spec, figures, corner)
     except (KeyError, TypeError):
         raise SettlingError(f"the switch figures lack corner {corner}") from None
     return {
-        "write_bus_f": spec["write_amp.wiring_pf"] * 1e-12 + cells * switches["s1"]["bus_ff"] * 1e-15,
-        "return_bus_f": (spec["ret_buf.wiring_pf"] + mim * decoupling_pf) * 1e-12
-        + cells * switches["s2"]["bus_ff"] * 1e-15,
+        "write_bus_f": write_bus,
+        "return_bus_f": return_bus,
         "s1_ohm": switches["s1"]["ron_ohm"],
         "s1_curve": _ron_curve(switches["s1"], corner),
         "s2_ohm": switches["s2"]["ron_ohm"],
@@ -508,7 +507,7 @@ def predict(spec, figures, designs, tables, corners):
     result = {}
     for corner in corners:
         table = tables[corner]
-        loads = cell_loads(spec, figures, corner, spec["ret_buf.decoupling_pf"])
+        loads = cell_loads(spec, figures, corner)
         ret_op = amp.operating_point(ret, table, spec["levels.vret_v"], vdd)
         ret_curves = curves_of(ret, ret_op, table)
         load_f = loads["write_bus_f"] + loads["cs_f"] + loads["mim_scale"] * write.cc_f

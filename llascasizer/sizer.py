@@ -43,7 +43,6 @@ class Sizer:
         self.unit_um = spec["cs.unit_um"]
 
         unit_f = CellSizes(spec.variant, 1, self.unit_um, {}).cs_f(kit)
-        self.typical_cs_f = None
         self.units = max(1, round(spec["cs.value_pf"] * 1e-12 / unit_f))
         if abs(self.units * unit_f / (spec["cs.value_pf"] * 1e-12) - 1) > 0.1:
             raise SizeError(f"{spec.path}: {spec['cs.value_pf']:g} pF is not within 10 % of a whole "

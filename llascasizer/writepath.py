@@ -2,7 +2,6 @@
 # writepath.py: sizes and predictions of write_amp and ret_buf
 # ------------------------------------------------------------------------------
 import dataclasses
-import math
 
 from . import amplifier as amp
 from . import tables as tablemod
@@ -29,17 +28,28 @@ def _middle(spec, name):
     return (levels[0] + levels[-1]) / 2
 
 
+def buses(spec, figures, corner):
+    """Write bus, return bus and the corner's MIM scale, from the predicted switch figures.
+
+    Every open S1 and S2 of the row loads its bus, and the decoupling MIM
+    units follow the corner.
+    """
+    cells = spec["cells"]
+    switches = figures["switches"]
+    mim = figures["corners"][corner]["mim_scale"]
+    write_bus = spec["write_amp.wiring_pf"] * 1e-12 + cells * switches["s1"][corner]["bus_ff"] * 1e-15
+    return_bus = (spec["ret_buf.wiring_pf"] + mim * spec["ret_buf.decoupling_pf"]) * 1e-12 \
+        + cells * switches["s2"][corner]["bus_ff"] * 1e-15
+    return write_bus, return_bus, mim
+
+
 def loads(spec, figures, corner):
     """Loads of both blocks at one corner, from the predicted switch figures."""
-    cells = spec["cells"]
     switches = figures["switches"]
     cs_f = figures["corners"][corner]["cs_pf"] * 1e-12
     ron1 = switches["s1"][corner]["ron_ohm"]
     ron2 = switches["s2"][corner]["ron_ohm"]
-    mim = figures["corners"][corner].get("mim_scale", 1.0)
-    write_bus = spec["write_amp.wiring_pf"] * 1e-12 + cells * switches["s1"][corner]["bus_ff"] * 1e-15
-    return_bus = (spec["ret_buf.wiring_pf"] + mim * spec["ret_buf.decoupling_pf"]) * 1e-12 \
-        + cells * switches["s2"][corner]["bus_ff"] * 1e-15
+    write_bus, return_bus, mim = buses(spec, figures, corner)
     return {
         "write_amp": amp.Load(write_bus, ron1 + ron2 + spec["track.rout_ohm"], cs_f, mim),
         "ret_buf_closed": amp.Load(return_bus, ron1 + ron2, cs_f, mim),

@@ -149,7 +149,7 @@ HAND_SPEC = {"cells": 16, "write_amp.wiring_pf": 0.7, "ret_buf.wiring_pf": 0.9,
              "ret_buf.decoupling_pf": 2.0, "track.rout_ohm": 150.0}
 
 HAND_FIGURES = {
-    "corners":  {"tt": {"cs_pf": 0.50}, "ss": {"cs_pf": 0.45}},
+    "corners":  {"tt": {"cs_pf": 0.50, "mim_scale": 1.0}, "ss": {"cs_pf": 0.45, "mim_scale": 1.1}},
     "switches": {
         "s1": {"tt": {"ron_ohm": 410.0, "bus_ff": 2.5}, "ss": {"ron_ohm": 520.0, "bus_ff": 2.2}},
         "s2": {"tt": {"ron_ohm": 270.0, "bus_ff": 3.0}, "ss": {"ron_ohm": 330.0, "bus_ff": 3.5}},
@@ -158,14 +158,14 @@ HAND_FIGURES = {
 
 # C in pF, branch R in ohm and branch C in pF of each load
 # tt: 0.7 + 16 x 2.5 fF, 0.9 + 2.0 + 16 x 3.0 fF, 410 + 270 + 150 ohm
-# ss: 0.7 + 16 x 2.2 fF, 0.9 + 2.0 + 16 x 3.5 fF, 520 + 330 + 150 ohm
+# ss: 0.7 + 16 x 2.2 fF, 0.9 + 1.1 x 2.0 + 16 x 3.5 fF, 520 + 330 + 150 ohm
 HAND_LOADS = {
     "tt": {"write_amp":      (0.7400, 830.0,  0.50),
            "ret_buf_closed": (2.9480, 680.0,  0.50),
            "ret_buf_open":   (2.9480, 0.0,    0.0)},
     "ss": {"write_amp":      (0.7352, 1000.0, 0.45),
-           "ret_buf_closed": (2.9560, 850.0,  0.45),
-           "ret_buf_open":   (2.9560, 0.0,    0.0)},
+           "ret_buf_closed": (3.1560, 850.0,  0.45),
+           "ret_buf_open":   (3.1560, 0.0,    0.0)},
 }
 
 
@@ -179,6 +179,13 @@ def test_loads_against_hand_calculation(corner):
         assert load.c_f * 1e12 == pytest.approx(c_pf, rel=1e-9, abs=1e-12), name
         assert load.branch_r_ohm == pytest.approx(branch_r_ohm, rel=1e-9, abs=1e-12), name
         assert load.branch_c_f * 1e12 == pytest.approx(branch_c_pf, rel=1e-9, abs=1e-12), name
+        assert load.mim_scale == HAND_FIGURES["corners"][corner]["mim_scale"], name
+
+
+def test_loads_without_the_mim_scale_fail():
+    figures = {**HAND_FIGURES, "corners": {"tt": {"cs_pf": 0.50}}}
+    with pytest.raises(KeyError, match="mim_scale"):
+        writepath.loads(specmod.Spec(None, "cs1p0", None, HAND_SPEC, (), {}), figures, "tt")
 
 
 # ------------------------------------------------------------------------------
