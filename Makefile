@@ -18,7 +18,7 @@ SIZES    := $(foreach v,$(VARIANTS),build/$(v)/sizes.json)
 .PHONY: all sizes check test hand review rate prediction switchcheck writecheck figures signoff pending clean
 
 BLOCKS   := sca_cell write_amp ret_buf
-NETLISTS := $(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/$(v)/$(b).spice))
+NETLISTS := $(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/$(v)/$(b).spice) build/$(v)/benches/write.sp build/$(v)/benches/loop.sp)
 
 all: $(TABLES) $(SIZES) $(NETLISTS) $(foreach v,$(VARIANTS),build/$(v)/gds/sca_cell.gds)
 
@@ -38,7 +38,7 @@ build/%/sizes.json: specs/%.toml signoff/sca_channel.limits.toml $(TABLES) $(SOU
 
 # netlist and layout from build/VARIANT/sizes.json; the hand sizes in
 # specs/hand/ serve only the hand and review decks
-build/%/sca_cell.spice build/%/write_amp.spice build/%/ret_buf.spice &: build/%/sizes.json $(SOURCES) $(VENV)/.installed
+build/%/sca_cell.spice build/%/write_amp.spice build/%/ret_buf.spice build/%/benches/write.sp build/%/benches/loop.sp &: build/%/sizes.json specs/%.toml benches/write/write.sp benches/loop/loop.sp $(SOURCES) $(VENV)/.installed
 	$(PY) -m llascasizer netlist --variant $*
 
 build/%/gds/sca_cell.gds: build/%/sizes.json $(SOURCES) $(VENV)/.installed
@@ -59,14 +59,14 @@ prediction: $(TABLES)
 switchcheck: all
 	$(PY) -m llascasizer switchcheck
 
-# designs of the settling comparison beside the two variants, sized from
-# tests/cases/specs/VARIANT_DESIGN.toml into build/designs/DESIGN/VARIANT/
-CASE_DESIGNS  := miller1p1 out300
+# the rejected design of the settling comparison: the search's best of
+# candidate A alone, from the variant's own specification file
+CASE_DESIGNS  := rejected
 CASE_NETLISTS := $(foreach d,$(CASE_DESIGNS),$(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/designs/$(d)/$(v)/$(b).spice)))
 
 define case_design
-build/designs/$(1)/$(2)/sizes.json: tests/cases/specs/$(2)_$(1).toml signoff/sca_channel.limits.toml $(TABLES) $(SOURCES) $(VENV)/.installed
-	$(PY) -m llascasizer size $$< --build build/designs/$(1)
+build/designs/$(1)/$(2)/sizes.json: specs/$(2).toml signoff/sca_channel.limits.toml $(TABLES) $(SOURCES) $(VENV)/.installed
+	$(PY) -m llascasizer size $$< --build build/designs/$(1) --candidates A
 
 build/designs/$(1)/$(2)/sca_cell.spice build/designs/$(1)/$(2)/write_amp.spice build/designs/$(1)/$(2)/ret_buf.spice &: build/designs/$(1)/$(2)/sizes.json $(SOURCES) $(VENV)/.installed
 	$(PY) -m llascasizer netlist --variant $(2) --build build/designs/$(1)

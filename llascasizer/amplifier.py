@@ -95,9 +95,21 @@ class Design:
     cc_f: float
     devices: dict = field(default_factory=dict)
     gm_id: dict = field(default_factory=dict)
+    topology: object = None
 
     def device(self, name):
         return self.devices[name]
+
+    @property
+    def nodes(self):
+        return SIGNAL_NODES if self.topology is None else self.topology.nodes
+
+    @property
+    def compensation(self):
+        """(node, capacitance) of every compensation capacitor, its other plate on OUT."""
+        if self.topology is None:
+            return tuple((node, self.cc_f / 2) for _, node in MILLER)
+        return tuple((node, self.cc_f * share) for _, node, share in self.topology.miller)
 
 
 def branch_currents(iref, itail, icasc, iquiescent):
@@ -203,8 +215,13 @@ def size(name, block, table, max_finger_um=10.0, step_um=0.05, vin=None, vdd=1.2
 
 def design_from(name, block):
     """Design of one block from its entry of sizes.json."""
+    from . import topology as topologies
+    candidate = block.get("topology")
+    if candidate is not None and candidate not in topologies.CANDIDATES:
+        raise AmplifierError(f"{name}: topology {candidate!r} is not one of {', '.join(topologies.CANDIDATES)}")
     design = Design(name, {branch: value * 1e-6 for branch, value in block["currents_ua"].items()},
-                    block["cc_pf"] * 1e-12)
+                    block["cc_pf"] * 1e-12,
+                    topology=None if candidate is None else topologies.CANDIDATES[candidate])
     fields = [item.name for item in Device.__dataclass_fields__.values()]
     for device, entry in block["devices"].items():
         design.devices[device] = Device(**{key: entry[key] for key in fields})
@@ -363,6 +380,15 @@ def operating_point(design, table, vin, vdd, passes=3):
     return result
 
 
+def point(design, table, vin, vdd):
+    """Operating point of a block: the hand-built solver for the return-bus
+    follower, the general one for a searched write amplifier."""
+    if design.topology is None:
+        return operating_point(design, table, vin, vdd)
+    from . import dcop
+    return dcop.operating_point(design, table, vin, vdd)
+
+
 # ------------------------------------------------------------------------------
 # margin rule of design review R1
 # ------------------------------------------------------------------------------
@@ -431,8 +457,8 @@ def stamp_block(net, design, op, prefix="", mim_scale=1.0):
         net.mos(network.Mos(f"{prefix}{device.name}", device.kind, f"{prefix}{device.drain}",
                             f"{prefix}{device.gate}", f"{prefix}{device.source}", values,
                             f"{prefix}{device.bulk}"))
-    for _, node in MILLER:
-        net.capacitance(f"{prefix}{node}", f"{prefix}OUT", mim_scale * design.cc_f / 2)
+    for node, capacitance in design.compensation:
+        net.capacitance(f"{prefix}{node}", f"{prefix}OUT", mim_scale * capacitance)
 
 
 def block_network(design, op, load, mode):
@@ -441,7 +467,7 @@ def block_network(design, op, load, mode):
     mode 'loop' drives INN and leaves OUT open; 'closed' drives INP and ties
     INN to OUT; 'impedance' grounds INP and ties INN to OUT.
     """
-    nodes = list(SIGNAL_NODES) + (["LOAD"] if load.branch_c_f > 0 else [])
+    nodes = list(design.nodes) + (["LOAD"] if load.branch_c_f > 0 else [])
     alias = {"loop": {"INN": network.DRIVEN, "INP": network.GROUND},
              "closed": {"INP": network.DRIVEN, "INN": "OUT"},
              "impedance": {"INP": network.GROUND, "INN": "OUT"}}[mode]

@@ -25,6 +25,14 @@ def _netlist(args):
         for path in netlist.write_blocks(args.variant, Path(args.build) / args.variant, sizes_path=sizes_path):
             print(f"wrote {path}")
 
+        # the write and loop benches at the levels of the specification file
+        from . import spec as specmod
+        spec = specmod.load(args.spec or Path("specs") / f"{args.variant}.toml", netlist.ROOT)
+        if spec.variant != args.variant:
+            raise ToolError(f"{spec.path} is the specification of {spec.variant}, not of {args.variant}")
+        for path in netlist.write_benches(spec, Path(args.build) / args.variant):
+            print(f"wrote {path}")
+
 
 def _layout(args):
     from .layout import sca_cell
@@ -73,6 +81,8 @@ def main(argv=None):
                              help="sizes.json or hand TOML file (default: BUILD/VARIANT/sizes.json)")
         command.add_argument("--build", default="build", metavar="BUILD",
                              help="output folder, VARIANT/ below it (default: build)")
+        command.add_argument("--spec", metavar="PATH",
+                             help="specification file of the benches' levels (default: specs/VARIANT.toml)")
         command.set_defaults(action=action)
     args = parser.parse_args(argv)
     try:

@@ -70,14 +70,18 @@ class Network:
         self.b1 = np.zeros(size)
         self.alias = dict(alias or {})
         self.devices = []
+        self._names = {}
 
     def name(self, node):
-        node = self.alias.get(node, node)
-        if node in SUPPLIES or node.split(".")[-1] in SUPPLIES:
-            return GROUND
-        if node != DRIVEN and node not in self.index:
-            raise NetworkError(f"node {node} is not in the network")
-        return node
+        if node in self._names:
+            return self._names[node]
+        found = self.alias.get(node, node)
+        if found in SUPPLIES or found.split(".")[-1] in SUPPLIES:
+            found = GROUND
+        elif found != DRIVEN and found not in self.index:
+            raise NetworkError(f"node {found} is not in the network")
+        self._names[node] = found
+        return found
 
     def _stamp(self, matrix, vector, row, column, value):
         row, column = self.name(row), self.name(column)

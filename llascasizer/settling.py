@@ -42,8 +42,8 @@ class SettlingError(ToolError):
 # ------------------------------------------------------------------------------
 # networks
 # ------------------------------------------------------------------------------
-def _block_nodes(prefix):
-    return [f"{prefix}{node}" for node in amp.SIGNAL_NODES]
+def _block_nodes(design, prefix):
+    return [f"{prefix}{node}" for node in design.nodes]
 
 
 def path_network(write, write_op, ret, ret_op, loads, cell):
@@ -52,7 +52,7 @@ def path_network(write, write_op, ret, ret_op, loads, cell):
     U drives the write amplifier's input, VREFW is quiet, and the node
     deviations are taken from the operating points of both blocks.
     """
-    nodes = _block_nodes("W.") + _block_nodes("R.") + (["SIG", "REF"] if cell else [])
+    nodes = _block_nodes(write, "W.") + _block_nodes(ret, "R.") + (["SIG", "REF"] if cell else [])
     net = network.Network(nodes, {"W.INP": network.DRIVEN, "W.INN": "W.OUT",
                                   "R.INP": network.GROUND, "R.INN": "R.OUT"})
     amp.stamp_block(net, write, write_op, "W.", loads["mim_scale"])
@@ -508,7 +508,7 @@ def predict(spec, figures, designs, tables, corners):
     for corner in corners:
         table = tables[corner]
         loads = cell_loads(spec, figures, corner)
-        ret_op = amp.operating_point(ret, table, spec["levels.vret_v"], vdd)
+        ret_op = amp.point(ret, table, spec["levels.vret_v"], vdd)
         ret_curves = curves_of(ret, ret_op, table)
         load_f = loads["write_bus_f"] + loads["cs_f"] + loads["mim_scale"] * write.cc_f
         charge = loads["cs_f"] * (high - low)
@@ -518,7 +518,7 @@ def predict(spec, figures, designs, tables, corners):
         for direction in DIRECTIONS:
             new, old = (high, low) if direction == "up" else (low, high)
             sign = 1.0 if new > old else -1.0
-            write_op = amp.operating_point(write, table, new, vdd)
+            write_op = amp.point(write, table, new, vdd)
             write_curves = curves_of(write, write_op, table)
 
             # slew limits of both stages, and the return bus's answer to the write charge

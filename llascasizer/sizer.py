@@ -14,6 +14,7 @@ from . import sizes as sizemod
 from . import spec as specmod
 from . import switches as sw
 from . import tables as tablemod
+from . import topology as topologies
 from . import writepath
 from .sizes import CellSizes, Mos, SizeError
 
@@ -286,14 +287,14 @@ def report(cell, figures):
     return "\n".join(lines)
 
 
-def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None):
+def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None, candidates=None):
     spec = specmod.load(spec_path, root or ROOT)
     kit = kit or kitmod.load()
     sizer = Sizer(spec, kit, table_dir)
     cell = sizer.size()
     figures = sizer.predict(cell)
     corners = tuple(corner.name for corner in spec.corners)
-    blocks = writepath.size_blocks(spec, figures, kit, table_dir, corners)
+    blocks = writepath.size_blocks(spec, figures, kit, table_dir, corners, candidates)
     designs = {name: amp.design_from(name, entry) for name, entry in blocks.items()}
     tables = {name: tablemod.load(name, table_dir, kit) for name in corners}
     steps = settling.predict(spec, figures, designs, tables, corners)
@@ -307,9 +308,15 @@ def main(argv):
     parser.add_argument("spec", help="specification file, specs/VARIANT.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--candidates", default=",".join(topologies.CANDIDATES),
+                        help="write amplifier candidates to search, e.g. A,C")
     args = parser.parse_args(argv)
+    names = [name for name in args.candidates.split(",") if name]
+    unknown = [name for name in names if name not in topologies.CANDIDATES]
+    if unknown or not names:
+        parser.error(f"--candidates names no candidate among {', '.join(topologies.CANDIDATES)}")
     start = time.monotonic()
-    path, cell, figures, blocks, steps = run(args.spec, args.build, args.tables)
+    path, cell, figures, blocks, steps = run(args.spec, args.build, args.tables, candidates=names)
     print(report(cell, figures))
     print(writepath.report(blocks))
     print(settling.report(steps))

@@ -214,7 +214,12 @@ def read_block(path, name, variant=None):
     currents = block.get("currents_ua")
     if not isinstance(currents, dict):
         raise SizeError(f"{where}: currents_ua is missing")
-    for branch in ("ref", "tail", "casc", "quiescent"):
+    from . import topology as topologies
+    candidate = topologies.CANDIDATES.get(block.get("topology"))
+    if "topology" in block and candidate is None:
+        raise SizeError(f"{where}: topology {block['topology']!r} is not a candidate")
+    branches = ("ref", "tail", "casc", "quiescent") if candidate is None else ("ref",) + candidate.currents
+    for branch in branches:
         if not _number(currents, branch, f"{where}.currents_ua") > 0:
             raise SizeError(f"{where}.currents_ua: {branch} is not positive")
     if "decoupling_pf" in block and not 0 <= _number(block, "decoupling_pf", where) <= 100:

@@ -37,9 +37,22 @@ FIELDS = {
     "switches.level_step_mv": (float, 0.1,  50.0,  "mV"),
 }
 
-# write amplifier and return-bus follower: currents, Miller capacitance, load
-# wiring, targets, and the gm/ID and L of every device role
-BLOCKS = ("write_amp", "ret_buf")
+# write amplifier: targets and budgets only
+FIELDS.update({
+    "write_amp.supply_ua":     (float, 1.0,  2000.0, "uA"),
+    "write_amp.max_fingers":   (int,   1,    1000,   ""),
+    "write_amp.max_finger_um": (float, 0.3,  10.0,   "um"),
+    "write_amp.pm_deg":        (float, 0.0,  90.0,   "deg"),
+    "write_amp.settle_margin": (float, 1.0,  20.0,   ""),
+    "write_amp.wiring_pf":     (float, 0.0,  10.0,   "pF"),
+})
+
+# The sizer searches every current, capacitance, gm/ID and L of the write
+# amplifier. A leftover field of that kind is refused by name, not as unknown.
+SEARCHED = {"_ua": "a current", "_pf": "a capacitance", "gm_id": "a gm/ID", "l_um": "an L"}
+
+# return-bus follower: currents, Miller capacitance, load wiring, targets, and
+# the gm/ID and L of every device role
 ROLES = ("mirror_n", "mirror_p", "pair", "cascode_n", "source_p", "cascode_p",
          "float_n", "float_p", "out_n", "out_p", "shift_n", "shift_p")
 BLOCK_FIELDS = {
@@ -53,16 +66,15 @@ BLOCK_FIELDS = {
     "tau_ns":        (float, 0.05, 25.0,   "ns"),
     "pm_deg":        (float, 0.0,  90.0,   "deg"),
 }
-for block in BLOCKS:
-    FIELDS.update({f"{block}.{name}": rule for name, rule in BLOCK_FIELDS.items()})
-    for role in ROLES:
-        FIELDS[f"{block}.{role}.gm_id"] = (float, 3.0, 35.0, "1/V")
-        FIELDS[f"{block}.{role}.l_um"] = (float, 0.13, 2.0, "um")
+FIELDS.update({f"ret_buf.{name}": rule for name, rule in BLOCK_FIELDS.items()})
+for role in ROLES:
+    FIELDS[f"ret_buf.{role}.gm_id"] = (float, 3.0, 35.0, "1/V")
+    FIELDS[f"ret_buf.{role}.l_um"] = (float, 0.13, 2.0, "um")
 FIELDS["ret_buf.decoupling_pf"] = (float, 0.0, 100.0, "pF")
 TEXT_FIELDS = ("variant", "limits")
 GRID_UM = 0.005
-ON_GRID = ("cs.unit_um", "switches.l_um", "switches.max_finger_um", "switches.step_um") + tuple(
-    f"{block}.{role}.l_um" for block in BLOCKS for role in ROLES)
+ON_GRID = ("cs.unit_um", "switches.l_um", "switches.max_finger_um", "switches.step_um",
+           "write_amp.max_finger_um") + tuple(f"ret_buf.{role}.l_um" for role in ROLES)
 
 # corner parameters of the limits file that the sizer reads
 LIMIT_PARAMS = ("range_v", "period_ns", "track_ns", "read_ns", "read_load_pf")
@@ -193,6 +205,11 @@ def load(path, root=None):
     data = _read_toml(path, "specification file")
     flat = _flatten(data)
     unknown = sorted(set(flat) - set(FIELDS) - set(TEXT_FIELDS))
+    for field in unknown:
+        what = next((what for ending, what in SEARCHED.items() if field.endswith(ending)), None)
+        if field.startswith("write_amp.") and what:
+            raise SpecError(f"{path}: field '{field}' names {what} of a device role, which the sizer "
+                            f"searches; remove it")
     if unknown:
         raise SpecError(f"{path}: unknown field '{unknown[0]}'")
     for field in TEXT_FIELDS:

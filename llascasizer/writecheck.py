@@ -50,7 +50,12 @@ SETTLE_TRACK_NS = 60.0
 SETTLE_TIMES_NS = (15, 19, 23)
 SETTLE_CORNERS = ("tt", "ss", "ff")
 DIRECTIONS = ("up", "down")
-DESIGNS = ("design", "miller1p1", "out300")
+DESIGNS = ("design", "rejected")
+
+# The rejected design is the search's best of candidate A alone, which is
+# refused by its finger budget, so the model is held to the bench away
+# from the chosen design too.
+REJECTED_CANDIDATE = "A"
 KINDS = ("error", "slew")
 
 # The largest error from each read time on is compared too, but not judged:
@@ -117,12 +122,11 @@ def _row(prefix, write_bus, return_bus, connected):
     return lines
 
 
-# inner nodes of each amplifier that get a nodeset from the model
-INNER = ("TAIL", "FA", "FB", "DA", "SA", "SB", "GN", "GP", "VBP", "VCN", "VCP", "VABN", "VABP")
+def _copy(prefix, broken, connected, vin, nodes):
+    """One write path with the loop of one block broken by an L-C break.
 
-
-def _copy(prefix, broken, connected, vin):
-    """One write path with the loop of one block broken by an L-C break."""
+    nodes holds the model's voltage of every inner node of each block, for a nodeset.
+    """
     write, ret = f"{prefix}wb", f"{prefix}ret"
     write_inn, ret_inn = write, ret
     lines = []
@@ -137,7 +141,7 @@ def _copy(prefix, broken, connected, vin):
     lines += [f"x{prefix}write {vin} {write_inn} {write} ibw vdd 0 write_amp",
               f"x{prefix}return vrefw {ret_inn} {ret} ibr vdd 0 ret_buf"]
     for instance, block in ((f"x{prefix}write", "write_amp"), (f"x{prefix}return", "ret_buf")):
-        lines += [f".nodeset v({instance}.{node.lower()})={{{block}_{node.lower()}}}" for node in INNER]
+        lines += [f".nodeset v({instance}.{node.lower()})={{{block}_{node.lower()}}}" for node in nodes[block]]
     return lines + _row(prefix, write, ret, connected)
 
 
@@ -190,7 +194,7 @@ def ac_deck(spec, model_lines, temp_c, nodes, name):
     low, high = spec.vin_range
     prefix, broken, connected, vin, control = AC_COPIES[name]
     lines = _head(spec, model_lines, temp_c, f"writecheck {name}: one write path at ss", nodes)
-    lines += [f"vdrive drive 0 dc {(low + high) / 2:g} ac 1", *_copy(prefix, broken, connected, vin)]
+    lines += [f"vdrive drive 0 dc {(low + high) / 2:g} ac 1", *_copy(prefix, broken, connected, vin, nodes)]
     if prefix == "z":
         lines.append("iz 0 zret dc 0 ac 1")
     lines += ["", ".control", "set num_threads=1", "ac dec 20 1 10g", *control, "quit", ".endc", ".end", ""]
@@ -512,16 +516,15 @@ class Design:
     sizes: Path
 
 
-def designs(variants=VARIANTS, names=DESIGNS, build="build", designs_root=None, specs="specs",
-            cases="tests/cases/specs"):
+def designs(variants=VARIANTS, names=DESIGNS, build="build", designs_root=None, specs="specs"):
     found = []
     for variant in variants:
         for name in names:
+            spec = Path(specs) / f"{variant}.toml"
             if name == "design":
-                folder, spec = Path(build) / variant, Path(specs) / f"{variant}.toml"
+                folder = Path(build) / variant
             else:
                 folder = Path(designs_root or Path(build) / "designs") / name / variant
-                spec = Path(cases) / f"{variant}_{name}.toml"
             found.append(Design(name, variant, spec, folder, folder / "sizes.json"))
     return found
 
@@ -617,7 +620,8 @@ def settle_plan(chosen, corners=SETTLE_CORNERS, kit=None, bench=BENCH):
         guesses[design.variant, design.name] = settle_predictions(design.sizes, corners, design.variant)
         blank_ns = spec["timing.blank_ns"]
         params = {"vdd": spec.vdd, "range_v": spec.params["range_v"],
-                  "period_ns": SETTLE_TRACK_NS + blank_ns, "track_ns": SETTLE_TRACK_NS}
+                  "period_ns": SETTLE_TRACK_NS + blank_ns, "track_ns": SETTLE_TRACK_NS,
+                  "level_low": spec.vin_range[0], "vrefw_v": spec["levels.vret_v"], "vcmr_v": spec["levels.vcmr_v"]}
         for name in corners:
             corner = next((entry for entry in spec.corners if entry.name == name), None)
             if corner is None:
@@ -706,8 +710,9 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
     levels = {"write_amp": (low + high) / 2, "ret_buf": spec["levels.vret_v"]}
     nodes = {}
     for name, block in blocks.items():
-        op = amp.operating_point(amp.design_from(name, block), table, levels[name], spec.vdd)
-        nodes[name] = {node: op["node"][node] for node in INNER}
+        design = amp.design_from(name, block)
+        op = amp.point(design, table, levels[name], spec.vdd)
+        nodes[name] = {node: op["node"][node] for node in design.nodes if node != "OUT"}
     for name in AC_COPIES:
         (run / name).write_text(ac_deck(spec, model_lines, corner.temp_c, nodes, name))
     kit.place_spiceinit(run)
@@ -768,11 +773,10 @@ def main(argv):
     parser.add_argument("--variant", action="append", choices=VARIANTS,
                         help="one variant (repeatable); default: both")
     parser.add_argument("--design", action="append", choices=DESIGNS,
-                        help="one design of the settling runs (repeatable); default: all three")
+                        help="one design of the settling runs (repeatable); default: both")
     parser.add_argument("--build", default="build")
     parser.add_argument("--designs", help="folder of the case designs, DESIGN/VARIANT/ below it "
                                           "(default: BUILD/designs)")
-    parser.add_argument("--cases", default="tests/cases/specs", help="specification files of the case designs")
     parser.add_argument("--out", help="run folder (default: BUILD/writecheck)")
     parser.add_argument("--specs", default="specs")
     parser.add_argument("--tables", default="build/tables")
@@ -788,7 +792,7 @@ def main(argv):
     variants = list(dict.fromkeys(args.variant or VARIANTS))
     out = Path(args.out or Path(args.build) / "writecheck")
     chosen = designs(variants, list(dict.fromkeys(args.design or DESIGNS)), args.build, args.designs,
-                     args.specs, args.cases)
+                     args.specs)
     plan = settle_plan(chosen, kit=kit)
 
     start = time.monotonic()

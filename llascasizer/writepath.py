@@ -78,16 +78,19 @@ def _design_entry(design, block):
     return entry
 
 
-def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("tt", "ss", "ff")):
+def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("tt", "ss", "ff"), candidates=None):
     """Sizes, operating points and predicted figures of both blocks.
 
-    Raises amplifier.AmplifierError when a device misses the margin rule.
+    The write amplifier comes from the search among the candidates, and the
+    return-bus follower from the currents of its section. Raises
+    amplifier.AmplifierError when a device of ret_buf misses the margin rule.
     """
     tables = {name: tablemod.load(name, table_dir, kit)
               for name in sorted(set(signoff_corners) | set(MARGIN_CORNERS))}
     vdd = spec.vdd
     result, margins = {}, []
-    for name in spec_blocks():
+    result["write_amp"] = search_write(spec, figures, tables, signoff_corners, candidates)
+    for name in ("ret_buf",):
         block = spec.block(name)
         design = amp.size(name, block, tables["tt"], vin=_middle(spec, name), vdd=vdd)
         entry = _design_entry(design, block)
@@ -114,37 +117,97 @@ def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("
                 "quiescent_ua": op["quiescent"] * 1e6,
                 "supply_ua": supply_current(op) * 1e6 + block["iref_ua"],
             }
-            if name == "write_amp":
-                load = corner_loads["write_amp"]
-                margin = amp.loop_margin(design, op, load)
-                values.update({
-                    "tau_ns": amp.closed_tau(design, op, load) * 1e9,
-                    "pm_deg": margin.pm_deg, "ugf_mhz": margin.ugf_hz / 1e6, "loop_db": margin.dc_db,
-                    "zout_ohm": amp.output_impedance(design, op, load, ZOUT_HZ),
-                })
-            else:
-                closed, opened = (amp.loop_margin(design, op, corner_loads[key])
-                                  for key in ("ret_buf_closed", "ret_buf_open"))
-                gain = 10 ** (opened.dc_db / 20)
-                values.update({
-                    "tau_ns": amp.closed_tau(design, op, corner_loads["ret_buf_closed"]) * 1e9,
-                    "pm_closed_deg": closed.pm_deg, "ugf_closed_mhz": closed.ugf_hz / 1e6,
-                    "pm_open_deg": opened.pm_deg, "ugf_open_mhz": opened.ugf_hz / 1e6,
-                    "loop_db": opened.dc_db,
-                    "zout_ohm": amp.output_impedance(design, op, corner_loads["ret_buf_open"], ZOUT_HZ),
-                    "vret_error_mv": -spec["levels.vret_v"] / (1 + gain) * 1e3,
-                })
+            closed, opened = (amp.loop_margin(design, op, corner_loads[key])
+                              for key in ("ret_buf_closed", "ret_buf_open"))
+            gain = 10 ** (opened.dc_db / 20)
+            values.update({
+                "tau_ns": amp.closed_tau(design, op, corner_loads["ret_buf_closed"]) * 1e9,
+                "pm_closed_deg": closed.pm_deg, "ugf_closed_mhz": closed.ugf_hz / 1e6,
+                "pm_open_deg": opened.pm_deg, "ugf_open_mhz": opened.ugf_hz / 1e6,
+                "loop_db": opened.dc_db,
+                "zout_ohm": amp.output_impedance(design, op, corner_loads["ret_buf_open"], ZOUT_HZ),
+                "vret_error_mv": -spec["levels.vret_v"] / (1 + gain) * 1e3,
+            })
             entry["predicted"][corner] = values
         entry["targets"] = {key: block[key] for key in ("slew_ns", "tau_ns", "pm_deg")}
+        worst = amp.check_margins(margins)
+        entry["least_margin"] = {"device": worst.device, "corner": worst.corner, "level_v": worst.level_v,
+                                 "margin_mv": worst.margin_v * 1e3}
         result[name] = entry
-
-    low = spec.vin_range[0]
-    worst = amp.check_margins(margins, exempt={(*EXEMPT_DEVICE, round(low, 6))})
-    for name in result:
-        result[name]["least_margin"] = None
-    result[worst.block]["least_margin"] = {"device": worst.device, "corner": worst.corner,
-                                           "level_v": worst.level_v, "margin_mv": worst.margin_v * 1e3}
     return result
+
+
+def search_write(spec, figures, tables, signoff_corners, candidates=None):
+    """The write amplifier chosen by the search, checked with the table's lookups.
+
+    The search works on grid slices of the tables. The feasible designs of
+    least current are checked again with full lookups, and the first whose
+    margins hold is chosen. Where no design is feasible, the one of least
+    shortfall is kept and its misses are named.
+    """
+    from . import dcop, search
+    block = spec.block("write_amp")
+    problem_ = problem(spec, figures, tables, signoff_corners)
+    record, outcomes, ranked = search.run(problem_, candidates)
+    low, high = spec.vin_range
+    levels = (low, high)
+
+    chosen, checks = None, []
+    for outcome in ranked:
+        design = outcome.design
+        try:
+            ops = {(corner, level): dcop.operating_point(design, tables[corner], level, spec.vdd)
+                   for corner in MARGIN_CORNERS for level in levels}
+        except dcop.OperatingPointError as error:
+            checks.append({"topology": design.topology.name, "supply_ua": outcome.figures.get("supply_ua"),
+                           "refused": str(error)})
+            continue
+        worst, short = search.least_margin(design.topology, design, ops, low)
+        checks.append({"topology": design.topology.name, "supply_ua": outcome.figures.get("supply_ua"),
+                       "least_margin_mv": worst[0] * 1e3, "device": worst[1], "corner": worst[2],
+                       "level_v": worst[3]})
+        if short == 0 or outcome.refused_by is not None:
+            chosen = (outcome, ops, worst)
+            break
+    if chosen is None:
+        raise amp.AmplifierError(f"write_amp: none of the {len(checks)} designs of least current keeps its "
+                                 f"margins with the table's lookups, nor has an operating point with them")
+    outcome, ops, worst = chosen
+    design = outcome.design
+
+    entry = _design_entry(design, {})
+    entry["topology"] = design.topology.name
+    entry["about"] = design.topology.about
+    entry["meets"] = outcome.refused_by is None
+    entry["misses"] = [] if outcome.refused_by is None else [outcome.refused_by]
+    entry["exempt"] = {device.name: ("resistor" if device.role in search.topologies.RESISTOR_ROLES
+                                     else f"output NMOS at {low:.2f} V")
+                       for device in design.devices.values()
+                       if search.exempt(design.topology, device, low, low)}
+    entry["margins_mv"] = {f"{corner}@{level:.2f}": {name: values["margin"] * 1e3
+                                                    for name, values in op["devices"].items()}
+                           for (corner, level), op in ops.items()}
+    entry["least_margin"] = {"device": worst[1], "corner": worst[2], "level_v": worst[3],
+                             "margin_mv": worst[0] * 1e3}
+    entry["predicted"] = {}
+    for corner in signoff_corners:
+        op = dcop.operating_point(design, tables[corner], _middle(spec, "write_amp"), spec.vdd)
+        load = loads(spec, figures, corner)["write_amp"]
+        margin = amp.loop_margin(design, op, load)
+        entry["predicted"][corner] = {
+            "tail_ua": op["devices"][design.topology.tail]["current"] * 1e6,
+            "quiescent_ua": op["devices"][design.topology.output_n]["current"] * 1e6,
+            "supply_ua": dcop.supply_current(design.topology, op) * 1e6,
+            "tau_ns": amp.closed_tau(design, op, load) * 1e9,
+            "pm_deg": margin.pm_deg, "ugf_mhz": margin.ugf_hz / 1e6, "loop_db": margin.dc_db,
+            "zout_ohm": amp.output_impedance(design, op, load, ZOUT_HZ),
+        }
+    entry["search_figures"] = outcome.figures
+    entry["targets"] = {"supply_ua": block["supply_ua"], "max_fingers": block["max_fingers"],
+                        "pm_deg": block["pm_deg"], "settle_mv": problem_.settle_v * 1e3,
+                        "settle_margin": block["settle_margin"]}
+    entry["search"] = dict(record, verified=checks, chosen=design.topology.name)
+    return entry
 
 
 def spec_blocks():
@@ -153,15 +216,49 @@ def spec_blocks():
 
 def report(blocks):
     lines = []
+    write = blocks.get("write_amp", {})
+    if "search" in write:
+        lines.append("write_amp search: best design of each candidate")
+        lines.append("  candidate  evaluated  feasible  refused by (first constraint missed)")
+        for name, entry in write["search"]["candidates"].items():
+            refused = ", ".join(f"{reason} {count}" for reason, count in entry["refused"].items() if count)
+            lines.append(f"  {name:<9}  {entry['evaluated']:9d}  {entry['feasible']:8d}  {refused}")
+            best = entry["best"]
+            if best:
+                figures = best["figures"]
+                text = ", ".join(f"{key} {figures[key]:.3g}" for key in ("supply_ua", "fingers", "pm_deg",
+                                                                        "settle_mv") if key in figures)
+                lines.append(f"             best: {best['refused_by'] or 'feasible'}; {text}")
+        lines.append(f"  chosen: {write['search']['chosen']} ({write['search']['seconds']:.0f} s)")
     for name, entry in blocks.items():
-        currents = entry["currents_ua"]
-        lines.append(f"{name}: tail {currents['tail']:g} uA, cascode branches {currents['casc']:g} uA, "
-                     f"output {currents['quiescent']:g} uA, Cc {entry['cc_pf']:g} pF, {entry['fingers']} fingers")
+        currents = ", ".join(f"{branch} {value:g} uA" for branch, value in entry["currents_ua"].items())
+        lines.append(f"{name}{' ' + entry['topology'] if 'topology' in entry else ''}: {currents}, "
+                     f"Cc {entry['cc_pf']:g} pF, {entry['fingers']} fingers")
         for corner, values in entry["predicted"].items():
             text = ", ".join(f"{key} {value:.3g}" for key, value in values.items())
             lines.append(f"  {corner:<3} {text}")
-        if entry["least_margin"]:
-            least = entry["least_margin"]
-            lines.append(f"  least VDS - VDSsat of both blocks: {least['device']} {least['margin_mv']:.0f} mV "
-                         f"at {least['corner']}, {least['level_v']:.2f} V")
+        least = entry["least_margin"]
+        lines.append(f"  least VDS - VDSsat: {least['device']} {least['margin_mv']:.0f} mV "
+                     f"at {least['corner']}, {least['level_v']:.2f} V")
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# the search of the write amplifier
+# ------------------------------------------------------------------------------
+def problem(spec, figures, tables, signoff_corners=("tt", "ss", "ff")):
+    """Targets, budgets and loads of the write amplifier's search."""
+    from . import search, settling
+    block = spec.block("write_amp")
+    low, high = spec.vin_range
+    cells = {}
+    for corner in signoff_corners:
+        cells[corner] = dict(settling.cell_loads(spec, figures, corner), rout_ohm=spec["track.rout_ohm"])
+    return search.Problem(
+        tables=tables, vdd=spec.vdd, low=low, high=high,
+        supply_a=block["supply_ua"] * 1e-6, max_fingers=block["max_fingers"],
+        max_finger_um=block["max_finger_um"], pm_deg=block["pm_deg"],
+        settle_v=spec.limit("write_settle") * 1e-3 / block["settle_margin"],
+        blank_s=spec["timing.blank_ns"] * 1e-9,
+        loads={corner: loads(spec, figures, corner)["write_amp"] for corner in signoff_corners},
+        cells=cells)

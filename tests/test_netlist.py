@@ -215,3 +215,42 @@ def test_missing_sizes_file_stops_renderer(tmp_path, kit, name):
     with pytest.raises(sizemod.SizeError, match="is missing"):
         netlist.write("cs0p5", tmp_path / "out", kit, tmp_path / name)
     assert not (tmp_path / "out" / "sca_cell.spice").exists()
+
+
+# ------------------------------------------------------------------------------
+# benches at the levels of a specification file
+# ------------------------------------------------------------------------------
+def _spec_at(tmp_path, low, vcmr):
+    from llascasizer import spec as specmod
+    text = (netlist.ROOT / "specs" / "cs1p0.toml").read_text()
+    text = re.sub(r"(?m)^vin_low_v\s*=.*$", f"vin_low_v = {low}", text)
+    text = re.sub(r"(?m)^vcmr_v\s*=.*$", f"vcmr_v    = {vcmr}", text)
+    path = tmp_path / "cs1p0.toml"
+    path.write_text(text)
+    return specmod.load(path, netlist.ROOT)
+
+
+def _param(text, name):
+    return float(re.search(rf"(?m)^\.param\s+{name}\s*=\s*(\S+)", text).group(1))
+
+
+def test_write_bench_takes_the_levels_of_the_spec(tmp_path):
+    text = netlist.bench("write", _spec_at(tmp_path, 0.05, 0.45))
+    assert (_param(text, "level_low"), _param(text, "vcmr_v"), _param(text, "vrefw_v")) == (0.05, 0.45, 0.30)
+    assert text.splitlines()[0] == (netlist.ROOT / "benches/write/write.sp").read_text().splitlines()[0]
+    assert ".include ../write_amp.spice" in text.splitlines()
+    assert "build/cs1p0" not in text
+
+
+def test_loop_bench_drives_the_middle_of_the_range(tmp_path):
+    text = netlist.bench("loop", _spec_at(tmp_path, 0.05, 0.45))
+    assert _param(text, "vin_v") == pytest.approx(0.30)
+
+
+def test_bench_without_its_level_line_fails(tmp_path):
+    root = tmp_path / "root"
+    (root / "benches" / "loop").mkdir(parents=True)
+    source = (netlist.ROOT / "benches/loop/loop.sp").read_text()
+    (root / "benches" / "loop" / "loop.sp").write_text(re.sub(r"(?m)^\.param\s+vcmr_v.*\n", "", source))
+    with pytest.raises(sizemod.SizeError, match="0 lines '.param vcmr_v'"):
+        netlist.bench("loop", _spec_at(tmp_path, 0.10, 0.40), root)

@@ -244,9 +244,11 @@ def test_block_case_loads(cases_dir, name):
 
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_blocks_of_build_load(variant):
+    from llascasizer import topology
     path = sizemod.json_path(variant, sizemod.ROOT / "build")
-    for name in AMPLIFIERS:
-        assert len(sizemod.read_block(path, name, variant)["devices"]) == 29
+    write = sizemod.read_block(path, "write_amp", variant)
+    assert len(write["devices"]) == len(topology.CANDIDATES[write["topology"]].devices)
+    assert len(sizemod.read_block(path, "ret_buf", variant)["devices"]) == 29
 
 
 def test_sizes_without_blocks_fail(cases_dir):

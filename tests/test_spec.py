@@ -153,15 +153,16 @@ def test_blanking_must_fill_the_period(spec_case):
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_committed_blocks_load(variant):
     spec = specmod.load(ROOT / "specs" / f"{variant}.toml", ROOT)
-    for name in specmod.BLOCKS:
-        block = spec.block(name)
-        assert block["itail_ua"] == 150 and block["cc_pf"] == 0.8
-        assert {f"{role}.{key}" for role in specmod.ROLES for key in ("gm_id", "l_um")} <= set(block)
-    assert spec.block("ret_buf")["decoupling_pf"] == 0
+    assert spec.block("write_amp") == {"supply_ua": 250, "max_fingers": 40, "max_finger_um": 10,
+                                       "pm_deg": 60, "settle_margin": 2, "wiring_pf": 0.1}
+    block = spec.block("ret_buf")
+    assert block["itail_ua"] == 150 and block["cc_pf"] == 0.8
+    assert {f"{role}.{key}" for role in specmod.ROLES for key in ("gm_id", "l_um")} <= set(block)
+    assert block["decoupling_pf"] == 0
 
 
 @pytest.mark.parametrize("field", [
-    "write_amp.itail_ua", "write_amp.cc_pf", "write_amp.pair.gm_id", "write_amp.out_n.l_um",
+    "write_amp.supply_ua", "write_amp.max_fingers", "write_amp.settle_margin", "write_amp.wiring_pf",
     "ret_buf.iq_ua", "ret_buf.decoupling_pf", "ret_buf.mirror_p.gm_id", "ret_buf.shift_p.l_um",
 ])
 def test_missing_block_field_is_named(spec_case, field):
@@ -170,11 +171,11 @@ def test_missing_block_field_is_named(spec_case, field):
 
 
 @pytest.mark.parametrize("field, value, message", [
-    ("write_amp.itail_ua", "150 uA", "is not a number"),
-    ("write_amp.cc_pf", True, "is not a number"),
-    ("write_amp.pair.gm_id", 35.5, "is outside 3 to 35 1/V"),
-    ("write_amp.float_p.l_um", 0.125, "is outside 0.13 to 2 um"),
-    ("write_amp.pm_deg", 90.5, "is outside 0 to 90 deg"),
+    ("write_amp.supply_ua", "250 uA", "is not a number"),
+    ("write_amp.settle_margin", True, "is not a number"),
+    ("write_amp.max_fingers", 2.5, "is not a whole number"),
+    ("write_amp.wiring_pf", -0.1, "is outside 0 to 10 pF"),
+    ("write_amp.max_finger_um", 5.002, "is off the 0.005 um grid"),
     ("ret_buf.icasc_ua", "40", "is not a number"),
     ("ret_buf.out_n.gm_id", 2.9, "is outside 3 to 35 1/V"),
     ("ret_buf.shift_n.l_um", 0.252, "is off the 0.005 um grid"),
@@ -185,15 +186,51 @@ def test_garbled_block_value_is_named(spec_case, field, value, message):
         specmod.load(spec_case(field, value))
 
 
-@pytest.mark.parametrize("field, value", [("write_amp.pair.gm_id", 35.0), ("ret_buf.out_n.gm_id", 3.0),
+def test_nan_budget_is_not_a_number(spec_case):
+    with pytest.raises(SpecError, match="'write_amp.supply_ua' = nan is not a number"):
+        specmod.load(spec_case(raw=(r"^supply_ua = .*$", "supply_ua = nan")))
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("write_amp.supply_ua", 2000.5, "is outside 1 to 2000 uA"),
+    ("write_amp.max_fingers", 1001, "is outside 1 to 1000"),
+    ("write_amp.max_finger_um", 10.005, "is outside 0.3 to 10 um"),
+    ("write_amp.pm_deg", 90.5, "is outside 0 to 90 deg"),
+    ("write_amp.settle_margin", 0.99, "is outside 1 to 20"),
+])
+def test_budget_just_outside_its_range_fails(spec_case, field, value, message):
+    with pytest.raises(SpecError, match=re.escape(f"'{field}'") + ".*" + re.escape(message)):
+        specmod.load(spec_case(field, value))
+
+
+@pytest.mark.parametrize("field, value", [("write_amp.max_fingers", 1000), ("write_amp.settle_margin", 1.0),
+                                          ("write_amp.max_finger_um", 0.3), ("ret_buf.out_n.gm_id", 3.0),
                                           ("ret_buf.shift_n.l_um", 0.255)])
 def test_block_value_at_its_bound_loads(spec_case, field, value):
     assert specmod.load(spec_case(field, value))[field] == value
 
 
+@pytest.mark.parametrize("field, value, what", [
+    ("write_amp.itail_ua", 150, "a current"),
+    ("write_amp.iref_ua", 10, "a current"),
+    ("write_amp.cc_pf", 0.8, "a capacitance"),
+    ("write_amp.pair", {"gm_id": 25.9, "l_um": 0.26}, "a gm/ID"),
+    ("write_amp.out_n", {"l_um": 0.18}, "an L"),
+])
+def test_searched_write_amp_field_is_refused(spec_case, field, value, what):
+    named = field if not isinstance(value, dict) else f"{field}.{min(value)}"
+    with pytest.raises(SpecError, match=re.escape(f"field '{named}' names {what} of a device role") + ".*remove it"):
+        specmod.load(spec_case(field, value))
+
+
+def test_other_leftover_write_amp_field_is_unknown(spec_case):
+    with pytest.raises(SpecError, match="unknown field 'write_amp.slew_ns'"):
+        specmod.load(spec_case("write_amp.slew_ns", 3.0))
+
+
 def test_role_without_its_table_fails(spec_case):
-    with pytest.raises(SpecError, match="unknown field 'write_amp.pair'"):
-        specmod.load(spec_case("write_amp.pair", 25.9))
+    with pytest.raises(SpecError, match="unknown field 'ret_buf.pair'"):
+        specmod.load(spec_case("ret_buf.pair", 25.9))
 
 
 # ------------------------------------------------------------------------------

@@ -575,9 +575,9 @@ def test_garbled_predicted_envelope_fails(tmp_path, value):
 # ------------------------------------------------------------------------------
 def test_settle_rows_are_read(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("llascasizer:settle_model:cs1p0:miller1p1:error  ratio 0.25 at ss up 23 ns\n"
+    path.write_text("llascasizer:settle_model:cs1p0:rejected:error  ratio 0.25 at ss up 23 ns\n"
                     "llascasizer:write_model:cs1p0:write_tau  not read here\n")
-    assert writecheck.settle_listed(path) == {("cs1p0", "miller1p1", "error")}
+    assert writecheck.settle_listed(path) == {("cs1p0", "rejected", "error")}
 
 
 @pytest.mark.parametrize("row", ["llascasizer:settle_model:cs1p0:design:error",
@@ -594,14 +594,14 @@ def test_garbled_settle_row_fails(tmp_path, row):
 
 
 def test_unlisted_settle_miss_and_stale_row_in_both_orders():
-    points = [point(2.0, "MISS", design="out300"), point(1.0, design="design")]
+    points = [point(2.0, "MISS", design="rejected"), point(1.0, design="design")]
     rows = {("cs1p0", "design", "error")}
-    assert writecheck.settle_judge(points, rows) == ([("cs1p0", "out300", "error")],
+    assert writecheck.settle_judge(points, rows) == ([("cs1p0", "rejected", "error")],
                                                      [("cs1p0", "design", "error")])
-    points = [point(1.0, design="out300"), point(2.0, "MISS", design="design")]
-    rows = {("cs1p0", "out300", "error")}
+    points = [point(1.0, design="rejected"), point(2.0, "MISS", design="design")]
+    rows = {("cs1p0", "rejected", "error")}
     assert writecheck.settle_judge(points, rows) == ([("cs1p0", "design", "error")],
-                                                     [("cs1p0", "out300", "error")])
+                                                     [("cs1p0", "rejected", "error")])
 
 
 def test_listed_settle_miss_passes_and_other_kind_is_stale():
@@ -611,27 +611,16 @@ def test_listed_settle_miss_passes_and_other_kind_is_stale():
 
 
 def test_settle_row_of_a_design_not_run_is_kept():
-    assert writecheck.settle_judge([point(1.0)], {("cs1p0", "miller1p1", "slew")}) == ([], [])
+    assert writecheck.settle_judge([point(1.0)], {("cs1p0", "rejected", "slew")}) == ([], [])
 
 
 def test_case_designs_are_found_in_their_folders():
     found = {design.name: design for design in writecheck.designs(["cs0p5"])}
     assert found["design"].folder == Path("build/cs0p5")
     assert found["design"].spec == Path("specs/cs0p5.toml")
-    assert found["out300"].folder == Path("build/designs/out300/cs0p5")
-    assert found["out300"].spec == Path("tests/cases/specs/cs0p5_out300.toml")
-    assert found["miller1p1"].sizes == Path("build/designs/miller1p1/cs0p5/sizes.json")
-
-
-@pytest.mark.parametrize("design, fields", [("miller1p1", {"cc_pf": 1.1}),
-                                            ("out300", {"iq_ua": 300.0, "out_n.gm_id": 16.0})])
-@pytest.mark.parametrize("variant", ["cs1p0", "cs0p5"])
-def test_case_specifications_differ_only_as_named(variant, design, fields):
-    spec = writecheck.specmod.load(ROOT / "specs" / f"{variant}.toml", ROOT)
-    case = writecheck.specmod.load(CASES / "specs" / f"{variant}_{design}.toml", ROOT)
-    changed = {field: value for field, value in case.values.items() if spec.values[field] != value}
-    assert changed == {f"{block}.{name}": value for block in ("write_amp", "ret_buf")
-                       for name, value in fields.items()}
+    assert found["rejected"].folder == Path("build/designs/rejected/cs0p5")
+    assert found["rejected"].spec == Path("specs/cs0p5.toml")
+    assert found["rejected"].sizes == Path("build/designs/rejected/cs0p5/sizes.json")
 
 
 # ------------------------------------------------------------------------------

@@ -195,12 +195,6 @@ VDD = 1.2
 
 
 
-def design_of(name, block):
-    currents = {branch: value * 1e-6 for branch, value in block["currents_ua"].items()}
-    devices = {device: amp.Device(**entry) for device, entry in block["devices"].items()}
-    return amp.Design(name, currents, block["cc_pf"] * 1e-12, devices)
-
-
 def spice_node(node):
     """Name of a subckt node in the follower deck, INN tied to OUT."""
     top = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "out", "OUT": "out", "IB": "ib"}
@@ -212,9 +206,9 @@ def spice_node(node):
 def test_operating_point_against_ngspice(kit, tmp_path, capsys, corner, vin):
     sizes = sizemod.json_path("cs1p0", ROOT / "build")
     block = sizemod.read_block(sizes, "write_amp", "cs1p0")
-    design = design_of("write_amp", block)
+    design = amp.design_from("write_amp", block)
     chosen = tables.CORNERS[corner]
-    op = amp.operating_point(design, tables.load(corner, TABLES, kit), vin, VDD)
+    op = amp.point(design, tables.load(corner, TABLES, kit), vin, VDD)
 
     nodes = [node for node in op["node"] if node not in ("VDD", "VSS", "INP")]
     probes = {name: f"@n.xa.x{name.lower()}.n{MODELS[device.kind]}" for name, device in design.devices.items()}
@@ -229,7 +223,7 @@ def test_operating_point_against_ngspice(kit, tmp_path, capsys, corner, vin):
         lines += [f"let n_{node.lower()} = v({spice_node(node)})", f'echo "node.{node} = $&n_{node.lower()}"']
     for name, probe in probes.items():
         lines += [f"let m_{name.lower()} = {probe}[vsat]", f'echo "margin.{name} = $&m_{name.lower()}"']
-    lines += [f"let quiescent = {probes['MON']}[ids]", 'echo "op.quiescent = $&quiescent"', ".endc", ".end"]
+    lines += [f"let quiescent = abs({probes['MON']}[ids])", 'echo "op.quiescent = $&quiescent"', ".endc", ".end"]
     (tmp_path / "write_amp.spice").write_text(netlist.amplifier("write_amp", block, kit, "cs1p0", sizes.as_posix()))
     (tmp_path / "op.sp").write_text("\n".join(lines) + "\n")
     kit.place_spiceinit(tmp_path)
@@ -245,10 +239,10 @@ def test_operating_point_against_ngspice(kit, tmp_path, capsys, corner, vin):
     with capsys.disabled():
         print(f"\nwrite_amp at {corner}, {vin:.2f} V: worst node {worst_node} {node_error[worst_node] * 1e3:+.1f} mV, "
               f"worst margin {worst_margin} {margin_error[worst_margin] * 1e3:+.1f} mV, quiescent "
-              f"{op['quiescent'] * 1e6:.1f} uA against {quiescent * 1e6:.1f} uA")
+              f"{op['devices']['MON']['current'] * 1e6:.1f} uA against {quiescent * 1e6:.1f} uA")
 
     for node, error in node_error.items():
         assert abs(error) < 0.010, (node, op["node"][node], figures[f"node.{node}"])
     for name, error in margin_error.items():
         assert abs(error) < 0.010, (name, op["devices"][name]["margin"], figures[f"margin.{name}"])
-    assert op["quiescent"] == pytest.approx(quiescent, rel=0.10)
+    assert op["devices"]["MON"]["current"] == pytest.approx(quiescent, rel=0.10)
