@@ -15,7 +15,7 @@ export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SIZES    := $(foreach v,$(VARIANTS),build/$(v)/sizes.json)
 
-.PHONY: all sizes check test hand review rate prediction switchcheck writecheck figures signoff pending clean
+.PHONY: all sizes check test hand review rate prediction switchcheck writecheck figures signoff pending clean study
 
 BLOCKS   := sca_cell write_amp ret_buf
 NETLISTS := $(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/$(v)/$(b).spice) build/$(v)/benches/write.sp build/$(v)/benches/loop.sp)
@@ -72,6 +72,13 @@ build/designs/$(1)/$(2)/sca_cell.spice build/designs/$(1)/$(2)/write_amp.spice b
 	$(PY) -m llascasizer netlist --variant $(2) --build build/designs/$(1)
 endef
 $(foreach d,$(CASE_DESIGNS),$(foreach v,$(VARIANTS),$(eval $(call case_design,$(d),$(v)))))
+
+# the write amplifier's search with the input range from 0.10 V, beside the
+# 0.05 V of the specification files (doc/write_path.rst section 3)
+STUDY := $(foreach v,$(VARIANTS),build/study/vin0.10/$(v)/sizes.json)
+study: $(STUDY)
+build/study/vin0.10/%/sizes.json: specs/%.toml signoff/sca_channel.limits.toml $(TABLES) $(SOURCES) $(VENV)/.installed
+	$(PY) -m llascasizer size $< --build build/study/vin0.10 --vin-low 0.10
 
 # write-path predictions at ss, and the settling model against the write
 # bench with a 60 ns track on every design at tt, ss and ff

@@ -287,8 +287,10 @@ def report(cell, figures):
     return "\n".join(lines)
 
 
-def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None, candidates=None):
+def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None, candidates=None, vin_low=None):
     spec = specmod.load(spec_path, root or ROOT)
+    if vin_low is not None:
+        spec = spec.with_floor(vin_low)
     kit = kit or kitmod.load()
     sizer = Sizer(spec, kit, table_dir)
     cell = sizer.size()
@@ -299,7 +301,8 @@ def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None,
     tables = {name: tablemod.load(name, table_dir, kit) for name in corners}
     steps = settling.predict(spec, figures, designs, tables, corners)
     path = sizemod.write_json(sizemod.json_path(spec.variant, build), cell,
-                              f"llascasizer size {spec_path}", figures, blocks, steps)
+                              f"llascasizer size {spec_path}" + ("" if vin_low is None else f" --vin-low {vin_low:g}"),
+                              figures, blocks, steps)
     return path, cell, figures, blocks, steps
 
 
@@ -308,6 +311,8 @@ def main(argv):
     parser.add_argument("spec", help="specification file, specs/VARIANT.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--vin-low", type=float, metavar="V",
+                        help="size with the input range from V instead, VCMR moved with it (range study)")
     parser.add_argument("--candidates", default=",".join(topologies.CANDIDATES),
                         help="write amplifier candidates to search, e.g. A,C")
     args = parser.parse_args(argv)
@@ -316,7 +321,8 @@ def main(argv):
     if unknown or not names:
         parser.error(f"--candidates names no candidate among {', '.join(topologies.CANDIDATES)}")
     start = time.monotonic()
-    path, cell, figures, blocks, steps = run(args.spec, args.build, args.tables, candidates=names)
+    path, cell, figures, blocks, steps = run(args.spec, args.build, args.tables, candidates=names,
+                                             vin_low=args.vin_low)
     print(report(cell, figures))
     print(writepath.report(blocks))
     print(settling.report(steps))

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # spec.py: specification file of a variant and the locked limits
 # ------------------------------------------------------------------------------
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass
@@ -133,6 +134,21 @@ class Spec:
                 raise SpecError(f"{self.limits_path}: row {row} has no single bound")
             return _number(self.limits_path, f"{row}.bound", bounds[0], float, -math.inf, math.inf, "")
         raise SpecError(f"{self.limits_path}: no [[spec]] row {row}")
+
+    def with_floor(self, vin_low):
+        """The same specification with the input range moved to start at vin_low.
+
+        VCMR moves with it, VRET + 0.20 V - vin_low, so the read output still
+        starts 0.20 V above ground.
+        """
+        values = dict(self.values)
+        values["levels.vcmr_v"] = values["levels.vret_v"] + (values["levels.vcmr_v"] - values["levels.vret_v"]) \
+            + values["levels.vin_low_v"] - vin_low
+        values["levels.vin_low_v"] = _number(self.path, "levels.vin_low_v", vin_low, float, *FIELDS["levels.vin_low_v"][1:])
+        moved = dataclasses.replace(self, values=values)
+        if moved.vin_range[1] > moved.vdd or moved.vout_range[1] > moved.vdd:
+            raise SpecError(f"{self.path}: a range from {vin_low:g} V puts a level above VDD")
+        return moved
 
     @property
     def vout_range(self):

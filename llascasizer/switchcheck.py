@@ -36,10 +36,10 @@ SAME_SIGN = ("r2_low", "r2_high")
 
 PENDING_PREFIX = "llascasizer:switch_model:"
 
-# Track: WB steps by 10 mV up to the worst level of S1, so that Ron stays
-# that of 0.60 V, and Ron is read two predicted time constants after the
-# step, where the switch levels lie within about 0.5 mV of their own.
-LEVEL_V = 0.60
+# Track: WB steps by 10 mV up to the worst level of S1, the top of the
+# range, so that Ron stays that of the top, and Ron is read two predicted
+# time constants after the step, where the switch levels lie within about
+# 0.5 mV of their own.
 STEP_V = 0.01
 STEP_AT_NS = 0.2
 STEP_EDGE_NS = 0.01
@@ -91,6 +91,7 @@ class Bench:
     edge_ns: float   # P2 edge while S2 opens, P1 and P1B edge of the ramp
     tau_ns: float    # predicted, sets the Ron instant and the stop time
     levels: tuple    # WB of the ramp cells
+    level_v: float   # WB of the track, the top of the range
 
     @property
     def ron_at_ns(self):
@@ -145,7 +146,7 @@ def ramp_measures(bench):
 def deck(bench, model_lines):
     """Track, S2-opening and R2 ramp transient of the sca_cell instances, one run."""
     b = bench
-    low = LEVEL_V - STEP_V
+    low = b.level_v - STEP_V
     step_end = STEP_AT_NS + STEP_EDGE_NS
     open_end = OPEN_AT_NS + b.edge_ns
     lines = [
@@ -159,9 +160,9 @@ def deck(bench, model_lines):
         f"vdd vdd 0 {b.vdd:g}",
         f"vcm cm 0 {b.vcmr:g}",
         "",
-        f"* track: S1 and S2 closed, WB steps {low:g} V -> {LEVEL_V:g} V, RET from VRET",
+        f"* track: S1 and S2 closed, WB steps {low:g} V -> {b.level_v:g} V, RET from VRET",
         "* through Rout; the 0 V sources vi1 and vi2 carry the currents of S1 and S2",
-        f"vwbt wbt_src 0 pwl(0 {low:g} {STEP_AT_NS:g}n {low:g} {step_end:g}n {LEVEL_V:g})",
+        f"vwbt wbt_src 0 pwl(0 {low:g} {STEP_AT_NS:g}n {low:g} {step_end:g}n {b.level_v:g})",
         "vi1 wbt_src wbt 0",
         f"vrett rett_src 0 {b.vret:g}",
         f"rrett rett_src rett_mid {b.rout:g}",
@@ -375,21 +376,21 @@ def _predicted(predicted, *keys):
     return float(value)
 
 
-def predictions(cell, predicted, table, vret, vdd, hold_v):
+def predictions(cell, predicted, table, vret, vdd, hold_v, level_v):
     """The predicted figures: Ron from the switch model at the simulated
     levels, tau, the S2 step and the R2 ramp figures from sizes.json, each
     made at those levels."""
     level = _predicted(predicted, "track", CORNER, "worst_level_v")
-    if abs(level - LEVEL_V) > 1e-6:
+    if abs(level - level_v) > 1e-6:
         raise SwitchCheckError(f"the predicted time constant is at {level:g} V, not at the "
-                               f"simulated {LEVEL_V:g} V")
+                               f"simulated {level_v:g} V")
     step = _predicted(predicted, "s2_injection", CORNER, "step_mv")
     written = predicted["s2_injection"][CORNER].get("write_level_v", hold_v)
     if isinstance(written, bool) or not isinstance(written, (int, float)) or abs(written - hold_v) > 1e-6:
         raise SwitchCheckError(f"the predicted S2 step is made with WB at {written!r} V, not at the "
                                f"simulated {hold_v:g} V")
     return {
-        "ron_s1": sw.ron(table, list(cell.switches["s1"].values()), LEVEL_V, vdd),
+        "ron_s1": sw.ron(table, list(cell.switches["s1"].values()), level_v, vdd),
         "ron_s2": sw.ron(table, list(cell.switches["s2"].values()), vret, vdd),
         "tau": _predicted(predicted, "track", CORNER, "tau_ns"),
         "s2_step": step,
@@ -421,11 +422,11 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
                                f"corner {CORNER} at {corner.temp_c:g} C")
     vret = spec["levels.vret_v"]
     hold_v = sum(spec.vin_range) / 2
-    guess = predictions(cell, predicted, table, vret, spec.vdd, hold_v)
+    guess = predictions(cell, predicted, table, vret, spec.vdd, hold_v, spec.vin_range[1])
 
     bench = Bench(variant, spec.vdd, vret, spec["levels.vcmr_v"], spec["track.rout_ohm"],
                   corner.temp_c, hold_v, spec["timing.gate_edge_ps"] * 1e-3, guess["tau"],
-                  spec.ramp_levels)
+                  spec.ramp_levels, spec.vin_range[1])
     run = Path(out or Path(build) / "switchcheck") / variant
     run.mkdir(parents=True, exist_ok=True)
     (run / WAVEFORM).unlink(missing_ok=True)

@@ -712,7 +712,7 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
     for name, block in blocks.items():
         design = amp.design_from(name, block)
         op = amp.point(design, table, levels[name], spec.vdd)
-        nodes[name] = {node: op["node"][node] for node in design.nodes if node != "OUT"}
+        nodes[name] = {node: op["node"][node] for node in design.nodes if node not in ("OUT", "IB")}
     for name in AC_COPIES:
         (run / name).write_text(ac_deck(spec, model_lines, corner.temp_c, nodes, name))
     kit.place_spiceinit(run)

@@ -25,12 +25,12 @@ FOUND = {
     "current:copy":   5.0,   "current:quiescent": 90.0,
     "cc_pf":          0.27,  "lead_w_um":      0.6,
     "gm_id:mirror_n": 21.0,  "l_um:mirror_n":  0.38,
-    "gm_id:mirror_p": 21.0,  "l_um:mirror_p":  0.13,
-    "gm_id:pair":     21.0,  "l_um:pair":      0.26,
-    "gm_id:load_n":   21.0,  "l_um:load_n":    0.38,
+    "gm_id:mirror_p": 18.0,  "l_um:mirror_p":  0.18,
+    "gm_id:pair":     15.0,  "l_um:pair":      0.38,
+    "gm_id:load_n":   24.0,  "l_um:load_n":    0.38,
     "gm_id:top_p":    6.0,   "l_um:top_p":     0.13,
-    "gm_id:out_n":    21.0,  "l_um:out_n":     0.55,
-    "l_um:lead":      0.8,
+    "gm_id:out_n":    24.0,  "l_um:out_n":     0.38,
+    "l_um:lead":      0.18,
 }
 
 # option lists of a search that ends in seconds

@@ -139,9 +139,9 @@ def test_one_step_narrower_misses_a_share(sizers, built, variant):
 
 def test_too_few_fingers_are_refused(sizers):
     sizer = sizers["cs1p0"]
-    sizer.spec = with_values(sizer.spec, switches__max_fingers=2)
+    sizer.spec = with_values(sizer.spec, switches__max_fingers=2, switches__max_finger_um=4.0)
     try:
-        with pytest.raises(SizeError, match="S1: no size up to 2 fingers of 5 um"):
+        with pytest.raises(SizeError, match="S1: no size up to 2 fingers of 4 um"):
             sizer.size()
     finally:
         sizer.spec = specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
@@ -184,11 +184,16 @@ def test_corner_at_another_temperature_than_its_table_is_refused(kit, tmp_path):
 def test_time_constant_of_the_hand_sizes(sizers):
     # doc/hand_calculation.rst section 5: (495 + 248 + 100) ohm x 1.105 pF = 0.931 ns
     # from the simulated Ron at ss, and 0.940 ns from the AC run of the cell
+    # the hand calculation was made over the range from 0.10 V
     sizer = sizers["cs1p0"]
     hand = sizemod.load("cs1p0")
     devices = {name: list(hand.switches[name].values()) for name in ("s1", "s2", "s3", "s4")}
     ss = next(corner for corner in sizer.corners if corner.name == "ss")
-    level, tau = sizer.track_tau(devices["s1"], devices["s2"], devices["s3"], devices["s4"], ss)
+    sizer.spec = sizer.spec.with_floor(0.10)
+    try:
+        level, tau = sizer.track_tau(devices["s1"], devices["s2"], devices["s3"], devices["s4"], ss)
+    finally:
+        sizer.spec = specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
     assert level == pytest.approx(0.60)
     assert tau * 1e9 == pytest.approx((495 + 248 + 100) * 1.105e-3, rel=0.03)
     assert tau * 1e9 == pytest.approx(0.940, rel=0.03)

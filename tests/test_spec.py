@@ -60,7 +60,7 @@ def test_committed_specification_loads(variant):
     spec = specmod.load(ROOT / "specs" / f"{variant}.toml", ROOT)
     assert spec.variant == variant
     assert spec.vdd == 1.2
-    assert spec.vin_range == pytest.approx((0.10, 0.60))
+    assert spec.vin_range == pytest.approx((0.05, 0.55))
     assert spec.vout_range == pytest.approx((0.20, 0.70))
     assert [corner.name for corner in spec.corners] == ["tt", "ff", "ss"]
     assert spec.params["track_ns"] == 23
@@ -138,8 +138,8 @@ def test_size_off_the_grid_fails(spec_case):
 def test_output_range_above_the_supply_fails(spec_case):
     # VOUT = VIN + VCMR - VRET tops out at 1.201 V
     with pytest.raises(SpecError, match="above VDD"):
-        specmod.load(spec_case("levels.vcmr_v", 0.901))
-    assert specmod.load(spec_case("levels.vcmr_v", 0.9)).vout_range[1] == pytest.approx(1.2)
+        specmod.load(spec_case("levels.vcmr_v", 0.951))
+    assert specmod.load(spec_case("levels.vcmr_v", 0.95)).vout_range[1] == pytest.approx(1.2)
 
 
 def test_blanking_must_fill_the_period(spec_case):
@@ -273,3 +273,22 @@ def test_garbled_row_bound_fails(tmp_path, spec_case, row):
     spec = specmod.load(spec_case(raw=(r"^limits = .*$", f'limits = "{limits}"')))
     with pytest.raises(SpecError, match="write_settle"):
         spec.limit("write_settle")
+
+
+# ------------------------------------------------------------------------------
+# the range study
+# ------------------------------------------------------------------------------
+def test_floor_moves_vcmr_with_it():
+    spec = specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
+    moved = spec.with_floor(0.10)
+    assert moved.vin_range == pytest.approx((0.10, 0.60))
+    assert moved["levels.vcmr_v"] == pytest.approx(moved["levels.vret_v"] + 0.20 - 0.10)
+    assert moved.vout_range[0] == pytest.approx(spec.vout_range[0])
+    assert spec.vin_range[0] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("floor, message", [(0.71, "above VDD"), (-0.01, "outside"), (float("nan"), "not a number")])
+def test_floor_out_of_range_fails(floor, message):
+    spec = specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
+    with pytest.raises(specmod.SpecError, match=message):
+        spec.with_floor(floor)

@@ -20,8 +20,8 @@ SIMULATED = {"ron_s1": 515.8, "ron_s2": 226.3, "tau": 0.9435, "s2_step": 4.1,
              "r2_low": -2.187, "r2_high": -0.8378, "r2_inl": 0.2777}
 
 # inl ramp of the specification files and a bowed error on it, in mV
-LEVELS = tuple(np.linspace(0.10, 0.60, 16))
-RAMP_MV = tuple(-2.2 + 2.6 * (level - 0.10) + 1.5 * (level - 0.35) ** 2 for level in LEVELS)
+LEVELS = tuple(np.linspace(0.05, 0.55, 16))
+RAMP_MV = tuple(-2.2 + 2.6 * (level - 0.05) + 1.5 * (level - 0.30) ** 2 for level in LEVELS)
 
 
 class StandInKit:
@@ -32,7 +32,8 @@ class StandInKit:
 
 
 BENCH = switchcheck.Bench("cs1p0", vdd=1.2, vret=0.3, vcmr=0.4, rout=123.0, temp_c=85.0,
-                          hold_v=0.35, edge_ns=0.1, tau_ns=0.95, levels=LEVELS)
+                          hold_v=0.30, edge_ns=0.1, tau_ns=0.95, levels=LEVELS,
+                          level_v=0.55)
 
 
 def log_text(**values):
@@ -226,7 +227,7 @@ def test_inl_of_a_straight_line_is_zero():
 
 @pytest.mark.parametrize("bow", [1.5, -1.5, 40.0])
 def test_inl_of_a_bow(bow):
-    bowed = [-2.2 + 2.6 * level + bow * (level - 0.35) ** 2 for level in LEVELS]
+    bowed = [-2.2 + 2.6 * level + bow * (level - 0.30) ** 2 for level in LEVELS]
     assert sw.inl(LEVELS, bowed) == pytest.approx(35 * abs(bow) * SPACING ** 2, rel=1e-9)
 
 
@@ -398,11 +399,11 @@ def test_deck_feeds_ret_through_rout_of_the_bench():
 
 def test_deck_stimulus():
     lines = switchcheck.deck(BENCH, StandInKit().model_lines("ss")).splitlines()
-    # track: S1 and S2 closed, S3 and S4 open, WB from 0.59 V to 0.60 V
-    assert "vwbt wbt_src 0 pwl(0 0.59 0.2n 0.59 0.21n 0.6)" in lines
+    # track: S1 and S2 closed, S3 and S4 open, WB from 0.54 V to 0.55 V
+    assert "vwbt wbt_src 0 pwl(0 0.54 0.2n 0.54 0.21n 0.55)" in lines
     assert "xt wbt rett cm cm vdd 0 vdd 0 vdd 0 vdd 0 sca_cell" in lines
-    # opening: P2 falls from VDD in 100 ps with WB at 0.35 V
-    assert "vp2o p2o 0 pwl(0 1.2 1n 1.2 1.1n 0)" in lines and "vwbo wbo 0 0.35" in lines
+    # opening: P2 falls from VDD in 100 ps with WB at 0.30 V
+    assert "vp2o p2o 0 pwl(0 1.2 1n 1.2 1.1n 0)" in lines and "vwbo wbo 0 0.3" in lines
     assert "xo wbo reto cm cm vdd 0 p2o 0 vdd 0 vdd 0 sca_cell" in lines
     assert "meas tran before FIND dvo AT=0.9n" in lines and "meas tran after FIND dvo AT=3.1n" in lines
 
@@ -415,7 +416,7 @@ def test_deck_ramp_cells():
     assert cells[0] == "xf00 wbf00 retf00 cm cm p1f p1bf vdd 0 vdd 0 vdd 0 sca_cell"
     assert cells[15] == "xf15 wbf15 retf15 cm cm p1f p1bf vdd 0 vdd 0 vdd 0 sca_cell"
     assert "vp1f p1f 0 pwl(0 1.2 1n 1.2 1.1n 0)" in lines and "vp1bf p1bf 0 pwl(0 0 1n 0 1.1n 1.2)" in lines
-    assert {"vwbf00 wbf00 0 0.1", "vwbf01 wbf01 0 0.133333333", "vwbf15 wbf15 0 0.6"} <= set(lines)
+    assert {"vwbf00 wbf00 0 0.05", "vwbf01 wbf01 0 0.0833333333", "vwbf15 wbf15 0 0.55"} <= set(lines)
     assert {"vretf07 retf07_src 0 0.3", "rretf07 retf07_src retf07 123"} <= set(lines)
     assert "meas tran bf15 FIND dvf15 AT=0.9n" in lines and "meas tran af15 FIND dvf15 AT=3.1n" in lines
 
@@ -527,7 +528,7 @@ def test_switch_model_against_simulation(kit, tmp_path, capsys):
         print("\n" + switchcheck.report(results))
     for result in results:
         assert result["ngspice_s"] < 60
-        assert abs(result["levels_v"]["s1"] - switchcheck.LEVEL_V) < 1e-3
+        assert abs(result["levels_v"]["s1"] - 0.55) < 1e-3
         assert result["ramp"]["levels_v"] == pytest.approx(LEVELS, abs=1e-12)
         assert len(result["ramp"]["errors_mv"]) == 16
     missed = {result["variant"]: switchcheck.misses(result["errors"]) for result in results}

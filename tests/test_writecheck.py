@@ -642,8 +642,12 @@ def test_settle_run_of_one_design_at_tt(tmp_path, kit):
     assert run["ngspice_s"] > 0
     assert run["simulated"]["up"]["start_ns"] == pytest.approx(7.0)
     assert run["simulated"]["down"]["start_ns"] == pytest.approx(69.0)
-    assert run["simulated"]["up"]["reference_v"] == pytest.approx(0.3, abs=0.01)
-    assert run["simulated"]["down"]["reference_v"] == pytest.approx(-0.2, abs=0.01)
+    # across Cs at the end of each step: the new level less VRET
+    spec = writecheck.specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
+    low, high = spec.vin_range
+    vret = spec["levels.vret_v"]
+    assert run["simulated"]["up"]["reference_v"] == pytest.approx(high - vret, abs=0.01)
+    assert run["simulated"]["down"]["reference_v"] == pytest.approx(low - vret, abs=0.01)
     for item in points:
         assert math.isfinite(item["simulated"]) and item["simulated"] != 0
         assert item["ratio"] == item["predicted"] / item["simulated"]
