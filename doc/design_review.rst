@@ -529,8 +529,16 @@ them.
      - VCMR moves with the floor (VCMR = VRET + 0.20 V − VIN low), so the read
        output starts at 0.20 V, and the read amplifier is checked at both new
        ends.
-     - The range study of the write-amplifier search and the read
-       amplifier's margin test, not built.
+     - The range study of the write-amplifier search: ``llascasizer size``
+       with the range from 0.05 V and, through ``--vin-low 0.10`` (``make
+       study``), from 0.10 V, with VCMR moved with the floor in both
+       (doc/write_path.rst section 3, runs of 2026-12-20 at commits f3225e4
+       and 8d3892f). The chosen write amplifier draws 170 uA and 95 uA from
+       0.05 V against 175 uA and 107 uA from 0.10 V, so the specification
+       files keep 0.05 V and VCMR 0.45 V, and tests/test_spec.py holds the
+       moved VCMR. The read amplifier's margin test at the new VCMR is not
+       built, because the read amplifier is not (signoff/pending,
+       ``llascasizer:review:d1_read_amp``).
    * - D2
      - high
      - A search that holds the predicted error at 23 ns to half the limit
@@ -547,7 +555,12 @@ them.
        the errors has no bound, because the bench's ringing crosses zero
        near some read times, so the largest error from each read time on is
        compared as well. Its worst ratio at 23 ns is 0.664 (the bench 1.51
-       times the model), under 2, so the margin of 2 stands.
+       times the model), under 2, so the margin of 2 stands. The write
+       amplifier is now chosen by the search's screen, and on the chosen and
+       rejected designs of commit f3225e4 the bench exceeds the screen by up
+       to 9.1 times at 23 ns, which would make the margin 9.1; with 10 the
+       search finds no feasible design, so the margin stays 2 and the finding
+       stands in signoff/pending (doc/write_path.rst section 8.3).
    * - D3
      - medium
      - During RST the read amplifier's input follows its output to VCMR, and
@@ -573,5 +586,12 @@ them.
        and every candidate C failed it.
      - The rule applies by device role, with switches and resistor-mode
        devices exempt and named in sizes.json.
-     - Margin-rule tests with a switch and a lead MOS, and the search's
-       report of each candidate, not built.
+     - The write amplifier's search applies the rule by role: its lead MOS
+       (MC of candidate C) is exempt as a resistor and its output NMOS at the
+       bottom of the range, both named in sizes.json (``exempt``).
+       tests/test_search.py holds the lead MOS at VDS 0 as exempt and a
+       saturated device 1 mV short of 50 mV as refused, and the search
+       reports the refusal counts of every candidate, with candidate C
+       feasible in both variants and A and B refused by their finger
+       budget (doc/write_path.rst section 3). The switches of the read
+       amplifier are not built.

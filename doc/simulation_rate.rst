@@ -254,3 +254,35 @@ revised. The revised budget gives one sign-off run of a variant 29 min on
 ``.ci/run`` 60 min. The six gm/ID tables take 2.0 min to 2.3 min of those 8 min. Section 4
 is restated once the rate of the channel with its column drivers has been
 measured (order of work step 5).
+
+7. Run time of the sizer
+========================
+
+``llascasizer size`` runs on one thread. With the search of the write
+amplifier it sized cs1p0 in 489 s and cs0p5 in 495 s in the ``make`` run of
+2026-12-20 at commit f3225e4, four sizings sharing four cores. A run of cs1p0
+alone pinned to 2 cores with ``taskset -c 6,7`` took 480 s, 8 min 2 s of wall time (commit
+8d3892f). The goal of the write amplifier's search is 2 minutes a variant,
+so it stands in signoff/pending (``llascasizer:search:run_time``).
+
+The table gives the search of each candidate in the run of cs1p0: the designs
+judged, the time, and the time a design.
+
+.. table::
+
+   =========  =======  ========  ==========
+   candidate  designs  time (s)  a design
+   =========  =======  ========  ==========
+   A          1479     167       113 ms
+   B          1549     142       92 ms
+   C          1287     70        54 ms
+   =========  =======  ========  ==========
+
+A design costs eight operating points (tt, ss, ff and ss at −20 °C at both
+ends of the range), six loop-gain sweeps and six step screens, and the cost
+grows with the devices of the candidate (29 in A and B, 13 in C). The rest
+of the sizing, about 110 s, is the switch sizing, the check of the chosen
+design with the tables' lookups and the large-signal settling model at three
+corners. The rejected design of the settling comparison (candidate A alone)
+takes 251 s a variant, and the range study at 0.10 V (``make study``, not in
+``.ci/run``) 557 s and 572 s.

@@ -12,23 +12,27 @@ Write amplifier and return-bus follower
 The write path holds the two plates of the tracking cell. ``write_amp``
 buffers VIN onto the write bus, which carries the signal plate through S1,
 and ``ret_buf`` holds the return bus at VREFW (0.30 V), which carries the
-reference plate through S2. Both blocks are the same two-stage follower with
-their own currents. The first stage is a folded cascode with a PMOS pair whose
-well is tied to its common source, an NMOS fold and a low-voltage PMOS
-cascode mirror. The output is a push-pull pair driven by a floating class-AB
-control, so both blocks can source and sink far more than their quiescent
-current. Two cascoded Miller capacitors of cap_cmim run from the fold nodes
-(FB and SB) to the output. Each block makes its own bias voltages from the
-current into IB, and the class-AB references are two stacked diodes on each
-side. The output NMOS of ``write_amp`` is allowed to enter triode at the
-bottom of the range (design review R1). No decoupling capacitor is drawn on
-the return bus, because ``ret_buf`` meets its phase margins and holds VRET
-within 2.2 mV of VREFW without one. The specification field
-``ret_buf.decoupling_pf`` adds MIM units on the return bus when it is not
-zero.
+reference plate through S2. The input range runs from 0.05 V to 0.55 V, and
+VCMR is 0.45 V, so the read output still starts at 0.20 V (design review D1).
 
-The table lists the ports of both blocks. The channel ties INN to OUT; the
-loop-gain bench breaks that connection.
+``write_amp`` is chosen by ``llascasizer size`` among three candidate
+topologies from targets and budgets alone (section 2). In both variants the
+search chose candidate C: a PMOS pair, its well on the common source, into an
+NMOS mirror, a common-source NMOS output (MON) and a PMOS output source (MOP)
+that mirrors the current of the pair's other half (M5, M8), as in the pseudo
+class A amplifier of the HAMAC design note (section 2.2.3, figure 4). On a
+rising step the pair hands its tail to the side that feeds M5, so MOP carries
+up to twice its rest current, and on a falling step MON's gate is driven by
+the first stage. A lead network, MC used as a resistor in series with the
+MIM capacitor CC, runs from the first stage's output (N1) to OUT. The output
+NMOS may enter triode at the bottom of the range (design review R1).
+
+``ret_buf`` is still the folded-cascode class-AB follower of section 6, sized
+from the currents of its specification section until the servoed source
+follower of the next step replaces it.
+
+The table lists the ports of both blocks. The channel ties INN to OUT, and
+the loop-gain bench breaks that connection.
 
 .. table::
 
@@ -43,143 +47,169 @@ loop-gain bench breaks that connection.
    VSS    supply     ground and substrate
    =====  =========  ===============================================================
 
-2. Sizing
+2. Search
 =========
 
-``llascasizer size specs/VARIANT.toml`` sizes both blocks after the cell
-switches. The specification file gives, for each block, the branch currents,
-the Miller capacitance and a gm/ID and L for each of twelve device roles. The
-sizer reads the current density of each role from the tt table at that gm/ID
-and builds every device from whole fingers of at most 10 um. Mirror outputs
-sit at other VDS than their references, so the tail, the fold sinks and the
-class-AB reference pair are then scaled until the tt table gives their own
-current at mid-range (the tail and the cascode branches within 1 %, the output
-within 1 %).
+The ``[write_amp]`` section of a specification file holds only targets and
+budgets: the current from VDD at the worst corner with IB included
+(250 uA), the drawn fingers (40, each at most 10 um), the least phase margin
+(60°) and the design margin on settling (2). A field that names a current, a
+capacitance or a gm/ID or L of a device role stops the tool and names the
+field.
 
-An operating-point model then solves every node of each block from the tables
-at ss, ff and ss at −20 °C, at both ends of the input range for
-``write_amp`` (0.10 V and 0.60 V) and at 0.30 V for ``ret_buf``, whose input
-never moves. Each mirror output carries the current that the table gives at
-its own VDS, and the class-AB loop is closed by searching the quiescent
-current. The margin rule of design review R1 refuses a design in which any
-device keeps less than 50 mV of VDS − VDSsat (VDSsat is PSP's ``vdss``, stored
-in the tables) at any of those points, except the output NMOS of
-``write_amp`` at 0.10 V. The message names the device, the corner and the
-level.
-
-A linear model built from the same operating points gives the loop gain with
-the load broken at INN, the closed-loop bandwidth and the output impedance.
-Every node of the block is a node of the model, the bias nodes included, and
-each device contributes gm, gmb, gds, its gate, drain and gate-bulk
-capacitances and the excess of cdg over cgd as a transcapacitance. The Miller capacitors follow the
-MIM corner of the sign-off corner (+10 % at ss, −10 % at ff). The loads come
-from the predicted switch figures: 16 times the capacitance of an open S1 (or
-S2) on the bus, 0.1 pF of wiring, and Cs through Ron(S1) + Ron(S2) + 100 Ω
-for the connected cell.
-
-The write itself, with its slew, is predicted by the settling model of
-section 8, which joins both blocks and the cell in one network. One variant,
-with the settling model at three corners, takes about 140 s.
-
-3. Device sizes
-===============
-
-Both variants use the same specification sections and get the same devices.
-The table gives fingers × finger width / L in um from
-build/cs1p0/sizes.json that ``make`` wrote on 2026-12-20 with the code of
-commit 0f86ae6. The roles share a gm/ID: mirror_n 24.6, mirror_p
-21.7, pair 25.9, cascode_n 19.8, source_p 12.5, cascode_p 17, float_n and
-float_p 24, out_n 15, out_p 13, shift_n 28.5, shift_p 5.
+Each candidate is a list of devices, each with a role and a branch, a
+compensation network and a netlist template
+(llascasizer/templates/write_amp_a.spice.j2 and its siblings). The table
+gives the search variables. A device's width is its branch current over the
+current density of its role's gm/ID and L in the tt table, in whole fingers,
+and devices that share a gate share a role, so a mirror keeps the ratio of
+its currents.
 
 .. table::
 
-   ======  ====  ==============  ===================  ===================
-   device  kind  role            write_amp            ret_buf
-   ======  ====  ==============  ===================  ===================
-   MB1     nmos  mirror_n        2 × 9.95 / 0.5       2 × 9.95 / 0.5
-   MB3     nmos  mirror_n        2 × 9.95 / 0.5       2 × 9.95 / 0.5
-   MB7     nmos  mirror_n        2 × 9.95 / 0.5       2 × 9.95 / 0.5
-   MB9     nmos  mirror_n        2 × 9.95 / 0.5       2 × 9.95 / 0.5
-   MB2     pmos  mirror_p        4 × 9.95 / 0.5       4 × 9.95 / 0.5
-   MB5     pmos  mirror_p        4 × 9.95 / 0.5       4 × 9.95 / 0.5
-   MB8     pmos  mirror_p        4 × 9.95 / 0.5       4 × 9.95 / 0.5
-   MB4A    nmos  cascode_n       1 × 4.95 / 0.26      1 × 4.95 / 0.26
-   MB4B    nmos  shift_n         11 × 9.15 / 1        11 × 9.15 / 1
-   MB6     pmos  shift_p         1 × 2.05 / 1         1 × 2.05 / 1
-   MR1     nmos  float_n         2 × 6.05 / 0.26      2 × 6.05 / 0.26
-   MR2     nmos  out_n           1 × 3.40 / 0.18      1 × 3.10 / 0.18
-   MR3     pmos  float_p         5 × 8.10 / 0.26      5 × 8.10 / 0.26
-   MR4     pmos  out_p           1 × 7.05 / 0.18      1 × 6.40 / 0.18
-   MT      pmos  mirror_p        37 × 9.75 / 0.5      36 × 9.95 / 0.5
-   M1A/B   pmos  pair            51 × 9.90 / 0.26     51 × 9.90 / 0.26
-   M3A/B   nmos  mirror_n        29 × 9.90 / 0.5      24 × 9.85 / 0.5
-   M4A/B   nmos  cascode_n       4 × 8.05 / 0.26      2 × 9.90 / 0.26
-   M5A/B   pmos  source_p        18 × 9.50 / 2        11 × 9.60 / 2
-   M6A/B   pmos  cascode_p       7 × 9.30 / 0.26      4 × 10.00 / 0.26
-   MFP     pmos  float_p         14 × 9.40 / 0.26     9 × 9.00 / 0.26
-   MFN     nmos  float_n         4 × 9.80 / 0.26      3 × 8.05 / 0.26
-   MOP     pmos  out_p           5 × 9.90 / 0.18      5 × 9.90 / 0.18
-   MON     nmos  out_n           3 × 7.90 / 0.18      3 × 7.90 / 0.18
-   CCN/P   mim   Miller          16.275 × 16.275      16.275 × 16.275
-   ======  ====  ==============  ===================  ===================
+   ==========================  ===============================================
+   variable                    options
+   ==========================  ===============================================
+   bias leg from IB            2.5, 5 or 10 uA
+   tail                        10 uA to 120 uA, eight steps
+   cascode branch (A and B)    5 uA to 45 uA, six steps
+   copy of the pair (C)        2.5 uA to 40 uA, five steps
+   output at rest              20 uA to 180 uA, seven steps
+   compensation capacitor      0.05 pF to 0.9 pF, eight steps
+   lead MOS width (C)          0.3 um to 10 um, six steps
+   gm/ID of each role          6 to 24, in steps of 3
+   L of each role              0.13 um to 2 um, eight points of the table grid
+   ==========================  ===============================================
 
-``write_amp`` is 323 fingers and ``ret_buf`` 282. The pair is this wide
-because the margin rule at ss −20 °C with the input at 0.60 V leaves the tail
-about 0.13 V, which a PMOS pair meets only in weak inversion.
+Every design is judged in a fixed order, and the first constraint it misses
+is counted as its refusal: its sizes (a gm/ID that the role cannot reach),
+the finger budget, an operating point, the margin rule, the current budget,
+the phase margin and settling. The operating point of every node comes from
+one Newton solver over the tables (llascasizer/dcop.py), at tt, ss, ff and
+ss at −20 °C at both ends of the range, with INN tied to OUT. The search
+interpolates the tables' own grid points, and the final check uses their
+lookups. The margin rule of design review R1 applies by role: MC is exempt
+as a resistor, and MON at the bottom of the range, both named in sizes.json
+(``exempt``). The phase margin comes from the loop broken at INN with the
+real load at tt, ss and ff at the new level of each step. Settling is a
+screen: the linear closed loop with the cell, free for the 2 ns before the
+track starts and then joined to both buses, is delayed by the slew beyond
+its linear range (the step over the lesser of the two stages' slew rates,
+less the loop's time constant). Its largest error from 23 ns on must be at
+most the limit over the design margin, 0.25 mV.
 
-4. Bias currents and margins
-============================
+The search is a coordinate descent over the options, from two fixed starts,
+followed by 200 moves of two or three variables at once drawn from a fixed
+seed, so two runs give the same design. A feasible design scores its current
+over the budget, and a refused one 1 plus the sum of its shortfalls, each
+relative to its bound, so the descent can cross a region that misses one
+constraint. The feasible designs of least current are checked again with the
+tables' lookups, and the first whose margins hold is chosen. sizes.json
+records for every candidate the count of designs refused by each
+constraint, its best design with its figures, and the chosen design
+(``blocks.write_amp.search``).
 
-The table gives the branch currents and the current drawn from VDD that the
-sizer predicts at mid-range (0.35 V for ``write_amp``), from the same
-build/cs1p0/sizes.json. The supply current includes the 10 uA
-into IB.
+3. Candidates and the input range
+=================================
 
-.. table::
-
-   =========  ======  =========  ============  ===========  ===========
-   block      corner  tail (uA)  cascode (uA)  output (uA)  supply (uA)
-   =========  ======  =========  ============  ===========  ===========
-   write_amp  tt      150        65.1          149          512
-   write_amp  ss      147        65.7          134          493
-   write_amp  ff      156        63.5          172          542
-   ret_buf    tt      150        40.8          148          462
-   ret_buf    ss      146        41.6          133          443
-   ret_buf    ff      156        38.9          173          493
-   =========  ======  =========  ============  ===========  ===========
-
-Together the two blocks draw 0.94 mA to 1.04 mA, more than the 1 mW of the
-whole channel (spec:power) and more than the 280 uA and 220 uA of the power
-budget. The tail of 150 uA is what the slew needs with 0.8 pF of Miller
-capacitance, and the six bias legs of each block carry about 15 uA each.
-Both stand in signoff/pending (llascasizer:budget:power_write_path).
-
-The least VDS − VDSsat of each point of the margin rule is listed below, from
-the same run. The output NMOS of ``write_amp`` at 0.10 V is exempt and is
-given apart.
+The search was run with the range from 0.05 V and from 0.10 V in both
+variants, with the switches sized again at each range. The table gives the
+best design of each candidate: its current at the worst corner, its fingers,
+its least margin, its phase margin and its screened settling error. The runs
+are those of ``make`` at commit f3225e4 (0.05 V) and of ``make study`` at
+commit 8d3892f (0.10 V, ``llascasizer size --vin-low 0.10``), both on
+2026-12-20.
 
 .. table::
 
-   ==========  =====  ======================  ===============================
-   block       input  corner                  least margin (device, mV)
-   ==========  =====  ======================  ===============================
-   write_amp   0.10   ss, 85 °C               M6B 50, MON −62 (exempt)
-   write_amp   0.60   ss, 85 °C               MB4B 62
-   write_amp   0.10   ff, −20 °C              M6A 82, MON −41 (exempt)
-   write_amp   0.60   ff, −20 °C              M4B 80
-   write_amp   0.10   ss, −20 °C              M5B 62, MON −19 (exempt)
-   write_amp   0.60   ss, −20 °C              M5A 55
-   ret_buf     0.30   ss, 85 °C               MB4B 62
-   ret_buf     0.30   ff, −20 °C              M4B 83
-   ret_buf     0.30   ss, −20 °C              M5B 54
-   ==========  =====  ======================  ===============================
+   =======  =====  =========  ========  ================  =======  =======  ==============  ======  ===========
+   variant  range  candidate  designs   best design       current  fingers  least margin    PM      settling
+                                                          (uA)              (mV)            (deg)   (mV)
+   =======  =====  =========  ========  ================  =======  =======  ==============  ======  ===========
+   cs1p0    0.05   A          1479      finger budget     163      46       51 (M4B)        67.1    0.202
+   cs1p0    0.05   B          1549      finger budget     155      44       50 (MT)         70.9    0.204
+   cs1p0    0.05   C          1287      feasible (24)     170      34       52 (MT)         70.9    0.098
+   cs1p0    0.10   A          1852      finger budget     168      50       52 (M5B)        62.5    0.201
+   cs1p0    0.10   B          1842      finger budget     218      51       48 (MT)         60.6    0.140
+   cs1p0    0.10   C          1298      feasible (6)      175      36       53 (MT)         64.1    0.123
+   cs0p5    0.05   A          1473      finger budget     248      65       19 (M6B)        57.7    0.007
+   cs0p5    0.05   B          1846      feasible (35)     131      39       51 (M5B)        69.1    0.221
+   cs0p5    0.05   C          1295      feasible (34)     95       25       52 (MT)         61.2    0.153
+   cs0p5    0.10   A          1854      finger budget     143      46       51 (MT)         54.9    0.127
+   cs0p5    0.10   B          1842      finger budget     164      49       48 (MT)         60.6    0.018
+   cs0p5    0.10   C          1314      feasible (22)     107      25       53 (M1B)        65.1    0.099
+   =======  =====  =========  ========  ================  =======  =======  ==============  ======  ===========
 
-The operating-point model was compared with a fresh ngspice operating point of
-the rendered ``write_amp`` (tests/test_writepath.py). At ss −20 °C and 0.60 V
-every node agrees within 10 mV and every margin within 10 mV. At ss 85 °C and
-0.10 V, the point of the least margin, the worst node differs by 1.8 mV, the
-worst margin by 2.4 mV (M6A) and the output current by 1.2 %. The pair and the
-tail of the margin rule (MT) leave 59 mV at ss −20 °C and 0.60 V.
+A refused best design is the one of least shortfall, and its figures are
+those it reached. Candidates A and B need 44 to 65 fingers for their 29 devices,
+because the margin rule at the top of the range leaves the pair only weak
+inversion, so neither fits the 40 fingers with the range from 0.10 V, and
+only B of cs0p5 does from 0.05 V. Candidate C, with 13 devices, meets every
+constraint in both variants at both ranges. The current of the chosen design
+falls from 175 uA to 170 uA (cs1p0) and from 107 uA to 95 uA (cs0p5) when
+the range moves down to 0.05 V, so the specification files keep 0.05 V, and
+VCMR moves to 0.45 V with it. The read amplifier's margin at the new VCMR is
+checked when it is sized (signoff/pending, ``llascasizer:review:d1_read_amp``).
+
+The search of the three candidates takes 379 s (cs1p0) and 382 s (cs0p5) on
+one core, of which C takes 70 s, and the whole sizing of a variant 489 s and
+495 s (doc/simulation_rate.rst section 7), against a goal of 2 minutes.
+
+4. Chosen design
+================
+
+The table gives the devices of both variants as fingers × finger width / L in
+um, from build/VARIANT/sizes.json of the same run, with the gm/ID that the
+search chose for each role.
+
+.. table::
+
+   ======  ====  ========  ======================  ======================
+   device  kind  role      cs1p0                   cs0p5
+   ======  ====  ========  ======================  ======================
+   MB1     nmos  mirror_n  1 × 7.90 / 0.38 (21)    2 × 6.15 / 0.26 (24)
+   MB3     nmos  mirror_n  1 × 2.05 / 0.38         1 × 3.20 / 0.26
+   MB2     pmos  mirror_p  1 × 2.15 / 0.18 (18)    1 × 7.15 / 0.13 (24)
+   MT      pmos  mirror_p  4 × 8.75 / 0.18         5 × 8.50 / 0.13
+   M1A/B   pmos  pair      2 × 9.20 / 0.38 (15)    1 × 6.55 / 0.18 (18)
+   M3A/B   nmos  load_n    3 × 9.50 / 0.38 (24)    2 × 9.40 / 0.8 (24)
+   M5      nmos  load_n    1 × 7.40 / 0.38         1 × 6.30 / 0.8
+   M8      pmos  top_p     1 × 0.30 / 0.13 (6)     1 × 0.30 / 0.18 (6)
+   MOP     pmos  top_p     1 × 3.40 / 0.13         1 × 2.55 / 0.18
+   MON     nmos  out_n     13 × 9.80 / 0.38 (24)   6 × 9.05 / 0.26 (24)
+   MC      nmos  lead      1 × 0.60 / 0.18         1 × 0.30 / 0.13
+   CC      mim   lead      0.27 pF                 0.18 pF
+   ======  ====  ========  ======================  ======================
+
+The searched branch currents are a tail of 40 uA and 15 uA, a copy of 5 uA
+and 2.5 uA and an output of 90 uA and 45 uA, with bias legs of 2.5 uA.
+``write_amp`` is 34 fingers (cs1p0) and 25 (cs0p5). M8 is held at the
+smallest finger of 0.3 um, so MOP carries less than the searched output; the
+operating point gives the real currents, and every figure below comes from
+it. The table gives the predicted currents and small-signal figures at
+mid-range (0.30 V) and the current at the worst point of the search.
+
+.. table::
+
+   =======  ======  =========  ===========  ===========  ======  =======  ======
+   variant  corner  tail (uA)  output (uA)  supply (uA)  PM      UGF      tau
+                                                         (deg)   (MHz)    (ns)
+   =======  ======  =========  ===========  ===========  ======  =======  ======
+   cs1p0    tt      37.8       85.0         141          78.3    109      1.22
+   cs1p0    ss      36.9       79.6         134          81.9    88       1.60
+   cs1p0    ff      39.8       89.7         148          74.5    137      0.92
+   cs0p5    tt      21.0       34.8         73           71.5    109      1.11
+   cs0p5    ss      19.7       32.7         69           76.2    88       1.50
+   cs0p5    ff      23.1       37.1         78           66.2    136      0.82
+   =======  ======  =========  ===========  ===========  ======  =======  ======
+
+The current at the worst point is 170 uA (cs1p0) and 95 uA (cs0p5), both at
+ff with the input at 0.05 V, where MOP's VDS is largest. The least margin is
+MT's, 51 mV at ss with the input at 0.55 V (cs1p0) and 52 mV at ss −20 °C
+(cs0p5). The operating-point solver is compared with a fresh ngspice
+operating point of the rendered ``write_amp`` of cs1p0 at ss −20 °C, 0.60 V
+and ss, 0.10 V in tests/test_writepath.py: every node and every margin within
+10 mV and the output current within 10 %.
 
 5. Predicted and simulated figures
 ==================================
@@ -189,31 +219,29 @@ L-C break and drives the real loads: 16 cells on the write bus with one
 tracking for ``write_amp``, and for ``ret_buf`` the return bus with that cell's
 S2 closed and with every S2 open. The write bench (benches/write/write.sp)
 steps VIN over the full range in both directions into a cell that holds the
-other end, with the gates from bench sources. Both benches ran inside
-``signoff run`` on 2026-12-20 at commit 6ce8c13, on the netlists of the two
-blocks and the extracted ``sca_cell``, and the CI run of commit d3c9d51 gave
-the same worst figures. The predictions are those of
-build/VARIANT/sizes.json written by ``make`` at commit 552a0f6, whose device
-sizes are those of the benches. The table gives the phase margins in degrees.
+other end, with the gates from bench sources. ``llascasizer netlist`` writes
+both benches into build/VARIANT/benches/ at the levels of the specification
+file, and ``signoff run`` runs them there. Both benches ran inside
+``signoff run`` on 2026-12-20 at commit f3225e4, on the netlists of the two
+blocks and the extracted ``sca_cell``. The table gives the phase margins in
+degrees, predicted at mid-range against the loop bench.
 
 .. table::
 
    =======  ======  ===============  ===============  ===============
    variant  corner  write_amp        ret_buf, S2      ret_buf, S2
-                    pred. / sim.     closed           open
+                    pred. / sim.     closed (sim.)    open (sim.)
    =======  ======  ===============  ===============  ===============
-   cs1p0    tt      62.5 / 58.2      66.2 / 63.4      72.8 / 71.7
-   cs1p0    ss      59.7 / 54.9      62.0 / 59.0      67.9 / 66.6
-   cs1p0    ff      65.8 / 62.0      71.9 / 69.7      79.5 / 79.0
-   cs0p5    tt      67.3 / 64.7      69.6 / 68.1      72.9 / 72.0
-   cs0p5    ss      64.0 / 61.0      65.1 / 63.3      68.0 / 66.9
-   cs0p5    ff      71.1 / 69.2      75.9 / 75.0      79.7 / 79.3
+   cs1p0    tt      78.3 / 72.1      63.5             71.7
+   cs1p0    ss      81.9 / 74.8      59.3             66.6
+   cs1p0    ff      74.5 / 69.1      69.6             79.0
+   cs0p5    tt      71.5 / 68.1      67.7             72.0
+   cs0p5    ss      76.2 / 71.8      63.1             66.9
+   cs0p5    ff      66.2 / 63.8      74.3             79.3
    =======  ======  ===============  ===============  ===============
 
-``write_amp`` of cs1p0 misses the 60° goal at ss and tt, and the row stands in
-signoff/pending. Every margin of ``ret_buf`` exceeds its 45° goal. The model
-of ``write_amp`` lies 1.9° to 4.8° above the loop bench (section 7), so a
-search that holds the predicted margin to 60° must leave room for it.
+Every margin meets its goal, 60° for ``write_amp`` and 45° for ``ret_buf``.
+The predicted margin of ``write_amp`` lies 2.4° to 7.1° above the loop bench.
 
 The write bench gives the settling error and the deviation of VRET from VREFW
 at the end of each track, up step first, in mV.
@@ -223,30 +251,37 @@ at the end of each track, up step first, in mV.
    =======  ======  ===============  ===============
    variant  corner  settling error   VRET − VREFW
    =======  ======  ===============  ===============
-   cs1p0    tt      2.22 / 2.27      1.09 / 1.34
-   cs1p0    ss      1.10 / 2.70      2.19 / 1.95
-   cs1p0    ff      2.11 / 1.93      1.25 / 1.24
-   cs0p5    tt      1.97 / 2.18      1.28 / 1.36
-   cs0p5    ss      0.35 / 2.15      1.76 / 1.67
-   cs0p5    ff      2.06 / 1.84      1.25 / 1.25
+   cs1p0    tt      0.135 / 0.045    1.40 / 1.32
+   cs1p0    ss      0.105 / 0.182    1.78 / 1.62
+   cs1p0    ff      0.070 / 0.019    1.22 / 1.25
+   cs0p5    tt      0.136 / 0.015    1.51 / 1.35
+   cs0p5    ss      0.102 / 0.092    1.54 / 1.55
+   cs0p5    ff      0.041 / 0.008    1.22 / 1.25
    =======  ======  ===============  ===============
 
-VRET stays within 2.2 mV of VREFW, well inside the 10 mV of the goal. The
-sizer predicts only the static part, −0.04 mV to −0.08 mV from the loop gain
-of 72 dB to 78 dB, so most of the deviation is the write charge that the
-follower has not yet returned. The settling error misses the 0.5 mV of
-spec:write_settle by four to five times in both variants (section 6).
+spec:write_settle is met on the netlists in both variants at every corner,
+with 0.182 mV at worst against 0.5 mV. It stays open in signoff/pending only
+because the two blocks have no layout yet (step 7). VRET stays within 1.8 mV
+of VREFW against the 10 mV of the goal.
 
 The bench takes 10 s to 13 s of one thread a corner, and the loop-gain bench
 5 s to 7 s. Its TMAX of 0.2 ns (2 ns in the quiet references) was checked once
-at ss on cs1p0 against a run at one fifth of it: the settling errors moved by
-0.014 mV and 0.002 mV, inside 5 % of the limit (0.025 mV). The loop-gain bench
-gives every node 1e12 Ω to ground (``rshunt``, the size of the default gmin),
-because the three broken loops together failed every gmin and source step.
-Single copies without it gave the same margins within 0.001°.
+at ss on cs1p0 with the first design against a run at one fifth of it: the
+settling errors moved by 0.014 mV and 0.002 mV, inside 5 % of the limit
+(0.025 mV). The loop-gain bench gives every node 1e12 Ω to ground
+(``rshunt``, the size of the default gmin), because the three broken loops
+together failed every gmin and source step.
 
-6. Write settling
-=================
+6. The first design
+===================
+
+The first ``write_amp`` was candidate A sized from currents, a Miller
+capacitance and a gm/ID and L for each role written into the specification
+file, with the range from 0.10 V. It drew 493 uA at ss and was 323 fingers,
+and the write bench left 1.1 mV to 2.7 mV at the end of the track. This
+section records why, because the same mechanism bounds candidates A and B in
+the search.
+
 
 At tt ``write_amp`` overshoots the 0.5 V step by about 60 mV and rings with a
 period of about 11 ns, and at the end of the 23 ns track it still lacks about
@@ -298,10 +333,10 @@ where the pole would lie well above it, the mirror's VDSsat no longer fits
 between the margins of M6B at ss and of M5B at ss −20 °C, and the margin rule
 refused all ten designs with the mirror at L 0.5 um that were tried (mirror
 gm/ID 9 to 13, with shift_p, cascode_p and out_p moved). No design of this topology at these currents
-reached 0.5 mV at both corners, so spec:write_settle stands in
-signoff/pending as missed with 2.70 mV, its worst figure. The next attempt
-needs a mirror whose pole clears the crossover, for example one that does
-not share the supply headroom of the output branch.
+reached 0.5 mV at both corners, so the first design missed spec:write_settle
+with 2.70 mV, its worst figure. A mirror whose pole clears the crossover
+needs a topology that does not share the supply headroom of the output
+branch, which led to the candidates B and C of the search.
 
 7. Model against simulation
 ===========================
@@ -311,21 +346,25 @@ AC runs of each variant: the closed loop with one cell tracking (the time
 constant from the −3 dB bandwidth of the write bus), the output impedance of
 ``ret_buf`` at 100 MHz with every S2 open, and the three broken loops. Each
 figure must agree within 20 % or stand in signoff/pending with both figures.
-The table gives the run of 2026-12-20 at commit 552a0f6.
+The table gives the run of 2026-12-20 at commit f3225e4, on the chosen
+``write_amp`` of candidate C at mid-range (0.30 V).
 
 .. table::
 
    ==========================  ======  ==========  =========  ==========  =========
    figure                      unit    cs1p0 pred  cs1p0 sim  cs0p5 pred  cs0p5 sim
    ==========================  ======  ==========  =========  ==========  =========
-   write_amp time constant     ns      1.012       0.956      1.015       0.941
-   write_amp phase margin      deg     59.7        55.6       64.0        61.8
+   write_amp time constant     ns      1.597       1.481      1.496       1.351
+   write_amp phase margin      deg     81.9        76.8       76.2        72.9
    ret_buf output impedance    ohm     151.4       168.3      151.0       167.8
-   ret_buf margin, S2 open     deg     67.9        66.8       68.0        67.0
-   ret_buf margin, S2 closed   deg     62.1        59.3       65.1        63.5
+   ret_buf margin, S2 open     deg     67.9        66.9       68.0        67.0
+   ret_buf margin, S2 closed   deg     62.1        59.5       65.1        63.2
    ==========================  ======  ==========  =========  ==========  =========
 
-Every figure agrees within 20 %. The first model of this block, which held the
+Every figure agrees within 20 %, the largest difference being +10.7 % on the
+time constant of cs0p5. The same network, built from the general operating
+point of section 2, holds candidate C as it held candidate A, whose figures
+at commit 552a0f6 agreed within 10 %. The first model of candidate A, which held the
 bias nodes as AC ground and no body effect or transcapacitance, missed the
 time constant by 39 % and the output impedance by 25 % (run at commit 6ab093d).
 Five additions brought the figures in, each checked against the AC runs of the
@@ -344,10 +383,10 @@ same day.
   matters for every device whose source moves.
 * The Miller capacitors follow the MIM corner, +10 % at ss.
 
-The model's phase margin of ``write_amp`` is still 2° to 4° high at ss,
-because it lacks a few degrees of phase lag at 150 MHz to 300 MHz against the
-loop bench. The
-loop bench of section 5 gives the margin that the phase-margin row judges.
+The model's phase margin of ``write_amp`` is still 3° to 5° high at ss, and
+2.4° to 7.1° high against the loop bench of section 5 at the three corners,
+because it lacks a few degrees of phase lag near the crossover. The loop
+bench gives the margin that the phase-margin row judges.
 
 8. Settling model
 =================
@@ -426,14 +465,13 @@ run for each design, variant and corner, and reads the cell voltage against
 its 1 us quiet reference at 15 ns, 19 ns and 23 ns after each track start.
 Each error must agree with the model within a factor of 1.4, with the same
 sign, or both lie within the bench's resolution of 0.025 mV. The slew time
-must agree within 20 %. Three designs of each variant are run: the design of
-section 3, one with 1.1 pF of Miller capacitance (``miller1p1``) and one with
-300 uA output stages and out_n at gm/ID 16 (``out300``), each sized by the
-tool from a specification file in tests/cases/specs/. These are the designs
-"Miller capacitance 1.1 pF" and "output 300 uA" of section 6.
+must agree within 20 %. Two designs of each variant are run: the chosen
+design of section 4, and a rejected one, the search's best of candidate A
+alone (``llascasizer size --candidates A``, refused by its finger budget),
+which ``make`` builds into build/designs/rejected/.
 
-The table gives the run of 2026-12-20 at commit 552a0f6 for the design of
-section 3, as simulated / predicted in mV (slew time in ns). A star marks a
+The table gives the run of 2026-12-20 at commit f3225e4 for the chosen
+design, as simulated / predicted in mV (slew time in ns). A star marks a
 point outside its bound.
 
 .. table::
@@ -441,50 +479,64 @@ point outside its bound.
    =======  ======  =====  ==================  ==================  ==================  ==============  ===============
    variant  corner  step   15 ns               19 ns               23 ns               23 ns envelope  slew (ns)
    =======  ======  =====  ==================  ==================  ==================  ==============  ===============
-   cs1p0    tt      up     -12.34 / -14.55     +0.46 / +0.92 *     -2.20 / -2.24       2.58 / 2.68     5.45 / 4.51
-   cs1p0    tt      down   +4.31 / +2.40 *     +3.27 / +2.72       +2.36 / +1.57 *     2.36 / 1.57     1.43 / 1.50
-   cs1p0    ss      up     -3.25 / -5.48 *     -7.66 / -7.71       +0.97 / +1.14       2.45 / 2.42     6.17 / 5.20
-   cs1p0    ss      down   +8.92 / +6.69       +0.69 / +0.14 *     +2.70 / +2.23       2.88 / 2.31     1.84 / 2.11
-   cs1p0    ff      up     -2.79 / -3.81       -1.73 / -1.37       -2.11 / -1.95       2.11 / 1.95     4.59 / 3.64 *
-   cs1p0    ff      down   +5.64 / +3.78 *     +3.38 / +2.65       +1.95 / +1.48       1.95 / 1.48     1.19 / 1.18
-   cs0p5    tt      up     -9.15 / -11.00      -0.94 / -0.56 *     -1.96 / -1.97       2.20 / 2.25     5.71 / 4.74
-   cs0p5    tt      down   +4.93 / +3.23 *     +2.99 / +2.41       +2.25 / +1.57 *     2.25 / 1.57     1.46 / 1.54
-   cs0p5    ss      up     -0.63 / -2.72 *     -6.40 / -6.67       -0.44 / -0.13 *     2.00 / 2.05     6.46 / 5.43
-   cs0p5    ss      down   +8.88 / +6.79       +1.82 / +1.12 *     +2.22 / +1.84       2.33 / 1.89     1.87 / 2.14
-   cs0p5    ff      up     -3.18 / -4.00       -1.78 / -1.44       -2.05 / -1.90       2.05 / 1.90     4.83 / 3.89
-   cs0p5    ff      down   +5.32 / +3.59 *     +3.20 / +2.55       +1.85 / +1.44       1.85 / 1.44     1.14 / 1.17
+   cs1p0    tt      up     +0.58 / -0.29 *     +0.07 / +0.50 *     +0.06 / -0.26 *     0.06 / 0.26     8.15 / 6.50 *
+   cs1p0    tt      down   -0.63 / -0.48       +0.16 / +0.19       -0.04 / -0.04       0.05 / 0.05     1.45 / 1.64
+   cs1p0    ss      up     +8.96 / -21.14 *    +0.27 / +2.97 *     +0.11 / +0.74 *     0.16 / 0.74     9.41 / 7.49 *
+   cs1p0    ss      down   -1.05 / -0.64 *     -0.19 / -0.30 *     +0.18 / +0.18       0.18 / 0.18     1.89 / 2.15
+   cs1p0    ff      up     -0.30 / +3.88 *     +0.13 / +0.44 *     -0.05 / -0.02 *     0.05 / 0.05     7.04 / 5.61 *
+   cs1p0    ff      down   +0.02 / +0.03 *     -0.02 / -0.02       -0.02 / -0.01       0.02 / 0.01     1.18 / 1.25
+   cs0p5    tt      up     +8.24 / -55.23 *    -0.59 / +29.14 *    +0.14 / +1.61 *     0.14 / 7.67     9.66 / 8.82
+   cs0p5    tt      down   -0.24 / -0.22       +0.07 / +0.06       -0.01 / -0.01       0.02 / 0.02     1.39 / 1.61
+   cs0p5    ss      up     +26.20 / +115.68 *  +3.87 / -15.40 *    -0.03 / -0.06 *     0.06 / 8.69     11.23 / 9.90
+   cs0p5    ss      down   -0.18 / +0.02 *     -0.02 / -0.10 *     +0.09 / +0.07       0.09 / 0.07     1.90 / 2.32 *
+   cs0p5    ff      up     -2.21 / -4.26 *     +0.33 / -21.51 *    -0.05 / -6.82 *     0.06 / 8.80     8.26 / 7.71
+   cs0p5    ff      down   +0.01 / +0.13 *     -0.01 / +0.07 *     -0.01 / +0.02       0.01 / 0.02     1.10 / 1.23
    =======  ======  =====  ==================  ==================  ==================  ==============  ===============
 
-Over all six design runs, 34 of 108 errors fall outside the factor of 1.4: 16
-at 15 ns, 10 at 19 ns and 8 at 23 ns. Seven of 36 slew times miss 20 %, six of
-them on the down step of ``miller1p1`` and ``out300`` and one on the up step
-of cs1p0 at ff. The model rings with the period of the bench, about 11 ns at
-tt, and holds the slow tail, but for the design of section 3 its error at
-15 ns is 1.2 to 4.3 times the bench's on the up step and 0.56 to 0.76 times on
-the down step. Its loop phase margin is 2° to 4° high at ss (section 7). Its
-early down step is slower, because the bench's write bus undershoots the new
-level faster in the first 2 ns and the cell covers most of the 30 % to 70 %
-of its step by charge sharing with that bus. Points near a zero crossing of
-the ringing cannot agree within a factor at all. Each (variant, design, kind)
-that misses stands in signoff/pending as
-``llascasizer:settle_model:VARIANT:DESIGN:KIND`` with its worst point.
+The down step of candidate C agrees within the factor at most points. On the
+up step the model slews about 20 % faster than the bench and then rings
+several times harder, up to 155 times the bench's envelope at 23 ns (cs0p5,
+ff), while the bench settles with little ringing. The cause in the
+large-signal model is not found. The rejected designs of candidate A miss as
+well, with a down slew about 1.6 times slower than the bench's. Over the four
+design runs 52 of 72 errors and 10 of 24 slew times fall outside their
+bounds, against 34 of 108 and 7 of 36 for the first design and its two
+variations (commit 552a0f6), on which the additions of section 8.4 had been
+judged. Each (variant, design, kind) that misses stands in
+signoff/pending as ``llascasizer:settle_model:VARIANT:DESIGN:KIND`` with its
+worst point.
 
 8.3 Design margin
 -----------------
 
-The worst ratio of the point errors has no bound. At cs0p5 ``miller1p1``, ss,
-down step, 23 ns the bench gives +0.166 mV where the model gives −0.003 mV,
-because the model's ringing crosses zero there. A settling target on the
-point error would therefore get no usable margin from this comparison. The
-largest error from each read time to 60 ns (the envelope) does not cross
-zero. At 23 ns 34 of 36 envelope ratios lie within the factor of 1.4, and all
-between 0.664 and 1.095 (34 of 36 within 1.4 at 19 ns, 26 of 36 at 15 ns).
-The worst at the end of the track is the design of section 3 on cs1p0, tt,
-down step, 1.57 mV predicted against 2.36 mV simulated, so the bench exceeds
-the model by at most 1.51 times there. That lies under 2, so a search that
-holds the predicted envelope at 23 ns to half the limit keeps the margin of
-architecture section 5.5. ``llascasizer writecheck`` prints this ratio as the
-worst envelope ratio at the end of the track.
+The large-signal model does not choose the design. The search chooses by the
+screen of section 2, so the design margin is held against the screen. The
+table gives the largest error at 23 ns and after, over tt, ss and ff and both
+steps, of the screen in the search and of the 60 ns bench, from the runs of
+sections 3 and 8.2.
+
+.. table::
+
+   =======  ====================  ==========  ==========  ===========
+   variant  design                screen      bench       bench over
+                                  (mV)        (mV)        screen
+   =======  ====================  ==========  ==========  ===========
+   cs1p0    chosen (C)            0.098       0.177       1.8
+   cs0p5    chosen (C)            0.153       0.144       0.94
+   cs1p0    rejected (A)          0.202       1.271       6.3
+   cs0p5    rejected (A)          0.0066      0.060       9.1
+   =======  ====================  ==========  ==========  ===========
+
+The bench exceeds the screen by up to 9.1 times, on candidate A, whose
+cascode mirror leaves a slow doublet (section 6) that the screen's single
+slew delay does not hold. Architecture section 5.5 then makes the design
+margin 9.1 instead of 2. With a margin of 10 the search found no feasible
+design at either range (``llascasizer size`` with ``settle_margin = 10``, runs
+of 2026-12-20 at commit f3225e4): the best, candidate C, was refused by the
+margin rule at 239 uA to 253 uA. The margin therefore stays 2 and the
+finding stands in signoff/pending (``llascasizer:search:settle_margin``). On
+the chosen designs the bench lies within 1.8 times the screen, and the write
+bench of section 5 leaves 2.7 to 3.7 times the limit in hand.
 
 8.4 Attempts
 ------------
@@ -515,11 +567,13 @@ they were left out.
 =============
 
 signoff/pending holds the rows of this document. The two blocks have no
-layout (step 7), so every row of the write path is held to their netlists.
-They draw 0.94 mA to 1.04 mA against the 500 uA of the power budget, and they
-are 605 fingers against 90 extracted instances of the instance budget. The
-goals on VRET and on the phase margins are written, but signoff reads only
-the figures of its own rows, so rows of the same bounds run the benches. The
-write bench prints no sample delay until the column driver exists (step 5).
-The settling model misses its bounds at the points of section 8.2, and each
-design and kind of miss stands in signoff/pending with its worst point.
+layout (step 7), so every row of the write path is held to their netlists,
+where spec:write_settle and the phase margins are met. ``ret_buf`` still
+draws 443 uA to 493 uA and is 282 fingers against the 180 uA and 20 fingers
+of its budgets, until the servoed follower replaces it. The goals on VRET and
+on the phase margins are written, but signoff reads only the figures of its
+own rows, so rows of the same bounds run the benches. The write bench prints
+no sample delay until the column driver exists (step 5). The settling model
+misses its bounds at the points of section 8.2, the screen's ratio to the
+bench exceeds 2 (section 8.3), and the sizer takes about 8 minutes a variant
+against the 2 minute goal.

@@ -10,6 +10,7 @@ from scipy.optimize import brentq
 from . import ToolError
 from . import loopgain
 from . import network
+from . import topology as topologies
 
 MARGIN_V = 0.050
 MIN_FINGER_UM = 0.3
@@ -39,44 +40,10 @@ class Device:
     fingers: int = 1
 
 
-# Folded cascode with an NMOS fold, a low-voltage PMOS cascode mirror, a
-# floating class-AB control and a push-pull output. Currents name the
-# branch they carry: ref (IB), tail, half (tail/2), sink (half + casc),
-# casc, quiescent (output) and float (half the cascode branch).
-TOPOLOGY = (
-    # bias from IB
-    ("MB1",  "nmos", "mirror_n",  "IB",   "IB",   "VSS",  "VSS",  "ref"),
-    ("MB3",  "nmos", "mirror_n",  "VBP",  "IB",   "VSS",  "VSS",  "ref"),
-    ("MB7",  "nmos", "mirror_n",  "VCP",  "IB",   "VSS",  "VSS",  "ref"),
-    ("MB9",  "nmos", "mirror_n",  "VABP", "IB",   "VSS",  "VSS",  "ref"),
-    ("MB2",  "pmos", "mirror_p",  "VBP",  "VBP",  "VDD",  "VDD",  "ref"),
-    ("MB5",  "pmos", "mirror_p",  "VCN",  "VBP",  "VDD",  "VDD",  "ref"),
-    ("MB8",  "pmos", "mirror_p",  "VABN", "VBP",  "VDD",  "VDD",  "ref"),
-    ("MB4A", "nmos", "cascode_n", "VCN",  "VCN",  "XCN",  "VSS",  "ref"),
-    ("MB4B", "nmos", "shift_n",   "XCN",  "XCN",  "VSS",  "VSS",  "ref"),
-    ("MB6",  "pmos", "shift_p",   "VCP",  "VCP",  "VDD",  "VDD",  "ref"),
-    ("MR1",  "nmos", "float_n",   "VABN", "VABN", "RN",   "VSS",  "ref"),
-    ("MR2",  "nmos", "out_n",     "RN",   "RN",   "VSS",  "VSS",  "ref"),
-    ("MR3",  "pmos", "float_p",   "VABP", "VABP", "RP",   "VDD",  "ref"),
-    ("MR4",  "pmos", "out_p",     "RP",   "RP",   "VDD",  "VDD",  "ref"),
-    # first stage
-    ("MT",   "pmos", "mirror_p",  "TAIL", "VBP",  "VDD",  "VDD",  "tail"),
-    ("M1A",  "pmos", "pair",      "FA",   "INN",  "TAIL", "TAIL", "half"),
-    ("M1B",  "pmos", "pair",      "FB",   "INP",  "TAIL", "TAIL", "half"),
-    ("M3A",  "nmos", "mirror_n",  "FA",   "IB",   "VSS",  "VSS",  "sink"),
-    ("M3B",  "nmos", "mirror_n",  "FB",   "IB",   "VSS",  "VSS",  "sink"),
-    ("M4A",  "nmos", "cascode_n", "DA",   "VCN",  "FA",   "VSS",  "casc"),
-    ("M4B",  "nmos", "cascode_n", "GN",   "VCN",  "FB",   "VSS",  "casc"),
-    ("M5A",  "pmos", "source_p",  "SA",   "DA",   "VDD",  "VDD",  "casc"),
-    ("M5B",  "pmos", "source_p",  "SB",   "DA",   "VDD",  "VDD",  "casc"),
-    ("M6A",  "pmos", "cascode_p", "DA",   "VCP",  "SA",   "VDD",  "casc"),
-    ("M6B",  "pmos", "cascode_p", "GP",   "VCP",  "SB",   "VDD",  "casc"),
-    # class-AB control and output
-    ("MFP",  "pmos", "float_p",   "GN",   "VABP", "GP",   "VDD",  "float"),
-    ("MFN",  "nmos", "float_n",   "GP",   "VABN", "GN",   "VSS",  "float"),
-    ("MOP",  "pmos", "out_p",     "OUT",  "GP",   "VDD",  "VDD",  "quiescent"),
-    ("MON",  "nmos", "out_n",     "OUT",  "GN",   "VSS",  "VSS",  "quiescent"),
-)
+# Candidate A of the write amplifier's search, with every bias leg carrying
+# the reference current (branch 'ref'), as the return-bus follower is sized
+# from the currents of its specification section.
+TOPOLOGY = tuple(row[:7] + ("ref",) if row[7] == "leg" else row for row in topologies.CANDIDATE_A.devices)
 
 # the cascoded Miller capacitors, from the fold nodes to the output
 MILLER = (("CCN", "FB"), ("CCP", "SB"))

@@ -98,55 +98,41 @@ _FOLDED_GROUPS = (
     ("floating class-AB control and output", ("MFP", "MFN", "MOP", "MON")),
 )
 
-# A: NMOS fold on fixed sinks, PMOS cascode mirror at the top
-CANDIDATE_A = Topology(
-    name="A",
-    about="folded cascode with a PMOS cascode mirror, class-AB output, Miller compensation",
-    template="write_amp_a.spice.j2",
-    devices=_FOLDED_BIAS + (
+def _first_stage(sink_role, sink_gate, source_role, source_gate):
+    """Tail, pair, fold and cascodes of a folded cascode, with the mirror's place set by the
+    gates and roles of the fold sinks (M3) and the top sources (M5)."""
+    return (
         ("MT",   "pmos", "mirror_p",  "TAIL", "VBP",  "VDD",  "VDD",  "tail"),
         ("M1A",  "pmos", "pair",      "FA",   "INN",  "TAIL", "TAIL", "half"),
         ("M1B",  "pmos", "pair",      "FB",   "INP",  "TAIL", "TAIL", "half"),
-        ("M3A",  "nmos", "mirror_n",  "FA",   "IB",   "VSS",  "VSS",  "sink"),
-        ("M3B",  "nmos", "mirror_n",  "FB",   "IB",   "VSS",  "VSS",  "sink"),
+        ("M3A",  "nmos", sink_role,   "FA",   sink_gate, "VSS", "VSS", "sink"),
+        ("M3B",  "nmos", sink_role,   "FB",   sink_gate, "VSS", "VSS", "sink"),
         ("M4A",  "nmos", "cascode_n", "DA",   "VCN",  "FA",   "VSS",  "casc"),
         ("M4B",  "nmos", "cascode_n", "GN",   "VCN",  "FB",   "VSS",  "casc"),
-        ("M5A",  "pmos", "source_p",  "SA",   "DA",   "VDD",  "VDD",  "casc"),
-        ("M5B",  "pmos", "source_p",  "SB",   "DA",   "VDD",  "VDD",  "casc"),
+        ("M5A",  "pmos", source_role, "SA",   source_gate, "VDD", "VDD", "casc"),
+        ("M5B",  "pmos", source_role, "SB",   source_gate, "VDD", "VDD", "casc"),
         ("M6A",  "pmos", "cascode_p", "DA",   "VCP",  "SA",   "VDD",  "casc"),
         ("M6B",  "pmos", "cascode_p", "GP",   "VCP",  "SB",   "VDD",  "casc"),
-    ) + _CLASS_AB,
-    miller=(("CCN", "FB", 0.5), ("CCP", "SB", 0.5)),
-    lead=(),
-    currents=("leg", "tail", "casc", "quiescent"),
-    groups=_FOLDED_GROUPS,
-    output_p="MOP", output_n="MON", tail="MT",
-)
+    )
+
+
+def _folded(name, about, first_stage):
+    return Topology(
+        name=name, about=about, template=f"write_amp_{name.lower()}.spice.j2",
+        devices=_FOLDED_BIAS + first_stage + _CLASS_AB,
+        miller=(("CCN", "FB", 0.5), ("CCP", "SB", 0.5)), lead=(),
+        currents=("leg", "tail", "casc", "quiescent"), groups=_FOLDED_GROUPS,
+        output_p="MOP", output_n="MON", tail="MT")
+
+
+# A: NMOS fold on fixed sinks, PMOS cascode mirror at the top
+CANDIDATE_A = _folded("A", "folded cascode with a PMOS cascode mirror, class-AB output, Miller compensation",
+                      _first_stage("mirror_n", "IB", "source_p", "DA"))
 
 # B: the mirror at the NMOS fold, fixed PMOS sources at the top
-CANDIDATE_B = Topology(
-    name="B",
-    about="folded cascode with an NMOS cascode mirror at the fold, class-AB output, Miller compensation",
-    template="write_amp_b.spice.j2",
-    devices=_FOLDED_BIAS + (
-        ("MT",   "pmos", "mirror_p",  "TAIL", "VBP",  "VDD",  "VDD",  "tail"),
-        ("M1A",  "pmos", "pair",      "FA",   "INN",  "TAIL", "TAIL", "half"),
-        ("M1B",  "pmos", "pair",      "FB",   "INP",  "TAIL", "TAIL", "half"),
-        ("M3A",  "nmos", "sink_n",    "FA",   "DA",   "VSS",  "VSS",  "sink"),
-        ("M3B",  "nmos", "sink_n",    "FB",   "DA",   "VSS",  "VSS",  "sink"),
-        ("M4A",  "nmos", "cascode_n", "DA",   "VCN",  "FA",   "VSS",  "casc"),
-        ("M4B",  "nmos", "cascode_n", "GN",   "VCN",  "FB",   "VSS",  "casc"),
-        ("M5A",  "pmos", "mirror_p",  "SA",   "VBP",  "VDD",  "VDD",  "casc"),
-        ("M5B",  "pmos", "mirror_p",  "SB",   "VBP",  "VDD",  "VDD",  "casc"),
-        ("M6A",  "pmos", "cascode_p", "DA",   "VCP",  "SA",   "VDD",  "casc"),
-        ("M6B",  "pmos", "cascode_p", "GP",   "VCP",  "SB",   "VDD",  "casc"),
-    ) + _CLASS_AB,
-    miller=(("CCN", "FB", 0.5), ("CCP", "SB", 0.5)),
-    lead=(),
-    currents=("leg", "tail", "casc", "quiescent"),
-    groups=_FOLDED_GROUPS,
-    output_p="MOP", output_n="MON", tail="MT",
-)
+CANDIDATE_B = _folded("B", "folded cascode with an NMOS cascode mirror at the fold, class-AB output, "
+                           "Miller compensation",
+                      _first_stage("sink_n", "DA", "mirror_p", "VBP"))
 
 # C: pair into an NMOS mirror, common-source NMOS output whose PMOS source
 # follows the pair's other half, lead compensation

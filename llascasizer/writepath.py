@@ -206,7 +206,7 @@ def search_write(spec, figures, tables, signoff_corners, candidates=None):
     entry["targets"] = {"supply_ua": block["supply_ua"], "max_fingers": block["max_fingers"],
                         "pm_deg": block["pm_deg"], "settle_mv": problem_.settle_v * 1e3,
                         "settle_margin": block["settle_margin"]}
-    entry["search"] = dict(record, verified=checks, chosen=design.topology.name)
+    entry["search"] = dict(record, checked=checks, chosen=design.topology.name)
     return entry
 
 

@@ -2,7 +2,7 @@
 
 llascasizer sizes, draws and signs off a 40 MHz switched-capacitor analog memory channel (SCA) on IHP SG13G2 at 1.2 V. The channel writes the input into a ring of 16 storage capacitors with bottom-plate sampling and reads a chosen sample back with the capacitor in the feedback loop of the read amplifier. Two variants are built, `cs1p0` (Cs = 1 pF) and `cs0p5` (Cs = 0.5 pF), and both must meet the same specification.
 
-The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its switches are sized by `llascasizer size` from a specification file in specs/ and the gm/ID tables of the lv devices at the MOS corners. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The write amplifier `write_amp` and the return-bus follower `ret_buf` are sized by the same command and exist as netlists; their layouts are not drawn yet. The rest of the channel is not built yet, and signoff/pending lists every open item.
+The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its switches are sized by `llascasizer size` from a specification file in specs/ and the gm/ID tables of the lv devices at the MOS corners. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The write amplifier `write_amp` is chosen by the same command, by a search among three candidate topologies from the budgets and targets of the specification file, and the return-bus follower `ret_buf` is sized from the currents of its section; both exist as netlists, and their layouts are not drawn yet. The rest of the channel is not built yet, and signoff/pending lists every open item.
 
 ## 1. Set-up
 
@@ -33,10 +33,10 @@ The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found un
 
 | command | output |
 |---|---|
-| `llascasizer size specs/V.toml [--build DIR]` | DIR/V/sizes.json, the switch sizes of the cell, the devices of write_amp and ret_buf, their predicted figures, and the predicted settling of one cell after a full-range step at tt, ss and ff (`make sizes` for both variants); refuses a design that misses the VDS - VDSsat margin of design review R1 |
+| `llascasizer size specs/V.toml [--build DIR] [--candidates A,B,C] [--vin-low V]` | DIR/V/sizes.json, the switch sizes of the cell, write_amp chosen by the search with the record of every candidate, ret_buf, their predicted figures, and the predicted settling of one cell after a full-range step at tt, ss and ff (`make sizes` for both variants); a design that misses the VDS - VDSsat margin of design review R1 is refused; `--vin-low` sizes with the input range moved, VCMR with it (`make study`) |
 | `llascasizer switchcheck [--variant V]` | the switch model against a transient of the sized cell at ss; fails on an unlisted miss (`make switchcheck`) |
-| `llascasizer netlist --variant V [--sizes PATH] [--build DIR]` | DIR/V/sca_cell.spice, write_amp.spice and ret_buf.spice from DIR/V/sizes.json, or sca_cell.spice alone from a hand TOML file given as PATH; DIR is build by default |
-| `llascasizer writecheck [--variant V] [--design D] [--jobs N]` | bandwidth and phase margin of write_amp, output impedance and phase margins of ret_buf, predicted against AC runs at ss, and the predicted settling against the write bench with a 60 ns track on three designs at tt, ss and ff; fails on an unlisted miss (`make writecheck`, which sizes the two case designs of tests/cases/specs/ into build/designs/) |
+| `llascasizer netlist --variant V [--sizes PATH] [--build DIR] [--spec PATH]` | DIR/V/sca_cell.spice, write_amp.spice and ret_buf.spice from DIR/V/sizes.json, and the write and loop benches at the levels of specs/V.toml in DIR/V/benches/, or sca_cell.spice alone from a hand TOML file given as PATH; DIR is build by default |
+| `llascasizer writecheck [--variant V] [--design D] [--jobs N]` | bandwidth and phase margin of write_amp, output impedance and phase margins of ret_buf, predicted against AC runs at ss, and the predicted settling against the write bench with a 60 ns track on the chosen design and a rejected one at tt, ss and ff; fails on an unlisted miss (`make writecheck`, which sizes the rejected design, candidate A alone, into build/designs/rejected/) |
 | `llascasizer loopgain --pair FILE NAME` | phase margin, crossover and low-frequency gain of an ngspice `wrdata` loop-gain file, as printed figures |
 | `llascasizer layout --variant V [--sizes PATH] [--build DIR]` | DIR/V/gds/sca_cell.gds from the same sizes |
 | `llascasizer tables [--corner C]` | build/tables/C.npz, the gm/ID tables of the five MOS corners and ss at -20 C |
@@ -66,7 +66,7 @@ A verdict of SIGNOFF OPEN means that everything that failed is on signoff/pendin
 | doc/sca_cell.rst | the storage cell: ports, sizes, netlist, layout and sign-off |
 | doc/gmid_tables.rst | the gm/ID tables: grid, quantities, lookups, accuracy and cost |
 | doc/switch_sizing.rst | the switch model, the specification files and the sizes of the tool |
-| doc/write_path.rst | the write amplifier, the return-bus follower, their benches and the settling model |
+| doc/write_path.rst | the write amplifier's search among its candidates and the chosen design, the return-bus follower, their benches and the settling model |
 | doc/hand_calculation.rst | first sizes of the storage cell, by hand |
 | doc/simulation_rate.rst | cost of a transient of the cell row and the CI time budget |
 | doc/design_review.rst | the design review's cases and the test or run that covers each |
