@@ -239,6 +239,26 @@ without its Jacobian, and one corner of cs1p0 took 22.5 s on an idle core (a
 hand run of ``settling.predict``). The search of the next step sizes many
 designs a variant, so it needs the model faster still.
 
+The write amplifier's search (doc/write_path.rst section 2) came next. The run
+of commit 8d3892f on 2026-12-20 took 19 min 38 s with 1137 tests. The table
+lists its parts.
+
+.. table::
+
+   ==============================================================  ==========
+   part                                                            8d3892f
+   ==============================================================  ==========
+   gm/ID tables, two at a time                                      156.2 s
+   sizing of cs1p0 and cs0p5 at the same time                      518.3 s
+   sizing of the two rejected designs (candidate A alone)          231.2 s
+   pytest                                                           53.3 s
+   settling runs of ``llascasizer writecheck``, two at a time       59.4 s
+   whole ``.ci/run``                                                19 min 38 s
+   ==============================================================  ==========
+
+Sizing one variant now takes 489 s to 518 s, most of it in the search
+(section 7).
+
 The runs hold the builds, pytest (393, 659, 667, 900 and 900 tests), the hand
 and review decks, the rate bench and both ``signoff run``, of ``sca_cell``
 alone in the first three runs. The rate
