@@ -306,3 +306,10 @@ design with the tables' lookups and the large-signal settling model at three
 corners. The rejected design of the settling comparison (candidate A alone)
 takes 251 s a variant, and the range study at 0.10 V (``make study``, not in
 ``.ci/run``) 557 s and 572 s.
+
+The search first kept the grid planes of every finger width it met, and a
+search of candidate A alone on cs1p0 grew to 2.7 GB. The evaluator now reads
+the table's own arrays at each device's two neighbouring finger widths, with
+the same figures to the last bit, and the same search peaks at 0.87 GB in
+2 min 26 s (``/usr/bin/time``, hand runs of 2026-12-20 before and after the
+change, most of the 0.87 GB being the four tables themselves).

@@ -13,6 +13,9 @@ from . import network
 from . import topology as topologies
 
 MARGIN_V = 0.050
+
+# corners of the margin rule of design review R1
+MARGIN_CORNERS = ("ss", "ff", "ss_cold")
 MIN_FINGER_UM = 0.3
 BLOCKS = ("write_amp", "ret_buf")
 

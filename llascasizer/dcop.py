@@ -32,15 +32,13 @@ class OperatingPointError(ToolError):
 # device evaluation
 # ------------------------------------------------------------------------------
 class GridDevices:
-    """Quantities of many devices at once, from slices of a table.
+    """Quantities of many devices at once, from the grid points of a table.
 
     L must lie on the table's grid. The finger width is interpolated between
     its two grid neighbours on log width, and VSB, VDS and VGS trilinearly,
     the current on its logarithm. The finger count's overlaps and junctions
     are left out, which the lookups of the final check restore.
     """
-
-    _blends = {}
 
     def __init__(self, table, devices):
         self.table = table
@@ -49,36 +47,25 @@ class GridDevices:
         self.vsb_axis, self.vds_axis, self.vgs_axis = grid["vsb"], grid["vds"], grid["vgs"]
         self.width = np.array([device.w_um for device in devices])
         log_wf = np.log(grid["wf_um"])
-        self.keys = []
+        lengths, lows, shares = [], [], []
         for device in devices:
             matches = np.nonzero(np.isclose(grid["l_um"], device.l_um, rtol=0, atol=1e-9))[0]
             if matches.size == 0:
                 raise OperatingPointError(f"{device.name}: L = {device.l_um:g} um is not on the table's grid")
             finger = device.w_um / device.fingers
-            place = float(np.clip(np.interp(math.log(finger), log_wf, np.arange(len(log_wf))), 0, len(log_wf) - 1))
-            self.keys.append((device.kind, int(matches[0]), round(place, 4)))
-        self.arrays = {}
+            place = round(float(np.clip(np.interp(math.log(finger), log_wf, np.arange(len(log_wf))),
+                                        0, len(log_wf) - 1)), 4)
+            low = min(int(place), len(log_wf) - 2)
+            lengths.append(int(matches[0]))
+            lows.append(low)
+            shares.append(place - low)
+        self.share = np.array(shares)[:, None]
 
-    def _blend(self, key, quantity):
-        """One device's plane over VSB, VDS and VGS, cached by kind, L, finger width and quantity."""
-        table = self.table
-        entry = (str(table.path), table.corner) + key + (quantity,)
-        if entry not in self._blends:
-            kind, length, place = key
-            low = min(int(place), len(table.grid["wf_um"]) - 2)
-            share = place - low
-            pair = table.arrays[(kind, quantity)][length, low:low + 2]
-            blended = pair[0] * (1 - share) + pair[1] * share
-            if quantity == "id":
-                # the current of the first VDS point sets the line to VDS = 0
-                blended = np.log(np.maximum(blended, 1e-30))
-            self._blends[entry] = blended
-        return self._blends[entry]
-
-    def _array(self, quantity):
-        if quantity not in self.arrays:
-            self.arrays[quantity] = np.stack([self._blend(key, quantity) for key in self.keys])
-        return self.arrays[quantity]
+        # flat index of each device's plane of the narrower finger, and the step to the wider one
+        self.plane = len(self.vsb_axis) * len(self.vds_axis) * len(self.vgs_axis)
+        self.origin = (np.array(lengths) * len(log_wf) + np.array(lows)) * self.plane
+        kinds = np.array([device.kind for device in devices])
+        self.groups = [(kind, np.nonzero(kinds == kind)[0]) for kind in ("nmos", "pmos") if np.any(kinds == kind)]
 
     @staticmethod
     def _place(axis, values):
@@ -94,16 +81,23 @@ class GridDevices:
         ib, sb = self._place(self.vsb_axis, np.clip(vsb, 0.0, self.vsb_axis[-1]))
         idd, sd = self._place(self.vds_axis, np.where(low_vds, first, vds))
         ig, sg = self._place(self.vgs_axis, np.clip(vgs, 0.0, self.vgs_axis[-1]))
-        # the eight neighbours of every device in one gather
-        shape = (len(self.vsb_axis), len(self.vds_axis), len(self.vgs_axis))
-        base = (np.arange(self.count) * shape[0] + ib) * shape[1] + idd
-        base = base * shape[2] + ig
-        offsets = np.array([(db * shape[1] + dd) * shape[2] + dg for db in (0, 1) for dd in (0, 1) for dg in (0, 1)])
+
+        # the eight neighbours of every device on both finger widths, in one gather each
+        nds, ngs = len(self.vds_axis), len(self.vgs_axis)
+        offsets = np.array([(db * nds + dd) * ngs + dg for db in (0, 1) for dd in (0, 1) for dg in (0, 1)])
         weights = np.stack([wb * wd * wg for wb in (1 - sb, sb) for wd in (1 - sd, sd) for wg in (1 - sg, sg)], axis=1)
-        where = base[:, None] + offsets[None, :]
+        where = (self.origin + (ib * nds + idd) * ngs + ig)[:, None] + offsets[None, :]
         found = {}
         for quantity in quantities:
-            value = np.sum(self._array(quantity).reshape(-1)[where] * weights, axis=1)
+            narrow, wide = np.empty(where.shape), np.empty(where.shape)
+            for kind, lanes in self.groups:
+                flat = self.table.arrays[(kind, quantity)].reshape(-1)
+                narrow[lanes], wide[lanes] = flat[where[lanes]], flat[where[lanes] + self.plane]
+            points = narrow * (1 - self.share) + wide * self.share
+            if quantity == "id":
+                # the current of the first VDS point sets the line to VDS = 0
+                points = np.log(np.maximum(points, 1e-30))
+            value = np.sum(points * weights, axis=1)
             if quantity == "id":
                 value = np.exp(value) * np.where(low_vds, vds / first, 1.0)
             elif quantity in ("gm", "gmb"):
@@ -273,13 +267,9 @@ class Circuit:
         return {"node": node, "devices": devices}
 
 
-def supply_current(topology, op):
-    """Current from VDD: the devices whose source or drain sits on it, and IB."""
-    total = IB_A
-    for row in topology.devices:
-        if "VDD" in (row[3], row[5]) and row[2] not in ("lead",):
-            total += op["devices"][row[0]]["current"]
-    return total
+def supply_current(topology, op, ib_a=IB_A):
+    """Current from VDD: the devices whose source or drain sits on it, and the current into IB."""
+    return ib_a + sum(op["devices"][row[0]]["current"] for row in topology.devices if "VDD" in (row[3], row[5]))
 
 
 def operating_point(design, table, vin, vdd, evaluator=LookupDevices, start=None):

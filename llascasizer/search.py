@@ -38,7 +38,7 @@ SEED = 16
 STEP_UM = 0.05
 
 MARGIN_V = amp.MARGIN_V
-MARGIN_CORNERS = ("ss", "ff", "ss_cold")
+MARGIN_CORNERS = amp.MARGIN_CORNERS
 STEP_CORNERS = ("tt", "ss", "ff")
 CORNERS = ("ss_cold", "ss", "ff", "tt")
 

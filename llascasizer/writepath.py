@@ -4,13 +4,11 @@
 import dataclasses
 
 from . import amplifier as amp
+from . import dcop
 from . import tables as tablemod
+from . import topology as topologies
 
-# corners of the margin rule of design review R1
-MARGIN_CORNERS = ("ss", "ff", "ss_cold")
-
-# the output NMOS of the write amplifier may enter triode at the bottom of the range
-EXEMPT_DEVICE = ("write_amp", "MON")
+MARGIN_CORNERS = amp.MARGIN_CORNERS
 
 # frequency at which the output impedance is predicted, near the cell's bandwidth
 ZOUT_HZ = 100e6
@@ -57,16 +55,6 @@ def loads(spec, figures, corner):
     }
 
 
-def supply_current(op):
-    """Current drawn from VDD by the devices whose source sits on it."""
-    return sum(values["current"] for name, values in op["devices"].items()
-               if name in SUPPLY_DEVICES)
-
-
-# devices that draw from VDD, each branch once
-SUPPLY_DEVICES = ("MB2", "MB5", "MB8", "MB6", "MR4", "MT", "M5A", "M5B", "MOP")
-
-
 def _design_entry(design, block):
     entry = {
         "cc_pf": design.cc_f * 1e12,
@@ -90,50 +78,52 @@ def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("
     vdd = spec.vdd
     result, margins = {}, []
     result["write_amp"] = search_write(spec, figures, tables, signoff_corners, candidates)
-    for name in ("ret_buf",):
-        block = spec.block(name)
-        design = amp.size(name, block, tables["tt"], vin=_middle(spec, name), vdd=vdd)
-        entry = _design_entry(design, block)
 
-        # margins at both ends of the range
-        entry["margins_mv"] = {}
-        for corner in MARGIN_CORNERS:
-            for level in _levels(spec, name):
-                op = amp.operating_point(design, tables[corner], level, vdd)
-                key = f"{corner}@{level:.2f}"
-                entry["margins_mv"][key] = {device: values["margin"] * 1e3
-                                            for device, values in op["devices"].items()}
-                margins += [amp.Margin(name, device, corner, level, values["margin"])
-                            for device, values in op["devices"].items()]
+    # the return-bus follower, candidate A with the currents of its section
+    name = "ret_buf"
+    block = spec.block(name)
+    design = amp.size(name, block, tables["tt"], vin=_middle(spec, name), vdd=vdd)
+    entry = _design_entry(design, block)
 
-        # small-signal figures at mid-range
-        entry["predicted"] = {}
-        for corner in signoff_corners:
-            op = amp.operating_point(design, tables[corner], _middle(spec, name), vdd)
-            corner_loads = loads(spec, figures, corner)
-            values = {
-                "tail_ua": op["devices"]["MT"]["current"] * 1e6,
-                "cascode_ua": op["devices"]["M4B"]["current"] * 1e6,
-                "quiescent_ua": op["quiescent"] * 1e6,
-                "supply_ua": supply_current(op) * 1e6 + block["iref_ua"],
-            }
-            closed, opened = (amp.loop_margin(design, op, corner_loads[key])
-                              for key in ("ret_buf_closed", "ret_buf_open"))
-            gain = 10 ** (opened.dc_db / 20)
-            values.update({
-                "tau_ns": amp.closed_tau(design, op, corner_loads["ret_buf_closed"]) * 1e9,
-                "pm_closed_deg": closed.pm_deg, "ugf_closed_mhz": closed.ugf_hz / 1e6,
-                "pm_open_deg": opened.pm_deg, "ugf_open_mhz": opened.ugf_hz / 1e6,
-                "loop_db": opened.dc_db,
-                "zout_ohm": amp.output_impedance(design, op, corner_loads["ret_buf_open"], ZOUT_HZ),
-                "vret_error_mv": -spec["levels.vret_v"] / (1 + gain) * 1e3,
-            })
-            entry["predicted"][corner] = values
-        entry["targets"] = {key: block[key] for key in ("slew_ns", "tau_ns", "pm_deg")}
-        worst = amp.check_margins(margins)
-        entry["least_margin"] = {"device": worst.device, "corner": worst.corner, "level_v": worst.level_v,
-                                 "margin_mv": worst.margin_v * 1e3}
-        result[name] = entry
+    # margins at both ends of the range
+    entry["margins_mv"] = {}
+    for corner in MARGIN_CORNERS:
+        for level in _levels(spec, name):
+            op = amp.operating_point(design, tables[corner], level, vdd)
+            key = f"{corner}@{level:.2f}"
+            entry["margins_mv"][key] = {device: values["margin"] * 1e3
+                                        for device, values in op["devices"].items()}
+            margins += [amp.Margin(name, device, corner, level, values["margin"])
+                        for device, values in op["devices"].items()]
+
+    # small-signal figures at mid-range
+    entry["predicted"] = {}
+    for corner in signoff_corners:
+        op = amp.operating_point(design, tables[corner], _middle(spec, name), vdd)
+        corner_loads = loads(spec, figures, corner)
+        values = {
+            "tail_ua": op["devices"]["MT"]["current"] * 1e6,
+            "cascode_ua": op["devices"]["M4B"]["current"] * 1e6,
+            "quiescent_ua": op["quiescent"] * 1e6,
+            "supply_ua": dcop.supply_current(topologies.CANDIDATE_A, op, block["iref_ua"] * 1e-6) * 1e6,
+        }
+        closed, opened = (amp.loop_margin(design, op, corner_loads[key])
+                          for key in ("ret_buf_closed", "ret_buf_open"))
+        gain = 10 ** (opened.dc_db / 20)
+        values.update({
+            "tau_ns": amp.closed_tau(design, op, corner_loads["ret_buf_closed"]) * 1e9,
+            "pm_closed_deg": closed.pm_deg, "ugf_closed_mhz": closed.ugf_hz / 1e6,
+            "pm_open_deg": opened.pm_deg, "ugf_open_mhz": opened.ugf_hz / 1e6,
+            "loop_db": opened.dc_db,
+            "zout_ohm": amp.output_impedance(design, op, corner_loads["ret_buf_open"], ZOUT_HZ),
+            "vret_error_mv": -spec["levels.vret_v"] / (1 + gain) * 1e3,
+        })
+        entry["predicted"][corner] = values
+    entry["targets"] = {key: block[key] for key in ("slew_ns", "tau_ns", "pm_deg")}
+    worst = amp.check_margins(margins)
+    entry["least_margin"] = {"device": worst.device, "corner": worst.corner, "level_v": worst.level_v,
+                             "margin_mv": worst.margin_v * 1e3}
+    result[name] = entry
     return result
 
 
@@ -145,7 +135,7 @@ def search_write(spec, figures, tables, signoff_corners, candidates=None):
     margins hold is chosen. Where no design is feasible, the one of least
     shortfall is kept and its misses are named.
     """
-    from . import dcop, search
+    from . import search
     block = spec.block("write_amp")
     problem_ = problem(spec, figures, tables, signoff_corners)
     record, outcomes, ranked = search.run(problem_, candidates)
@@ -180,7 +170,7 @@ def search_write(spec, figures, tables, signoff_corners, candidates=None):
     entry["about"] = design.topology.about
     entry["meets"] = outcome.refused_by is None
     entry["misses"] = [] if outcome.refused_by is None else [outcome.refused_by]
-    entry["exempt"] = {device.name: ("resistor" if device.role in search.topologies.RESISTOR_ROLES
+    entry["exempt"] = {device.name: ("resistor" if device.role in topologies.RESISTOR_ROLES
                                      else f"output NMOS at {low:.2f} V")
                        for device in design.devices.values()
                        if search.exempt(design.topology, device, low, low)}
@@ -208,10 +198,6 @@ def search_write(spec, figures, tables, signoff_corners, candidates=None):
                         "settle_margin": block["settle_margin"]}
     entry["search"] = dict(record, checked=checks, chosen=design.topology.name)
     return entry
-
-
-def spec_blocks():
-    return ("write_amp", "ret_buf")
 
 
 def report(blocks):
