@@ -15,6 +15,9 @@ NEWTON = ("id", "gm", "gds", "gmb")
 # a steady state leaves less than this current at any node
 RESIDUAL_A = 1e-11
 MAX_STEPS = 200
+
+# a gate held by a grounded capacitor settles slowly in the pseudo-transient
+GROUNDED_STEPS = 4 * MAX_STEPS
 MAX_MOVE_V = 0.1
 
 # Far from the solution the search follows a transient, with a small
@@ -129,18 +132,19 @@ class LookupDevices:
 # the steady state
 # ------------------------------------------------------------------------------
 class Circuit:
-    """Nodal equations of a follower: INN tied to OUT, INP held at the input."""
+    """Nodal equations of a follower: INN tied to the feedback node, INP held at the input."""
 
-    def __init__(self, topology, devices, evaluator, cc_f=0.0):
+    def __init__(self, topology, devices, evaluator, cc_f=0.0, caps=None):
         self.topology = topology
         self.devices = devices
         self.nodes = list(topology.nodes)
         self.index = {node: position for position, node in enumerate(self.nodes)}
         self.evaluator = evaluator
+        self.max_steps = GROUNDED_STEPS if topology.grounded else MAX_STEPS
         size = len(self.nodes)
 
         def position(node):
-            node = "OUT" if node == "INN" else node
+            node = topology.feedback if node == "INN" else node
             if node in self.index:
                 return self.index[node]
             return {"VDD": size, "VSS": size + 1, "INP": size + 2}[node]
@@ -156,10 +160,13 @@ class Circuit:
         self.capacitance = PSEUDO_F * np.eye(size)
         out = self.index["OUT"]
         self.capacitance[out, out] += LOAD_F
+        other = self.index[topology.compensation_node]
         for _, node, share in topology.miller:
             where = self.index[node]
-            for row, column, sign in ((where, where, 1), (out, out, 1), (where, out, -1), (out, where, -1)):
+            for row, column, sign in ((where, where, 1), (other, other, 1), (where, other, -1), (other, where, -1)):
                 self.capacitance[row, column] += sign * share * cc_f
+        for _, node, variable in topology.grounded:
+            self.capacitance[self.index[node], self.index[node]] += (caps or {}).get(variable, 0.0)
 
     def voltages(self, state, vin, vdd):
         return np.concatenate([state, [vdd, 0.0, vin]])
@@ -179,6 +186,10 @@ class Circuit:
         volts = self.voltages(state, vin, vdd)
         vgs, vds, vsb, turned = self.terminals(volts)
         values = self.evaluator.evaluate(vgs, vds, vsb)
+        return self.assemble(values, turned, jacobian)
+
+    def assemble(self, values, turned, jacobian=True):
+        """Current leaving every node through the devices, and its Jacobian, from their values."""
         flow = np.where(turned, -1.0, 1.0) * self.sign * values["id"]
         size = len(self.nodes)
         length = size + 3
@@ -231,7 +242,7 @@ class Circuit:
         # the time step of the pseudo-transient follows the fall of the residual
         step = 1e-10 if start is None else 1e-3
         previous = None
-        for _ in range(MAX_STEPS):
+        for _ in range(self.max_steps):
             out, matrix = self.residual(state, vin, vdd)
             norm = float(np.linalg.norm(out))
             if not math.isfinite(norm):
@@ -256,7 +267,7 @@ class Circuit:
         vgs, vds, vsb, _ = self.terminals(volts)
         values = self.evaluator.evaluate(vgs, vds, vsb, FIELDS)
         node = {name: float(volts[position]) for name, position in self.index.items()}
-        node.update({"VDD": vdd, "VSS": 0.0, "INP": vin, "INN": node["OUT"]})
+        node.update({"VDD": vdd, "VSS": 0.0, "INP": vin, "INN": node[self.topology.feedback]})
         devices = {}
         for position, device in enumerate(self.devices):
             entry = {key: float(values[key][position]) for key in FIELDS}
@@ -277,6 +288,7 @@ def operating_point(design, table, vin, vdd, evaluator=LookupDevices, start=None
     devices = list(design.devices.values())
     if start is None and evaluator is not GridDevices:
         # the grid's solution starts the lookups' Newton near its end
-        start = Circuit(design.topology, devices, GridDevices(table, devices), design.cc_f).solve(vin, vdd)
-    circuit = Circuit(design.topology, devices, evaluator(table, devices), design.cc_f)
+        start = Circuit(design.topology, devices, GridDevices(table, devices), design.cc_f,
+                        design.caps).solve(vin, vdd)
+    circuit = Circuit(design.topology, devices, evaluator(table, devices), design.cc_f, design.caps)
     return circuit.point(circuit.solve(vin, vdd, start), vin, vdd)

@@ -110,6 +110,24 @@ class Kit:
                 raise KitError(f"cap_carea of {section} is not a product of numbers: {area.group(1)}") from None
         return value, float(fringe.group(1))
 
+    def mismatch(self, kind):
+        """Pelgrom coefficients of a device from the kit's mismatch library.
+
+        Returns (A of VT in V um, A of the relative mobility in um), the
+        one-sigma values that the models divide by sqrt(W L m) in um2.
+        """
+        path = self.models / "sg13g2_moslv_mismatch.lib"
+        if not path.is_file():
+            raise KitError(f"mismatch library {path} is missing")
+        text = path.read_text()
+        found = []
+        for name in ("delvto_mm", "factuo_mm"):
+            match = re.search(rf"(?im)^\.param\s+sg13g2_lv_{kind}_{name}\s*=\s*([-+.\deE]+)\s*$", text)
+            if not match:
+                raise KitError(f"{path.name} has no sg13g2_lv_{kind}_{name}")
+            found.append(float(match.group(1)))
+        return tuple(found)
+
     def place_spiceinit(self, folder):
         """Copy the kit's .spiceinit beside a deck."""
         folder = Path(folder)

@@ -73,7 +73,7 @@ def write_blocks(variant, out_dir, kit=None, sizes_path=None):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name in ABOUT:
+    for name in BLOCKS:
         block = sizemod.read_block(source, name, variant)
         path = out_dir / f"{name}.spice"
         path.write_text(amplifier(name, block, kit, variant, source.as_posix()))
@@ -84,16 +84,9 @@ def write_blocks(variant, out_dir, kit=None, sizes_path=None):
 # ------------------------------------------------------------------------------
 # write amplifier and return-bus follower
 # ------------------------------------------------------------------------------
-AMPLIFIER_GROUPS = (
-    ("bias from IB", ("MB1", "MB3", "MB7", "MB9", "MB2", "MB5", "MB8", "MB4A", "MB4B", "MB6",
-                      "MR1", "MR2", "MR3", "MR4")),
-    ("tail, pair with its well on the common source, fold and cascodes",
-     ("MT", "M1A", "M1B", "M3A", "M3B", "M4A", "M4B", "M5A", "M5B", "M6A", "M6B")),
-    ("floating class-AB control and output", ("MFP", "MFN", "MOP", "MON")),
-)
-ABOUT = {"write_amp": "write amplifier", "ret_buf": "return-bus follower"}
+BLOCKS = ("write_amp", "ret_buf")
 
-# largest side of one decoupling unit of the return bus
+# largest side of one unit of a decoupling or gate capacitor
 DECOUPLING_SIDE_UM = 20.0
 
 
@@ -110,6 +103,14 @@ def cmim_side(capacitance_f, kit, section="cap_typ"):
     return side
 
 
+def mim_units(capacitance_f, kit):
+    """Equal square cap_cmim units of a capacitance, each at most DECOUPLING_SIDE_UM a side."""
+    area, fringe = kit.cmim()
+    largest = area * DECOUPLING_SIDE_UM ** 2 + fringe * 4 * DECOUPLING_SIDE_UM
+    units = max(1, math.ceil(capacitance_f / largest - 1e-9))
+    return {"units": units, "side": _um(cmim_side(capacitance_f / units, kit))}
+
+
 def _row(device, entry):
     return {"name": device, "drain": entry["drain"], "gate": entry["gate"], "source": entry["source"],
             "bulk": entry["bulk"], "model": kitmod.DEVICES[entry["kind"]], "w": _um(entry["w_um"]),
@@ -117,9 +118,9 @@ def _row(device, entry):
 
 
 def searched(name, block, kit, variant, source="build/VARIANT/sizes.json"):
-    """Netlist text of a write amplifier chosen by the search, from its candidate's template."""
+    """Netlist text of a block chosen by the search, from its topology's template."""
     from . import topology as topologies
-    candidate = topologies.CANDIDATES.get(block.get("topology"))
+    candidate = topologies.TOPOLOGIES.get(block.get("topology"))
     if candidate is None:
         raise sizemod.SizeError(f"{source}: {name} names no candidate topology ({block.get('topology')!r})")
     devices = block["devices"]
@@ -132,46 +133,27 @@ def searched(name, block, kit, variant, source="build/VARIANT/sizes.json"):
     groups = [(group, [_row(device, devices[device]) for device in names]) for group, names in candidate.groups]
     miller = [{"name": cap, "node": node, "side": _um(cmim_side(block["cc_pf"] * 1e-12 * share, kit))}
               for cap, node, share in candidate.miller]
+    caps = block.get("caps_pf", {})
+    if not isinstance(caps, dict):
+        raise sizemod.SizeError(f"{source}: {name} caps_pf is {caps!r}, not a table")
+    grounded = []
+    for cap, node, variable in candidate.grounded:
+        value = caps.get(variable)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+            raise sizemod.SizeError(f"{source}: {name} capacitor {cap} is {value!r} pF")
+        if value > 0:
+            grounded.append(dict(cap=cap, node=node, **mim_units(value * 1e-12, kit)))
     currents = ", ".join(f"{branch} {value:g} uA" for branch, value in block["currents_ua"].items())
     values = {"name": name, "variant": variant, "source": source, "topology": candidate.name,
-              "currents": currents, "groups": groups, "miller": miller, "cmim": kitmod.DEVICES["cmim"]}
+              "currents": currents, "groups": groups, "miller": miller, "cmim": kitmod.DEVICES["cmim"],
+              "grounded": [{"name": entry["cap"], "node": entry["node"], "side": entry["side"],
+                            "units": entry["units"]} for entry in grounded]}
     return _environment().get_template(candidate.template).render(**values)
 
 
 def amplifier(name, block, kit, variant, source="build/VARIANT/sizes.json"):
     """Netlist text of write_amp or ret_buf from its entry in sizes.json."""
-    if "topology" in block:
-        return searched(name, block, kit, variant, source)
-    devices = block["devices"]
-    missing = [device for _, names in AMPLIFIER_GROUPS for device in names if device not in devices]
-    if missing:
-        raise sizemod.SizeError(f"{source}: {name} lacks the devices {', '.join(missing)}")
-    groups = []
-    for group, names in AMPLIFIER_GROUPS:
-        rows = []
-        for device in names:
-            entry = devices[device]
-            rows.append({"name": device, "drain": entry["drain"], "gate": entry["gate"],
-                         "source": entry["source"], "bulk": entry["bulk"],
-                         "model": kitmod.DEVICES[entry["kind"]], "w": _um(entry["w_um"]),
-                         "l": _um(entry["l_um"]), "ng": entry["fingers"]})
-        groups.append((group, rows))
-    half = block["cc_pf"] * 1e-12 / 2
-    miller = [{"name": "CCN", "node": "FB", "side": _um(cmim_side(half, kit))},
-              {"name": "CCP", "node": "SB", "side": _um(cmim_side(half, kit))}]
-    decoupling = None
-    if block.get("decoupling_pf", 0) > 0:
-        area, fringe = kit.cmim()
-        largest = area * DECOUPLING_SIDE_UM ** 2 + fringe * 4 * DECOUPLING_SIDE_UM
-        units = max(1, math.ceil(block["decoupling_pf"] * 1e-12 / largest - 1e-9))
-        decoupling = {"units": units, "side": _um(cmim_side(block["decoupling_pf"] * 1e-12 / units, kit))}
-    values = {
-        "name": name, "about": ABOUT[name], "variant": variant, "source": source,
-        "iref_ua": f"{block['currents_ua']['ref']:g}", "itail_ua": f"{block['currents_ua']['tail']:g}",
-        "icasc_ua": f"{block['currents_ua']['casc']:g}", "iq_ua": f"{block['currents_ua']['quiescent']:g}",
-        "groups": groups, "miller": miller, "cmim": kitmod.DEVICES["cmim"], "decoupling": decoupling,
-    }
-    return _environment().get_template("follower.spice.j2").render(**values)
+    return searched(name, block, kit, variant, source)
 
 
 # ------------------------------------------------------------------------------

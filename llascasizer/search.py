@@ -186,7 +186,7 @@ def exempt(topology, device, level, low):
     """Roles exempt from the margin rule: a resistor everywhere, the output NMOS at the bottom."""
     if device.role in topologies.RESISTOR_ROLES:
         return True
-    return device.name == topology.output_n and abs(level - low) < 1e-9
+    return device.name in topology.low_exempt and abs(level - low) < 1e-9
 
 
 def least_margin(topology, design, ops, low):
@@ -217,7 +217,7 @@ def response(net, frequencies, node):
 
 def loop_margin(design, op, load):
     net = amp.block_network(design, op, load, "loop")
-    return loopgain.margin(FREQUENCIES, -response(net, FREQUENCIES, "OUT"), source=f"{design.name} model")
+    return loopgain.margin(FREQUENCIES, -response(net, FREQUENCIES, design.feedback), source=f"{design.name} model")
 
 
 def cell_network(design, op, cell, mim, ron1, connected):
@@ -293,6 +293,11 @@ def output_limits(design, op, table):
 class Search:
     """Coordinate descent over the options of every variable of each candidate."""
 
+    refusals = REFUSALS
+    starts = STARTS
+    jumps = JUMPS
+    passes = PASSES
+
     def __init__(self, problem, evaluator=dcop.GridDevices):
         self.problem = problem
         self.evaluator = evaluator
@@ -304,7 +309,8 @@ class Search:
         ops = {}
         devices = list(design.devices.values())
         for corner in CORNERS:
-            circuit = dcop.Circuit(design.topology, devices, self.evaluator(problem.tables[corner], devices), design.cc_f)
+            circuit = dcop.Circuit(design.topology, devices, self.evaluator(problem.tables[corner], devices),
+                                   design.cc_f, design.caps)
             for level in (problem.low, problem.high):
                 key = (design.topology.name, corner, level)
                 state = circuit.solve(level, problem.vdd, self.warm.get(key))
@@ -424,10 +430,10 @@ class Search:
         """Best outcome of the candidate, and the count of designs refused by each constraint."""
         best = None
         variables = self.variables(topology)
-        for start in STARTS:
+        for start in self.starts:
             choice = self.start(topology, start)
             current = self.evaluate(topology, self.params(topology, choice))
-            for _ in range(PASSES):
+            for _ in range(self.passes):
                 moved = False
                 for name, options in variables:
                     for option in options:
@@ -442,7 +448,7 @@ class Search:
 
             # a corner of the feasible region needs several variables to move together
             generator = np.random.default_rng(SEED)
-            for _ in range(JUMPS):
+            for _ in range(self.jumps):
                 trial = dict(choice)
                 for position in generator.choice(len(variables), size=int(generator.integers(2, 4)), replace=False):
                     name, options = variables[position]
@@ -453,7 +459,7 @@ class Search:
                     choice, current = trial, outcome
             if best is None or current.score < best.score:
                 best = current
-        counts = {reason: 0 for reason in REFUSALS}
+        counts = {reason: 0 for reason in self.refusals}
         feasible = 0
         for (name, _), outcome in self.seen.items():
             if name != topology.name:

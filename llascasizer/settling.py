@@ -53,8 +53,8 @@ def path_network(write, write_op, ret, ret_op, loads, cell):
     deviations are taken from the operating points of both blocks.
     """
     nodes = _block_nodes(write, "W.") + _block_nodes(ret, "R.") + (["SIG", "REF"] if cell else [])
-    net = network.Network(nodes, {"W.INP": network.DRIVEN, "W.INN": "W.OUT",
-                                  "R.INP": network.GROUND, "R.INN": "R.OUT"})
+    net = network.Network(nodes, {"W.INP": network.DRIVEN, "W.INN": f"W.{write.feedback}",
+                                  "R.INP": network.GROUND, "R.INN": f"R.{ret.feedback}"})
     amp.stamp_block(net, write, write_op, "W.", loads["mim_scale"])
     amp.stamp_block(net, ret, ret_op, "R.", loads["mim_scale"])
     net.capacitance("W.OUT", network.GROUND, loads["write_bus_f"])
@@ -523,7 +523,7 @@ def predict(spec, figures, designs, tables, corners):
 
             # slew limits of both stages, and the return bus's answer to the write charge
             output = output_limit(write_curves, "MOP" if sign > 0 else "MON")
-            returned = output_limit(ret_curves, "MON" if sign > 0 else "MOP")
+            returned = output_limit(ret_curves, ret.topology.output_n if sign > 0 else ret.topology.output_p)
             limits = {"first stage": (high - low) * loads["mim_scale"] * write.cc_f
                                      / write_op["devices"]["MT"]["current"],
                       "output stage": (high - low) * load_f / output}

@@ -2,6 +2,7 @@
 # sizer.py: switch sizes of sca_cell from the specification file
 # ------------------------------------------------------------------------------
 import argparse
+import dataclasses
 import math
 import time
 from dataclasses import dataclass
@@ -287,6 +288,28 @@ def report(cell, figures):
     return "\n".join(lines)
 
 
+def resize(spec, kit, table_dir, cell, ret_entry):
+    """The switches sized again with the follower's own output impedance in place of track.rout_ohm.
+
+    The impedance is the largest of the sign-off corners at the frequency of
+    writepath.ZOUT_HZ with every S2 open. The sizes found, or the reason
+    none was found, are returned beside those in use.
+    """
+    rout = max(values["zout_ohm"] for values in ret_entry["predicted"].values())
+    moved = dataclasses.replace(spec, values=dict(spec.values, **{"track.rout_ohm": rout}))
+    result = {"rout_ohm": rout, "assumed_ohm": spec["track.rout_ohm"], "zout_hz": writepath.ZOUT_HZ}
+    try:
+        again = Sizer(moved, kit, table_dir).size()
+    except SizeError as error:
+        result["refused"] = str(error)
+        return result
+    result["switches"] = {name: {kind: {"w_finger_um": mos.w_finger_um, "fingers": mos.fingers}
+                                 for kind, mos in devices.items()} for name, devices in again.switches.items()}
+    result["same"] = all(again.switches[name][kind].w_um == mos.w_um for name, devices in cell.switches.items()
+                         for kind, mos in devices.items())
+    return result
+
+
 def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None, candidates=None, vin_low=None):
     spec = specmod.load(spec_path, root or ROOT)
     if vin_low is not None:
@@ -297,6 +320,7 @@ def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None,
     figures = sizer.predict(cell)
     corners = tuple(corner.name for corner in spec.corners)
     blocks = writepath.size_blocks(spec, figures, kit, table_dir, corners, candidates)
+    blocks["ret_buf"]["switches_again"] = resize(spec, kit, table_dir, cell, blocks["ret_buf"])
     designs = {name: amp.design_from(name, entry) for name, entry in blocks.items()}
     tables = {name: tablemod.load(name, table_dir, kit) for name in corners}
     steps = settling.predict(spec, figures, designs, tables, corners)

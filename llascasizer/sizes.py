@@ -215,15 +215,20 @@ def read_block(path, name, variant=None):
     if not isinstance(currents, dict):
         raise SizeError(f"{where}: currents_ua is missing")
     from . import topology as topologies
-    candidate = topologies.CANDIDATES.get(block.get("topology"))
-    if "topology" in block and candidate is None:
-        raise SizeError(f"{where}: topology {block['topology']!r} is not a candidate")
-    branches = ("ref", "tail", "casc", "quiescent") if candidate is None else ("ref",) + candidate.currents
+    candidate = topologies.TOPOLOGIES.get(block.get("topology"))
+    if candidate is None:
+        raise SizeError(f"{where}: topology {block.get('topology')!r} is not one of "
+                        f"{', '.join(topologies.TOPOLOGIES)}; run 'llascasizer size' again")
+    for _, _, variable in candidate.grounded:
+        caps = block.get("caps_pf")
+        if not isinstance(caps, dict):
+            raise SizeError(f"{where}: caps_pf is missing")
+        if not 0 <= _number(caps, variable, f"{where}.caps_pf") <= 100:
+            raise SizeError(f"{where}.caps_pf: {variable} = {caps[variable]} is outside 0 to 100 pF")
+    branches = ("ref",) + candidate.currents
     for branch in branches:
         if not _number(currents, branch, f"{where}.currents_ua") > 0:
             raise SizeError(f"{where}.currents_ua: {branch} is not positive")
-    if "decoupling_pf" in block and not 0 <= _number(block, "decoupling_pf", where) <= 100:
-        raise SizeError(f"{where}: decoupling_pf = {block['decoupling_pf']} is outside 0 to 100 pF")
     devices = block.get("devices")
     if not isinstance(devices, dict) or not devices:
         raise SizeError(f"{where}: no devices")

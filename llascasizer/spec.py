@@ -49,33 +49,24 @@ FIELDS.update({
 })
 
 # The sizer searches every current, capacitance, gm/ID and L of the write
-# amplifier. A leftover field of that kind is refused by name, not as unknown.
+# amplifier and the return-bus follower. A leftover field of that kind is
+# refused by name, not as unknown.
 SEARCHED = {"_ua": "a current", "_pf": "a capacitance", "gm_id": "a gm/ID", "l_um": "an L"}
 
-# return-bus follower: currents, Miller capacitance, load wiring, targets, and
-# the gm/ID and L of every device role
-ROLES = ("mirror_n", "mirror_p", "pair", "cascode_n", "source_p", "cascode_p",
-         "float_n", "float_p", "out_n", "out_p", "shift_n", "shift_p")
-BLOCK_FIELDS = {
-    "iref_ua":       (float, 1.0,  100.0,  "uA"),
-    "itail_ua":      (float, 1.0,  1000.0, "uA"),
-    "icasc_ua":      (float, 1.0,  1000.0, "uA"),
-    "iq_ua":         (float, 1.0,  2000.0, "uA"),
-    "cc_pf":         (float, 0.05, 10.0,   "pF"),
-    "wiring_pf":     (float, 0.0,  10.0,   "pF"),
-    "slew_ns":       (float, 0.1,  25.0,   "ns"),
-    "tau_ns":        (float, 0.05, 25.0,   "ns"),
-    "pm_deg":        (float, 0.0,  90.0,   "deg"),
-}
-FIELDS.update({f"ret_buf.{name}": rule for name, rule in BLOCK_FIELDS.items()})
-for role in ROLES:
-    FIELDS[f"ret_buf.{role}.gm_id"] = (float, 3.0, 35.0, "1/V")
-    FIELDS[f"ret_buf.{role}.l_um"] = (float, 0.13, 2.0, "um")
-FIELDS["ret_buf.decoupling_pf"] = (float, 0.0, 100.0, "pF")
+# return-bus follower: targets and budgets only
+FIELDS.update({
+    "ret_buf.supply_ua":     (float, 1.0,  2000.0, "uA"),
+    "ret_buf.max_fingers":   (int,   1,    1000,   ""),
+    "ret_buf.max_finger_um": (float, 0.3,  10.0,   "um"),
+    "ret_buf.pm_deg":        (float, 0.0,  90.0,   "deg"),
+    "ret_buf.vret_mv":       (float, 0.01, 100.0,  "mV"),
+    "ret_buf.settle_share":  (float, 0.01, 1.0,    ""),
+    "ret_buf.wiring_pf":     (float, 0.0,  10.0,   "pF"),
+})
 TEXT_FIELDS = ("variant", "limits")
 GRID_UM = 0.005
 ON_GRID = ("cs.unit_um", "switches.l_um", "switches.max_finger_um", "switches.step_um",
-           "write_amp.max_finger_um") + tuple(f"ret_buf.{role}.l_um" for role in ROLES)
+           "write_amp.max_finger_um", "ret_buf.max_finger_um")
 
 # corner parameters of the limits file that the sizer reads
 LIMIT_PARAMS = ("range_v", "period_ns", "track_ns", "read_ns", "read_load_pf")
@@ -223,7 +214,7 @@ def load(path, root=None):
     unknown = sorted(set(flat) - set(FIELDS) - set(TEXT_FIELDS))
     for field in unknown:
         what = next((what for ending, what in SEARCHED.items() if field.endswith(ending)), None)
-        if field.startswith("write_amp.") and what:
+        if field.startswith(("write_amp.", "ret_buf.")) and what:
             raise SpecError(f"{path}: field '{field}' names {what} of a device role, which the sizer "
                             f"searches; remove it")
     if unknown:

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# topology.py: candidate topologies of the write amplifier
+# topology.py: candidate topologies of the write amplifier and the follower
 # ------------------------------------------------------------------------------
 from dataclasses import dataclass
 
@@ -18,6 +18,13 @@ class Topology:
     A branch names a current of the search, or 'ref' for IB and 'none' for
     a device that carries no current. Devices that share a gate share a
     role, so that their widths keep the ratio of their currents.
+
+    output_p and output_n are the devices that pull the output up and down.
+    INN is tied to the feedback node, the output of a follower or a
+    replica's output. The other plate of every Miller capacitor lies on
+    compensation_node. Each grounded capacitor (name, node, variable) sits
+    between a node and VSS, with its value a search variable. The devices
+    of low_exempt may leave saturation at the bottom of the range.
     """
     name: str
     about: str
@@ -30,6 +37,10 @@ class Topology:
     output_p: str
     output_n: str
     tail: str
+    feedback: str = "OUT"
+    grounded: tuple = ()
+    low_exempt: tuple = ()
+    compensation_node: str = "OUT"
 
     @property
     def nodes(self):
@@ -40,7 +51,7 @@ class Topology:
             for node in row[3:7]:
                 if node not in fixed and node not in found:
                     found.append(node)
-        for _, node, _ in self.miller:
+        for _, node, _ in self.miller + self.grounded:
             if node not in found:
                 found.append(node)
         if "OUT" in found:
@@ -59,6 +70,8 @@ class Topology:
         """Current of a branch from the searched currents."""
         tail = values.get("tail", 0.0)
         derived = {"ref": IB_A, "none": 0.0, "half": tail / 2}
+        if "ratio" in values:
+            derived["replica"] = values["quiescent"] / values["ratio"]
         if "casc" in values:
             derived.update({"sink": tail / 2 + values["casc"], "float": values["casc"] / 2})
         if name in derived:
@@ -122,7 +135,7 @@ def _folded(name, about, first_stage):
         devices=_FOLDED_BIAS + first_stage + _CLASS_AB,
         miller=(("CCN", "FB", 0.5), ("CCP", "SB", 0.5)), lead=(),
         currents=("leg", "tail", "casc", "quiescent"), groups=_FOLDED_GROUPS,
-        output_p="MOP", output_n="MON", tail="MT")
+        output_p="MOP", output_n="MON", tail="MT", low_exempt=("MON",))
 
 
 # A: NMOS fold on fixed sinks, PMOS cascode mirror at the top
@@ -164,7 +177,57 @@ CANDIDATE_C = Topology(
         ("output sink, and its source modulated by the pair's other half", ("MON", "M5", "M8", "MOP")),
         ("lead compensation", ("MC",)),
     ),
-    output_p="MOP", output_n="MON", tail="MT",
+    output_p="MOP", output_n="MON", tail="MT", low_exempt=("MON",),
 )
 
 CANDIDATES = {topology.name: topology for topology in (CANDIDATE_A, CANDIDATE_B, CANDIDATE_C)}
+
+# The return-bus follower: an NMOS source follower MF with its shunt MS, and
+# a replica MR with MRS, one finger of each against the 'ratio' fingers of
+# MF and MS at the same finger width. A PMOS pair into an NMOS mirror
+# compares the replica's output with VREFW (INP), and a common-source NMOS
+# MG with the PMOS source MGP drives the shared gate VG, a two-stage servo
+# with its Miller capacitor CC from VG to the first stage. CG holds the gate
+# and CD decouples the return bus (HAMAC design note, section 2.2.3 and
+# figure 5).
+FOLLOWER = Topology(
+    name="S",
+    about="servoed NMOS source follower with a shunt, a scaled replica and a two-stage servo",
+    template="ret_buf_s.spice.j2",
+    devices=(
+        ("MB1",  "nmos", "sink_n",    "IB",   "IB",   "VSS",  "VSS",  "ref"),
+        ("MB3",  "nmos", "sink_n",    "VBP",  "IB",   "VSS",  "VSS",  "leg"),
+        ("MB2",  "pmos", "mirror_p",  "VBP",  "VBP",  "VDD",  "VDD",  "leg"),
+        ("MT",   "pmos", "mirror_p",  "TAIL", "VBP",  "VDD",  "VDD",  "tail"),
+        ("M1A",  "pmos", "pair",      "N1",   "INP",  "TAIL", "TAIL", "half"),
+        ("M1B",  "pmos", "pair",      "DB",   "INN",  "TAIL", "TAIL", "half"),
+        ("M3A",  "nmos", "load_n",    "N1",   "DB",   "VSS",  "VSS",  "half"),
+        ("M3B",  "nmos", "load_n",    "DB",   "DB",   "VSS",  "VSS",  "half"),
+        ("MG",   "nmos", "load_n",    "VG",   "N1",   "VSS",  "VSS",  "gate"),
+        ("MGP",  "pmos", "mirror_p",  "VG",   "VBP",  "VDD",  "VDD",  "gate"),
+        ("MF",   "nmos", "follower",  "VDD",  "VG",   "OUT",  "VSS",  "quiescent"),
+        ("MS",   "nmos", "sink_n",    "OUT",  "IB",   "VSS",  "VSS",  "quiescent"),
+        ("MR",   "nmos", "follower",  "VDD",  "VG",   "REP",  "VSS",  "replica"),
+        ("MRS",  "nmos", "sink_n",    "REP",  "IB",   "VSS",  "VSS",  "replica"),
+    ),
+    miller=(("CC", "N1", 1.0),),
+    lead=(),
+    currents=("leg", "tail", "gate", "quiescent"),
+    groups=(
+        ("bias from IB", ("MB1", "MB3", "MB2")),
+        ("servo: tail, pair with its well on the common source, NMOS mirror, and the gate stage",
+         ("MT", "M1A", "M1B", "M3A", "M3B", "MG", "MGP")),
+        ("follower and shunt", ("MF", "MS")),
+        ("replica, one finger of each", ("MR", "MRS")),
+    ),
+    output_p="MF", output_n="MS", tail="MT",
+    feedback="REP",
+    grounded=(("CG", "VG", "cg"), ("CD", "OUT", "cd")),
+    compensation_node="VG",
+)
+
+# every topology by name, as sizes.json names it
+TOPOLOGIES = {**CANDIDATES, FOLLOWER.name: FOLLOWER}
+
+# devices of the follower drawn as one finger of their partner's finger width
+REPLICAS = {"MR": "MF", "MRS": "MS"}

@@ -36,6 +36,7 @@ FIGURES = {
 PENDING_PREFIX = "llascasizer:write_model:"
 
 CELLS = 16
+PORTS = ("INP", "INN", "REP", "OUT", "IB", "VDD", "VSS")
 ZOUT_HZ = 100e6
 TIMEOUT_S = 600
 DECKS = ("bandwidth.sp", "impedance.sp", "loop_write.sp", "loop_closed.sp", "loop_open.sp")
@@ -56,7 +57,7 @@ DESIGNS = ("design", "rejected")
 # refused by its finger budget, so the model is held to the bench away
 # from the chosen design too.
 REJECTED_CANDIDATE = "A"
-KINDS = ("error", "slew")
+KINDS = ("error", "slew", "path")
 
 # The largest error from each read time on is compared too, but not judged:
 # it holds where a ringing error crosses zero, so its worst ratio is the one
@@ -90,6 +91,14 @@ ANCHORS = {
     "meas tran reference_down_v find cs2 at=$down_stop": [f"wrdata {WAVEFORMS['down']} cs2"],
     "meas tran reference_up_v find cs1 at=$up_stop": [f"wrdata {WAVEFORMS['up']} cs1"],
 }
+
+# write-path current of the standard write bench at ss, against the sum of
+# the two blocks' predictions
+POWER_DECK = "write.sp"
+POWER_FIGURE = "write_supply"
+POWER_LIMIT = 0.10
+POWER_BLOCKS = ("write_amp", "ret_buf")
+SUPPLY = re.compile(r"^\s*supply_ua\s*=(.*)$")
 
 # write.sp prints its own figures as "name = value", with "error" in some names
 BENCH_FIGURE = re.compile(r"^[A-Za-z]\w*\s*=\s*[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
@@ -125,10 +134,12 @@ def _row(prefix, write_bus, return_bus, connected):
 def _copy(prefix, broken, connected, vin, nodes):
     """One write path with the loop of one block broken by an L-C break.
 
-    nodes holds the model's voltage of every inner node of each block, for a nodeset.
+    The loop of ret_buf is its servo's, from the replica's output REP to
+    the sensing input INN. nodes holds the model's voltage of every inner
+    node of each block, for a nodeset.
     """
-    write, ret = f"{prefix}wb", f"{prefix}ret"
-    write_inn, ret_inn = write, ret
+    write, ret, rep = f"{prefix}wb", f"{prefix}ret", f"{prefix}rep"
+    write_inn, ret_inn = write, rep
     lines = []
     if broken == "write_amp":
         write_inn = f"{prefix}winn"
@@ -136,13 +147,18 @@ def _copy(prefix, broken, connected, vin, nodes):
                   f"v{prefix}inj {prefix}inj 0 dc 0 ac 1"]
     elif broken == "ret_buf":
         ret_inn = f"{prefix}rinn"
-        lines += [f"l{prefix}r {ret} {ret_inn} 1t", f"c{prefix}r {ret_inn} {prefix}inj 1",
+        lines += [f"l{prefix}r {rep} {ret_inn} 1t", f"c{prefix}r {ret_inn} {prefix}inj 1",
                   f"v{prefix}inj {prefix}inj 0 dc 0 ac 1"]
     lines += [f"x{prefix}write {vin} {write_inn} {write} ibw vdd 0 write_amp",
-              f"x{prefix}return vrefw {ret_inn} {ret} ibr vdd 0 ret_buf"]
+              f"x{prefix}return vrefw {ret_inn} {rep} {ret} ibr vdd 0 ret_buf"]
     for instance, block in ((f"x{prefix}write", "write_amp"), (f"x{prefix}return", "ret_buf")):
         lines += [f".nodeset v({instance}.{node.lower()})={{{block}_{node.lower()}}}" for node in nodes[block]]
     return lines + _row(prefix, write, ret, connected)
+
+
+def nodeset_nodes(nodes):
+    """Inner nodes of a block, its ports aside, since a nodeset names a node inside the instance."""
+    return [node for node in nodes if node not in PORTS]
 
 
 def _head(spec, model_lines, temp_c, title, nodes):
@@ -183,9 +199,9 @@ AC_COPIES = {
     "loop_write.sp": ("w", "write_amp", True, "mid", [
         "let tw = -v(wwb)/v(wwinn)", f"wrdata {LOOPS['write_pm']} tw", "echo \"loop.write_written = 1\""]),
     "loop_closed.sp": ("k", "ret_buf", True, "mid", [
-        "let tk = -v(kret)/v(krinn)", f"wrdata {LOOPS['return_pm_closed']} tk", "echo \"loop.closed_written = 1\""]),
+        "let tk = -v(krep)/v(krinn)", f"wrdata {LOOPS['return_pm_closed']} tk", "echo \"loop.closed_written = 1\""]),
     "loop_open.sp": ("o", "ret_buf", False, "mid", [
-        "let to = -v(oret)/v(orinn)", f"wrdata {LOOPS['return_pm_open']} to", "echo \"loop.open_written = 1\""]),
+        "let to = -v(orep)/v(orinn)", f"wrdata {LOOPS['return_pm_open']} to", "echo \"loop.open_written = 1\""]),
 }
 
 
@@ -247,8 +263,16 @@ def misses(found_errors, limit=LIMIT):
 
 
 def listed(path):
-    return pendingmod.rows(path, PENDING_PREFIX, (VARIANTS, tuple(FIGURES)),
+    return pendingmod.rows(path, PENDING_PREFIX, (VARIANTS, (*FIGURES, POWER_FIGURE)),
                            "a variant and a figure", WriteCheckError)
+
+
+def result_misses(result):
+    """Missing figures of one variant's result, the write-path supply among them."""
+    found = misses(result["errors"], result["limit"])
+    if result["power"]["mark"]:
+        found.append(POWER_FIGURE)
+    return found
 
 
 judge = pendingmod.judge
@@ -266,10 +290,11 @@ def _one(lines, match, what, source):
     return found[0]
 
 
-def settle_deck(text, model_lines, temp_c, params, source=BENCH.name):
+def settle_deck(text, model_lines, temp_c, params, source=BENCH.name, anchors=ANCHORS):
     """write.sp with the corner's models, local netlists, new parameters and saved waveforms.
 
-    params maps each .param of the bench that changes to its value.
+    params maps each .param of the bench that changes to its value, and
+    anchors each line that gets lines of its own after it.
     """
     lines = [line for line in text.splitlines() if not re.match(r"\.temp\b", line.strip(), re.I)]
     replace = [
@@ -284,7 +309,7 @@ def settle_deck(text, model_lines, temp_c, params, source=BENCH.name):
     for pattern, what, new in replace:
         index = _one(lines, lambda line: re.match(pattern, line.strip(), re.I), what, source)
         edits[index] = new
-    for anchor, new in ANCHORS.items():
+    for anchor, new in anchors.items():
         index = _one(lines, lambda line: " ".join(line.split()) == anchor, f"'{anchor}'", source)
         edits[index] = [lines[index], *new]
 
@@ -391,7 +416,8 @@ def _predicted_number(value, where, positive=False):
 
 
 def settle_predictions(path, corners=SETTLE_CORNERS, variant=None):
-    """Slew time and errors of each corner and direction from the 'settling' section of sizes.json."""
+    """Slew time and errors of each corner and direction from the 'settling' section of sizes.json,
+    and the errors of the write path's model of the follower's search (path_error_mv)."""
     path = Path(path)
     sizemod.read_json(path, variant)
     data = json.loads(path.read_text())
@@ -411,7 +437,14 @@ def settle_predictions(path, corners=SETTLE_CORNERS, variant=None):
                 raise WriteCheckError(f"{where}.error_mv is missing")
             if not isinstance(envelopes, dict):
                 raise WriteCheckError(f"{where}.envelope_mv is missing")
+            path_entry = data.get("blocks", {}).get("ret_buf", {}).get("path", {}).get(f"{corner}/{direction}")
+            where_path = f"{path}: blocks.ret_buf.path.{corner}/{direction}"
+            if not isinstance(path_entry, dict) or not isinstance(path_entry.get("error_mv"), dict):
+                raise WriteCheckError(f"{where_path}.error_mv is missing")
             found.setdefault(corner, {})[direction] = {
+                "path_error_mv": {str(after): _predicted_number(path_entry["error_mv"].get(str(after)),
+                                                                f"{where_path}.error_mv.{after}")
+                                  for after in SETTLE_TIMES_NS},
                 "slew_ns": _predicted_number(entry.get("slew_ns"), f"{where}.slew_ns", positive=True),
                 "error_mv": {str(after): _predicted_number(errors.get(str(after)), f"{where}.error_mv.{after}")
                              for after in SETTLE_TIMES_NS},
@@ -474,6 +507,12 @@ def compare(run, predicted):
             points.append({**base, "direction": direction, "kind": ENVELOPE, "time": f"{after} ns",
                            "simulated": simulated, "predicted": expected, "unit": "mV", "ratio": ratio,
                            "mark": "beyond" if mark == "MISS" else mark})
+        for after in SETTLE_TIMES_NS:
+            simulated, expected = found["error_mv"][str(after)], guess["path_error_mv"][str(after)]
+            ratio, mark = error_point(expected, simulated)
+            points.append({**base, "direction": direction, "kind": "path", "time": f"{after} ns",
+                           "simulated": simulated, "predicted": expected, "unit": "mV",
+                           "ratio": ratio, "mark": mark})
         ratio, mark = slew_point(guess["slew_ns"], found["slew_ns"])
         points.append({**base, "direction": direction, "kind": "slew", "time": "slew",
                        "simulated": found["slew_ns"], "predicted": guess["slew_ns"], "unit": "ns",
@@ -682,6 +721,76 @@ def describe(point):
 
 
 # ------------------------------------------------------------------------------
+# write-path current
+# ------------------------------------------------------------------------------
+def supply_printed(log, where):
+    """Average current drawn by the write path over the clocked run, uA, from a write bench log."""
+    problems = [line for line in decks.trouble(log) if not BENCH_FIGURE.match(line)]
+    if problems:
+        raise WriteCheckError(f"{where}: {problems[0]}")
+    found = [match.group(1).strip() for match in map(SUPPLY.match, log.splitlines()) if match]
+    if not found:
+        raise WriteCheckError(f"{where}: the log has no line 'supply_ua = ...'")
+    if len(found) > 1:
+        raise WriteCheckError(f"{where}: the log has {len(found)} lines 'supply_ua = ...', not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise WriteCheckError(f"{where}: supply_ua is {found[0]!r}, not a number") from None
+    if not math.isfinite(value):
+        raise WriteCheckError(f"{where}: supply_ua is {found[0]!r}, not a finite number")
+    if not value > 0:
+        raise WriteCheckError(f"{where}: supply_ua is {value:g}, not a current drawn from VDD")
+    return value
+
+
+def supply_predictions(blocks, corner=CORNER):
+    """Predicted supply current of each block of the write path, uA."""
+    found = {}
+    for block in POWER_BLOCKS:
+        try:
+            value = blocks[block]["predicted"][corner]["supply_ua"]
+        except (KeyError, TypeError):
+            raise WriteCheckError(f"sizes.json lacks the prediction {block} supply_ua at {corner}") from None
+        found[block] = _predicted_number(value, f"sizes.json: prediction {block} supply_ua at {corner}",
+                                         positive=True)
+    return found
+
+
+def supply_point(simulated, predicted, limit=POWER_LIMIT):
+    """Error relative to the prediction, and its mark, '' when it agrees and 'MISS' when not."""
+    error = simulated / predicted - 1
+    return error, "" if abs(error) <= limit else "MISS"
+
+
+def power_run(variant, model_lines, temp_c, build, run, kit):
+    """One ngspice run of the variant's write bench in its own folder, and its supply current."""
+    bench = Path(build) / variant / "benches" / POWER_DECK
+    if not bench.is_file():
+        raise WriteCheckError(f"{bench} is missing; run 'make'")
+    folder = Path(run) / "power"
+    folder.mkdir(parents=True, exist_ok=True)
+    log_path = folder / f"{Path(POWER_DECK).stem}.log"
+    log_path.unlink(missing_ok=True)
+    for name in NETLISTS:
+        source = Path(build) / variant / f"{name}.spice"
+        if not source.is_file():
+            raise WriteCheckError(f"{source} is missing; run 'make'")
+        (folder / f"{name}.spice").write_text(source.read_text())
+    (folder / POWER_DECK).write_text(settle_deck(bench.read_text(), model_lines, temp_c, {}, bench.name, {}))
+    kit.place_spiceinit(folder)
+
+    try:
+        status, log = decks.ngspice(POWER_DECK, folder, kit.environment(), TIMEOUT_S)
+    except decks.DeckError as error:
+        raise WriteCheckError(str(error)) from None
+    where = f"{variant} {CORNER}, {log_path}"
+    if status != 0:
+        raise WriteCheckError(f"{where}: ngspice exited with {status}")
+    return supply_printed(log, where), folder
+
+
+# ------------------------------------------------------------------------------
 # one variant
 # ------------------------------------------------------------------------------
 def check(variant, build="build", out=None, specs="specs", table_dir="build/tables", kit=None):
@@ -693,6 +802,7 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
     sizes_path = sizemod.json_path(variant, build)
     blocks = {name: sizemod.read_block(sizes_path, name, variant) for name in ("write_amp", "ret_buf")}
     guess = predictions(blocks)
+    supply_guess = supply_predictions(blocks)
 
     run = Path(out or Path(build) / "writecheck") / variant
     run.mkdir(parents=True, exist_ok=True)
@@ -712,7 +822,7 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
     for name, block in blocks.items():
         design = amp.design_from(name, block)
         op = amp.point(design, table, levels[name], spec.vdd)
-        nodes[name] = {node: op["node"][node] for node in design.nodes if node not in ("OUT", "IB")}
+        nodes[name] = {node: op["node"][node] for node in nodeset_nodes(design.nodes)}
     for name in AC_COPIES:
         (run / name).write_text(ac_deck(spec, model_lines, corner.temp_c, nodes, name))
     kit.place_spiceinit(run)
@@ -735,8 +845,14 @@ def check(variant, build="build", out=None, specs="specs", table_dir="build/tabl
     except ToolError as error:
         raise WriteCheckError(f"{variant}: {error}; see {run / 'writecheck.log'}") from None
 
+    supply, folder = power_run(variant, model_lines, corner.temp_c, build, run, kit)
+    predicted_supply = sum(supply_guess.values())
+    supply_error, supply_mark = supply_point(supply, predicted_supply)
+    power = {"simulated_ua": supply, "predicted_ua": predicted_supply, "blocks_ua": supply_guess,
+             "error": supply_error, "limit": POWER_LIMIT, "mark": supply_mark, "deck": str(folder)}
+
     result = {"variant": variant, "corner": CORNER, "temp_c": corner.temp_c, "simulated": found,
-              "predicted": guess, "errors": errors(guess, found), "limit": LIMIT,
+              "predicted": guess, "errors": errors(guess, found), "limit": LIMIT, "power": power,
               "ngspice_s": seconds, "deck": str(run)}
     (run / "writecheck.json").write_text(json.dumps(result, indent=2) + "\n")
     return result
@@ -753,6 +869,13 @@ def report(results):
             lines.append(f"  {figure:16s} {result['simulated'][figure]:10.4g} {result['predicted'][figure]:10.4g}"
                          f"  {unit:4s} {100 * error:+7.2f}%{mark}")
         lines.append(f"  ngspice {result['ngspice_s']:.1f} s ({result['deck']})")
+        power = result["power"]
+        verdict = (f"within {100 * power['limit']:.0f} %" if not power["mark"]
+                   else f"MISS, beyond {100 * power['limit']:.0f} %")
+        parts = ", ".join(f"{block} {value:.1f} uA" for block, value in power["blocks_ua"].items())
+        lines.append(f"  write-path supply {power['simulated_ua']:.1f} uA simulated, "
+                     f"{power['predicted_ua']:.1f} uA predicted ({parts}), "
+                     f"{100 * power['error']:+.2f} % of the prediction, {verdict} ({power['deck']})")
     return "\n".join(lines)
 
 
@@ -813,13 +936,15 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     (out / "writecheck.json").write_text(json.dumps(_finite(summary), indent=2) + "\n")
 
-    unlisted, stale = judge({result["variant"]: misses(result["errors"]) for result in results}, rows)
+    unlisted, stale = judge({result["variant"]: result_misses(result) for result in results}, rows)
     for variant, figure in unlisted:
-        print(f"write model: {variant} {figure} misses {100 * LIMIT:.0f}% and signoff/pending "
+        limit = POWER_LIMIT if figure == POWER_FIGURE else LIMIT
+        print(f"write model: {variant} {figure} misses {100 * limit:.0f}% and signoff/pending "
               f"does not list {PENDING_PREFIX}{variant}:{figure}")
     for variant, figure in stale:
+        limit = POWER_LIMIT if figure == POWER_FIGURE else LIMIT
         print(f"write model: {PENDING_PREFIX}{variant}:{figure} is listed in signoff/pending, but "
-              f"{figure} is within {100 * LIMIT:.0f}%")
+              f"{figure} is within {100 * limit:.0f}%")
     settle_unlisted, settle_stale = settle_judge(points, settle_rows)
     for variant, name, kind in settle_unlisted:
         point = worst([point for point in points

@@ -29,15 +29,14 @@ def _middle(spec, name):
 def buses(spec, figures, corner):
     """Write bus, return bus and the corner's MIM scale, from the predicted switch figures.
 
-    Every open S1 and S2 of the row loads its bus, and the decoupling MIM
-    units follow the corner.
+    Every open S1 and S2 of the row loads its bus. The follower's
+    decoupling capacitor is part of its design, not of the bus.
     """
     cells = spec["cells"]
     switches = figures["switches"]
     mim = figures["corners"][corner]["mim_scale"]
     write_bus = spec["write_amp.wiring_pf"] * 1e-12 + cells * switches["s1"][corner]["bus_ff"] * 1e-15
-    return_bus = (spec["ret_buf.wiring_pf"] + mim * spec["ret_buf.decoupling_pf"]) * 1e-12 \
-        + cells * switches["s2"][corner]["bus_ff"] * 1e-15
+    return_bus = spec["ret_buf.wiring_pf"] * 1e-12 + cells * switches["s2"][corner]["bus_ff"] * 1e-15
     return write_bus, return_bus, mim
 
 
@@ -55,14 +54,15 @@ def loads(spec, figures, corner):
     }
 
 
-def _design_entry(design, block):
+def _design_entry(design):
     entry = {
         "cc_pf": design.cc_f * 1e12,
         "currents_ua": {branch: value * 1e6 for branch, value in design.currents.items()},
         "fingers": sum(device.fingers for device in design.devices.values()),
         "devices": {name: dataclasses.asdict(device) for name, device in design.devices.items()},
-        "decoupling_pf": block.get("decoupling_pf", 0.0),
     }
+    if design.caps:
+        entry["caps_pf"] = {name: value * 1e12 for name, value in design.caps.items()}
     return entry
 
 
@@ -70,60 +70,17 @@ def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("
     """Sizes, operating points and predicted figures of both blocks.
 
     The write amplifier comes from the search among the candidates, and the
-    return-bus follower from the currents of its section. Raises
-    amplifier.AmplifierError when a device of ret_buf misses the margin rule.
+    return-bus follower from its own search, with the chosen write
+    amplifier's slew driving the write charge.
     """
     tables = {name: tablemod.load(name, table_dir, kit)
               for name in sorted(set(signoff_corners) | set(MARGIN_CORNERS))}
-    vdd = spec.vdd
-    result, margins = {}, []
+    result = {}
     result["write_amp"] = search_write(spec, figures, tables, signoff_corners, candidates)
 
-    # the return-bus follower, candidate A with the currents of its section
-    name = "ret_buf"
-    block = spec.block(name)
-    design = amp.size(name, block, tables["tt"], vin=_middle(spec, name), vdd=vdd)
-    entry = _design_entry(design, block)
-
-    # margins at both ends of the range
-    entry["margins_mv"] = {}
-    for corner in MARGIN_CORNERS:
-        for level in _levels(spec, name):
-            op = amp.operating_point(design, tables[corner], level, vdd)
-            key = f"{corner}@{level:.2f}"
-            entry["margins_mv"][key] = {device: values["margin"] * 1e3
-                                        for device, values in op["devices"].items()}
-            margins += [amp.Margin(name, device, corner, level, values["margin"])
-                        for device, values in op["devices"].items()]
-
-    # small-signal figures at mid-range
-    entry["predicted"] = {}
-    for corner in signoff_corners:
-        op = amp.operating_point(design, tables[corner], _middle(spec, name), vdd)
-        corner_loads = loads(spec, figures, corner)
-        values = {
-            "tail_ua": op["devices"]["MT"]["current"] * 1e6,
-            "cascode_ua": op["devices"]["M4B"]["current"] * 1e6,
-            "quiescent_ua": op["quiescent"] * 1e6,
-            "supply_ua": dcop.supply_current(topologies.CANDIDATE_A, op, block["iref_ua"] * 1e-6) * 1e6,
-        }
-        closed, opened = (amp.loop_margin(design, op, corner_loads[key])
-                          for key in ("ret_buf_closed", "ret_buf_open"))
-        gain = 10 ** (opened.dc_db / 20)
-        values.update({
-            "tau_ns": amp.closed_tau(design, op, corner_loads["ret_buf_closed"]) * 1e9,
-            "pm_closed_deg": closed.pm_deg, "ugf_closed_mhz": closed.ugf_hz / 1e6,
-            "pm_open_deg": opened.pm_deg, "ugf_open_mhz": opened.ugf_hz / 1e6,
-            "loop_db": opened.dc_db,
-            "zout_ohm": amp.output_impedance(design, op, corner_loads["ret_buf_open"], ZOUT_HZ),
-            "vret_error_mv": -spec["levels.vret_v"] / (1 + gain) * 1e3,
-        })
-        entry["predicted"][corner] = values
-    entry["targets"] = {key: block[key] for key in ("slew_ns", "tau_ns", "pm_deg")}
-    worst = amp.check_margins(margins)
-    entry["least_margin"] = {"device": worst.device, "corner": worst.corner, "level_v": worst.level_v,
-                             "margin_mv": worst.margin_v * 1e3}
-    result[name] = entry
+    # the return-bus follower, searched with the chosen write amplifier driving the write charge
+    write = amp.design_from("write_amp", result["write_amp"])
+    result["ret_buf"] = search_ret(spec, figures, tables, signoff_corners, write)
     return result
 
 
@@ -165,7 +122,7 @@ def search_write(spec, figures, tables, signoff_corners, candidates=None):
     outcome, ops, worst = chosen
     design = outcome.design
 
-    entry = _design_entry(design, {})
+    entry = _design_entry(design)
     entry["topology"] = design.topology.name
     entry["about"] = design.topology.about
     entry["meets"] = outcome.refused_by is None
@@ -216,6 +173,15 @@ def report(blocks):
                                                                         "settle_mv") if key in figures)
                 lines.append(f"             best: {best['refused_by'] or 'feasible'}; {text}")
         lines.append(f"  chosen: {write['search']['chosen']} ({write['search']['seconds']:.0f} s)")
+    ret = blocks.get("ret_buf", {})
+    if "search" in ret:
+        entry = ret["search"]["candidates"][ret["topology"]]
+        refused = ", ".join(f"{reason} {count}" for reason, count in entry["refused"].items() if count)
+        lines.append(f"ret_buf search: {entry['evaluated']} designs, {entry['feasible']} feasible; refused by {refused} "
+                     f"({ret['search']['seconds']:.0f} s)")
+        for key, values in ret.get("path", {}).items():
+            lines.append(f"  {key:<8} cell error at 23 ns {values['error_mv']['23']:+.3f} mV, return bus adds "
+                         f"{values['share_mv']:+.3f} mV, lowest return bus {values['lowest_v']:.3f} V")
     for name, entry in blocks.items():
         currents = ", ".join(f"{branch} {value:g} uA" for branch, value in entry["currents_ua"].items())
         lines.append(f"{name}{' ' + entry['topology'] if 'topology' in entry else ''}: {currents}, "
@@ -248,3 +214,126 @@ def problem(spec, figures, tables, signoff_corners=("tt", "ss", "ff")):
         blank_s=spec["timing.blank_ns"] * 1e-9,
         loads={corner: loads(spec, figures, corner)["write_amp"] for corner in signoff_corners},
         cells=cells)
+
+
+# ------------------------------------------------------------------------------
+# the search of the return-bus follower
+# ------------------------------------------------------------------------------
+def problem_ret(spec, figures, tables, write, signoff_corners=("tt", "ss", "ff"), kit=None):
+    """Targets, budgets and loads of the return-bus follower's search, with the chosen write amplifier."""
+    from . import kit as kitmod
+    from . import retbuf, settling
+    kit = kit or kitmod.load()
+    block = spec.block("ret_buf")
+    low, high = spec.vin_range
+    rest = {}
+    for corner in signoff_corners:
+        devices = list(write.devices.values())
+        circuit = dcop.Circuit(write.topology, devices, dcop.GridDevices(tables[corner], devices), write.cc_f)
+        rest[corner] = {level: circuit.point(circuit.solve(level, spec.vdd), level, spec.vdd)
+                        for level in (low, high)}
+    return retbuf.Problem(
+        tables=tables, vdd=spec.vdd, vret=spec["levels.vret_v"], low=low, high=high,
+        supply_a=block["supply_ua"] * 1e-6, max_fingers=block["max_fingers"],
+        max_finger_um=block["max_finger_um"], pm_deg=block["pm_deg"], vret_v=block["vret_mv"] * 1e-3,
+        settle_v=spec.limit("write_settle") * 1e-3 / spec["write_amp.settle_margin"] * block["settle_share"],
+        blank_s=spec["timing.blank_ns"] * 1e-9,
+        loads={corner: {"closed": loads(spec, figures, corner)["ret_buf_closed"],
+                        "open": loads(spec, figures, corner)["ret_buf_open"]} for corner in signoff_corners},
+        cells={corner: settling.cell_loads(spec, figures, corner) for corner in signoff_corners},
+        write=write, write_rest=rest, mismatch={kind: kit.mismatch(kind) for kind in ("nmos", "pmos")},
+        ideal={(corner, direction): retbuf.ideal_step(write, rest[corner], tables[corner],
+                                                      settling.cell_loads(spec, figures, corner), spec["levels.vret_v"],
+                                                      old, new, spec["timing.blank_ns"] * 1e-9, spec.vdd)
+               for corner in signoff_corners
+               for direction, (old, new) in (("up", (low, high)), ("down", (high, low)))})
+
+
+def search_ret(spec, figures, tables, signoff_corners, write):
+    """The return-bus follower chosen by the search, checked with the table's lookups."""
+    from . import retbuf, search
+    block = spec.block("ret_buf")
+    problem_ = problem_ret(spec, figures, tables, write, signoff_corners)
+    record, best, ranked = retbuf.run(problem_)
+    vret = problem_.vret
+
+    chosen, checks = None, []
+    for outcome in ranked:
+        design = outcome.design
+        try:
+            ops = {(corner, vret): dcop.operating_point(design, tables[corner], vret, spec.vdd)
+                   for corner in MARGIN_CORNERS}
+        except dcop.OperatingPointError as error:
+            checks.append({"supply_ua": outcome.figures.get("supply_ua"), "refused": str(error)})
+            continue
+        worst, short = search.least_margin(design.topology, design, ops, vret)
+        checks.append({"supply_ua": outcome.figures.get("supply_ua"), "least_margin_mv": worst[0] * 1e3,
+                       "device": worst[1], "corner": worst[2]})
+        if short == 0 or outcome.refused_by is not None:
+            chosen = (outcome, ops, worst)
+            break
+    if chosen is None:
+        raise amp.AmplifierError(f"ret_buf: none of the {len(checks)} designs of least current keeps its "
+                                 f"margins with the table's lookups, nor has an operating point with them")
+    outcome, ops, worst = chosen
+    design = outcome.design
+
+    entry = _design_entry(design)
+    entry["topology"] = design.topology.name
+    entry["about"] = design.topology.about
+    entry["ratio"] = outcome.params.ratio
+    entry["meets"] = outcome.refused_by is None
+    entry["misses"] = [] if outcome.refused_by is None else [outcome.refused_by]
+    entry["exempt"] = {}
+    entry["margins_mv"] = {f"{corner}@{level:.2f}": {name: values["margin"] * 1e3
+                                                    for name, values in op["devices"].items()}
+                           for (corner, level), op in ops.items()}
+    entry["least_margin"] = {"device": worst[1], "corner": worst[2], "level_v": worst[3],
+                             "margin_mv": worst[0] * 1e3}
+    entry["predicted"] = {}
+    for corner in signoff_corners:
+        op = dcop.operating_point(design, tables[corner], vret, spec.vdd)
+        corner_loads = loads(spec, figures, corner)
+        closed, opened = (amp.loop_margin(design, op, corner_loads[key])
+                          for key in ("ret_buf_closed", "ret_buf_open"))
+        entry["predicted"][corner] = {
+            "tail_ua": op["devices"][design.topology.tail]["current"] * 1e6,
+            "quiescent_ua": op["devices"][design.topology.output_p]["current"] * 1e6,
+            "replica_ua": op["devices"]["MR"]["current"] * 1e6,
+            "supply_ua": dcop.supply_current(design.topology, op) * 1e6,
+            "pm_closed_deg": closed.pm_deg, "ugf_closed_mhz": closed.ugf_hz / 1e6,
+            "pm_open_deg": opened.pm_deg, "ugf_open_mhz": opened.ugf_hz / 1e6,
+            "loop_db": opened.dc_db,
+            "zout_ohm": amp.output_impedance(design, op, corner_loads["ret_buf_open"], ZOUT_HZ),
+            "vret_error_mv": (op["node"]["OUT"] - vret) * 1e3,
+            "gate_v": op["node"]["VG"],
+        }
+    entry["vret_sigma_mv"] = retbuf.vret_sigma(design, dcop.operating_point(design, tables["tt"], vret, spec.vdd),
+                                               problem_.mismatch) * 1e3
+    entry["path"] = path_prediction(spec, problem_, design, signoff_corners)
+    entry["search_figures"] = outcome.figures
+    entry["targets"] = {"supply_ua": block["supply_ua"], "max_fingers": block["max_fingers"],
+                        "pm_deg": block["pm_deg"], "vret_mv": block["vret_mv"],
+                        "settle_mv": problem_.settle_v * 1e3}
+    entry["search"] = dict(record, checked=checks)
+    return entry
+
+
+def path_prediction(spec, problem_, design, corners):
+    """Cell error of the write path with the chosen follower, on the model's finer time steps."""
+    from . import retbuf
+    found = {}
+    for corner in corners:
+        op = dcop.operating_point(design, problem_.tables[corner], problem_.vret, spec.vdd, dcop.GridDevices)
+        for direction, (old, new) in (("up", (problem_.low, problem_.high)), ("down", (problem_.high, problem_.low))):
+            step = retbuf.path_step(problem_.write, problem_.write_rest[corner], design, op, problem_.tables[corner],
+                                    problem_.cells[corner], problem_.vret, old, new, problem_.blank_s, spec.vdd,
+                                    retbuf.PREDICTION_STEPS)
+            found[f"{corner}/{direction}"] = {
+                "error_mv": {f"{moment:g}": value * 1e3 for moment, value in step["error_v"].items()},
+                "ideal_error_mv": {f"{moment:g}": value * 1e3 for moment, value in step["ideal_error_v"].items()},
+                "envelope_mv": step["envelope_v"] * 1e3,
+                "share_mv": step["share_v"] * 1e3,
+                "lowest_v": step["lowest_v"],
+            }
+    return found

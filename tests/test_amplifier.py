@@ -1,7 +1,10 @@
 # ------------------------------------------------------------------------------
-# test_amplifier.py: margin rule, finger grid and gm/ID densities
+# test_amplifier.py: designs, margin rule, finger grid and gm/ID densities
 # ------------------------------------------------------------------------------
+import copy
+import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -9,9 +12,11 @@ from scipy.optimize import brentq
 
 from llascasizer import amplifier as amp
 from llascasizer import tables
+from llascasizer import topology as topologies
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
+BLOCK_CASE = ROOT / "tests" / "cases" / "sizes" / "cs1p0_blocks.json"
 AmplifierError = amp.AmplifierError
 
 LOW, HIGH = 0.10, 0.60
@@ -34,6 +39,73 @@ def healthy(block="write_amp"):
     return [margin(device, 120 + index, corner, level, block)
             for index, device in enumerate(("MT", "M3B", "M4B", "M5B", "M6B", "MOP"))
             for corner in ("ss", "ff", "ss_cold") for level in (LOW, HIGH)]
+
+
+@pytest.fixture(scope="module")
+def blocks():
+    return json.loads(BLOCK_CASE.read_text())["blocks"]
+
+
+# ------------------------------------------------------------------------------
+# designs from sizes.json
+# ------------------------------------------------------------------------------
+def test_follower_design_from_its_entry(blocks):
+    design = amp.design_from("ret_buf", blocks["ret_buf"])
+    assert design.topology is topologies.FOLLOWER
+    assert design.caps == pytest.approx({"cg": 0.0, "cd": 0.5e-12})
+    assert dict(design.compensation) == pytest.approx({"N1": 0.1e-12})
+    assert dict(design.grounded) == pytest.approx({"VG": 0.0, "OUT": 0.5e-12})
+    assert design.feedback == "REP"
+    assert design.nodes == topologies.FOLLOWER.nodes and design.nodes[-1] == "OUT"
+    assert {"VG", "N1", "REP"} <= set(design.nodes)
+    assert list(design.devices) == [row[0] for row in topologies.FOLLOWER.devices]
+
+
+def test_write_amplifier_design_from_its_entry(blocks):
+    design = amp.design_from("write_amp", blocks["write_amp"])
+    assert design.topology is topologies.CANDIDATE_A
+    assert dict(design.compensation) == pytest.approx({"FB": 0.4e-12, "SB": 0.4e-12})
+    assert design.grounded == ()
+    assert design.feedback == "OUT"
+    assert design.currents["leg"] == pytest.approx(10e-6)
+
+
+@pytest.mark.parametrize("name", ["write_amp", "ret_buf"])
+def test_entry_without_topology_fails(blocks, name):
+    block = copy.deepcopy(blocks[name])
+    del block["topology"]
+    with pytest.raises(AmplifierError, match=f"{name}: the entry names no topology"):
+        amp.design_from(name, block)
+
+
+def test_unknown_topology_fails(blocks):
+    block = dict(blocks["ret_buf"], topology="D")
+    with pytest.raises(AmplifierError, match="ret_buf: topology 'D' is not one of A, B, C, S"):
+        amp.design_from("ret_buf", block)
+
+
+@pytest.mark.parametrize("value", [None, -0.1, "0.5", True, math.nan])
+def test_missing_or_garbled_capacitor_fails(blocks, value):
+    block = copy.deepcopy(blocks["ret_buf"])
+    if value is None:
+        del block["caps_pf"]["cd"]
+    else:
+        block["caps_pf"]["cd"] = value
+    with pytest.raises(AmplifierError, match=re.escape(f"ret_buf: capacitor cd is {value!r} pF")):
+        amp.design_from("ret_buf", block)
+
+
+@pytest.mark.parametrize("value", [[0.0, 0.5], 0.5])
+def test_capacitor_table_that_is_not_a_table_fails(blocks, value):
+    block = dict(blocks["ret_buf"], caps_pf=value)
+    with pytest.raises(AmplifierError, match=re.escape(f"ret_buf: caps_pf is {value!r}, not a table")):
+        amp.design_from("ret_buf", block)
+
+
+def test_design_without_topology_has_no_operating_point():
+    design = amp.Design("ret_buf", {}, 0.1e-12)
+    with pytest.raises(AmplifierError, match="ret_buf: the design names no topology"):
+        amp.point(design, None, 0.3, 1.2)
 
 
 # ------------------------------------------------------------------------------

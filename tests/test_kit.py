@@ -172,3 +172,26 @@ def test_environment_has_one_thread(kit):
     assert env["OMP_NUM_THREADS"] == "1"
     assert env["PDK"] == KIT_NAME
     assert os.path.samefile(env["PDK_ROOT"], kit.root.parent)
+
+
+# ------------------------------------------------------------------------------
+# mismatch coefficients
+# ------------------------------------------------------------------------------
+def test_mismatch_coefficients_from_the_kit(kit):
+    assert kit.mismatch("nmos") == (0.0039, 0.005)
+    assert kit.mismatch("pmos") == (0.0022, 0.0033)
+
+
+def test_missing_mismatch_library_fails(tmp_path):
+    empty = kitmod.Kit("ihp-sg13g2", tmp_path)
+    with pytest.raises(kitmod.KitError, match="mismatch library .* is missing"):
+        empty.mismatch("nmos")
+
+
+@pytest.mark.parametrize("line", [".param sg13g2_lv_nmos_delvto_mm  = 4mV", "* sg13g2_lv_nmos_delvto_mm = 0.0039"])
+def test_garbled_mismatch_coefficient_fails(tmp_path, line):
+    models = tmp_path / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / "sg13g2_moslv_mismatch.lib").write_text(f"{line}\n.param sg13g2_lv_nmos_factuo_mm  = 0.005\n")
+    with pytest.raises(kitmod.KitError, match="no sg13g2_lv_nmos_delvto_mm"):
+        kitmod.Kit("ihp-sg13g2", tmp_path).mismatch("nmos")

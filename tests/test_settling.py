@@ -10,6 +10,7 @@ import pytest
 
 from llascasizer import amplifier as amp
 from llascasizer import network, settling
+from llascasizer import topology as topologies
 from llascasizer.network import NetworkError
 from llascasizer.settling import SettlingError
 
@@ -141,43 +142,47 @@ LOADS = {"write_bus_f": 0.4e-12, "return_bus_f": 0.2e-12, "s1_ohm": 500.0, "s2_o
          "cs_f": 1.1e-12, "plate_sig_f": 8e-15, "plate_ref_f": 3e-15, "mim_scale": 1.1}
 
 
-@pytest.fixture(scope="module")
-def design_and_op():
-    design = amp.Design("write_amp", {}, 0.8e-12)
-    for name, kind, role, drain, gate, source, bulk, branch in amp.TOPOLOGY:
-        design.devices[name] = amp.Device(name, kind, role, drain, gate, source, bulk, branch, 10.0, 0.5, 1)
+def uniform(name, topology, caps=None):
+    """A block of one topology, every device 10/0.5 um, with one operating point for all."""
+    design = amp.Design(name, {}, 0.8e-12, topology=topology, caps=caps or {})
+    for row in topology.devices:
+        design.devices[row[0]] = amp.Device(*row, 10.0, 0.5, 1)
     values = {"current": 50e-6, "vgs": 0.5, "vds": 0.3, "vsb": 0.0, "gm": 1e-3, "gds": 2e-5, "gmb": 1e-4,
               "cgg": 20e-15, "cgd": 5e-15, "cgb": 3e-15, "cdd": 10e-15, "cdg": 8e-15}
-    op = {"devices": {name: dict(values) for name in design.devices}}
-    return design, op
+    return design, {"devices": {device: dict(values) for device in design.devices}}
 
 
-def test_whole_operating_points_build_the_path(design_and_op):
-    design, op = design_and_op
-    net = settling.path_network(design, op, design, op, LOADS, cell=True)
-    assert len(net.nodes) == 2 * len(amp.SIGNAL_NODES) + 2
+@pytest.fixture(scope="module")
+def blocks():
+    write, write_op = uniform("write_amp", topologies.CANDIDATE_A)
+    ret, ret_op = uniform("ret_buf", topologies.FOLLOWER, {"cg": 0.5e-12, "cd": 1e-12})
+    return write, write_op, ret, ret_op
+
+
+def test_whole_operating_points_build_the_path(blocks):
+    net = settling.path_network(*blocks, LOADS, cell=True)
+    assert len(net.nodes) == len(topologies.CANDIDATE_A.nodes) + len(topologies.FOLLOWER.nodes) + 2
     assert net.state_space({"SIG": 1.0, "REF": -1.0}).A.shape == (len(net.nodes), len(net.nodes))
 
 
-def test_missing_operating_point_fails(design_and_op):
-    design, op = design_and_op
-    short = {"devices": {name: values for name, values in op["devices"].items() if name != "M5A"}}
+def test_missing_operating_point_fails(blocks):
+    write, write_op, ret, ret_op = blocks
+    short = {"devices": {name: values for name, values in write_op["devices"].items() if name != "M5A"}}
     with pytest.raises(NetworkError, match="M5A"):
-        settling.path_network(design, short, design, op, LOADS, cell=True)
+        settling.path_network(write, short, ret, ret_op, LOADS, cell=True)
 
 
 @pytest.mark.parametrize("field, value", [("gm", "fast"), ("cgg", math.nan), ("current", -1e-6), ("gds", None)])
-def test_garbled_operating_point_fails(design_and_op, field, value):
-    design, op = design_and_op
-    garbled = {"devices": {name: dict(values) for name, values in op["devices"].items()}}
-    garbled["devices"]["MOP"][field] = value
-    with pytest.raises(NetworkError, match=f"MOP.*{field}"):
-        settling.path_network(design, op, design, garbled, LOADS, cell=False)
+def test_garbled_operating_point_fails(blocks, field, value):
+    write, write_op, ret, ret_op = blocks
+    garbled = {"devices": {name: dict(values) for name, values in ret_op["devices"].items()}}
+    garbled["devices"]["MF"][field] = value
+    with pytest.raises(NetworkError, match=f"MF.*{field}"):
+        settling.path_network(write, write_op, ret, garbled, LOADS, cell=False)
 
 
-def test_missing_curve_fails(design_and_op):
-    design, op = design_and_op
-    net = settling.path_network(design, op, design, op, LOADS, cell=False)
+def test_missing_curve_fails(blocks):
+    net = settling.path_network(*blocks, LOADS, cell=False)
     with pytest.raises(SettlingError, match="no current curve of W.MB1"):
         settling.Devices(net, {})
 

@@ -232,14 +232,30 @@ def block_case(tmp_path, cases_dir):
     return write
 
 
+# block, topology, cc_pf, device count and one device of the block case
+CASE_BLOCKS = {
+    "write_amp": ("A", 0.8, 29, {"name": "MON", "kind": "nmos", "role": "out_n", "drain": "OUT", "gate": "GN",
+                                 "source": "VSS", "bulk": "VSS", "branch": "quiescent", "w_um": 23.7,
+                                 "l_um": 0.18, "fingers": 3}),
+    "ret_buf":   ("S", 0.1, 14, {"name": "MF", "kind": "nmos", "role": "follower", "drain": "VDD", "gate": "VG",
+                                 "source": "OUT", "bulk": "VSS", "branch": "quiescent", "w_um": 27.2,
+                                 "l_um": 0.8, "fingers": 4}),
+}
+
+
 @pytest.mark.parametrize("name", AMPLIFIERS)
 def test_block_case_loads(cases_dir, name):
+    topology, cc_pf, count, device = CASE_BLOCKS[name]
     block = sizemod.read_block(cases_dir / "sizes" / BLOCK_CASE, name, "cs1p0")
-    assert block["cc_pf"] == 0.8
-    assert len(block["devices"]) == 29
-    assert block["devices"]["MON"] == {"name": "MON", "kind": "nmos", "role": "out_n", "drain": "OUT",
-                                       "gate": "GN", "source": "VSS", "bulk": "VSS", "branch": "quiescent",
-                                       "w_um": 23.7, "l_um": 0.18, "fingers": 3}
+    assert block["topology"] == topology
+    assert block["cc_pf"] == cc_pf
+    assert len(block["devices"]) == count
+    assert block["devices"][device["name"]] == device
+
+
+def test_follower_case_holds_its_capacitors(cases_dir):
+    block = sizemod.read_block(cases_dir / "sizes" / BLOCK_CASE, "ret_buf", "cs1p0")
+    assert block["caps_pf"] == {"cg": 0.0, "cd": 0.5}
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
@@ -248,7 +264,9 @@ def test_blocks_of_build_load(variant):
     path = sizemod.json_path(variant, sizemod.ROOT / "build")
     write = sizemod.read_block(path, "write_amp", variant)
     assert len(write["devices"]) == len(topology.CANDIDATES[write["topology"]].devices)
-    assert len(sizemod.read_block(path, "ret_buf", variant)["devices"]) == 29
+    ret = sizemod.read_block(path, "ret_buf", variant)
+    assert ret.get("topology") == topology.FOLLOWER.name
+    assert len(ret["devices"]) == len(topology.FOLLOWER.devices)
 
 
 def test_sizes_without_blocks_fail(cases_dir):
@@ -263,6 +281,16 @@ def test_sizes_without_blocks_fail(cases_dir):
     ("blocks.ret_buf.devices", {}, r"blocks\.ret_buf: no devices"),
     ("blocks.ret_buf.cc_pf", None, "size 'cc_pf' is missing"),
     ("blocks.ret_buf.cc_pf", "0.8", "size 'cc_pf' = '0.8' is not a number"),
+    ("blocks.ret_buf.topology", "D", "topology 'D' is not one of A, B, C, S"),
+    ("blocks.ret_buf.topology", None, "topology None is not one of A, B, C, S"),
+    ("blocks.ret_buf.caps_pf", None, r"blocks\.ret_buf: caps_pf is missing"),
+    ("blocks.ret_buf.caps_pf", [0.0, 0.5], r"blocks\.ret_buf: caps_pf is missing"),
+    ("blocks.ret_buf.caps_pf.cd", None, "size 'cd' is missing"),
+    ("blocks.ret_buf.caps_pf.cg", "0.5", "size 'cg' = '0.5' is not a number"),
+    ("blocks.ret_buf.caps_pf.cd", 100.5, "cd = 100.5 is outside 0 to 100 pF"),
+    ("blocks.ret_buf.caps_pf.cg", -0.01, "cg = -0.01 is outside 0 to 100 pF"),
+    ("blocks.ret_buf.currents_ua.gate", None, "size 'gate' is missing"),
+    ("blocks.ret_buf.currents_ua.gate", 0.0, "gate is not positive"),
     ("variant", "cs0p5", "holds the variant 'cs0p5', not 'cs1p0'"),
 ])
 def test_bad_block_is_named(block_case, field, value, message):

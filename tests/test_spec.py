@@ -155,15 +155,14 @@ def test_committed_blocks_load(variant):
     spec = specmod.load(ROOT / "specs" / f"{variant}.toml", ROOT)
     assert spec.block("write_amp") == {"supply_ua": 250, "max_fingers": 40, "max_finger_um": 10,
                                        "pm_deg": 60, "settle_margin": 2, "wiring_pf": 0.1}
-    block = spec.block("ret_buf")
-    assert block["itail_ua"] == 150 and block["cc_pf"] == 0.8
-    assert {f"{role}.{key}" for role in specmod.ROLES for key in ("gm_id", "l_um")} <= set(block)
-    assert block["decoupling_pf"] == 0
+    assert spec.block("ret_buf") == {"supply_ua": 180, "max_fingers": 20, "max_finger_um": 10, "pm_deg": 45,
+                                     "vret_mv": 5, "settle_share": 0.5, "wiring_pf": 0.1}
 
 
 @pytest.mark.parametrize("field", [
     "write_amp.supply_ua", "write_amp.max_fingers", "write_amp.settle_margin", "write_amp.wiring_pf",
-    "ret_buf.iq_ua", "ret_buf.decoupling_pf", "ret_buf.mirror_p.gm_id", "ret_buf.shift_p.l_um",
+    "ret_buf.supply_ua", "ret_buf.max_fingers", "ret_buf.max_finger_um", "ret_buf.pm_deg",
+    "ret_buf.vret_mv", "ret_buf.settle_share", "ret_buf.wiring_pf",
 ])
 def test_missing_block_field_is_named(spec_case, field):
     with pytest.raises(SpecError, match=re.escape(f"'{field}' is missing")):
@@ -176,19 +175,22 @@ def test_missing_block_field_is_named(spec_case, field):
     ("write_amp.max_fingers", 2.5, "is not a whole number"),
     ("write_amp.wiring_pf", -0.1, "is outside 0 to 10 pF"),
     ("write_amp.max_finger_um", 5.002, "is off the 0.005 um grid"),
-    ("ret_buf.icasc_ua", "40", "is not a number"),
-    ("ret_buf.out_n.gm_id", 2.9, "is outside 3 to 35 1/V"),
-    ("ret_buf.shift_n.l_um", 0.252, "is off the 0.005 um grid"),
-    ("ret_buf.decoupling_pf", -0.1, "is outside 0 to 100 pF"),
+    ("ret_buf.supply_ua", "180 uA", "is not a number"),
+    ("ret_buf.pm_deg", True, "is not a number"),
+    ("ret_buf.vret_mv", [5], "is not a number"),
+    ("ret_buf.max_fingers", 20.0, "is not a whole number"),
+    ("ret_buf.max_finger_um", 5.002, "is off the 0.005 um grid"),
 ])
 def test_garbled_block_value_is_named(spec_case, field, value, message):
     with pytest.raises(SpecError, match=re.escape(f"'{field}'") + ".*" + re.escape(message)):
         specmod.load(spec_case(field, value))
 
 
-def test_nan_budget_is_not_a_number(spec_case):
-    with pytest.raises(SpecError, match="'write_amp.supply_ua' = nan is not a number"):
-        specmod.load(spec_case(raw=(r"^supply_ua = .*$", "supply_ua = nan")))
+@pytest.mark.parametrize("key, field", [("supply_ua", "write_amp.supply_ua"), ("vret_mv", "ret_buf.vret_mv"),
+                                        ("settle_share", "ret_buf.settle_share")])
+def test_nan_budget_is_not_a_number(spec_case, key, field):
+    with pytest.raises(SpecError, match=re.escape(f"'{field}' = nan is not a number")):
+        specmod.load(spec_case(raw=(rf"^{key} = .*$", f"{key} = nan")))
 
 
 @pytest.mark.parametrize("field, value, message", [
@@ -197,15 +199,32 @@ def test_nan_budget_is_not_a_number(spec_case):
     ("write_amp.max_finger_um", 10.005, "is outside 0.3 to 10 um"),
     ("write_amp.pm_deg", 90.5, "is outside 0 to 90 deg"),
     ("write_amp.settle_margin", 0.99, "is outside 1 to 20"),
+    ("ret_buf.supply_ua", 0.99, "is outside 1 to 2000 uA"),
+    ("ret_buf.supply_ua", 2000.5, "is outside 1 to 2000 uA"),
+    ("ret_buf.max_fingers", 0, "is outside 1 to 1000"),
+    ("ret_buf.max_fingers", 1001, "is outside 1 to 1000"),
+    ("ret_buf.max_finger_um", 0.295, "is outside 0.3 to 10 um"),
+    ("ret_buf.max_finger_um", 10.005, "is outside 0.3 to 10 um"),
+    ("ret_buf.pm_deg", -0.5, "is outside 0 to 90 deg"),
+    ("ret_buf.pm_deg", 90.5, "is outside 0 to 90 deg"),
+    ("ret_buf.vret_mv", 0.009, "is outside 0.01 to 100 mV"),
+    ("ret_buf.vret_mv", 100.5, "is outside 0.01 to 100 mV"),
+    ("ret_buf.settle_share", 0.009, "is outside 0.01 to 1"),
+    ("ret_buf.settle_share", 1.01, "is outside 0.01 to 1"),
+    ("ret_buf.wiring_pf", -0.01, "is outside 0 to 10 pF"),
+    ("ret_buf.wiring_pf", 10.05, "is outside 0 to 10 pF"),
 ])
 def test_budget_just_outside_its_range_fails(spec_case, field, value, message):
     with pytest.raises(SpecError, match=re.escape(f"'{field}'") + ".*" + re.escape(message)):
         specmod.load(spec_case(field, value))
 
 
-@pytest.mark.parametrize("field, value", [("write_amp.max_fingers", 1000), ("write_amp.settle_margin", 1.0),
-                                          ("write_amp.max_finger_um", 0.3), ("ret_buf.out_n.gm_id", 3.0),
-                                          ("ret_buf.shift_n.l_um", 0.255)])
+@pytest.mark.parametrize("field, value", [
+    ("write_amp.max_fingers", 1000), ("write_amp.settle_margin", 1.0), ("write_amp.max_finger_um", 0.3),
+    ("ret_buf.supply_ua", 1.0), ("ret_buf.max_fingers", 1000), ("ret_buf.max_finger_um", 0.3),
+    ("ret_buf.pm_deg", 90.0), ("ret_buf.vret_mv", 0.01), ("ret_buf.settle_share", 1.0),
+    ("ret_buf.wiring_pf", 0.0),
+])
 def test_block_value_at_its_bound_loads(spec_case, field, value):
     assert specmod.load(spec_case(field, value))[field] == value
 
@@ -216,16 +235,25 @@ def test_block_value_at_its_bound_loads(spec_case, field, value):
     ("write_amp.cc_pf", 0.8, "a capacitance"),
     ("write_amp.pair", {"gm_id": 25.9, "l_um": 0.26}, "a gm/ID"),
     ("write_amp.out_n", {"l_um": 0.18}, "an L"),
+    ("ret_buf.iref_ua", 10, "a current"),
+    ("ret_buf.itail_ua", 150, "a current"),
+    ("ret_buf.icasc_ua", 40, "a current"),
+    ("ret_buf.iq_ua", 150, "a current"),
+    ("ret_buf.cc_pf", 0.8, "a capacitance"),
+    ("ret_buf.decoupling_pf", 0.0, "a capacitance"),
+    ("ret_buf.mirror_p", {"gm_id": 12.0, "l_um": 0.5}, "a gm/ID"),
+    ("ret_buf.shift_n", {"l_um": 0.26}, "an L"),
 ])
-def test_searched_write_amp_field_is_refused(spec_case, field, value, what):
+def test_searched_block_field_is_refused(spec_case, field, value, what):
     named = field if not isinstance(value, dict) else f"{field}.{min(value)}"
     with pytest.raises(SpecError, match=re.escape(f"field '{named}' names {what} of a device role") + ".*remove it"):
         specmod.load(spec_case(field, value))
 
 
-def test_other_leftover_write_amp_field_is_unknown(spec_case):
-    with pytest.raises(SpecError, match="unknown field 'write_amp.slew_ns'"):
-        specmod.load(spec_case("write_amp.slew_ns", 3.0))
+@pytest.mark.parametrize("field", ["write_amp.slew_ns", "ret_buf.slew_ns", "ret_buf.tau_ns"])
+def test_other_leftover_block_field_is_unknown(spec_case, field):
+    with pytest.raises(SpecError, match=re.escape(f"unknown field '{field}'")):
+        specmod.load(spec_case(field, 3.0))
 
 
 def test_role_without_its_table_fails(spec_case):

@@ -517,6 +517,9 @@ def test_worst_leaves_out_points_below_resolution():
 
 def simulated_run(corner="tt"):
     predicted = hand_settling()[corner]
+    # the write path's model of the follower's search, twice the bench
+    for entry in predicted.values():
+        entry["path_error_mv"] = {key: value * 2 for key, value in entry["error_mv"].items()}
     simulated = {direction: {"error_mv": {key: value / 1.2 for key, value in entry["error_mv"].items()},
                              "envelope_mv": {key: value / 1.5 for key, value in entry["envelope_mv"].items()},
                              "slew_ns": entry["slew_ns"] * 1.3}
@@ -530,13 +533,16 @@ def test_compare_gives_each_point_of_a_run():
     assert [(p["direction"], p["kind"], p["time"]) for p in points] == [
         (d, k, t) for d in ("up", "down")
         for k, t in [("error", "15 ns"), ("error", "19 ns"), ("error", "23 ns"), ("envelope", "15 ns"),
-                     ("envelope", "19 ns"), ("envelope", "23 ns"), ("slew", "slew")]]
+                     ("envelope", "19 ns"), ("envelope", "23 ns"), ("path", "15 ns"), ("path", "19 ns"),
+                     ("path", "23 ns"), ("slew", "slew")]]
     errors = [p for p in points if p["kind"] == "error"]
     assert all(p["ratio"] == pytest.approx(1.2) and p["mark"] == "" for p in errors)
     envelopes = [p for p in points if p["kind"] == "envelope"]
     assert all(p["ratio"] == pytest.approx(1.5) and p["mark"] == "beyond" for p in envelopes)
+    paths = [p for p in points if p["kind"] == "path"]
+    assert all(p["ratio"] == pytest.approx(2.4) and p["mark"] == "MISS" for p in paths)
     assert all(p["mark"] == "MISS" for p in points if p["kind"] == "slew")
-    assert writecheck.settle_misses(points) == {("cs1p0", "design"): ["slew"]}
+    assert writecheck.settle_misses(points) == {("cs1p0", "design"): ["path", "slew"]}
 
 
 # ------------------------------------------------------------------------------
@@ -636,7 +642,7 @@ def test_settle_run_of_one_design_at_tt(tmp_path, kit):
 
     plan = writecheck.settle_plan([design], ("tt",), kit)
     runs, points = writecheck.settle(plan, tmp_path / "out", 1, kit)
-    assert len(runs) == 1 and len(points) == 14
+    assert len(runs) == 1 and len(points) == 20
     run = runs[0]
     assert (tmp_path / "out" / "settle" / "cs1p0" / "design" / "tt" / "settle_clocked.txt").is_file()
     assert run["ngspice_s"] > 0
@@ -661,3 +667,247 @@ def test_end_of_track_takes_the_worst_envelope_at_23_ns(order):
     points = [dict(point(0.7, kind="envelope"), time="23 ns"), dict(point(1.3, kind="envelope"), time="23 ns"),
               dict(point(0.2, kind="envelope"), time="15 ns"), point(0.1)][::order]
     assert writecheck.end_of_track(points)["ratio"] == 0.7
+
+
+# ------------------------------------------------------------------------------
+# write-path current
+# ------------------------------------------------------------------------------
+SUPPLY_LOG = """supply_a            =  -2.558608e-04 from=  0.000000e+00 to=  5.500000e-08
+settle_error_mv = 0.013
+settle_up_mv = 0.013
+vret_mv = 4.0895
+supply_ua = 255.861
+Total elapsed time (seconds) = 4.852
+"""
+
+
+def supply_log(line):
+    return SUPPLY_LOG.replace("supply_ua = 255.861", line)
+
+
+def test_supply_is_read():
+    assert writecheck.supply_printed(SUPPLY_LOG, "test") == 255.861
+
+
+def test_missing_supply_line_fails():
+    with pytest.raises(WriteCheckError, match="no line 'supply_ua"):
+        writecheck.supply_printed(supply_log("vret_down_mv = 4.0992"), "test")
+
+
+@pytest.mark.parametrize("line", ["supply_ua = abc", "supply_ua =", "supply_ua = 255.8.6",
+                                  "supply_ua = nan", "supply_ua = inf"])
+def test_garbled_supply_fails(line):
+    with pytest.raises(WriteCheckError, match="supply_ua is"):
+        writecheck.supply_printed(supply_log(line), "test")
+
+
+@pytest.mark.parametrize("line", ["supply_ua = -255.861", "supply_ua = 0", "supply_ua = -1e-3"])
+def test_supply_of_the_wrong_sign_fails(line):
+    with pytest.raises(WriteCheckError, match="not a current drawn from VDD"):
+        writecheck.supply_printed(supply_log(line), "test")
+
+
+def test_doubled_supply_line_fails():
+    with pytest.raises(WriteCheckError, match="2 lines"):
+        writecheck.supply_printed(SUPPLY_LOG + "supply_ua = 255.861\n", "test")
+
+
+def test_trouble_beside_the_supply_fails():
+    with pytest.raises(WriteCheckError, match="test: Error"):
+        writecheck.supply_printed("Error: no such vector vddwp#branch\n" + SUPPLY_LOG, "test")
+
+
+@pytest.mark.parametrize("share, mark", [(1.099, ""), (1.101, "MISS"), (0.901, ""), (0.899, "MISS")])
+def test_supply_just_inside_and_outside_10_percent(share, mark):
+    error, found = writecheck.supply_point(264.0 * share, 264.0)
+    assert error == pytest.approx(share - 1) and found == mark
+
+
+def supply_blocks(write_amp=134.4, ret_buf=129.6):
+    return {"write_amp": {"predicted": {"ss": {"supply_ua": write_amp}}},
+            "ret_buf": {"predicted": {"ss": {"supply_ua": ret_buf}}}}
+
+
+def test_supply_predictions_are_read():
+    assert writecheck.supply_predictions(supply_blocks()) == {"write_amp": 134.4, "ret_buf": 129.6}
+
+
+@pytest.mark.parametrize("block", ["write_amp", "ret_buf"])
+@pytest.mark.parametrize("value", [None, "fast", 0.0, -120.0, math.nan, math.inf, True])
+def test_garbled_supply_prediction_fails(block, value):
+    data = supply_blocks(**{block: value})
+    if value is None:
+        del data[block]["predicted"]["ss"]["supply_ua"]
+    with pytest.raises(WriteCheckError, match=f"{block} supply_ua at ss"):
+        writecheck.supply_predictions(data)
+
+
+def power_result(mark, errors=None):
+    return {"variant": "cs1p0", "errors": errors or {figure: 0.0 for figure in FIGURES}, "limit": LIMIT,
+            "power": {"mark": mark}}
+
+
+@pytest.mark.parametrize("mark, expected", [("", []), ("MISS", ["write_supply"])])
+def test_supply_miss_is_judged_with_the_figures(mark, expected):
+    assert writecheck.result_misses(power_result(mark)) == expected
+
+
+def test_supply_miss_beside_a_figure_miss():
+    errors = dict({figure: 0.0 for figure in FIGURES}, write_pm=0.3)
+    assert writecheck.result_misses(power_result("MISS", errors)) == ["write_pm", "write_supply"]
+
+
+def test_supply_row_is_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("llascasizer:write_model:cs0p5:write_supply  a reason\n")
+    assert writecheck.listed(path) == {("cs0p5", "write_supply")}
+
+
+def test_report_gives_the_supply():
+    result = {"variant": "cs1p0", "corner": "ss", "temp_c": 85.0, "simulated": SIMULATED,
+              "predicted": SIMULATED, "errors": {figure: 0.0 for figure in FIGURES}, "limit": LIMIT,
+              "ngspice_s": 10.0, "deck": "run",
+              "power": {"simulated_ua": 290.0, "predicted_ua": 264.0, "error": 290.0 / 264.0 - 1,
+                        "blocks_ua": {"write_amp": 134.4, "ret_buf": 129.6}, "limit": 0.10, "mark": "",
+                        "deck": "run/power"}}
+    text = writecheck.report([result])
+    assert ("write-path supply 290.0 uA simulated, 264.0 uA predicted (write_amp 134.4 uA, "
+            "ret_buf 129.6 uA), +9.85 % of the prediction, within 10 % (run/power)") in text
+    result["power"].update(simulated_ua=291.0, error=291.0 / 264.0 - 1, mark="MISS")
+    assert "+10.23 % of the prediction, MISS, beyond 10 %" in writecheck.report([result])
+
+
+def test_power_run_without_a_bench_fails(tmp_path):
+    with pytest.raises(WriteCheckError, match="write.sp is missing"):
+        writecheck.power_run("cs1p0", MODEL_LINES, 85, tmp_path, tmp_path / "run", None)
+
+
+def test_power_run_without_a_netlist_fails(tmp_path):
+    (tmp_path / "cs1p0" / "benches").mkdir(parents=True)
+    (tmp_path / "cs1p0" / "benches" / "write.sp").write_text(bench_text())
+    with pytest.raises(WriteCheckError, match="sca_cell.spice is missing"):
+        writecheck.power_run("cs1p0", MODEL_LINES, 85, tmp_path, tmp_path / "run", None)
+
+
+def test_power_deck_keeps_the_bench_without_waveforms():
+    text = writecheck.settle_deck(bench_text(), MODEL_LINES, 85, {}, anchors={})
+    lines = [" ".join(line.split()) for line in text.splitlines()]
+    assert 'echo "supply_ua = $&supply"' in lines and ".param period_ns = 25" in lines
+    assert not any(line.startswith("wrdata") for line in lines)
+
+
+# ------------------------------------------------------------------------------
+# ports of the servoed ret_buf
+# ------------------------------------------------------------------------------
+class LevelSpec:
+    vdd = 1.2
+    vin_range = (0.05, 0.55)
+
+    def __getitem__(self, field):
+        return {"levels.vret_v": 0.30, "levels.vcmr_v": 0.45}[field]
+
+
+def deck_lines(name):
+    nodes = {"write_amp": {"FA": 0.5}, "ret_buf": {"VG": 0.9}}
+    return writecheck.ac_deck(LevelSpec(), MODEL_LINES, 85, nodes, name).splitlines()
+
+
+def instance(lines, name):
+    found = [line.split() for line in lines if line.split()[:1] == [name]]
+    assert len(found) == 1, name
+    return found[0]
+
+
+@pytest.mark.parametrize("name", ["bandwidth.sp", "impedance.sp", "loop_write.sp"])
+def test_closed_ret_buf_ties_inn_to_rep(name):
+    prefix = writecheck.AC_COPIES[name][0]
+    lines = deck_lines(name)
+    assert instance(lines, f"x{prefix}return") == [f"x{prefix}return", "vrefw", f"{prefix}rep", f"{prefix}rep",
+                                                   f"{prefix}ret", "ibr", "vdd", "0", "ret_buf"]
+    assert not any(line.startswith(f"l{prefix}r ") for line in lines)
+
+
+@pytest.mark.parametrize("name", ["loop_closed.sp", "loop_open.sp"])
+def test_broken_ret_buf_breaks_its_servo_between_rep_and_inn(name):
+    prefix = writecheck.AC_COPIES[name][0]
+    lines = deck_lines(name)
+    assert instance(lines, f"x{prefix}return") == [f"x{prefix}return", "vrefw", f"{prefix}rinn", f"{prefix}rep",
+                                                   f"{prefix}ret", "ibr", "vdd", "0", "ret_buf"]
+    assert instance(lines, f"l{prefix}r") == [f"l{prefix}r", f"{prefix}rep", f"{prefix}rinn", "1t"]
+    assert instance(lines, f"c{prefix}r") == [f"c{prefix}r", f"{prefix}rinn", f"{prefix}inj", "1"]
+    assert f"let t{prefix} = -v({prefix}rep)/v({prefix}rinn)" in lines
+    # the row stays on the return bus
+    assert instance(lines, f"x{prefix}c0")[2] == f"{prefix}ret"
+
+
+def test_nodesets_leave_out_the_ports():
+    nodes = ("IB", "VBP", "TAIL", "N1", "DB", "VG", "REP", "OUT")
+    assert writecheck.nodeset_nodes(nodes) == ["VBP", "TAIL", "N1", "DB", "VG"]
+
+
+def test_nodeset_names_a_node_inside_ret_buf():
+    lines = deck_lines("loop_closed.sp")
+    assert ".nodeset v(xkreturn.vg)={ret_buf_vg}" in lines
+
+
+def test_write_bench_ties_inn_to_rep_on_the_write_path_supply():
+    lines = [line.split() for line in bench_text().splitlines() if not line.startswith("*")]
+    assert instance(bench_text().splitlines(), "xreturn") == ["xreturn", "vrefw", "rep", "rep", "ret",
+                                                             "ib_return", "vddwp", "0", "ret_buf"]
+    assert instance(bench_text().splitlines(), "xwrite")[-3:] == ["vddwp", "0", "write_amp"]
+    assert ["ibw", "vddwp", "ib_write", "{ibias}"] in lines and ["ibr", "vddwp", "ib_return", "{ibias}"] in lines
+    on_supply = [line[0] for line in lines if "vddwp" in line[1:]]
+    assert sorted(on_supply) == ["ibr", "ibw", "vddwp", "xreturn", "xwrite"]
+
+
+def test_write_bench_measures_the_supply_over_the_clocked_run():
+    lines = [" ".join(line.split()) for line in bench_text().splitlines()]
+    measure = lines.index("meas tran supply_a avg i(vddwp) from=0 to=$&down_end")
+    first = lines.index("tran 1n $clocked_stop 0 0.2n")
+    assert first < measure < lines.index("reset")
+    assert "let supply = -1e6 * {$clocked}.supply_a" in lines
+    assert lines.count('echo "supply_ua = $&supply"') == 1
+
+
+def test_loop_bench_breaks_the_servo_between_rep_and_inn():
+    lines = (ROOT / "benches" / "loop" / "loop.sp").read_text().splitlines()
+    assert instance(lines, "xreturn_a")[1:4] == ["vrefw", "rep_a", "rep_a"]
+    for copy in ("b", "c"):
+        assert instance(lines, f"xreturn_{copy}")[1:5] == ["vrefw", f"inn_{copy}", f"rep_{copy}", f"ret_{copy}"]
+        assert instance(lines, f"lbreak_{copy}")[1:3] == [f"rep_{copy}", f"inn_{copy}"]
+        assert instance(lines, f"cbreak_{copy}")[1:3] == [f"inn_{copy}", "probe"]
+    text = " ".join(" ".join(lines).split())
+    assert "let ret_buf_closed = -v(rep_b) / v(inn_b)" in text
+    assert "let ret_buf_open = -v(rep_c) / v(inn_c)" in text
+
+
+# A stand-in ret_buf of the new ports draws a set current from VDD and
+# sinks IB, so the bench's supply can be checked without the sized netlist.
+STAND_IN = """.subckt ret_buf INP INN REP OUT IB VDD VSS
+eout OUT VSS INP VSS 1
+erep REP VSS INP VSS 1
+vib  IB  VSS 0.5
+idraw VDD VSS {draw}u
+.ends ret_buf
+"""
+
+
+def test_power_run_measures_the_write_path_supply_at_ss(tmp_path, kit):
+    from llascasizer import netlist
+    spec = writecheck.specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
+    corner = next(entry for entry in spec.corners if entry.name == "ss")
+    model_lines = [f".lib {kit.mos_lib} {kit.mos_corner(corner.process)}", f".lib {kit.cap_lib} cap_{corner.cap}"]
+    found = {}
+    for draw in (100, 200):
+        build = tmp_path / f"build{draw}"
+        (build / "cs1p0" / "benches").mkdir(parents=True)
+        (build / "cs1p0" / "benches" / "write.sp").write_text(netlist.bench("write", spec))
+        for name in ("sca_cell", "write_amp"):
+            (build / "cs1p0" / f"{name}.spice").write_text((ROOT / "build" / "cs1p0" / f"{name}.spice").read_text())
+        (build / "cs1p0" / "ret_buf.spice").write_text(STAND_IN.format(draw=draw))
+        found[draw], folder = writecheck.power_run("cs1p0", model_lines, corner.temp_c, build, tmp_path / f"run{draw}",
+                                                   kit)
+        assert (folder / "write.log").is_file() and (folder / ".spiceinit").is_file()
+    assert found[200] - found[100] == pytest.approx(100, abs=0.5)
+    # write_amp and both 10 uA bias inputs come on top of the stand-in's draw
+    assert found[100] > 120

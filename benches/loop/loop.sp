@@ -61,8 +61,8 @@ vtest probe 0 dc 0 ac 1
 * ------------------------------------------------------------------------------
 ibw_a   vdd ibw_a {ibias}
 ibr_a   vdd ibr_a {ibias}
-xwrite_a  vin   inn_a wb_a  ibw_a vdd 0 write_amp
-xreturn_a vrefw ret_a ret_a ibr_a vdd 0 ret_buf
+xwrite_a  vin   inn_a wb_a        ibw_a vdd 0 write_amp
+xreturn_a vrefw rep_a rep_a ret_a ibr_a vdd 0 ret_buf
 lbreak_a  wb_a  inn_a {lbreak}
 cbreak_a  inn_a probe {cbreak}
 xrow_a    wb_a  ret_a cmr vdd 0 vdd vdd row
@@ -70,11 +70,13 @@ xrow_a    wb_a  ret_a cmr vdd 0 vdd vdd row
 * ------------------------------------------------------------------------------
 * ret_buf broken, one cell tracking
 * ------------------------------------------------------------------------------
+* The servo loop of ret_buf is broken between the replica's output REP and
+* the sensing input INN. The row loads the return bus OUT.
 ibw_b   vdd ibw_b {ibias}
 ibr_b   vdd ibr_b {ibias}
-xwrite_b  vin   wb_b  wb_b  ibw_b vdd 0 write_amp
-xreturn_b vrefw inn_b ret_b ibr_b vdd 0 ret_buf
-lbreak_b  ret_b inn_b {lbreak}
+xwrite_b  vin   wb_b  wb_b        ibw_b vdd 0 write_amp
+xreturn_b vrefw inn_b rep_b ret_b ibr_b vdd 0 ret_buf
+lbreak_b  rep_b inn_b {lbreak}
 cbreak_b  inn_b probe {cbreak}
 xrow_b    wb_b  ret_b cmr vdd 0 vdd vdd row
 
@@ -83,9 +85,9 @@ xrow_b    wb_b  ret_b cmr vdd 0 vdd vdd row
 * ------------------------------------------------------------------------------
 ibw_c   vdd ibw_c {ibias}
 ibr_c   vdd ibr_c {ibias}
-xwrite_c  vin   wb_c  wb_c  ibw_c vdd 0 write_amp
-xreturn_c vrefw inn_c ret_c ibr_c vdd 0 ret_buf
-lbreak_c  ret_c inn_c {lbreak}
+xwrite_c  vin   wb_c  wb_c        ibw_c vdd 0 write_amp
+xreturn_c vrefw inn_c rep_c ret_c ibr_c vdd 0 ret_buf
+lbreak_c  rep_c inn_c {lbreak}
 cbreak_c  inn_c probe {cbreak}
 xrow_c    wb_c  ret_c cmr 0 vdd 0 vdd row
 
@@ -103,8 +105,8 @@ set num_threads=1
 ac dec 20 1 10g
 
 let write_amp      = -v(wb_a) / v(inn_a)
-let ret_buf_closed = -v(ret_b) / v(inn_b)
-let ret_buf_open   = -v(ret_c) / v(inn_c)
+let ret_buf_closed = -v(rep_b) / v(inn_b)
+let ret_buf_open   = -v(rep_c) / v(inn_c)
 wrdata write_amp.txt      write_amp
 wrdata ret_buf_closed.txt ret_buf_closed
 wrdata ret_buf_open.txt   ret_buf_open

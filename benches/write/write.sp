@@ -49,11 +49,14 @@ write: full-range step into a row of 16 sca_cell through write_amp and ret_buf
 * ------------------------------------------------------------------------------
 * supplies, references and input
 * ------------------------------------------------------------------------------
+* write_amp, ret_buf and their bias currents draw from vddwp alone, which
+* carries the write path's current.
 vdd   vdd   0 {vdd}
+vddwp vddwp 0 {vdd}
 vrefw vrefw 0 {vrefw_v}
 vcmr  cmr   0 {vcmr_v}
-ibw   vdd   ib_write  {ibias}
-ibr   vdd   ib_return {ibias}
+ibw   vddwp ib_write  {ibias}
+ibr   vddwp ib_return {ibias}
 
 vin vin 0 pwl(
 + 0                 {level_low}
@@ -65,8 +68,9 @@ vin vin 0 pwl(
 * ------------------------------------------------------------------------------
 * write path
 * ------------------------------------------------------------------------------
-xwrite  vin   wb  wb  ib_write  vdd 0 write_amp
-xreturn vrefw ret ret ib_return vdd 0 ret_buf
+* INN of ret_buf is tied to its replica's output REP, as in the channel.
+xwrite  vin   wb  wb      ib_write  vddwp 0 write_amp
+xreturn vrefw rep rep ret ib_return vddwp 0 ret_buf
 
 * ------------------------------------------------------------------------------
 * column gates
@@ -134,7 +138,7 @@ xcell15 wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
 .control
 set num_threads=1
 set noinit
-save vin wb ret vrefw xcell1.sig xcell1.ref xcell2.sig xcell2.ref
+save vin wb ret vrefw xcell1.sig xcell1.ref xcell2.sig xcell2.ref vddwp#branch
 
 * A vector belongs to the plot that was current when it was made, and reset
 * and tran change that plot, so the stop times are kept as variables.
@@ -155,6 +159,7 @@ meas tran held_up_v   find cs1    at=$&up_end
 meas tran held_down_v find cs2    at=$&down_end
 meas tran ret_up_v    find v(ret) at=$&up_end
 meas tran ret_down_v  find v(ret) at=$&down_end
+meas tran supply_a    avg  i(vddwp) from=0 to=$&down_end
 
 * ------------------------------------------------------------------------------
 * quiet references
@@ -183,6 +188,7 @@ let settle_up   = 1e3 * abs({$clocked}.held_up_v - {$up_quiet}.reference_up_v)
 let settle_down = 1e3 * abs({$clocked}.held_down_v - {$down_quiet}.reference_down_v)
 let vret_up     = 1e3 * abs({$clocked}.ret_up_v - {$clocked}.vrefw_v)
 let vret_down   = 1e3 * abs({$clocked}.ret_down_v - {$clocked}.vrefw_v)
+let supply      = -1e6 * {$clocked}.supply_a
 echo "settle_error_mv = $&settle_up"
 echo "settle_error_mv = $&settle_down"
 echo "settle_up_mv = $&settle_up"
@@ -191,6 +197,7 @@ echo "vret_mv = $&vret_up"
 echo "vret_mv = $&vret_down"
 echo "vret_up_mv = $&vret_up"
 echo "vret_down_mv = $&vret_down"
+echo "supply_ua = $&supply"
 
 * run time, read from the log by run_time.awk
 rusage everything

@@ -33,10 +33,11 @@ The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found un
 
 | command | output |
 |---|---|
-| `llascasizer size specs/V.toml [--build DIR] [--candidates A,B,C] [--vin-low V]` | DIR/V/sizes.json, the switch sizes of the cell, write_amp chosen by the search with the record of every candidate, ret_buf, their predicted figures, and the predicted settling of one cell after a full-range step at tt, ss and ff (`make sizes` for both variants); a design that misses the VDS - VDSsat margin of design review R1 is refused; `--vin-low` sizes with the input range moved, VCMR with it (`make study`) |
+| `llascasizer size specs/V.toml [--build DIR] [--candidates A,B,C] [--vin-low V]` | DIR/V/sizes.json, the switch sizes of the cell, write_amp chosen by the search with the record of every candidate, ret_buf chosen by its own search on the large-signal model of the write path, their predicted figures, the switch sizes tried again with ret_buf's output impedance, and the predicted settling of one cell after a full-range step at tt, ss and ff (`make sizes` for both variants); a design that misses the VDS - VDSsat margin of design review R1 is refused; `--vin-low` sizes with the input range moved, VCMR with it (`make study`) |
 | `llascasizer switchcheck [--variant V]` | the switch model against a transient of the sized cell at ss; fails on an unlisted miss (`make switchcheck`) |
 | `llascasizer netlist --variant V [--sizes PATH] [--build DIR] [--spec PATH]` | DIR/V/sca_cell.spice, write_amp.spice and ret_buf.spice from DIR/V/sizes.json, and the write and loop benches at the levels of specs/V.toml in DIR/V/benches/, or sca_cell.spice alone from a hand TOML file given as PATH; DIR is build by default |
-| `llascasizer writecheck [--variant V] [--design D] [--jobs N]` | bandwidth and phase margin of write_amp, output impedance and phase margins of ret_buf, predicted against AC runs at ss, and the predicted settling against the write bench with a 60 ns track on the chosen design and a rejected one at tt, ss and ff; fails on an unlisted miss (`make writecheck`, which sizes the rejected design, candidate A alone, into build/designs/rejected/) |
+| `llascasizer writecheck [--variant V] [--design D] [--jobs N]` | bandwidth and phase margin of write_amp, output impedance and phase margins of ret_buf, predicted against AC runs at ss, the write path's supply current of the write bench at ss against the sum of the two blocks' predictions, and the predicted settling against the write bench with a 60 ns track on the chosen design and a rejected one at tt, ss and ff; fails on an unlisted miss (`make writecheck`, which sizes the rejected design, candidate A alone, into build/designs/rejected/) |
+| `python -m llascasizer.samples DIR [--bench B --figure F --corner C --count N]` | worst sample, mean and sigma of a figure over the mismatch samples of a `signoff sim ... --samples N` run, such as VRET − VREFW from the vret bench; fails on a missing or garbled sample or a wrong count |
 | `llascasizer loopgain --pair FILE NAME` | phase margin, crossover and low-frequency gain of an ngspice `wrdata` loop-gain file, as printed figures |
 | `llascasizer layout --variant V [--sizes PATH] [--build DIR]` | DIR/V/gds/sca_cell.gds from the same sizes |
 | `llascasizer tables [--corner C]` | build/tables/C.npz, the gm/ID tables of the five MOS corners and ss at -20 C |
