@@ -115,8 +115,13 @@ them.
        2026-12-20 (commit 6ce8c13) VRET ends each track within 2.2 mV of
        VREFW in both directions at tt, ff and ss for both variants
        (doc/write_path.rst section 5). The settling error of the same bench
-       misses spec:write_settle through write_amp (section 6). pattern bench
-       (6). droop bench (12).
+       misses spec:write_settle through write_amp (section 6). The servoed
+       follower that replaced it answers the falling step with its follower
+       and the rising step with its shunt, and its model keeps the return
+       bus at 0.139 V or more (cs1p0) and 0.170 V or more (cs0p5) during the
+       write. The write bench meets spec:write_settle with it
+       (doc/write_path.rst section 9, runs of 2026-12-20 at commit fb8da92).
+       pattern bench (6). droop bench (12).
    * - R6
      - medium
      - The rms of N samples has a relative standard error of
@@ -373,7 +378,10 @@ output range, so most of that margin would be gone.
 ret_buf and the write bench were added in step 4 and follow these rules. In
 the signoff run of 2026-12-20 (commit 6ce8c13) the largest deviation of VRET at
 the end of a track, in magnitude, was 2.19 mV (cs1p0) and 1.76 mV (cs0p5), both at ss, against
-10 mV (doc/write_path.rst section 5). The rules are:
+10 mV (doc/write_path.rst section 5). With the servoed follower it was 1.39 mV
+and 4.58 mV, both at ss (signoff runs of 2026-12-20 at commit fb8da92), while
+mismatch spreads it by 10 mV and 19 mV (doc/write_path.rst section 9.5). The
+rules are:
 
 * VREFW is 0.30 V in every bench and at every corner, and is never adjusted
   per corner.
@@ -576,9 +584,21 @@ them.
        charge moves the gate and leaves 1.1 mV to 5.9 mV at 23 ns.
      - The follower's model includes its gate node, and the gate capacitor
        and the servo's output stage are search variables.
-     - Write bench with the servoed ret_buf and the model against it, not
-       built. The settling model already holds the return bus as part of
-       the write path's network.
+     - The search of ``ret_buf`` judges every design on a large-signal model
+       of the whole write path, both followers with their gate nodes, the
+       servo's devices and the tracking cell, and varies the gate capacitor,
+       the servo's gate stage and its Miller capacitor
+       (doc/write_path.rst section 9). A first servo with a diode-loaded
+       first stage and its gate held by CG alone left 21 mV to 41 mV of VRET
+       offset in hand runs, and a two-stage servo with its Miller capacitor
+       on the gate replaced it. The chosen designs drive the gate from a
+       20 uA stage and take no gate capacitor (cs1p0) or 2 pF (cs0p5). The
+       write bench with the new follower at tt, ss and ff in ``signoff run``
+       (runs of 2026-12-20 at commit fb8da92) leaves at most
+       0.050 mV (cs1p0) and 0.446 mV (cs0p5) at the end of the track, and
+       ``llascasizer writecheck`` holds the model against the 60 ns bench;
+       the points outside the factor of 1.4 stand in signoff/pending
+       (``llascasizer:settle_model:VARIANT:design:path``).
    * - D5
      - medium
      - The margin rule applied to the RST, R and bus-reset switches and to a

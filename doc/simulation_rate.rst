@@ -307,6 +307,28 @@ corners. The rejected design of the settling comparison (candidate A alone)
 takes 251 s a variant, and the range study at 0.10 V (``make study``, not in
 ``.ci/run``) 557 s and 572 s.
 
+The search of the return-bus follower (doc/write_path.rst section 9) runs
+after the write amplifier's, and each design that reaches its screen costs up
+to six large-signal runs of the whole write path, about 0.35 s each. The
+table gives the ``make`` run of 2026-12-20 at commit fb8da92, four sizings
+sharing four cores.
+
+.. table::
+
+   ================  ==============  ===============  ================  ===========
+   sizing            whole (s)       write_amp        ret_buf search    ret_buf
+                                     search (s)       (s)               designs
+   ================  ==============  ===============  ================  ===========
+   cs1p0             586             400              103               618
+   cs0p5             646             424              135               600
+   rejected, cs1p0   396             166              129               526
+   rejected, cs0p5   613             165              358               653
+   ================  ==============  ===============  ================  ===========
+
+The follower's search takes longest where many designs come close to their
+bounds, because each of them runs the screen. It adds about 5 minutes of
+2 cores to ``.ci/run`` over the four sizings.
+
 The search first kept the grid planes of every finger width it met, and a
 search of candidate A alone on cs1p0 grew to 2.7 GB. The evaluator now reads
 the table's own arrays at each device's two neighbouring finger widths, with

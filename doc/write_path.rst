@@ -27,12 +27,13 @@ the first stage. A lead network, MC used as a resistor in series with the
 MIM capacitor CC, runs from the first stage's output (N1) to OUT. The output
 NMOS may enter triode at the bottom of the range (design review R1).
 
-``ret_buf`` is still the folded-cascode class-AB follower of section 6, sized
-from the currents of its specification section until the servoed source
-follower of the next step replaces it.
+``ret_buf`` is a servoed NMOS source follower, chosen by its own search from
+the targets and budgets of its specification section (section 9). Section 6
+records the first design of both blocks, a folded-cascode class-AB follower.
 
-The table lists the ports of both blocks. The channel ties INN to OUT, and
-the loop-gain bench breaks that connection.
+The table lists the ports of both blocks. The channel ties INN to OUT for
+``write_amp`` and to REP for ``ret_buf``, and the loop-gain bench breaks that
+connection.
 
 .. table::
 
@@ -40,7 +41,8 @@ the loop-gain bench breaks that connection.
    port   direction  function
    =====  =========  ===============================================================
    INP    input      VIN for ``write_amp``, VREFW for ``ret_buf``
-   INN    input      inverting input, tied to OUT in the channel
+   INN    input      inverting input, tied to OUT (``write_amp``) or REP (``ret_buf``)
+   REP    output     replica's output, ``ret_buf`` only
    OUT    output     write bus (``write_amp``) or return bus (``ret_buf``)
    IB     input      10 uA bias current into the block, from the bias block
    VDD    supply     1.2 V
@@ -223,7 +225,8 @@ other end, with the gates from bench sources. ``llascasizer netlist`` writes
 both benches into build/VARIANT/benches/ at the levels of the specification
 file, and ``signoff run`` runs them there. Both benches ran inside
 ``signoff run`` on 2026-12-20 at commit f3225e4, on the netlists of the two
-blocks and the extracted ``sca_cell``. The table gives the phase margins in
+blocks, with the first ``ret_buf`` of section 6, and the extracted
+``sca_cell``; section 9.4 gives the runs with the servoed follower. The table gives the phase margins in
 degrees, predicted at mid-range against the loop bench.
 
 .. table::
@@ -388,6 +391,13 @@ The model's phase margin of ``write_amp`` is still 3° to 5° high at ss, and
 because it lacks a few degrees of phase lag near the crossover. The loop
 bench gives the margin that the phase-margin row judges.
 
+The write bench of the variant also runs once at ss, in a folder of its own.
+Over its clocked run it measures the average current from the supply of
+``write_amp``, ``ret_buf`` and their two 10 uA bias inputs
+(``write.supply_ua``), which must lie within 10 % of the sum of the two
+blocks' predicted supply currents at ss, or stand in signoff/pending as
+``llascasizer:write_model:VARIANT:write_supply``.
+
 8. Settling model
 =================
 
@@ -471,8 +481,9 @@ alone (``llascasizer size --candidates A``, refused by its finger budget),
 which ``make`` builds into build/designs/rejected/.
 
 The table gives the run of 2026-12-20 at commit f3225e4 for the chosen
-design, as simulated / predicted in mV (slew time in ns). A star marks a
-point outside its bound.
+design with the first ``ret_buf``, as simulated / predicted in mV (slew time
+in ns). A star marks a point outside its bound. Section 9.7 gives the run
+with the servoed follower.
 
 .. table::
 
@@ -563,17 +574,323 @@ Surfaces over VDS for every device within 150 mV of the edge of saturation
 were tried on top of 9df0b76 and gave 59 error misses and 5 slew misses, so
 they were left out.
 
-9. Open items
-=============
+9. Return-bus follower
+======================
+
+9.1 Design
+----------
+
+``ret_buf`` holds the return bus at VREFW with an NMOS source follower MF and
+its shunt MS, as in the HAMAC design note (section 2.2.3, figure 5). A replica
+MR with MRS, one finger of each against the ``ratio`` fingers of MF and MS at
+the same finger width, carries 1/ratio of the follower's current at the same
+current density. A servo compares the replica's output REP with VREFW and
+drives the shared gate VG, so VRET equals VREFW without the follower's VGS.
+The servo is a PMOS pair, its well on the common source, into an NMOS mirror,
+followed by a common-source NMOS MG against the PMOS source MGP, with the
+Miller capacitor CC from VG to the first stage. CG holds the gate to VSS and
+CD decouples the return bus, each drawn as cap_cmim units and each a search
+variable that may be zero. MS and MRS mirror the 10 uA of IB.
+
+The follower answers the write charge of a falling step, which pulls the
+return bus down, by raising its own current. A rising step pushes the charge
+into the bus, and MF can only lower its current, so the shunt current sets how
+far the bus rises. A first servo with a diode-loaded first stage, whose only
+slow node was the gate, left 21 mV to 41 mV of VRET offset at ss −20 °C on
+the five designs tried in hand runs of 2026-12-20, because MG's drain sits
+about 0.4 V above its diode's and the kit's NMOS carries 14 % more current
+there even at L 2 um. The mirror-loaded first stage divides that error by its
+gain.
+
+9.2 Search
+----------
+
+The ``[ret_buf]`` section holds only targets and budgets, listed in the table.
+A leftover current, capacitance, gm/ID or L of a role stops the tool, as for
+``write_amp``.
+
+.. table::
+
+   =============  =====  ==============================================================
+   field          value  meaning
+   =============  =====  ==============================================================
+   supply_ua      180    current from VDD at the worst corner, IB included
+   max_fingers    20     drawn fingers of the follower, replica and servo
+   max_finger_um  10     widest finger
+   pm_deg         45     servo loop, with one cell tracking and with every S2 open
+   vret_mv        5      VRET − VREFW at the operating point, every margin corner
+   settle_share   0.5    share of the write amplifier's settling target
+   wiring_pf      0.1    return bus wiring
+   =============  =====  ==============================================================
+
+The search (``llascasizer/retbuf.py``) is the coordinate descent of section 2
+from the same two starts, followed by 100 seeded moves of two or three
+variables. It varies the bias leg, the servo's tail and gate-stage currents,
+the follower's current, the ratio (2, 3, 4 or 6), CC, CG and CD, and gm/ID and
+L of the five roles (sink_n, mirror_p, pair, load_n, follower). A design is
+refused by the first constraint it misses in the order sizing, finger budget,
+operating point, margin rule, current budget, VRET, phase margin and settling.
+The operating point is that of section 2, with INN on REP and CG and CD on
+their nodes, at ss, ff, ss −20 °C and tt with the input at VREFW.
+
+Settling is judged on a large-signal model of the whole write path. The
+chosen ``write_amp``, the follower and the tracking cell form one network,
+and every device follows the table at each step, backward Euler with Newton.
+The capacitances are those of every device at its operating point, with the
+Miller, gate and decoupling capacitors, both buses and the cell. VIN steps
+2 ns ahead of the track, and the cell, holding the other end of the range,
+joins both buses at the track start. The same run with an ideal return bus at
+VREFW gives the write amplifier's own error, and the return bus's share is
+what the follower adds to the largest error from 23 ns on. It must not exceed
+settle_share of the write amplifier's target, 0.125 mV, at tt, ss and ff in
+both directions. The model holds the follower's gate node with the servo's
+devices, Cgs and CG (design review D4).
+
+The screen runs on steps of 0.1 ns for 6 ns, then 0.25 ns, about 0.35 s a
+run. It runs only for a design that meets every other constraint or misses
+them by at most 0.1 in total, relative to each bound, and stops at the first
+corner and direction that misses. Any other design scores as a tenfold miss
+of settling, so that the descent never prefers a design far over a budget to
+one that meets it. The chosen design's figures come from steps of 0.025 ns
+and 0.05 ns, on which the screen's errors at 23 ns lay within 25 % on the one
+design where both were run.
+
+9.3 Chosen design
+-----------------
+
+The search of cs1p0 found 9 feasible designs among 618 (``llascasizer size``,
+``make`` run of 2026-12-20 at commit fb8da92, 103 s of its 586 s). The search
+of cs0p5 found none among 600 in 135 s, and the design of least shortfall is
+kept, refused by settling with a share of 0.126 mV at ss on the falling step
+against 0.125 mV (section 9.6). The table gives the devices as fingers ×
+finger width / L in um, with the gm/ID of each role.
+
+.. table::
+
+   ======  ====  =========  ======================  ======================
+   device  kind  role       cs1p0                   cs0p5
+   ======  ====  =========  ======================  ======================
+   MB1     nmos  sink_n     1 × 0.70 / 0.38 (9)     1 × 1.35 / 0.38 (12)
+   MB3     nmos  sink_n     1 × 0.35 / 0.38         1 × 0.35 / 0.38
+   MB2     pmos  mirror_p   1 × 1.25 / 0.18 (12)    1 × 0.60 / 0.18 (12)
+   MT      pmos  mirror_p   1 × 2.60 / 0.18         1 × 1.25 / 0.18
+   M1A/B   pmos  pair       1 × 3.35 / 0.55 (12)    1 × 0.30 / 0.26 (6)
+   M3A/B   nmos  load_n     1 × 0.90 / 0.55 (12)    1 × 2.05 / 0.8 (18)
+   MG      nmos  load_n     1 × 3.55 / 0.55         2 × 7.90 / 0.8
+   MGP     pmos  mirror_p   1 × 5.25 / 0.18         1 × 5.25 / 0.18
+   MF      nmos  follower   4 × 6.80 / 0.8 (15)     3 × 1.20 / 0.55 (9)
+   MS      nmos  sink_n     4 × 1.00 / 0.38         3 × 1.80 / 0.38
+   MR      nmos  follower   1 × 6.80 / 0.8          1 × 1.20 / 0.55
+   MRS     nmos  sink_n     1 × 1.00 / 0.38         1 × 1.80 / 0.38
+   CC      mim              0.1 pF                  0.1 pF
+   CG      mim              none                    2.0 pF
+   CD      mim              0.5 pF                  0.5 pF
+   ======  ====  =========  ======================  ======================
+
+The searched currents are a bias leg of 5 uA and 2.5 uA, a tail of 10 uA and
+5 uA, a gate stage of 20 uA and a follower of 60 uA and 40 uA, with a ratio of
+4 and 3. ``ret_buf`` is 20 fingers (cs1p0) and 19 (cs0p5). The table gives
+the figures predicted with the table's lookups at VREFW.
+
+.. table::
+
+   =======  ======  ===========  ========  ==========  ===========  ==========  =========
+   variant  corner  supply (uA)  MF (uA)   PM closed   PM open      Zout        VRET −
+                                           (deg)       (deg)        (ohm)       VREFW (mV)
+   =======  ======  ===========  ========  ==========  ===========  ==========  =========
+   cs1p0    tt      114.6        52.9      60.6        63.9         926         −1.04
+   cs1p0    ss      111.3        53.0      62.4        65.4         1188        −1.36
+   cs1p0    ff      118.7        52.6      57.8        61.6         773         −0.76
+   cs0p5    tt      92.1         38.1      50.1        50.2         1671        −3.78
+   cs0p5    ss      87.6         37.8      50.3        50.3         1722        −4.50
+   cs0p5    ff      98.0         38.3      49.6        49.6         1606        −3.32
+   =======  ======  ===========  ========  ==========  ===========  ==========  =========
+
+Zout is the output impedance at 100 MHz with every S2 open. The least margin
+is MS's, 73 mV at ss (cs1p0), and MT's, 80 mV at ss (cs0p5).
+
+9.4 Figures on the benches
+--------------------------
+
+The write and loop-gain benches of section 5 run the new follower inside
+``signoff run`` (runs of 2026-12-20 at commit fb8da92, both SIGNOFF OPEN). The
+loop-gain bench breaks the servo loop between REP and INN, so the return bus
+enters it only through the gate. The table gives the settling error and
+VRET − VREFW at the end of each track, up step first, the write path's
+current and the servo's phase margins.
+
+.. table::
+
+   =======  ======  ===============  ===============  ===========  ==========  ==========
+   variant  corner  settling error   VRET − VREFW     write path   PM closed   PM open
+                    (mV)             (mV)             (uA)         (deg)       (deg)
+   =======  ======  ===============  ===============  ===========  ==========  ==========
+   cs1p0    tt      0.050 / 0.012    1.04 / 1.03      259.0        60.0        63.7
+   cs1p0    ss      0.046 / 0.025    0.77 / 1.39      248.3        61.8        65.1
+   cs1p0    ff      0.002 / 0.000    0.76 / 0.76      271.3        57.3        61.5
+   cs0p5    tt      0.446 / 0.121    4.04 / 3.68      169.0        50.1        50.1
+   cs0p5    ss      0.158 / 0.014    3.36 / 4.58      159.9        50.3        50.3
+   cs0p5    ff      0.128 / 0.030    3.44 / 3.35      180.6        49.6        49.6
+   =======  ======  ===============  ===============  ===========  ==========  ==========
+
+spec:write_settle is met in both variants at every corner, with 0.050 mV
+(cs1p0) and 0.446 mV (cs0p5) at worst against 0.5 mV, and the write path
+draws at most 271 uA against the 430 uA of its two budgets. The servo's
+margins lie within 0.6° of the prediction. ``llascasizer writecheck``
+compares the model with AC runs at ss and with the write bench's current
+(section 7). The table gives the follower's figures of its run at commit
+fb8da92.
+
+.. table::
+
+   ======================  ======  ==========  =========  ==========  =========
+   figure                  unit    cs1p0 pred  cs1p0 sim  cs0p5 pred  cs0p5 sim
+   ======================  ======  ==========  =========  ==========  =========
+   output impedance        ohm     1188        1209       1722        1871
+   margin, S2 open         deg     65.4        65.3       50.3        50.3
+   margin, S2 closed       deg     62.4        61.9       50.3        50.3
+   write path current      uA      245.7       248.2      156.6       159.8
+   ======================  ======  ==========  =========  ==========  =========
+
+The write path's current is the first measured figure of the power budget of
+architecture section 4.3: 248 uA and 160 uA at ss, within 1.0 % and 2.0 % of
+the sum of the two blocks' predictions.
+
+9.5 Mismatch and power-up
+-------------------------
+
+The mismatch of the pair, the mirror, the gate stage and the follower and
+shunt against their replicas moves VRET for every cell alike. The sizer
+predicts its spread from the kit's Pelgrom coefficients
+(sg13g2_moslv_mismatch.lib, 3.9 mV um and 2.2 mV um for VT), each device
+carried to the servo's input or to the follower's VGS (``vret_sigma_mv`` in
+sizes.json). The bench benches/vret/vret.sp gives VRET − VREFW at the
+operating point of ``ret_buf`` alone, and ``signoff sim signoff/sca_channel.toml
+vret --corner tt --samples 30`` ran it for 30 fixed-seed samples (runs of
+2026-12-20 at commit fb8da92), read by ``python -m llascasizer.samples``. The
+table gives the result.
+
+.. table::
+
+   =======  ============  ============  ===============  ==================
+   variant  mean (mV)     sigma (mV)    worst (mV)       predicted sigma
+                                                         (mV)
+   =======  ============  ============  ===============  ==================
+   cs1p0    −2.32         10.05         +20.71 (20)      9.39
+   cs0p5    −2.00         19.06         +47.18 (20)      17.24
+   =======  ============  ============  ===============  ==================
+
+The prediction lies within 10 % of the samples' spread. The spread is far
+beyond the 10 mV of the row vret, which signoff judges at the corners without
+mismatch. It is dominated by the NMOS mirror of the servo and the shunt's
+replica, whose areas are under 1 um2 in cs1p0 and 0.1 um2 in cs0p5's pair.
+The search does not hold it, and signoff/pending lists it with the attempts
+of section 9.6.
+
+The bench benches/powerup/powerup.sp ramps VDD from 0 to 1.2 V over 1 us with
+VREFW present and IB rising with VDD, with the row of 16 cells and every
+switch open, and reads the last time VRET enters 10 mV of VREFW. ``signoff
+sim`` ran it at each corner (runs of 2026-12-20 at commit fb8da92). The table
+gives the time from the start of the ramp and VRET − VREFW at 3 us.
+
+.. table::
+
+   =======  ======  ============  ============
+   variant  corner  time (ns)     VRET − VREFW
+                                  (mV)
+   =======  ======  ============  ============
+   cs1p0    tt      573           −1.04
+   cs1p0    ss      597           −1.36
+   cs1p0    ff      543           −0.76
+   cs0p5    tt      733           −3.78
+   cs0p5    ss      774           −4.51
+   cs0p5    ff      690           −3.32
+   =======  ======  ============  ============
+
+The servo reaches VREFW at every corner before VDD has reached 1.2 V.
+
+9.6 Attempts and open figures
+-----------------------------
+
+Three changes of the search were run on cs0p5 to find a feasible design
+(hand runs of 2026-12-20, each a change of the search of commit fb8da92 that
+was not kept). With
+200 moves instead of 100 the best design stayed the same. With the screen
+run for designs within 0.2 of their bounds instead of 0.1, 54 of 652
+designs were feasible, the best at 94 uA, but it takes a follower at gm/ID 6
+and L 0.13 um whose VRET spreads by 33 mV (one sigma) and whose modelled write
+path leaves 1.97 mV at 23 ns, and the same change chose a design of 52 mV
+spread for cs1p0. The search therefore keeps 0.1.
+
+Three bounds on the spread of VRET were tried as part of the VRET constraint,
+in hand runs of 2026-12-20 of the same kind: the offset plus three sigmas within
+10 mV, one sigma within 5 mV, and one sigma within 10 mV with the screen at
+0.2. None found a feasible design in either variant. The best came to 22 and
+23 fingers against 20 with a sigma of 3.1 mV and 5.2 mV, or missed settling.
+The spread of VRET therefore stands in signoff/pending.
+
+The switch sizes rest on a return-bus resistance of 100 ohm (``track.rout_ohm``
+of the specification files). ``llascasizer size`` sizes the switches again
+with the follower's own output impedance, 1188 ohm (cs1p0) and 1722 ohm
+(cs0p5) at 100 MHz at ss, and finds no size: S1 cannot bring the cell time
+constant (Ron(S1) + Ron(S2) + Rout) × Cs under 0.95 ns, because Rout × Cs
+alone is 1.31 ns and 0.95 ns. A follower within 180 uA has a gm near 1 mS, so
+the term of architecture section 4.1 cannot hold with a resistive Rout. The
+return bus's capacitance carries the cell's charge at the cell's time
+constant, and the write bench with the follower meets spec:write_settle, so
+the switches keep their sizes and the finding stands in signoff/pending
+(``llascasizer:stage:size_inputs``). sizes.json records the attempt
+(``switches_again``).
+
+9.7 Model against the 60 ns bench
+---------------------------------
+
+``llascasizer writecheck`` holds the errors of the write path's model, with
+the follower's prediction steps, against the same 60 ns runs of the write
+bench as the settling model of section 8 (kind ``path``), within the factor
+of 1.4. The table gives the run of 2026-12-20 at commit fb8da92 for the
+chosen designs, as simulated / predicted in mV. A star marks a point outside
+its bound.
+
+.. table::
+
+   =======  ======  =====  ==================  ==================  ==================
+   variant  corner  step   15 ns               19 ns               23 ns
+   =======  ======  =====  ==================  ==================  ==================
+   cs1p0    tt      up     −0.70 / +0.43 *     +0.15 / +0.72 *     +0.06 / +0.20 *
+   cs1p0    tt      down   −0.21 / −0.25       −0.04 / −0.04       −0.01 / −0.01
+   cs1p0    ss      up     −10.86 / −14.51     −1.14 / −0.79 *     −0.04 / +0.05 *
+   cs1p0    ss      down   +0.47 / +0.46       −0.05 / −0.09 *     −0.02 / −0.04 *
+   cs1p0    ff      up     +0.28 / +1.57 *     +0.07 / +0.25 *     +0.00 / +0.01
+   cs1p0    ff      down   −0.03 / −0.05 *     −0.00 / −0.00       +0.00 / +0.00
+   cs0p5    tt      up     −1.89 / +6.89 *     +0.51 / +1.94 *     +0.38 / +0.84 *
+   cs0p5    tt      down   +0.25 / +0.41 *     −0.09 / −0.07       −0.08 / −0.09
+   cs0p5    ss      up     −16.47 / −14.51     −3.46 / −1.15 *     −0.28 / +0.40 *
+   cs0p5    ss      down   +2.60 / +3.17       +0.54 / +0.77 *     +0.02 / +0.09 *
+   cs0p5    ff      up     +1.42 / +5.14 *     +0.44 / +1.20 *     +0.11 / +0.23 *
+   cs0p5    ff      down   −0.12 / −0.07 *     −0.05 / −0.06       +0.02 / +0.01
+   =======  ======  =====  ==================  ==================  ==================
+
+The model follows the bench's shape, the early excursion of the rising step
+within 35 % at ss, but its write amplifier settles about 1.5 ns later on the
+rising step, so it lies over the bench at 23 ns by up to 3.1 times (cs1p0)
+and 2.2 times (cs0p5) at tt. It misses 10 and 12 of the 18 points, against
+14 and 17 for the settling model of section 8 on the same runs. The misses stand in
+signoff/pending as ``llascasizer:settle_model:VARIANT:design:path``. The
+rejected designs, each with its own follower, miss 6 and 1 of 18.
+
+10. Open items
+==============
 
 signoff/pending holds the rows of this document. The two blocks have no
 layout (step 7), so every row of the write path is held to their netlists,
-where spec:write_settle and the phase margins are met. ``ret_buf`` still
-draws 443 uA to 493 uA and is 282 fingers against the 180 uA and 20 fingers
-of its budgets, until the servoed follower replaces it. The goals on VRET and
-on the phase margins are written, but signoff reads only the figures of its
-own rows, so rows of the same bounds run the benches. The write bench prints
-no sample delay until the column driver exists (step 5). The settling model
-misses its bounds at the points of section 8.2, the screen's ratio to the
-bench exceeds 2 (section 8.3), and the sizer takes about 8 minutes a variant
-against the 2 minute goal.
+where spec:write_settle, VRET, the write path's current and the phase margins
+are met. The goals on VRET and on the phase margins are written, but signoff
+reads only the figures of its own rows, so rows of the same bounds run the
+benches. The write bench prints no sample delay until the column driver
+exists (step 5). The settling model and the write path's model miss their
+bounds at the points of sections 8.2 and 9.7, the screen's ratio to the bench
+exceeds 2 (section 8.3), and the sizer takes about 9 minutes a variant
+against the 2 minute goal. The follower's search finds no feasible design for
+cs0p5, VRET spreads by 10 mV to 19 mV with mismatch, and the switches cannot
+be sized with the follower's own output impedance (section 9.6).
