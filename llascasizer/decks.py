@@ -63,6 +63,22 @@ def trouble(text):
     return [line.strip() for line in text.splitlines() if TROUBLE.search(line) and not FIGURE.match(line)]
 
 
+def printed_once(text, name, where, error=DeckError):
+    """The one value of a figure printed as 'name = value', refused when missing, doubled or not finite."""
+    found = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S*)", text, re.M | re.I)
+    if not found:
+        raise error(f"{where}: no line '{name} = ...'")
+    if len(found) > 1:
+        raise error(f"{where}: {name} is printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise error(f"{where}: {name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {name} = {found[0]} is not finite")
+    return value
+
+
 def _run_one(deck, folder, environment):
     if not (folder / deck).is_file():
         return deck, {}, [f"deck {deck} is missing"]

@@ -2,7 +2,6 @@
 # retbuf.py: the return-bus follower sized by search
 # ------------------------------------------------------------------------------
 import math
-import time
 from dataclasses import dataclass
 
 import numpy as np
@@ -85,22 +84,13 @@ class Problem:
 
 
 @dataclass(frozen=True)
-class Params:
+class Params(searchmod.Variables):
     currents: tuple           # (branch, uA) pairs
     roles: tuple              # (role, gm/ID, L) rows
     ratio: int
     cg_pf: float
     cd_pf: float
     cc_pf: float = 0.0
-
-    def current(self, name):
-        return dict(self.currents)[name] * 1e-6
-
-    def role(self, name):
-        for role, gm_id, length in self.roles:
-            if role == name:
-                return gm_id, length
-        raise FollowerError(f"no role {name} among the search variables")
 
 
 def build(topology, params, table, max_finger_um):
@@ -369,19 +359,14 @@ class FollowerSearch(searchmod.Search):
     refusals = REFUSALS
     starts = STARTS
     jumps = JUMPS
+    candidates = {topologies.FOLLOWER.name: topologies.FOLLOWER}
 
-    def operating_points(self, design):
-        problem = self.problem
-        ops = {}
-        devices = list(design.devices.values())
-        for corner in CORNERS:
-            circuit = dcop.Circuit(design.topology, devices, self.evaluator(problem.tables[corner], devices),
-                                   design.cc_f, design.caps)
-            key = (design.topology.name, corner)
-            state = circuit.solve(problem.vret, problem.vdd, self.warm.get(key))
-            self.warm[key] = state
-            ops[(corner, problem.vret)] = circuit.point(state, problem.vret, problem.vdd)
-        return ops
+    def summary(self, outcome):
+        return summary(outcome)
+
+    def levels(self):
+        """The follower's one input level, VREFW."""
+        return (self.problem.vret,)
 
     def variables(self, topology):
         rows = [(f"current:{name}", CURRENTS_UA[name]) for name in topology.currents]
@@ -508,19 +493,5 @@ def summary(outcome):
 
 def run(problem, evaluator=dcop.GridDevices):
     """Best design of the follower, the refusal counts, and the ranked designs."""
-    start = time.monotonic()
-    search = FollowerSearch(problem, evaluator)
-    topology = topologies.FOLLOWER
-    best, counts, feasible = search.descend(topology)
-    record = {"candidates": {topology.name: {
-        "about": topology.about,
-        "evaluated": sum(counts.values()) + feasible,
-        "feasible": feasible,
-        "refused": counts,
-        "best": summary(best) if best is not None else None,
-        "seconds": time.monotonic() - start,
-    }}}
-    record["chosen"] = searchmod.choose({topology.name: best})
-    record["seconds"] = time.monotonic() - start
-    ranked = searchmod.ranking(search.seen.values())
-    return record, best, ranked
+    record, outcomes, ranked = searchmod.run(problem, evaluator=evaluator, kind=FollowerSearch)
+    return record, outcomes[topologies.FOLLOWER.name], ranked

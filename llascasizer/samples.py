@@ -2,7 +2,6 @@
 # samples.py: mismatch samples of a signoff sim run
 # ------------------------------------------------------------------------------
 import argparse
-import math
 import re
 import statistics
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from . import ToolError
+from . import decks
 
 BENCH = "vret"
 FIGURE = "vret_mv"
@@ -57,18 +57,7 @@ def value(log, figure=FIGURE):
     if failed := FAILED.search(text):
         raise SamplesError(f"{log}: ngspice reported {failed.group(0).strip()!r}, so the run is void")
 
-    found = re.findall(rf"^[ \t]*{re.escape(figure)}[ \t]*=[ \t]*(\S*)", text, re.M | re.I)
-    if not found:
-        raise SamplesError(f"{log}: no line '{figure} = ...'")
-    if len(found) > 1:
-        raise SamplesError(f"{log}: {figure} is printed {len(found)} times, not once")
-    try:
-        number = float(found[0])
-    except ValueError:
-        raise SamplesError(f"{log}: {figure} = {found[0]!r} is not a number") from None
-    if not math.isfinite(number):
-        raise SamplesError(f"{log}: {figure} = {found[0]} is not finite")
-    return number
+    return decks.printed_once(text, figure, log, SamplesError)
 
 
 def read(path, bench=BENCH, figure=FIGURE, corner=CORNER, count=COUNT):

@@ -80,12 +80,8 @@ class Problem:
     cells: dict               # corner: the cell's Ron(S1) curve, Cs, plates, Ron(S2) and return bus
 
 
-@dataclass(frozen=True)
-class Params:
-    currents: tuple           # (branch, uA) pairs
-    cc_pf: float
-    roles: tuple              # (role, gm/ID, L) rows
-    lead_w_um: float = 0.0
+class Variables:
+    """The searched currents (branch, uA) and roles (role, gm/ID, L) of a design."""
 
     def current(self, name):
         return dict(self.currents)[name] * 1e-6
@@ -95,6 +91,14 @@ class Params:
             if role == name:
                 return gm_id, length
         raise SearchError(f"no role {name} among the search variables")
+
+
+@dataclass(frozen=True)
+class Params(Variables):
+    currents: tuple           # (branch, uA) pairs
+    cc_pf: float
+    roles: tuple              # (role, gm/ID, L) rows
+    lead_w_um: float = 0.0
 
 
 @dataclass
@@ -297,12 +301,20 @@ class Search:
     starts = STARTS
     jumps = JUMPS
     passes = PASSES
+    candidates = topologies.CANDIDATES
+
+    def summary(self, outcome):
+        return summary(outcome)
 
     def __init__(self, problem, evaluator=dcop.GridDevices):
         self.problem = problem
         self.evaluator = evaluator
         self.warm = {}
         self.seen = {}
+
+    def levels(self):
+        """Input levels of the operating points: both ends of the range."""
+        return self.problem.low, self.problem.high
 
     def operating_points(self, design):
         problem = self.problem
@@ -311,7 +323,7 @@ class Search:
         for corner in CORNERS:
             circuit = dcop.Circuit(design.topology, devices, self.evaluator(problem.tables[corner], devices),
                                    design.cc_f, design.caps)
-            for level in (problem.low, problem.high):
+            for level in self.levels():
                 key = (design.topology.name, corner, level)
                 state = circuit.solve(level, problem.vdd, self.warm.get(key))
                 self.warm[key] = state
@@ -498,14 +510,14 @@ def summary(outcome):
     return entry
 
 
-def run(problem, candidates=None, evaluator=dcop.GridDevices):
+def run(problem, candidates=None, evaluator=dcop.GridDevices, kind=Search):
     """Best design of every candidate, the refusal counts and the chosen candidate."""
     start = time.monotonic()
-    search = Search(problem, evaluator)
+    search = kind(problem, evaluator)
     result = {"candidates": {}}
     outcomes = {}
-    for name in candidates or topologies.CANDIDATES:
-        topology = topologies.CANDIDATES[name]
+    for name in candidates or search.candidates:
+        topology = search.candidates[name]
         begun = time.monotonic()
         best, counts, feasible = search.descend(topology)
         outcomes[name] = best
@@ -514,7 +526,7 @@ def run(problem, candidates=None, evaluator=dcop.GridDevices):
             "evaluated": sum(counts.values()) + feasible,
             "feasible": feasible,
             "refused": counts,
-            "best": summary(best) if best is not None else None,
+            "best": search.summary(best) if best is not None else None,
             "seconds": time.monotonic() - begun,
         }
     result["chosen"] = choose(outcomes)

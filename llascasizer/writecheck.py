@@ -98,7 +98,6 @@ POWER_DECK = "write.sp"
 POWER_FIGURE = "write_supply"
 POWER_LIMIT = 0.10
 POWER_BLOCKS = ("write_amp", "ret_buf")
-SUPPLY = re.compile(r"^\s*supply_ua\s*=(.*)$")
 
 # write.sp prints its own figures as "name = value", with "error" in some names
 BENCH_FIGURE = re.compile(r"^[A-Za-z]\w*\s*=\s*[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
@@ -490,29 +489,24 @@ def worst(points):
 
 
 def compare(run, predicted):
-    """Points of one run: each error time and the slew time, both directions."""
+    """Points of one run: each error time of both models, the envelopes and the slew time, both directions."""
     points = []
     for direction in DIRECTIONS:
         found, guess = run["simulated"][direction], predicted[direction]
         base = {key: run[key] for key in ("variant", "design", "corner")}
-        for after in SETTLE_TIMES_NS:
-            simulated, expected = found["error_mv"][str(after)], guess["error_mv"][str(after)]
-            ratio, mark = error_point(expected, simulated)
-            points.append({**base, "direction": direction, "kind": "error", "time": f"{after} ns",
-                           "simulated": simulated, "predicted": expected, "unit": "mV",
-                           "ratio": ratio, "mark": mark})
+        for kind, key in (("error", "error_mv"), ("path", "path_error_mv")):
+            for after in SETTLE_TIMES_NS:
+                simulated, expected = found["error_mv"][str(after)], guess[key][str(after)]
+                ratio, mark = error_point(expected, simulated)
+                points.append({**base, "direction": direction, "kind": kind, "time": f"{after} ns",
+                               "simulated": simulated, "predicted": expected, "unit": "mV",
+                               "ratio": ratio, "mark": mark})
         for after in SETTLE_TIMES_NS:
             simulated, expected = found["envelope_mv"][str(after)], guess["envelope_mv"][str(after)]
             ratio, mark = error_point(expected, simulated)
             points.append({**base, "direction": direction, "kind": ENVELOPE, "time": f"{after} ns",
                            "simulated": simulated, "predicted": expected, "unit": "mV", "ratio": ratio,
                            "mark": "beyond" if mark == "MISS" else mark})
-        for after in SETTLE_TIMES_NS:
-            simulated, expected = found["error_mv"][str(after)], guess["path_error_mv"][str(after)]
-            ratio, mark = error_point(expected, simulated)
-            points.append({**base, "direction": direction, "kind": "path", "time": f"{after} ns",
-                           "simulated": simulated, "predicted": expected, "unit": "mV",
-                           "ratio": ratio, "mark": mark})
         ratio, mark = slew_point(guess["slew_ns"], found["slew_ns"])
         points.append({**base, "direction": direction, "kind": "slew", "time": "slew",
                        "simulated": found["slew_ns"], "predicted": guess["slew_ns"], "unit": "ns",
@@ -728,17 +722,7 @@ def supply_printed(log, where):
     problems = [line for line in decks.trouble(log) if not BENCH_FIGURE.match(line)]
     if problems:
         raise WriteCheckError(f"{where}: {problems[0]}")
-    found = [match.group(1).strip() for match in map(SUPPLY.match, log.splitlines()) if match]
-    if not found:
-        raise WriteCheckError(f"{where}: the log has no line 'supply_ua = ...'")
-    if len(found) > 1:
-        raise WriteCheckError(f"{where}: the log has {len(found)} lines 'supply_ua = ...', not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise WriteCheckError(f"{where}: supply_ua is {found[0]!r}, not a number") from None
-    if not math.isfinite(value):
-        raise WriteCheckError(f"{where}: supply_ua is {found[0]!r}, not a finite number")
+    value = decks.printed_once(log, "supply_ua", where, WriteCheckError)
     if not value > 0:
         raise WriteCheckError(f"{where}: supply_ua is {value:g}, not a current drawn from VDD")
     return value

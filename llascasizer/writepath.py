@@ -99,43 +99,13 @@ def search_write(spec, figures, tables, signoff_corners, candidates=None):
     low, high = spec.vin_range
     levels = (low, high)
 
-    chosen, checks = None, []
-    for outcome in ranked:
-        design = outcome.design
-        try:
-            ops = {(corner, level): dcop.operating_point(design, tables[corner], level, spec.vdd)
-                   for corner in MARGIN_CORNERS for level in levels}
-        except dcop.OperatingPointError as error:
-            checks.append({"topology": design.topology.name, "supply_ua": outcome.figures.get("supply_ua"),
-                           "refused": str(error)})
-            continue
-        worst, short = search.least_margin(design.topology, design, ops, low)
-        checks.append({"topology": design.topology.name, "supply_ua": outcome.figures.get("supply_ua"),
-                       "least_margin_mv": worst[0] * 1e3, "device": worst[1], "corner": worst[2],
-                       "level_v": worst[3]})
-        if short == 0 or outcome.refused_by is not None:
-            chosen = (outcome, ops, worst)
-            break
-    if chosen is None:
-        raise amp.AmplifierError(f"write_amp: none of the {len(checks)} designs of least current keeps its "
-                                 f"margins with the table's lookups, nor has an operating point with them")
-    outcome, ops, worst = chosen
+    outcome, ops, worst, checks = check_ranked("write_amp", ranked, tables, levels, low, spec.vdd)
     design = outcome.design
-
-    entry = _design_entry(design)
-    entry["topology"] = design.topology.name
-    entry["about"] = design.topology.about
-    entry["meets"] = outcome.refused_by is None
-    entry["misses"] = [] if outcome.refused_by is None else [outcome.refused_by]
+    entry = _searched_entry(design, outcome, ops, worst)
     entry["exempt"] = {device.name: ("resistor" if device.role in topologies.RESISTOR_ROLES
                                      else f"output NMOS at {low:.2f} V")
                        for device in design.devices.values()
                        if search.exempt(design.topology, device, low, low)}
-    entry["margins_mv"] = {f"{corner}@{level:.2f}": {name: values["margin"] * 1e3
-                                                    for name, values in op["devices"].items()}
-                           for (corner, level), op in ops.items()}
-    entry["least_margin"] = {"device": worst[1], "corner": worst[2], "level_v": worst[3],
-                             "margin_mv": worst[0] * 1e3}
     entry["predicted"] = {}
     for corner in signoff_corners:
         op = dcop.operating_point(design, tables[corner], _middle(spec, "write_amp"), spec.vdd)
@@ -154,6 +124,47 @@ def search_write(spec, figures, tables, signoff_corners, candidates=None):
                         "pm_deg": block["pm_deg"], "settle_mv": problem_.settle_v * 1e3,
                         "settle_margin": block["settle_margin"]}
     entry["search"] = dict(record, checked=checks, chosen=design.topology.name)
+    return entry
+
+
+def check_ranked(name, ranked, tables, levels, low, vdd):
+    """The first ranked design whose margins hold with the table's lookups, or the fallback.
+
+    Returns the outcome, its operating points at the margin corners and
+    levels, its least margin, and a record of every design checked.
+    """
+    from . import search
+    checks = []
+    for outcome in ranked:
+        design = outcome.design
+        record = {"topology": design.topology.name, "supply_ua": outcome.figures.get("supply_ua")}
+        try:
+            ops = {(corner, level): dcop.operating_point(design, tables[corner], level, vdd)
+                   for corner in MARGIN_CORNERS for level in levels}
+        except dcop.OperatingPointError as error:
+            checks.append(dict(record, refused=str(error)))
+            continue
+        worst, short = search.least_margin(design.topology, design, ops, low)
+        checks.append(dict(record, least_margin_mv=worst[0] * 1e3, device=worst[1], corner=worst[2],
+                           level_v=worst[3]))
+        if short == 0 or outcome.refused_by is not None:
+            return outcome, ops, worst, checks
+    raise amp.AmplifierError(f"{name}: none of the {len(checks)} designs of least current keeps its "
+                             f"margins with the table's lookups, nor has an operating point with them")
+
+
+def _searched_entry(design, outcome, ops, worst):
+    """Sizes, margins and the verdict of a design chosen by a search, for sizes.json."""
+    entry = _design_entry(design)
+    entry["topology"] = design.topology.name
+    entry["about"] = design.topology.about
+    entry["meets"] = outcome.refused_by is None
+    entry["misses"] = [] if outcome.refused_by is None else [outcome.refused_by]
+    entry["margins_mv"] = {f"{corner}@{level:.2f}": {name: values["margin"] * 1e3
+                                                    for name, values in op["devices"].items()}
+                           for (corner, level), op in ops.items()}
+    entry["least_margin"] = {"device": worst[1], "corner": worst[2], "level_v": worst[3],
+                             "margin_mv": worst[0] * 1e3}
     return entry
 
 
@@ -257,39 +268,11 @@ def search_ret(spec, figures, tables, signoff_corners, write):
     record, best, ranked = retbuf.run(problem_)
     vret = problem_.vret
 
-    chosen, checks = None, []
-    for outcome in ranked:
-        design = outcome.design
-        try:
-            ops = {(corner, vret): dcop.operating_point(design, tables[corner], vret, spec.vdd)
-                   for corner in MARGIN_CORNERS}
-        except dcop.OperatingPointError as error:
-            checks.append({"supply_ua": outcome.figures.get("supply_ua"), "refused": str(error)})
-            continue
-        worst, short = search.least_margin(design.topology, design, ops, vret)
-        checks.append({"supply_ua": outcome.figures.get("supply_ua"), "least_margin_mv": worst[0] * 1e3,
-                       "device": worst[1], "corner": worst[2]})
-        if short == 0 or outcome.refused_by is not None:
-            chosen = (outcome, ops, worst)
-            break
-    if chosen is None:
-        raise amp.AmplifierError(f"ret_buf: none of the {len(checks)} designs of least current keeps its "
-                                 f"margins with the table's lookups, nor has an operating point with them")
-    outcome, ops, worst = chosen
+    outcome, ops, worst, checks = check_ranked("ret_buf", ranked, tables, (vret,), vret, spec.vdd)
     design = outcome.design
-
-    entry = _design_entry(design)
-    entry["topology"] = design.topology.name
-    entry["about"] = design.topology.about
+    entry = _searched_entry(design, outcome, ops, worst)
     entry["ratio"] = outcome.params.ratio
-    entry["meets"] = outcome.refused_by is None
-    entry["misses"] = [] if outcome.refused_by is None else [outcome.refused_by]
     entry["exempt"] = {}
-    entry["margins_mv"] = {f"{corner}@{level:.2f}": {name: values["margin"] * 1e3
-                                                    for name, values in op["devices"].items()}
-                           for (corner, level), op in ops.items()}
-    entry["least_margin"] = {"device": worst[1], "corner": worst[2], "level_v": worst[3],
-                             "margin_mv": worst[0] * 1e3}
     entry["predicted"] = {}
     for corner in signoff_corners:
         op = dcop.operating_point(design, tables[corner], vret, spec.vdd)

@@ -87,3 +87,21 @@ def test_command_exits_non_zero_on_a_bad_deck(tmp_path):
     assert decks.main([str(CASES), str(tmp_path), "divider.sp"]) == 0
     assert decks.main([str(CASES), str(tmp_path), "divider.sp", "silent.sp"]) == 1
     assert "divider.mid_v = 0.5" in (tmp_path / "figures.txt").read_text()
+
+
+# ------------------------------------------------------------------------------
+# a figure printed once
+# ------------------------------------------------------------------------------
+def test_printed_once_reads_the_value():
+    assert decks.printed_once("x = 1\nvret_mv = -2.5\n", "vret_mv", "log") == -2.5
+
+
+@pytest.mark.parametrize("text, message", [
+    ("x = 1\n", "no line 'vret_mv = ...'"),
+    ("vret_mv = 1\nvret_mv = 2\n", "printed 2 times"),
+    ("vret_mv = 1.2.3\n", "is not a number"),
+    ("vret_mv = nan\n", "is not finite"),
+])
+def test_printed_once_refuses_a_missing_doubled_or_garbled_figure(text, message):
+    with pytest.raises(decks.DeckError, match=message):
+        decks.printed_once(text, "vret_mv", "log")

@@ -133,7 +133,7 @@ def test_length_off_the_grid_fails(corners, params):
 
 def test_role_missing_from_the_variables_fails(corners, params):
     roles = tuple(row for row in params.roles if row[0] != "follower")
-    with pytest.raises(retbuf.FollowerError, match="no role follower"):
+    with pytest.raises(search.SearchError, match="no role follower"):
         retbuf.build(S, dataclasses.replace(params, roles=roles), corners["tt"], 10.0)
 
 

@@ -532,9 +532,9 @@ def test_compare_gives_each_point_of_a_run():
     points = writecheck.compare(run, predicted)
     assert [(p["direction"], p["kind"], p["time"]) for p in points] == [
         (d, k, t) for d in ("up", "down")
-        for k, t in [("error", "15 ns"), ("error", "19 ns"), ("error", "23 ns"), ("envelope", "15 ns"),
-                     ("envelope", "19 ns"), ("envelope", "23 ns"), ("path", "15 ns"), ("path", "19 ns"),
-                     ("path", "23 ns"), ("slew", "slew")]]
+        for k, t in [("error", "15 ns"), ("error", "19 ns"), ("error", "23 ns"), ("path", "15 ns"),
+                     ("path", "19 ns"), ("path", "23 ns"), ("envelope", "15 ns"), ("envelope", "19 ns"),
+                     ("envelope", "23 ns"), ("slew", "slew")]]
     errors = [p for p in points if p["kind"] == "error"]
     assert all(p["ratio"] == pytest.approx(1.2) and p["mark"] == "" for p in errors)
     envelopes = [p for p in points if p["kind"] == "envelope"]
@@ -697,7 +697,7 @@ def test_missing_supply_line_fails():
 @pytest.mark.parametrize("line", ["supply_ua = abc", "supply_ua =", "supply_ua = 255.8.6",
                                   "supply_ua = nan", "supply_ua = inf"])
 def test_garbled_supply_fails(line):
-    with pytest.raises(WriteCheckError, match="supply_ua is"):
+    with pytest.raises(WriteCheckError, match="supply_ua = .* is not (a number|finite)"):
         writecheck.supply_printed(supply_log(line), "test")
 
 
@@ -708,7 +708,7 @@ def test_supply_of_the_wrong_sign_fails(line):
 
 
 def test_doubled_supply_line_fails():
-    with pytest.raises(WriteCheckError, match="2 lines"):
+    with pytest.raises(WriteCheckError, match="printed 2 times"):
         writecheck.supply_printed(SUPPLY_LOG + "supply_ua = 255.861\n", "test")
 
 
