@@ -259,6 +259,28 @@ lists its parts.
 Sizing one variant now takes 489 s to 518 s, most of it in the search
 (section 7).
 
+The return-bus follower's search (doc/write_path.rst section 9) came next.
+The run of commit 125342d on 2026-12-20 took 29 min 38 s with 1341 tests,
+both ``signoff run`` ending SIGNOFF OPEN with only listed items. The table
+lists its parts. The tables ran while other jobs shared the machine, so they
+took longer than before.
+
+.. table::
+
+   ==============================================================  ==========
+   part                                                            125342d
+   ==============================================================  ==========
+   gm/ID tables, two at a time                                      276.2 s
+   sizing of cs1p0 and cs0p5 at the same time                      610.6 s
+   sizing of the two rejected designs (candidate A alone)          529.6 s
+   pytest                                                           89.3 s
+   settling runs of ``llascasizer writecheck``, two at a time       46.6 s
+   whole ``.ci/run``                                                29 min 38 s
+   ==============================================================  ==========
+
+Sizing one variant now takes 575 s to 611 s, of which the follower's search
+takes 107 s and 129 s.
+
 The runs hold the builds, pytest (393, 659, 667, 900 and 900 tests), the hand
 and review decks, the rate bench and both ``signoff run``, of ``sca_cell``
 alone in the first three runs. The rate
@@ -326,8 +348,8 @@ sharing four cores.
    ================  ==============  ===============  ================  ===========
 
 The follower's search takes longest where many designs come close to their
-bounds, because each of them runs the screen. It adds about 5 minutes of
-2 cores to ``.ci/run`` over the four sizings.
+bounds, because each of them runs the screen. In ``.ci/run`` on 2 cores the
+four sizings took about 6.5 minutes longer than before it (section 6).
 
 The search first kept the grid planes of every finger width it met, and a
 search of candidate A alone on cs1p0 grew to 2.7 GB. The evaluator now reads
