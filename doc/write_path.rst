@@ -646,14 +646,18 @@ settle_share of the write amplifier's target, 0.125 mV, at tt, ss and ff in
 both directions. The model holds the follower's gate node with the servo's
 devices, Cgs and CG (design review D4).
 
-The screen runs on steps of 0.1 ns for 6 ns, then 0.25 ns, about 0.35 s a
+The screen runs on steps of 0.1 ns for 6 ns, then 0.2 ns, about 0.35 s a
 run. It runs only for a design that meets every other constraint or misses
 them by at most 0.1 in total, relative to each bound, and stops at the first
 corner and direction that misses. Any other design scores as a tenfold miss
 of settling, so that the descent never prefers a design far over a budget to
 one that meets it. The chosen design's figures come from steps of 0.025 ns
-and 0.05 ns, on which the screen's errors at 23 ns lay within 25 % on the one
-design where both were run.
+and 0.05 ns. On the chosen designs (hand runs of 2026-12-20 on the sizes of
+commit fb8da92) the screen's share lay within 0.025 mV of the prediction's on
+cs1p0 at every corner and direction where either exceeded 0.01 mV. On cs0p5
+it lay 0.045 mV above it on the falling step at ss (0.126 mV against
+0.083 mV), which is where the screen refused that design, and 0.047 mV below
+it on the rising step at tt (0.350 mV against 0.397 mV).
 
 9.3 Chosen design
 -----------------

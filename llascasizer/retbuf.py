@@ -25,7 +25,7 @@ CC_PF = (0.1, 0.2, 0.4, 0.8, 1.6)
 CAPS_PF = {"cg": (0.0, 0.25, 0.5, 1.0, 2.0, 4.0), "cd": (0.0, 0.25, 0.5, 1.0, 2.0)}
 
 # starts of the descent, as for the write amplifier, and fewer moves after it,
-# because every design with an operating point runs the write path's screen
+# because a design near its bounds runs the write path's screen
 STARTS = searchmod.STARTS
 JUMPS = 100
 
@@ -40,8 +40,9 @@ DIRECTIONS = ("up", "down")
 
 # time steps of the write path's model, ns: short until FINE_UNTIL_NS after the
 # track start, while the write charge flows, then longer. The search's screen
-# takes SCREEN_STEPS, the chosen design's figures PREDICTION_STEPS; on one
-# design the screen's errors at 23 ns lay within 25 % of the prediction's.
+# takes SCREEN_STEPS, the chosen design's figures PREDICTION_STEPS. On the
+# chosen designs the screen's share differed from the prediction's by up to
+# 0.045 mV, most on cs0p5's falling step at ss.
 SCREEN_STEPS = (0.1, 0.2)
 PREDICTION_STEPS = (0.025, 0.05)
 FINE_UNTIL_NS = 6.0
@@ -128,13 +129,10 @@ def build(topology, params, table, max_finger_um):
                 return None
             width = round(finger * fingers, 6)
         else:
-            width, finger = None, min(max_finger_um, 10.0)
-            for _ in range(2):
-                per_um = searchmod.density(table, kind, length, gm_id, finger)
-                if per_um is None:
-                    return None
-                fingers, width = amp.whole_fingers(current / per_um, max_finger_um, searchmod.STEP_UM)
-                finger = width / fingers
+            found = searchmod.sized(table, kind, length, gm_id, current, max_finger_um)
+            if found is None:
+                return None
+            fingers, width = found
         design.devices[name] = amp.Device(name, kind, role, drain, gate, source, bulk, branch, width, length,
                                           fingers)
         design.gm_id[role] = gm_id

@@ -152,6 +152,22 @@ def density(table, kind, l_um, gm_id, finger_um):
     return value
 
 
+def sized(table, kind, length, gm_id, current, max_finger_um):
+    """Fingers and width of a device carrying a current at a gm/ID, or None where it is out of reach.
+
+    The current density is read at the finger width that the first pass
+    gives, because it changes with the finger.
+    """
+    finger = min(max_finger_um, 10.0)
+    for _ in range(2):
+        per_um = density(table, kind, length, gm_id, finger)
+        if per_um is None:
+            return None
+        fingers, width = amp.whole_fingers(current / per_um, max_finger_um, STEP_UM)
+        finger = width / fingers
+    return fingers, width
+
+
 def build(topology, params, table, max_finger_um):
     """Device sizes of a candidate from its search variables, or None where a gm/ID is out of reach."""
     values = {name: params.current(name) for name in topology.currents}
@@ -163,15 +179,10 @@ def build(topology, params, table, max_finger_um):
         if role in topologies.RESISTOR_ROLES:
             width = params.lead_w_um
         else:
-            current = topology.branch(branch, values)
-            width, finger = None, min(max_finger_um, 10.0)
-            for _ in range(2):
-                per_um = density(table, kind, length, gm_id, finger)
-                if per_um is None:
-                    return None
-                width = current / per_um
-                fingers, width = amp.whole_fingers(width, max_finger_um, STEP_UM)
-                finger = width / fingers
+            found = sized(table, kind, length, gm_id, topology.branch(branch, values), max_finger_um)
+            if found is None:
+                return None
+            width = found[1]
         fingers, width = amp.whole_fingers(width, max_finger_um, STEP_UM)
         design.devices[name] = amp.Device(name, kind, role, drain, gate, source, bulk, branch, width, length,
                                           fingers)

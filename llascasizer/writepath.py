@@ -237,25 +237,22 @@ def problem_ret(spec, figures, tables, write, signoff_corners=("tt", "ss", "ff")
     kit = kit or kitmod.load()
     block = spec.block("ret_buf")
     low, high = spec.vin_range
-    rest = {}
-    for corner in signoff_corners:
-        devices = list(write.devices.values())
-        circuit = dcop.Circuit(write.topology, devices, dcop.GridDevices(tables[corner], devices), write.cc_f)
-        rest[corner] = {level: circuit.point(circuit.solve(level, spec.vdd), level, spec.vdd)
-                        for level in (low, high)}
+    blank = spec["timing.blank_ns"] * 1e-9
+    rest = {corner: {level: dcop.operating_point(write, tables[corner], level, spec.vdd, dcop.GridDevices)
+                     for level in (low, high)} for corner in signoff_corners}
+    cells = {corner: settling.cell_loads(spec, figures, corner) for corner in signoff_corners}
+    corner_loads = {corner: loads(spec, figures, corner) for corner in signoff_corners}
     return retbuf.Problem(
         tables=tables, vdd=spec.vdd, vret=spec["levels.vret_v"], low=low, high=high,
         supply_a=block["supply_ua"] * 1e-6, max_fingers=block["max_fingers"],
         max_finger_um=block["max_finger_um"], pm_deg=block["pm_deg"], vret_v=block["vret_mv"] * 1e-3,
         settle_v=spec.limit("write_settle") * 1e-3 / spec["write_amp.settle_margin"] * block["settle_share"],
-        blank_s=spec["timing.blank_ns"] * 1e-9,
-        loads={corner: {"closed": loads(spec, figures, corner)["ret_buf_closed"],
-                        "open": loads(spec, figures, corner)["ret_buf_open"]} for corner in signoff_corners},
-        cells={corner: settling.cell_loads(spec, figures, corner) for corner in signoff_corners},
-        write=write, write_rest=rest, mismatch={kind: kit.mismatch(kind) for kind in ("nmos", "pmos")},
-        ideal={(corner, direction): retbuf.ideal_step(write, rest[corner], tables[corner],
-                                                      settling.cell_loads(spec, figures, corner), spec["levels.vret_v"],
-                                                      old, new, spec["timing.blank_ns"] * 1e-9, spec.vdd)
+        blank_s=blank,
+        loads={corner: {"closed": corner_loads[corner]["ret_buf_closed"], "open": corner_loads[corner]["ret_buf_open"]}
+               for corner in signoff_corners},
+        cells=cells, write=write, write_rest=rest, mismatch={kind: kit.mismatch(kind) for kind in ("nmos", "pmos")},
+        ideal={(corner, direction): retbuf.ideal_step(write, rest[corner], tables[corner], cells[corner],
+                                                      spec["levels.vret_v"], old, new, blank, spec.vdd)
                for corner in signoff_corners
                for direction, (old, new) in (("up", (low, high)), ("down", (high, low)))})
 
@@ -273,9 +270,9 @@ def search_ret(spec, figures, tables, signoff_corners, write):
     entry = _searched_entry(design, outcome, ops, worst)
     entry["ratio"] = outcome.params.ratio
     entry["exempt"] = {}
-    entry["predicted"] = {}
+    entry["predicted"], points = {}, {}
     for corner in signoff_corners:
-        op = dcop.operating_point(design, tables[corner], vret, spec.vdd)
+        op = points[corner] = dcop.operating_point(design, tables[corner], vret, spec.vdd)
         corner_loads = loads(spec, figures, corner)
         closed, opened = (amp.loop_margin(design, op, corner_loads[key])
                           for key in ("ret_buf_closed", "ret_buf_open"))
@@ -291,8 +288,7 @@ def search_ret(spec, figures, tables, signoff_corners, write):
             "vret_error_mv": (op["node"]["OUT"] - vret) * 1e3,
             "gate_v": op["node"]["VG"],
         }
-    entry["vret_sigma_mv"] = retbuf.vret_sigma(design, dcop.operating_point(design, tables["tt"], vret, spec.vdd),
-                                               problem_.mismatch) * 1e3
+    entry["vret_sigma_mv"] = retbuf.vret_sigma(design, points["tt"], problem_.mismatch) * 1e3
     entry["path"] = path_prediction(spec, problem_, design, signoff_corners)
     entry["search_figures"] = outcome.figures
     entry["targets"] = {"supply_ua": block["supply_ua"], "max_fingers": block["max_fingers"],
