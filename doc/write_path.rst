@@ -599,8 +599,8 @@ far the bus rises. A first servo with a diode-loaded first stage, whose only
 slow node was the gate, left 21 mV to 41 mV of VRET offset at ss −20 °C on
 the five designs tried in hand runs of 2026-12-20, because MG's drain sits
 about 0.4 V above its diode's and the kit's NMOS carries 14 % more current
-there even at L 2 um. The mirror-loaded first stage divides that error by its
-gain.
+there even at L 2 um (lookup of the ss −20 °C table at 0.40 V and 0.76 V).
+The mirror-loaded first stage divides that error by its gain.
 
 9.2 Search
 ----------
@@ -647,7 +647,7 @@ both directions. The model holds the follower's gate node with the servo's
 devices, Cgs and CG (design review D4).
 
 The screen runs on steps of 0.1 ns for 6 ns, then 0.2 ns, about 0.35 s a
-run. It runs only for a design that meets every other constraint or misses
+run in hand runs of 2026-12-20. It runs only for a design that meets every other constraint or misses
 them by at most 0.1 in total, relative to each bound, and stops at the first
 corner and direction that misses. Any other design scores as a tenfold miss
 of settling, so that the descent never prefers a design far over a budget to
