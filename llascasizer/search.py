@@ -545,7 +545,11 @@ def run(problem, candidates=None, evaluator=dcop.GridDevices, kind=Search):
     return result, outcomes, ranking(search.seen.values())
 
 
-def ranking(outcomes, feasible_count=6):
+# feasible designs kept for the last stage, by supply current
+RANKED = 40
+
+
+def ranking(outcomes, feasible_count=RANKED):
     """Feasible outcomes by supply current, then the outcome of least shortfall."""
     outcomes = list(outcomes)
     feasible = sorted((outcome for outcome in outcomes if outcome.refused_by is None),

@@ -10,7 +10,6 @@ import scipy.signal
 from . import ToolError
 from . import amplifier as amp
 from . import network
-from . import writepath
 
 # times after the track start at which the error is predicted, ns
 TIMES_NS = (15, 19, 23)
@@ -68,6 +67,20 @@ def path_network(write, write_op, ret, ret_op, loads, cell):
     return net
 
 
+def buses(spec, figures, corner):
+    """Write bus, return bus and the corner's MIM scale, from the predicted switch figures.
+
+    Every open S1 and S2 of the row loads its bus beside the wiring. The
+    follower's decoupling capacitor is part of its design, not of the bus.
+    """
+    cells = spec["cells"]
+    switches = figures["switches"]
+    mim = figures["corners"][corner]["mim_scale"]
+    write_bus = spec["buses.write_pf"] * 1e-12 + cells * switches["s1"][corner]["bus_ff"] * 1e-15
+    return_bus = spec["buses.return_pf"] * 1e-12 + cells * switches["s2"][corner]["bus_ff"] * 1e-15
+    return write_bus, return_bus, mim
+
+
 def _ron_curve(figures, corner):
     curve = figures.get("ron_curve")
     if not isinstance(curve, list) or len(curve) < 2:
@@ -81,20 +94,25 @@ def _ron_curve(figures, corner):
 def cell_loads(spec, figures, corner):
     """Bus and cell elements at one corner, from the predicted switch figures.
 
-    The open S3 and S4 load the plates.
+    The open S3 and S4 load the plates. The tracking cell sits at the far
+    end of both buses, so each bus's wiring resistance is carried in series
+    with its switch (s1_ohm, s1_curve and s2_ohm), and the bus capacitance
+    stays on the amplifier's output.
     """
     try:
         switches = {name: figures["switches"][name][corner] for name in ("s1", "s2", "s3", "s4")}
         cs_f = figures["corners"][corner]["cs_pf"] * 1e-12
-        write_bus, return_bus, mim = writepath.buses(spec, figures, corner)
+        write_bus, return_bus, mim = buses(spec, figures, corner)
     except (KeyError, TypeError):
         raise SettlingError(f"the switch figures lack corner {corner}") from None
+    write_ohm, return_ohm = spec["buses.write_ohm"], spec["buses.return_ohm"]
+    levels, ohms = _ron_curve(switches["s1"], corner)
     return {
         "write_bus_f": write_bus,
         "return_bus_f": return_bus,
-        "s1_ohm": switches["s1"]["ron_ohm"],
-        "s1_curve": _ron_curve(switches["s1"], corner),
-        "s2_ohm": switches["s2"]["ron_ohm"],
+        "s1_ohm": switches["s1"]["ron_ohm"] + write_ohm,
+        "s1_curve": (levels, ohms + write_ohm),
+        "s2_ohm": switches["s2"]["ron_ohm"] + return_ohm,
         "cs_f": cs_f,
         "plate_sig_f": switches["s3"]["bus_ff"] * 1e-15,
         "plate_ref_f": switches["s4"]["bus_ff"] * 1e-15,

@@ -310,23 +310,46 @@ def resize(spec, kit, table_dir, cell, ret_entry):
     return result
 
 
-def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None, candidates=None, vin_low=None):
-    spec = specmod.load(spec_path, root or ROOT)
+def listed_misses(path, variant):
+    """Figures of the rows llascasizer:size:VARIANT:FIGURE of the open-items list."""
+    from . import pending
+    rows = pending.rows(path, "llascasizer:size:", (None, None), "a variant and a figure", SizeError)
+    return frozenset(figure for name, figure in rows if name == variant)
+
+
+def simulator(spec, kit, cell, folder, jobs):
+    """The last stage's runs of the variant's write and loop benches, with its own cell."""
+    from . import laststage, netlist
+    benches = {name: netlist.bench(name, spec) for name in laststage.BENCHES}
+    cell_text = netlist.sca_cell(cell, kit, "last stage")
+    run = laststage.Simulator(spec, kit, benches, folder, jobs)
+
+    def simulate(netlists, label, corners):
+        return run(dict(netlists, sca_cell=cell_text), label, corners)
+    return simulate
+
+
+def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None, candidates=None, vin_low=None,
+        jobs=1, model_only=False, pending_path=None):
+    root = Path(root or ROOT)
+    spec = specmod.load(spec_path, root)
     if vin_low is not None:
         spec = spec.with_floor(vin_low)
     kit = kit or kitmod.load()
+    listed = listed_misses(pending_path or root / "signoff" / "pending", spec.variant)
     sizer = Sizer(spec, kit, table_dir)
     cell = sizer.size()
     figures = sizer.predict(cell)
     corners = tuple(corner.name for corner in spec.corners)
-    blocks = writepath.size_blocks(spec, figures, kit, table_dir, corners, candidates)
+    simulate = None if model_only else simulator(spec, kit, cell, Path(build) / spec.variant / "stage", jobs)
+    blocks = writepath.size_blocks(spec, figures, kit, table_dir, corners, candidates, simulate, listed)
     blocks["ret_buf"]["switches_again"] = resize(spec, kit, table_dir, cell, blocks["ret_buf"])
-    designs = {name: amp.design_from(name, entry) for name, entry in blocks.items()}
+    designs = {name: amp.design_from(name, blocks[name]) for name in ("write_amp", "ret_buf")}
     tables = {name: tablemod.load(name, table_dir, kit) for name in corners}
     steps = settling.predict(spec, figures, designs, tables, corners)
-    path = sizemod.write_json(sizemod.json_path(spec.variant, build), cell,
-                              f"llascasizer size {spec_path}" + ("" if vin_low is None else f" --vin-low {vin_low:g}"),
-                              figures, blocks, steps)
+    generator = f"llascasizer size {spec_path}" + ("" if vin_low is None else f" --vin-low {vin_low:g}") \
+        + (" --model-only" if model_only else "")
+    path = sizemod.write_json(sizemod.json_path(spec.variant, build), cell, generator, figures, blocks, steps)
     return path, cell, figures, blocks, steps
 
 
@@ -339,14 +362,22 @@ def main(argv):
                         help="size with the input range from V instead, VCMR moved with it (range study)")
     parser.add_argument("--candidates", default=",".join(topologies.CANDIDATES),
                         help="write amplifier candidates to search, e.g. A,C")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once in the last stage")
+    parser.add_argument("--model-only", action="store_true",
+                        help="keep the first usable designs of the model without the last stage's benches, "
+                             "for designs that never reach sign-off")
+    parser.add_argument("--pending", metavar="PATH", help="open-items list (default: signoff/pending)")
     args = parser.parse_args(argv)
     names = [name for name in args.candidates.split(",") if name]
     unknown = [name for name in names if name not in topologies.CANDIDATES]
     if unknown or not names:
         parser.error(f"--candidates names no candidate among {', '.join(topologies.CANDIDATES)}")
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     start = time.monotonic()
     path, cell, figures, blocks, steps = run(args.spec, args.build, args.tables, candidates=names,
-                                             vin_low=args.vin_low)
+                                             vin_low=args.vin_low, jobs=args.jobs, model_only=args.model_only,
+                                             pending_path=args.pending)
     print(report(cell, figures))
     print(writepath.report(blocks))
     print(settling.report(steps))

@@ -45,7 +45,6 @@ FIELDS.update({
     "write_amp.max_finger_um": (float, 0.3,  10.0,   "um"),
     "write_amp.pm_deg":        (float, 0.0,  90.0,   "deg"),
     "write_amp.settle_margin": (float, 1.0,  20.0,   ""),
-    "write_amp.wiring_pf":     (float, 0.0,  10.0,   "pF"),
 })
 
 # The sizer searches every current, capacitance, gm/ID and L of the write
@@ -61,7 +60,14 @@ FIELDS.update({
     "ret_buf.pm_deg":        (float, 0.0,  90.0,   "deg"),
     "ret_buf.vret_mv":       (float, 0.01, 100.0,  "mV"),
     "ret_buf.settle_share":  (float, 0.01, 1.0,    ""),
-    "ret_buf.wiring_pf":     (float, 0.0,  10.0,   "pF"),
+})
+
+# wiring of each bus, in series with the far cell and to ground along the bus
+FIELDS.update({
+    "buses.write_pf":   (float, 0.0, 10.0, "pF"),
+    "buses.write_ohm":  (float, 0.0, 1e4,  "ohm"),
+    "buses.return_pf":  (float, 0.0, 10.0, "pF"),
+    "buses.return_ohm": (float, 0.0, 1e4,  "ohm"),
 })
 TEXT_FIELDS = ("variant", "limits")
 GRID_UM = 0.005

@@ -2,9 +2,12 @@
 # writepath.py: sizes and predictions of write_amp and ret_buf
 # ------------------------------------------------------------------------------
 import dataclasses
+import math
 
+from . import ToolError
 from . import amplifier as amp
 from . import dcop
+from . import settling
 from . import tables as tablemod
 from . import topology as topologies
 
@@ -26,30 +29,14 @@ def _middle(spec, name):
     return (levels[0] + levels[-1]) / 2
 
 
-def buses(spec, figures, corner):
-    """Write bus, return bus and the corner's MIM scale, from the predicted switch figures.
-
-    Every open S1 and S2 of the row loads its bus. The follower's
-    decoupling capacitor is part of its design, not of the bus.
-    """
-    cells = spec["cells"]
-    switches = figures["switches"]
-    mim = figures["corners"][corner]["mim_scale"]
-    write_bus = spec["write_amp.wiring_pf"] * 1e-12 + cells * switches["s1"][corner]["bus_ff"] * 1e-15
-    return_bus = spec["ret_buf.wiring_pf"] * 1e-12 + cells * switches["s2"][corner]["bus_ff"] * 1e-15
-    return write_bus, return_bus, mim
-
-
 def loads(spec, figures, corner):
-    """Loads of both blocks at one corner, from the predicted switch figures."""
-    switches = figures["switches"]
-    cs_f = figures["corners"][corner]["cs_pf"] * 1e-12
-    ron1 = switches["s1"][corner]["ron_ohm"]
-    ron2 = switches["s2"][corner]["ron_ohm"]
-    write_bus, return_bus, mim = buses(spec, figures, corner)
+    """Loads of both blocks at one corner, from the predicted switch figures and the bus wiring."""
+    cell = settling.cell_loads(spec, figures, corner)
+    write_bus, return_bus, mim = cell["write_bus_f"], cell["return_bus_f"], cell["mim_scale"]
+    path_ohm = cell["s1_ohm"] + cell["s2_ohm"]
     return {
-        "write_amp": amp.Load(write_bus, ron1 + ron2 + spec["track.rout_ohm"], cs_f, mim),
-        "ret_buf_closed": amp.Load(return_bus, ron1 + ron2, cs_f, mim),
+        "write_amp": amp.Load(write_bus, path_ohm + spec["track.rout_ohm"], cell["cs_f"], mim),
+        "ret_buf_closed": amp.Load(return_bus, path_ohm, cell["cs_f"], mim),
         "ret_buf_open": amp.Load(return_bus, mim_scale=mim),
     }
 
@@ -66,41 +53,181 @@ def _design_entry(design):
     return entry
 
 
-def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("tt", "ss", "ff"), candidates=None):
-    """Sizes, operating points and predicted figures of both blocks.
+class MissError(ToolError):
+    pass
+
+
+def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("tt", "ss", "ff"), candidates=None,
+                simulate=None, listed=frozenset(), log=print):
+    """Sizes, operating points and predicted figures of both blocks, and the record of the last stage.
 
     The write amplifier comes from the search among the candidates, and the
-    return-bus follower from its own search, with the chosen write
-    amplifier's slew driving the write charge.
+    return-bus follower from its own search, with the first usable write
+    amplifier's slew driving the write charge. simulate runs the benches of
+    a pair (laststage.Simulator); without it the first usable pair is kept
+    and the last stage is recorded as not run. A block without a feasible
+    design, or a last stage that takes no design, stops the tool unless
+    listed holds the miss's figure.
     """
+    from . import laststage, search
+    from . import retbuf
     tables = {name: tablemod.load(name, table_dir, kit)
               for name in sorted(set(signoff_corners) | set(MARGIN_CORNERS))}
-    result = {}
-    result["write_amp"] = search_write(spec, figures, tables, signoff_corners, candidates)
+    low, high = spec.vin_range
+    vret = spec["levels.vret_v"]
 
-    # the return-bus follower, searched with the chosen write amplifier driving the write charge
-    write = amp.design_from("write_amp", result["write_amp"])
-    result["ret_buf"] = search_ret(spec, figures, tables, signoff_corners, write)
+    # the write amplifier's search
+    write_problem = problem(spec, figures, tables, signoff_corners)
+    write_record, _, write_ranked = search.run(write_problem, candidates)
+    writes = _options("write_amp", write_ranked, tables, (low, high), low, spec, kit, listed, log)
+
+    # the follower's search, with the first usable write amplifier
+    first = next((option for option in writes if laststage._usable(option)), None)
+    if first is None:
+        raise MissError(f"{spec.variant}: write_amp: none of the {len(writes)} ranked designs keeps its margins "
+                        f"with the table's lookups, nor has an operating point with them")
+    ret_problem = problem_ret(spec, figures, tables, first.design, signoff_corners)
+    ret_record, _, ret_ranked = retbuf.run(ret_problem)
+    rets = _options("ret_buf", ret_ranked, tables, (vret,), vret, spec, kit, listed, log)
+
+    # the last stage
+    if simulate is None:
+        pair = next(((write, ret) for write in writes for ret in rets
+                     if laststage._usable(write) and laststage._usable(ret)), None)
+        stage_record = {"run": False, "why": "llascasizer size --model-only"}
+        if pair is None:
+            raise MissError(f"{spec.variant}: no pair of ranked designs keeps its margins with the table's lookups")
+    else:
+        stage = laststage.Stage(stage_bounds(spec))
+        pair, stage_record = laststage.choose(stage, writes, rets, simulate, list(signoff_corners), log=log)
+        stage_record["run"] = True
+        if pair is None:
+            pair = _listed_best(spec, stage_record, writes, rets, listed)
+
+    write, ret = pair
+    result = {}
+    result["write_amp"] = write_entry(spec, figures, tables, signoff_corners, write, write_problem, write_record)
+    chosen_problem = ret_problem if write is first else problem_ret(spec, figures, tables, write.design,
+                                                                     signoff_corners)
+    result["ret_buf"] = ret_entry(spec, figures, tables, signoff_corners, ret, chosen_problem, ret_record)
+    result["ret_buf"]["searched_with"] = first.label
+    result["last_stage"] = stage_record
     return result
 
 
-def search_write(spec, figures, tables, signoff_corners, candidates=None):
-    """The write amplifier chosen by the search, checked with the table's lookups.
+def stage_bounds(spec):
+    """Bounds of the last stage's figures, from the limits and the specification file."""
+    write, ret = spec.block("write_amp"), spec.block("ret_buf")
+    return {
+        "write_settle": spec.limit("write_settle") / write["settle_margin"],
+        "vret": ret["vret_mv"],
+        "write_supply": write["supply_ua"] + ret["supply_ua"],
+        "write_amp_pm": write["pm_deg"],
+        "ret_buf_closed_pm": ret["pm_deg"],
+        "ret_buf_open_pm": ret["pm_deg"],
+    }
 
-    The search works on grid slices of the tables. The feasible designs of
-    least current are checked again with full lookups, and the first whose
-    margins hold is chosen. Where no design is feasible, the one of least
-    shortfall is kept and its misses are named.
+
+def listed_key(variant, figure):
+    return f"llascasizer:size:{variant}:{figure}"
+
+
+def _refusal(block, outcome):
+    return f"{block}_{outcome.refused_by.replace(' ', '_')}"
+
+
+def _options(block, ranked, tables, levels, low, spec, kit, listed, log):
+    """Last-stage options of a block's ranked designs.
+
+    The feasible designs are the options. Where none is feasible, the one
+    of least shortfall is the only option, and only where its miss is
+    listed; otherwise the tool stops.
     """
+    from . import laststage, netlist
+    feasible = [outcome for outcome in ranked if outcome.refused_by is None]
+    if not feasible:
+        if not ranked:
+            raise MissError(f"{spec.variant}: {block}: the search evaluated no design with an operating point")
+        fallback = ranked[-1]
+        figure = _refusal(block, fallback)
+        shown = {key: value for key, value in fallback.figures.items() if isinstance(value, (int, float))}
+        message = (f"{spec.variant}: {block}: no feasible design; the one of least shortfall is refused by "
+                   f"{fallback.refused_by} with {', '.join(f'{key} {value:.4g}' for key, value in shown.items())}")
+        if figure not in listed:
+            raise MissError(f"{message} (not listed as {listed_key(spec.variant, figure)} in signoff/pending)")
+        log(f"{message}; listed as {listed_key(spec.variant, figure)}, so it goes on")
+        feasible = [fallback]
+
+    options = []
+    for rank, outcome in enumerate(feasible, 1):
+        design = outcome.design
+        label = f"{block} {design.topology.name}{rank}"
+        option = laststage.Option(block, label, outcome.figures["supply_ua"], _predicted(block, outcome),
+                                  netlist=lambda design=design: netlist.amplifier(
+                                      block, dict(_design_entry(design), topology=design.topology.name), kit,
+                                      spec.variant, "last stage"),
+                                  usable=lambda outcome=outcome: _margins(block, outcome, tables, levels, low,
+                                                                          spec.vdd))
+        option.outcome, option.design = outcome, design
+        options.append(option)
+    return options
+
+
+def _predicted(block, outcome):
+    figures = outcome.figures
+    if block == "write_amp":
+        return {"write_settle": figures.get("settle_mv", math.inf), "write_supply": figures["supply_ua"],
+                "write_amp_pm": figures.get("pm_deg", 0.0)}
+    return {"vret": abs(figures.get("vret_mv", math.inf)), "write_supply": figures["supply_ua"],
+            "ret_buf_closed_pm": figures.get("pm_deg", 0.0), "ret_buf_open_pm": figures.get("pm_deg", 0.0)}
+
+
+def _margins(block, outcome, tables, levels, low, vdd):
+    """None where the design keeps its margins with the table's lookups, else the reason."""
+    from . import search
+    design = outcome.design
+    try:
+        ops = {(corner, level): dcop.operating_point(design, tables[corner], level, vdd)
+               for corner in MARGIN_CORNERS for level in levels}
+    except dcop.OperatingPointError as error:
+        return f"no operating point with the lookups: {error}"
+    worst, short = search.least_margin(design.topology, design, ops, low)
+    outcome.checked = (ops, worst)
+    if short > 0 and outcome.refused_by is None:
+        return f"margin rule with the lookups: {worst[1]} {worst[0] * 1e3:.1f} mV at {worst[2]}, {worst[3]:.2f} V"
+    return None
+
+
+def _listed_best(spec, record, writes, rets, listed):
+    """The simulated pair of least excess, where each of its misses is listed; otherwise the tool stops."""
+    from . import laststage
+    best = laststage.best_run(record)
+    if best is None:
+        raise MissError(f"{spec.variant}: write_amp and ret_buf: the last stage simulated no design "
+                        f"({record.get('why')})")
+    unlisted = [figure for figure in best["missed"] if figure not in listed]
+    if unlisted:
+        lines = []
+        for figure in unlisted:
+            blocks = " and ".join(laststage.FIGURES[figure][1])
+            value = laststage.worst(best["simulated"], figure)
+            lines.append(f"{blocks}: {figure} {value:.4g} {laststage.UNITS[figure]} against "
+                         f"{record['bounds'][figure]:.4g} (not listed as {listed_key(spec.variant, figure)})")
+        raise MissError(f"{spec.variant}: the last stage took no design of {len(record['designs'])} simulated "
+                        f"({record.get('why')}); best {best['design']}: " + "; ".join(lines))
+    record["taken_as_listed"] = best["design"]
+    by_label = {option.label: option for option in (*writes, *rets)}
+    return by_label[best["write_amp"]], by_label[best["ret_buf"]]
+
+
+def write_entry(spec, figures, tables, signoff_corners, option, problem_, record):
+    """sizes.json entry of the chosen write amplifier."""
     from . import search
     block = spec.block("write_amp")
-    problem_ = problem(spec, figures, tables, signoff_corners)
-    record, outcomes, ranked = search.run(problem_, candidates)
-    low, high = spec.vin_range
-    levels = (low, high)
-
-    outcome, ops, worst, checks = check_ranked("write_amp", ranked, tables, levels, low, spec.vdd)
+    low, _ = spec.vin_range
+    outcome = option.outcome
     design = outcome.design
+    ops, worst = outcome.checked
     entry = _searched_entry(design, outcome, ops, worst)
     entry["exempt"] = {device.name: ("resistor" if device.role in topologies.RESISTOR_ROLES
                                      else f"output NMOS at {low:.2f} V")
@@ -123,34 +250,8 @@ def search_write(spec, figures, tables, signoff_corners, candidates=None):
     entry["targets"] = {"supply_ua": block["supply_ua"], "max_fingers": block["max_fingers"],
                         "pm_deg": block["pm_deg"], "settle_mv": problem_.settle_v * 1e3,
                         "settle_margin": block["settle_margin"]}
-    entry["search"] = dict(record, checked=checks, chosen=design.topology.name)
+    entry["search"] = dict(record, chosen=design.topology.name, option=option.label)
     return entry
-
-
-def check_ranked(name, ranked, tables, levels, low, vdd):
-    """The first ranked design whose margins hold with the table's lookups, or the fallback.
-
-    Returns the outcome, its operating points at the margin corners and
-    levels, its least margin, and a record of every design checked.
-    """
-    from . import search
-    checks = []
-    for outcome in ranked:
-        design = outcome.design
-        record = {"topology": design.topology.name, "supply_ua": outcome.figures.get("supply_ua")}
-        try:
-            ops = {(corner, level): dcop.operating_point(design, tables[corner], level, vdd)
-                   for corner in MARGIN_CORNERS for level in levels}
-        except dcop.OperatingPointError as error:
-            checks.append(dict(record, refused=str(error)))
-            continue
-        worst, short = search.least_margin(design.topology, design, ops, low)
-        checks.append(dict(record, least_margin_mv=worst[0] * 1e3, device=worst[1], corner=worst[2],
-                           level_v=worst[3]))
-        if short == 0 or outcome.refused_by is not None:
-            return outcome, ops, worst, checks
-    raise amp.AmplifierError(f"{name}: none of the {len(checks)} designs of least current keeps its "
-                             f"margins with the table's lookups, nor has an operating point with them")
 
 
 def _searched_entry(design, outcome, ops, worst):
@@ -169,6 +270,7 @@ def _searched_entry(design, outcome, ops, worst):
 
 
 def report(blocks):
+    from . import laststage
     lines = []
     write = blocks.get("write_amp", {})
     if "search" in write:
@@ -193,7 +295,19 @@ def report(blocks):
         for key, values in ret.get("path", {}).items():
             lines.append(f"  {key:<8} cell error at 23 ns {values['error_mv']['23']:+.3f} mV, return bus adds "
                          f"{values['share_mv']:+.3f} mV, lowest return bus {values['lowest_v']:.3f} V")
-    for name, entry in blocks.items():
+    stage = blocks.get("last_stage", {})
+    if stage.get("run"):
+        lines.append(f"last stage: {len(stage['designs'])} designs simulated, chosen "
+                     f"{stage['chosen'] or 'none'} ({stage['seconds']:.0f} s)")
+        for run in stage["designs"]:
+            text = ", ".join(f"{figure} {laststage.worst(run['simulated'], figure):.4g}"
+                             for figure in laststage.FIGURES)
+            lines.append(f"  {run['design']}: {run['write_amp']}, {run['ret_buf']}; "
+                         f"{'missed ' + ', '.join(run['missed']) if run['missed'] else 'met'}; {text}")
+    elif stage:
+        lines.append(f"last stage not run ({stage['why']})")
+    for name in ("write_amp", "ret_buf"):
+        entry = blocks[name]
         currents = ", ".join(f"{branch} {value:g} uA" for branch, value in entry["currents_ua"].items())
         lines.append(f"{name}{' ' + entry['topology'] if 'topology' in entry else ''}: {currents}, "
                      f"Cc {entry['cc_pf']:g} pF, {entry['fingers']} fingers")
@@ -211,7 +325,7 @@ def report(blocks):
 # ------------------------------------------------------------------------------
 def problem(spec, figures, tables, signoff_corners=("tt", "ss", "ff")):
     """Targets, budgets and loads of the write amplifier's search."""
-    from . import search, settling
+    from . import search
     block = spec.block("write_amp")
     low, high = spec.vin_range
     cells = {}
@@ -233,7 +347,7 @@ def problem(spec, figures, tables, signoff_corners=("tt", "ss", "ff")):
 def problem_ret(spec, figures, tables, write, signoff_corners=("tt", "ss", "ff"), kit=None):
     """Targets, budgets and loads of the return-bus follower's search, with the chosen write amplifier."""
     from . import kit as kitmod
-    from . import retbuf, settling
+    from . import retbuf
     kit = kit or kitmod.load()
     block = spec.block("ret_buf")
     low, high = spec.vin_range
@@ -257,16 +371,14 @@ def problem_ret(spec, figures, tables, write, signoff_corners=("tt", "ss", "ff")
                for direction, (old, new) in (("up", (low, high)), ("down", (high, low)))})
 
 
-def search_ret(spec, figures, tables, signoff_corners, write):
-    """The return-bus follower chosen by the search, checked with the table's lookups."""
-    from . import retbuf, search
+def ret_entry(spec, figures, tables, signoff_corners, option, problem_, record):
+    """sizes.json entry of the chosen return-bus follower."""
+    from . import retbuf
     block = spec.block("ret_buf")
-    problem_ = problem_ret(spec, figures, tables, write, signoff_corners)
-    record, best, ranked = retbuf.run(problem_)
     vret = problem_.vret
-
-    outcome, ops, worst, checks = check_ranked("ret_buf", ranked, tables, (vret,), vret, spec.vdd)
+    outcome = option.outcome
     design = outcome.design
+    ops, worst = outcome.checked
     entry = _searched_entry(design, outcome, ops, worst)
     entry["ratio"] = outcome.params.ratio
     entry["exempt"] = {}
@@ -294,7 +406,7 @@ def search_ret(spec, figures, tables, signoff_corners, write):
     entry["targets"] = {"supply_ua": block["supply_ua"], "max_fingers": block["max_fingers"],
                         "pm_deg": block["pm_deg"], "vret_mv": block["vret_mv"],
                         "settle_mv": problem_.settle_v * 1e3}
-    entry["search"] = dict(record, checked=checks)
+    entry["search"] = dict(record, option=option.label)
     return entry
 
 

@@ -1,0 +1,339 @@
+# ------------------------------------------------------------------------------
+# laststage.py: the write path chosen by ngspice
+# ------------------------------------------------------------------------------
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ToolError
+from . import decks
+from . import loopgain
+
+# most designs simulated for one variant
+MOST_DESIGNS = 8
+
+# sign-off corners in the order they run: ss first, then the others together
+FIRST_CORNER = "ss"
+
+# figures of the write and loop benches, each the worst over its cases, with
+# the side of its bound and the blocks that set it
+FIGURES = {
+    "write_settle":      ("max", ("write_amp", "ret_buf")),
+    "vret":              ("max", ("ret_buf",)),
+    "write_supply":      ("max", ("write_amp", "ret_buf")),
+    "write_amp_pm":      ("min", ("write_amp",)),
+    "ret_buf_closed_pm": ("min", ("ret_buf",)),
+    "ret_buf_open_pm":   ("min", ("ret_buf",)),
+}
+UNITS = {"write_settle": "mV", "vret": "mV", "write_supply": "uA", "write_amp_pm": "deg",
+         "ret_buf_closed_pm": "deg", "ret_buf_open_pm": "deg"}
+
+# printed figures of the write bench, each printed exactly once
+WRITE_PRINTED = ("settle_up_mv", "settle_down_mv", "vret_up_mv", "vret_down_mv", "supply_ua")
+
+# loop-gain files of the loop bench
+LOOP_FILES = {"write_amp_pm": "write_amp.txt", "ret_buf_closed_pm": "ret_buf_closed.txt",
+              "ret_buf_open_pm": "ret_buf_open.txt"}
+BENCHES = ("write", "loop")
+NETLISTS = ("sca_cell", "write_amp", "ret_buf")
+
+# A prediction under a tenth of its bound counts as a tenth when it rescales
+# a target, so that a model figure near zero does not rescale it without end.
+FLOOR_SHARE = 0.1
+
+TIMEOUT_S = 900
+
+# a printed figure, whose name may hold a word that decks.trouble looks for
+PRINTED = re.compile(r"^[A-Za-z]\w*\s*=\s*\S+$")
+
+
+class StageError(ToolError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# the benches' figures
+# ------------------------------------------------------------------------------
+def _trouble(log):
+    return [line for line in decks.trouble(log) if not PRINTED.match(line)]
+
+
+def write_figures(log, where):
+    """Settling error, VRET and supply current of one write bench log."""
+    problems = _trouble(log)
+    if problems:
+        raise StageError(f"{where}: {problems[0]}")
+    values = {name: decks.printed_once(log, name, where, StageError) for name in WRITE_PRINTED}
+    for name, value in values.items():
+        if value < 0:
+            raise StageError(f"{where}: {name} = {value:g} is negative")
+    if not values["supply_ua"] > 0:
+        raise StageError(f"{where}: supply_ua = {values['supply_ua']:g} is no current drawn from VDD")
+    return {"write_settle": max(values["settle_up_mv"], values["settle_down_mv"]),
+            "vret": max(values["vret_up_mv"], values["vret_down_mv"]),
+            "write_supply": values["supply_ua"]}
+
+
+def loop_figures(log, folder, where):
+    """Phase margins of the three broken loops of one loop bench run."""
+    problems = _trouble(log)
+    if problems:
+        raise StageError(f"{where}: {problems[0]}")
+    found = {}
+    for figure, name in LOOP_FILES.items():
+        try:
+            frequency, gain = loopgain.read(Path(folder) / name)
+            found[figure] = loopgain.margin(frequency, gain, source=f"{where} {name}").pm_deg
+        except loopgain.LoopGainError as error:
+            raise StageError(str(error)) from None
+    return found
+
+
+# ------------------------------------------------------------------------------
+# decks at a corner
+# ------------------------------------------------------------------------------
+def corner_deck(text, model_lines, temp_c, source):
+    """A rendered bench with the corner's models and temperature, and its netlists beside it.
+
+    The bench's own .lib lines of the MOS and capacitor corners are
+    replaced, as signoff does, and its includes read the netlists from the
+    run folder.
+    """
+    lines = [line for line in text.splitlines() if not re.match(r"\.temp\b", line.strip(), re.I)]
+    replace = [(r"\.lib\s+\S*cornerMOSlv\.lib\s", [model_lines[0]]),
+               (r"\.lib\s+\S*cornerCAP\.lib\s", [model_lines[1], f".temp {temp_c:g}"])]
+    replace += [(rf"\.include\s+\S*\b{name}\.spice\s*$", [f".include {name}.spice"]) for name in NETLISTS]
+    edits = {}
+    for pattern, new in replace:
+        found = [index for index, line in enumerate(lines) if re.match(pattern, line.strip(), re.I)]
+        if len(found) != 1:
+            raise StageError(f"{source} has {len(found)} lines matching '{pattern}', not one")
+        edits[found[0]] = new
+    out = [lines[0], f"* {source} as the last stage of llascasizer size runs it"]
+    for index, line in enumerate(lines[1:], 1):
+        out += edits.get(index, [line])
+    return "\n".join(out) + "\n"
+
+
+class Simulator:
+    """Runs the write and loop benches of one design at the sign-off corners, in parallel."""
+
+    def __init__(self, spec, kit, benches, folder, jobs=1):
+        self.spec = spec
+        self.kit = kit
+        self.benches = benches          # bench name: rendered text
+        self.folder = Path(folder)
+        self.jobs = max(1, jobs)
+        self.corners = {corner.name: corner for corner in spec.corners}
+
+    def _one(self, netlists, label, corner_name, bench):
+        corner = self.corners[corner_name]
+        folder = self.folder / label / corner_name / bench
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in (*folder.glob("*.txt"), *folder.glob("*.log")):
+            stale.unlink()
+        for name, text in netlists.items():
+            (folder / f"{name}.spice").write_text(text)
+        model_lines = [f".lib {self.kit.mos_lib} {self.kit.mos_corner(corner.process)}",
+                       f".lib {self.kit.cap_lib} cap_{corner.cap}"]
+        deck = f"{bench}.sp"
+        (folder / deck).write_text(corner_deck(self.benches[bench], model_lines, corner.temp_c, deck))
+        self.kit.place_spiceinit(folder)
+        start = time.monotonic()
+        status, log = decks.ngspice(deck, folder, self.kit.environment(), TIMEOUT_S)
+        where = f"{label} {corner_name} {bench} ({folder / deck})"
+        if status != 0:
+            raise StageError(f"{where}: ngspice exited with {status}")
+        figures = write_figures(log, where) if bench == "write" else loop_figures(log, folder, where)
+        return corner_name, figures, time.monotonic() - start
+
+    def __call__(self, netlists, label, corners):
+        """Figures of every bench at each corner, merged a corner."""
+        jobs = [(corner, bench) for corner in corners for bench in BENCHES]
+        with ThreadPoolExecutor(max_workers=min(self.jobs, len(jobs))) as pool:
+            results = list(pool.map(lambda job: self._one(netlists, label, *job), jobs))
+        found = {corner: {} for corner in corners}
+        seconds = 0.0
+        for corner, figures, wall in results:
+            found[corner].update(figures)
+            seconds += wall
+        return found, seconds
+
+
+# ------------------------------------------------------------------------------
+# choice
+# ------------------------------------------------------------------------------
+@dataclass
+class Option:
+    """One ranked design of a block, its model figures and its netlist."""
+    block: str
+    label: str
+    supply_ua: float
+    predicted: dict           # figure: model value, in the bench's units
+    netlist: object = None    # callable giving the netlist text, or the text
+    usable: object = None     # callable returning None or the reason the design is refused
+    refused: str = None
+    checked: bool = False
+
+
+@dataclass
+class Stage:
+    """Targets of the last stage, and the model's targets that the misses rescale."""
+    bounds: dict                              # figure: bound
+    model: dict = field(default_factory=dict)  # figure: bound on the pair's prediction
+
+    def __post_init__(self):
+        for figure in self.bounds:
+            if figure not in FIGURES:
+                raise StageError(f"no figure {figure} in the last stage")
+        self.model = dict(self.bounds, **self.model)
+
+    def misses(self, figures):
+        """Figures that miss their bound, with their excess relative to it."""
+        found = {}
+        for figure, bound in self.bounds.items():
+            if figure not in figures:
+                raise StageError(f"the benches gave no {figure}")
+            value = figures[figure]
+            if not math.isfinite(value):
+                raise StageError(f"{figure} = {value} is not finite")
+            side = FIGURES[figure][0]
+            excess = (value - bound) / abs(bound) if side == "max" else (bound - value) / abs(bound)
+            if excess > 0:
+                found[figure] = excess
+        return found
+
+    def meets_model(self, predicted):
+        for figure, target in self.model.items():
+            value = predicted[figure]
+            if FIGURES[figure][0] == "max" and value > target:
+                return False
+            if FIGURES[figure][0] == "min" and value < target:
+                return False
+        return True
+
+    def rescale(self, figure, predicted, simulated):
+        """The model's target of a missed figure, scaled by the ratio of simulated to predicted."""
+        bound = self.bounds[figure]
+        if FIGURES[figure][0] == "max":
+            ratio = simulated / max(predicted, FLOOR_SHARE * bound)
+            self.model[figure] = min(self.model[figure], bound / ratio)
+        else:
+            ratio = simulated / predicted
+            self.model[figure] = max(self.model[figure], bound / ratio)
+        return ratio
+
+
+def pair_prediction(write, ret):
+    """Model figures of a write path of two designs, in the bench's terms."""
+    predicted = {}
+    for figure, (_, blocks) in FIGURES.items():
+        if figure == "write_supply":
+            predicted[figure] = write.predicted[figure] + ret.predicted[figure]
+        elif blocks == ("write_amp", "ret_buf"):
+            predicted[figure] = write.predicted[figure]
+        else:
+            predicted[figure] = (write if blocks == ("write_amp",) else ret).predicted[figure]
+    return predicted
+
+
+def worst(found, figure):
+    """Worst value of a figure over the corners that ran."""
+    values = [figures[figure] for figures in found.values() if figure in figures]
+    if not values:
+        raise StageError(f"no corner gave {figure}")
+    return max(values) if FIGURES[figure][0] == "max" else min(values)
+
+
+def _usable(option):
+    if not option.checked:
+        option.checked = True
+        if option.usable is not None:
+            option.refused = option.usable()
+    return option.refused is None
+
+
+def _text(option):
+    return option.netlist() if callable(option.netlist) else option.netlist
+
+
+def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print):
+    """The first write path whose simulated figures meet every bound, and the record of every run.
+
+    writes and rets are the ranked options of both blocks. Pairs are tried
+    by predicted supply current, cheapest first, among those whose model
+    figures meet the model's targets. Each pair runs FIRST_CORNER first and
+    is dropped at its first miss; every missed figure rescales its target.
+    simulate(netlists, label, corners) returns the figures of each corner
+    and the seconds spent. Returns (chosen pair or None, record).
+    """
+    others = [corner for corner in corners if corner != FIRST_CORNER]
+    if FIRST_CORNER not in corners:
+        raise StageError(f"the last stage needs the corner {FIRST_CORNER}")
+    tried, runs = set(), []
+    start = time.monotonic()
+    chosen = None
+    while len(runs) < most:
+        pairs = sorted(((write, ret) for write in writes for ret in rets
+                        if (write.label, ret.label) not in tried),
+                       key=lambda pair: (pair[0].supply_ua + pair[1].supply_ua, pair[0].label, pair[1].label))
+        pair = next((pair for pair in pairs
+                     if stage.meets_model(pair_prediction(*pair)) and _usable(pair[0]) and _usable(pair[1])), None)
+        if pair is None:
+            break
+        write, ret = pair
+        tried.add((write.label, ret.label))
+        predicted = pair_prediction(write, ret)
+        label = f"design{len(runs) + 1}"
+        netlists = {"write_amp": _text(write), "ret_buf": _text(ret)}
+        found, seconds = simulate(netlists, label, [FIRST_CORNER])
+        missed = stage.misses(found[FIRST_CORNER])
+        if not missed and others:
+            more, extra = simulate(netlists, label, others)
+            found.update(more)
+            seconds += extra
+            missed = {}
+            for corner in corners:
+                for figure, excess in stage.misses(found[corner]).items():
+                    missed[figure] = max(missed.get(figure, 0.0), excess)
+        entry = {"design": label, "write_amp": write.label, "ret_buf": ret.label,
+                 "supply_predicted_ua": write.supply_ua + ret.supply_ua,
+                 "predicted": predicted, "simulated": found, "seconds": seconds,
+                 "missed": sorted(missed), "excess": missed}
+        ratios = {}
+        for figure in missed:
+            ratios[figure] = stage.rescale(figure, predicted[figure], worst(found, figure))
+        entry["ratios"] = ratios
+        entry["model_targets"] = dict(stage.model)
+        runs.append(entry)
+        log(f"last stage {label}: {write.label} with {ret.label}, "
+            + ("meets every bound" if not missed else "misses " + ", ".join(
+                f"{figure} {worst(found, figure):.4g} {UNITS[figure]}" for figure in sorted(missed)))
+            + f" ({seconds:.0f} s of ngspice)")
+        if not missed:
+            chosen = pair
+            break
+    record = {
+        "bounds": dict(stage.bounds),
+        "most_designs": most,
+        "corners": [FIRST_CORNER, *others],
+        "designs": runs,
+        "chosen": runs[-1]["design"] if chosen is not None else None,
+        "refused_options": {option.label: option.refused for option in (*writes, *rets)
+                            if option.checked and option.refused is not None},
+        "seconds": time.monotonic() - start,
+    }
+    if chosen is None:
+        record["why"] = ("the limit of designs was reached" if len(runs) >= most
+                         else "no untried design meets the model's targets")
+    return chosen, record
+
+
+def best_run(record):
+    """The simulated design of least total excess, for a listed miss."""
+    if not record["designs"]:
+        return None
+    return min(record["designs"], key=lambda run: (sum(run["excess"].values()), run["design"]))
