@@ -26,6 +26,7 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e .
+	$(PY) -m pip install --quiet pytest
 	touch $@
 
 SOURCES := $(wildcard llascasizer/*.py llascasizer/layout/*.py llascasizer/templates/*.j2)

@@ -25,7 +25,7 @@ The table lists the tools that the project calls. They are part of the machine i
 | ngspice | simulation with the kit's models ($PDK_ROOT/ihp-sg13g2) |
 | KLayout | the kit's PCells in the primitive comparison test, and the kit's DRC deck through `signoff` |
 | Magic, Netgen | extraction and LVS through `signoff` |
-| Python 3.11 | the package, with numpy, scipy, pandas, jinja2, spicelib, klayout, matplotlib and pytest from PyPI |
+| Python 3.11 | the package, with numpy, scipy, jinja2, klayout and matplotlib from PyPI, and pytest for the tests |
 
 The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found under `$PDK_ROOT`.
 
