@@ -62,26 +62,26 @@ field.
 Each candidate is a list of devices, each with a role and a branch, a
 compensation network and a netlist template
 (llascasizer/templates/write_amp_a.spice.j2 and its siblings). The table
-gives the search variables. A device's width is its branch current over the
-current density of its role's gm/ID and L in the tt table, in whole fingers,
-and devices that share a gate share a role, so a mirror keeps the ratio of
-its currents.
+gives the options of every search variable, and the lengths are points of the
+tables' grid. A device's width is its branch current over the current density
+of its role's gm/ID and L in the tt table, in whole fingers, and devices that
+share a gate share a role, so a mirror keeps the ratio of its currents.
 
 .. table::
 
-   ==========================  ===============================================
+   ==========================  ==================================================
    variable                    options
-   ==========================  ===============================================
+   ==========================  ==================================================
    bias leg from IB            2.5, 5 or 10 uA
-   tail                        10 uA to 120 uA, eight steps
-   cascode branch (A and B)    5 uA to 45 uA, six steps
-   copy of the pair (C)        2.5 uA to 40 uA, five steps
-   output at rest              20 uA to 180 uA, seven steps
-   compensation capacitor      0.05 pF to 0.9 pF, eight steps
-   lead MOS width (C)          0.3 um to 10 um, six steps
-   gm/ID of each role          6 to 24, in steps of 3
-   L of each role              0.13 um to 2 um, eight points of the table grid
-   ==========================  ===============================================
+   tail                        10, 15, 20, 30, 40, 60, 80 or 120 uA
+   cascode branch (A and B)    5, 8, 12, 20, 30 or 45 uA
+   copy of the pair (C)        2.5, 5, 10, 20 or 40 uA
+   output at rest              20, 30, 45, 60, 90, 130 or 180 uA
+   compensation capacitor      0.05, 0.08, 0.12, 0.18, 0.27, 0.4, 0.6 or 0.9 pF
+   lead MOS width (C)          0.3, 0.6, 1.2, 2.5, 5 or 10 um
+   gm/ID of each role          6, 9, 12, 15, 18, 21 or 24
+   L of each role              0.13, 0.18, 0.26, 0.38, 0.55, 0.8, 1.2 or 2 um
+   ==========================  ==================================================
 
 Every design is judged in a fixed order, and the first constraint it misses
 is counted as its refusal: its sizes (a gm/ID that the role cannot reach),
