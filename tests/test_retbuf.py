@@ -192,6 +192,19 @@ def test_one_finger_over_the_budget_is_refused(problem, params, monkeypatch, bud
     assert outcome.refused_by == refused_by
 
 
+@pytest.mark.parametrize("least", ["MF", "MGP"])
+def test_least_margin_names_its_device(problem, params, monkeypatch, least):
+    monkeypatch.setattr(retbuf, "path_step", screen(problem, 0.5))
+    follower = retbuf.FollowerSearch(problem)
+    ops = follower.operating_points(retbuf.build(S, params, problem.tables["tt"], problem.max_finger_um))
+    ops[("ff", problem.vret)]["devices"][least]["margin"] = 0.01
+    monkeypatch.setattr(retbuf.FollowerSearch, "operating_points", lambda self, design: ops)
+    outcome = follower._evaluate(S, params)
+
+    assert outcome.refused_by == "margin rule"
+    assert outcome.figures["least_margin"] == {"margin_mv": pytest.approx(10.0), "device": least, "corner": "ff"}
+
+
 # ------------------------------------------------------------------------------
 # designs the write path's screen does not run
 # ------------------------------------------------------------------------------

@@ -184,6 +184,14 @@ def test_found_design_is_feasible(found):
     assert "supply_ua" in found.figures
 
 
+def test_least_margin_names_its_device(problem, found):
+    ops = search.Search(problem).operating_points(found.design)
+    worst, _ = search.least_margin(C, found.design, ops, problem.low)
+    assert worst[1] in found.design.devices
+    assert found.figures["least_margin"] == {"margin_mv": pytest.approx(worst[0] * 1e3, rel=1e-6),
+                                             "device": worst[1], "corner": worst[2], "level_v": worst[3]}
+
+
 @pytest.mark.parametrize("reason, budget", [
     ("current budget", lambda figures: {"supply_a": (figures["supply_ua"] - 1.0) * 1e-6}),
     ("finger budget",  lambda figures: {"max_fingers": figures["fingers"] - 1}),
@@ -206,6 +214,53 @@ def test_design_at_budget_passes(problem, found, budget):
     outcome = search.Search(exact).evaluate(C, found.params)
     assert outcome.refused_by is None
     assert outcome.score <= 1.0
+
+
+# ------------------------------------------------------------------------------
+# refused designs in order of how far they got
+# ------------------------------------------------------------------------------
+def without_operating_point(problem):
+    def fail(self, design):
+        raise OperatingPointError("no convergence")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(search.Search, "operating_points", fail)
+        return search.Search(problem).evaluate(C, search.Search.params(C, FOUND))
+
+
+def over_budget(problem, found, over, loop_gain=True):
+    """The found design against a current budget it exceeds by a share, with or without a loop gain."""
+    tight = dataclasses.replace(problem, supply_a=found.figures["supply_ua"] * 1e-6 / (1 + over))
+    with pytest.MonkeyPatch.context() as patch:
+        if not loop_gain:
+            def broken(design, op, load):
+                raise search.loopgain.LoopGainError("no crossover")
+            patch.setattr(search, "loop_margin", broken)
+        return search.Search(tight).evaluate(C, found.params)
+
+
+# A design whose operating point is solved carries its figures, so it ranks
+# ahead of one without, even 20 times over its current budget and with no
+# loop gain.
+@pytest.mark.parametrize("over", [1.0, 9.0, 19.0])
+@pytest.mark.parametrize("loop_gain", [True, False])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_design_with_an_operating_point_ranks_ahead(problem, found, over, loop_gain, reverse):
+    unsolved = without_operating_point(problem)
+    solved = over_budget(problem, found, over, loop_gain)
+
+    assert unsolved.refused_by == "operating point"
+    assert solved.refused_by == "current budget"
+    assert "supply_ua" in solved.figures and ("pm_deg" in solved.figures) == loop_gain
+    assert solved.score < unsolved.score
+    outcomes = [unsolved, solved, found][::-1] if reverse else [unsolved, solved, found]
+    assert search.ranking(outcomes)[-1] is solved
+    assert search.ranking([outcome for outcome in outcomes if outcome is not found]) == [solved]
+
+
+def test_unsized_design_ranks_behind_one_without_an_operating_point(problem):
+    unsized = search.Search(problem).evaluate(C, search.Search.params(C, dict(FOUND, **{"gm_id:pair": 60.0})))
+    assert unsized.refused_by == "sizing"
+    assert unsized.score > without_operating_point(problem).score
 
 
 # ------------------------------------------------------------------------------

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_settling.py: settling model of the write path
 # ------------------------------------------------------------------------------
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -195,6 +196,19 @@ def test_node_without_capacitance_has_no_state_form():
         net.state_space({"A": 1.0})
 
 
+# Both plates have 1 pF and 5 mS to ground and are joined by 1 mS, so their
+# difference decays on its own with a time constant of C / (5 mS + 2 x 1 mS).
+def test_linear_errors_against_hand_calculation():
+    net = network.Network(["SIG", "REF"])
+    for plate in ("SIG", "REF"):
+        net.capacitance(plate, network.GROUND, 1e-12)
+        net.conductance(plate, network.GROUND, 5e-3)
+    net.conductance("SIG", "REF", 1e-3)
+    times = np.linspace(0.0, 1e-9, 201)
+    found = settling.linear_errors(net, np.array([1e-3, -0.5e-3]), times)
+    assert found == pytest.approx(1.5e-3 * np.exp(-times / (1e-12 / 7e-3)), rel=1e-4, abs=1e-12)
+
+
 # ------------------------------------------------------------------------------
 # Ron(S1) over the range
 # ------------------------------------------------------------------------------
@@ -265,6 +279,33 @@ def test_surface_without_current_at_rest_fails():
     device = amp.Device("MON", "nmos", "out_n", "OUT", "GN", "VSS", "VSS", "quiescent", 10.0, 0.18, 1)
     with pytest.raises(SettlingError, match="MON"):
         settling.Surface(SquareLaw(), device, 0.0, (0.3, 0.5, 40e-6))
+
+
+def square_law_block(vgs, branch):
+    """A write amplifier whose devices rest at one VGS, each with a current of 40 uA."""
+    design, op = uniform("write_amp", topologies.CANDIDATE_A)
+    for name, device in design.devices.items():
+        design.devices[name] = dataclasses.replace(device, branch=branch)
+        op["devices"][name].update(vgs=vgs, vds=0.5, current=40e-6)
+    return design, op
+
+
+@pytest.mark.parametrize("branch", ["tail", "quiescent"])
+def test_curves_are_scaled_to_the_operating_current(branch):
+    design, op = square_law_block(0.6, branch)
+    curves = settling.curves_of(design, op, SquareLaw())
+    for name, curve in curves.items():
+        assert np.interp(0.6, settling.GRID, curve[0]) == pytest.approx(40e-6, rel=1e-9), name
+        assert len(curve) == (5 if branch == "quiescent" else 3), name
+
+
+# at VGS 0.4 V and below the square law carries no current
+@pytest.mark.parametrize("vgs", [0.4, 0.3, 0.0])
+@pytest.mark.parametrize("branch", ["tail", "quiescent"])
+def test_device_without_current_at_rest_fails(vgs, branch):
+    design, op = square_law_block(vgs, branch)
+    with pytest.raises(SettlingError, match="write_amp M.*no current at its operating point"):
+        settling.curves_of(design, op, SquareLaw())
 
 
 def test_envelope_is_the_next_peak_of_a_ringing_error():

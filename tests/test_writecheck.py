@@ -377,6 +377,44 @@ def test_deck_of_another_period_fails(tmp_path):
         writecheck.settle_simulated(tmp_path, printed, 2.0, track_ns=23)
 
 
+def period_off(printed, shift_s):
+    """The run's timing with the falling step, and so the period, moved by shift_s."""
+    return dict(printed, **{"settle.up_end_s": printed["settle.up_end_s"] + shift_s})
+
+
+def period_error(printed, blank_ns=2.0, track_ns=60.0):
+    """How far the deck's period lies from its own, as settle_simulated computes it."""
+    period = (printed["settle.up_end_s"] + printed["settle.blank_s"]) - printed["settle.up_start_s"]
+    return abs(period - (track_ns + blank_ns) * 1e-9)
+
+
+# Only an earlier falling step is tried within the tolerance, because a later
+# one moves the reference past the end of its waveform.
+@pytest.mark.parametrize("shift_s, accepted", [(-0.5e-12, True), (-2e-12, False), (2e-12, False)])
+def test_period_within_the_tolerance_only(tmp_path, shift_s, accepted):
+    printed = period_off(run_folder(tmp_path), shift_s)
+    if accepted:
+        found = writecheck.settle_simulated(tmp_path, printed, 2.0)
+        assert found["down"]["start_ns"] == pytest.approx(69.0 + shift_s * 1e9, rel=1e-12)
+        return
+    with pytest.raises(WriteCheckError, match=r"period is 6\d\.\d+ ns, not 62 ns"):
+        writecheck.settle_simulated(tmp_path, printed, 2.0)
+
+
+# No float of the period lies exactly 1 ps from 62 ns, so the tolerance is
+# set to the error of a deck 1 ps short and to the next float below it.
+@pytest.mark.parametrize("below, accepted", [(False, True), (True, False)])
+def test_period_at_the_tolerance_and_just_past_it(tmp_path, monkeypatch, below, accepted):
+    printed = period_off(run_folder(tmp_path), -1e-12)
+    error = period_error(printed)
+    monkeypatch.setattr(writecheck, "TIME_TOLERANCE_S", math.nextafter(error, 0.0) if below else error)
+    if accepted:
+        writecheck.settle_simulated(tmp_path, printed, 2.0)
+        return
+    with pytest.raises(WriteCheckError, match="period"):
+        writecheck.settle_simulated(tmp_path, printed, 2.0)
+
+
 @pytest.mark.parametrize("name", writecheck.TIMING)
 def test_missing_timing_fails(name):
     log = "\n".join(line for line in TIMING_LOG.splitlines() if not line.startswith(name))

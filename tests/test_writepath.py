@@ -8,8 +8,10 @@ from pathlib import Path
 import pytest
 
 from llascasizer import amplifier as amp
+from llascasizer import dcop
 from llascasizer import decks
 from llascasizer import netlist
+from llascasizer import search
 from llascasizer import sizes as sizemod
 from llascasizer import spec as specmod
 from llascasizer import tables
@@ -288,6 +290,60 @@ def test_loads_without_the_mim_scale_fail():
     figures = {**HAND_FIGURES, "corners": {"tt": {"cs_pf": 0.50}}}
     with pytest.raises(KeyError, match="mim_scale"):
         writepath.loads(specmod.Spec(None, "cs1p0", None, HAND_SPEC, (), {}), figures, "tt")
+
+
+# ------------------------------------------------------------------------------
+# predicted figures at the middle of the range
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("vin_low, middle", [(0.05, 0.30), (0.10, 0.35)])
+def test_write_amp_is_predicted_at_the_middle_of_the_range(vin_low, middle):
+    spec = specmod.load(ROOT / "specs" / "cs1p0.toml").with_floor(vin_low)
+    assert spec.vin_range == pytest.approx((vin_low, vin_low + 0.5))
+    assert writepath._middle(spec, "write_amp") == pytest.approx(middle)
+
+
+def test_ret_buf_is_predicted_at_vrefw():
+    spec = specmod.load(ROOT / "specs" / "cs1p0.toml")
+    assert writepath._middle(spec, "ret_buf") == spec["levels.vret_v"]
+
+
+@pytest.fixture(scope="module")
+def searched(kit, cases_dir):
+    """search_write's entry of the committed write amplifier, the search itself left out."""
+    chosen = json.loads((cases_dir / "sizes" / "cs1p0_searched.json").read_text())
+    design = amp.design_from("write_amp", chosen["blocks"]["write_amp"])
+    outcome = search.Outcome(None, len(search.REFUSALS), 0.5, None, design, {"supply_ua": 0.0})
+    spec = specmod.load(ROOT / "specs" / "cs1p0.toml")
+    corners = {name: tables.load(name, TABLES, kit) for name in ("tt", "ss", "ff", "ss_cold")}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(search, "run", lambda problem, candidates: ({}, {}, [outcome]))
+        entry = writepath.search_write(spec, chosen["predicted"], corners, ("tt", "ss", "ff"))
+    return spec, design, corners, entry
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_search_write_predicts_at_the_middle_of_the_range(searched, corner):
+    spec, design, corners, entry = searched
+    low, high = spec.vin_range
+    middle = (low + high) / 2
+    points = {level: dcop.operating_point(design, corners[corner], level, spec.vdd) for level in (middle, high)}
+    supplies = {level: dcop.supply_current(design.topology, op) * 1e6 for level, op in points.items()}
+    predicted = entry["predicted"][corner]
+
+    # the figure must tell the middle from the top, or the test proves nothing
+    assert abs(supplies[high] / supplies[middle] - 1) > 0.01
+    assert predicted["supply_ua"] == pytest.approx(supplies[middle], rel=1e-9)
+    assert predicted["tail_ua"] == pytest.approx(points[middle]["devices"][design.topology.tail]["current"] * 1e6,
+                                                 rel=1e-9)
+
+
+def test_checked_design_names_its_least_margin_device(searched):
+    _, design, _, entry = searched
+    checked = entry["search"]["checked"]
+    assert len(checked) == 1
+    assert checked[0]["device"] == entry["least_margin"]["device"]
+    assert checked[0]["device"] in design.devices
+    assert checked[0]["least_margin_mv"] == entry["least_margin"]["margin_mv"]
 
 
 # ------------------------------------------------------------------------------
