@@ -15,7 +15,7 @@ export PATH            := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SIZES    := $(foreach v,$(VARIANTS),build/$(v)/sizes.json)
 
-.PHONY: all sizes check test hand review rate prediction switchcheck writecheck figures signoff pending clean study
+.PHONY: all sizes check test hand review rate prediction switchcheck writecheck figures signoff pending clean study rejected
 
 BLOCKS   := sca_cell write_amp ret_buf
 NETLISTS := $(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/$(v)/$(b).spice) build/$(v)/benches/write.sp build/$(v)/benches/loop.sp)
@@ -35,7 +35,7 @@ SOURCES := $(wildcard llascasizer/*.py llascasizer/layout/*.py llascasizer/templ
 sizes: $(SIZES)
 
 build/%/sizes.json: specs/%.toml signoff/sca_channel.limits.toml $(TABLES) $(SOURCES) $(VENV)/.installed
-	$(PY) -m llascasizer size specs/$*.toml
+	$(PY) -m llascasizer size specs/$*.toml --jobs $(JOBS)
 
 # netlist and layout from build/VARIANT/sizes.json; the hand sizes in
 # specs/hand/ serve only the hand and review decks
@@ -60,19 +60,25 @@ prediction: $(TABLES)
 switchcheck: all
 	$(PY) -m llascasizer switchcheck
 
-# the rejected design of the settling comparison: the search's best of
-# candidate A alone, from the variant's own specification file
-CASE_DESIGNS  := rejected
-CASE_NETLISTS := $(foreach d,$(CASE_DESIGNS),$(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/designs/$(d)/$(v)/$(b).spice)))
+# The rejected design of the settling comparison is the search's best of
+# candidate A alone, from the variant's own specification file. Its sizes are
+# committed in tests/cases/designs/rejected/ and `make rejected` writes them
+# again, so CI renders them without a search.
+CASES         := tests/cases/designs/rejected
+CASE_VARIANTS := $(patsubst $(CASES)/%/sizes.json,%,$(wildcard $(CASES)/*/sizes.json))
+CASE_NETLISTS := $(foreach v,$(CASE_VARIANTS),$(foreach b,$(BLOCKS),build/designs/rejected/$(v)/$(b).spice))
 
-define case_design
-build/designs/$(1)/$(2)/sizes.json: specs/$(2).toml signoff/sca_channel.limits.toml $(TABLES) $(SOURCES) $(VENV)/.installed
-	$(PY) -m llascasizer size $$< --build build/designs/$(1) --candidates A
+build/designs/rejected/%/sca_cell.spice build/designs/rejected/%/write_amp.spice build/designs/rejected/%/ret_buf.spice &: $(CASES)/%/sizes.json $(SOURCES) $(VENV)/.installed
+	mkdir -p build/designs/rejected/$*
+	cp $(CASES)/$*/sizes.json build/designs/rejected/$*/sizes.json
+	$(PY) -m llascasizer netlist --variant $* --build build/designs/rejected
 
-build/designs/$(1)/$(2)/sca_cell.spice build/designs/$(1)/$(2)/write_amp.spice build/designs/$(1)/$(2)/ret_buf.spice &: build/designs/$(1)/$(2)/sizes.json $(SOURCES) $(VENV)/.installed
-	$(PY) -m llascasizer netlist --variant $(2) --build build/designs/$(1)
-endef
-$(foreach d,$(CASE_DESIGNS),$(foreach v,$(VARIANTS),$(eval $(call case_design,$(d),$(v)))))
+rejected: $(TABLES) $(VENV)/.installed
+	for v in $(VARIANTS); do \
+	  $(PY) -m llascasizer size specs/$$v.toml --build build/designs/rejected --candidates A --model-only \
+	    --pending $(CASES)/pending && \
+	  mkdir -p $(CASES)/$$v && cp build/designs/rejected/$$v/sizes.json $(CASES)/$$v/sizes.json || exit 1; \
+	done
 
 # the write amplifier's search with the input range from 0.10 V, beside the
 # 0.05 V of the specification files (doc/write_path.rst section 3)
