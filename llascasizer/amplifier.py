@@ -194,11 +194,10 @@ class Load:
 
 def stamp_block(net, design, op, prefix="", mim_scale=1.0):
     """Transistors and Miller capacitors of one block into a network."""
-    for device in design.devices.values():
-        values = network.op_values(design.name, device.name, op)
-        net.mos(network.Mos(f"{prefix}{device.name}", device.kind, f"{prefix}{device.drain}",
-                            f"{prefix}{device.gate}", f"{prefix}{device.source}", values,
-                            f"{prefix}{device.bulk}"))
+    devices = list(design.devices.values())
+    values = network.op_table(design.name, [device.name for device in devices], op)
+    net.transistors([(f"{prefix}{device.name}", device.kind, f"{prefix}{device.drain}", f"{prefix}{device.gate}",
+                      f"{prefix}{device.source}", f"{prefix}{device.bulk}") for device in devices], values)
     other = design.topology.compensation_node
     for node, capacitance in design.compensation:
         net.capacitance(f"{prefix}{node}", f"{prefix}{other}", mim_scale * capacitance)

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
 # network.py: linear network of the small-signal devices
 # ------------------------------------------------------------------------------
+import itertools
 import math
+import operator
 from dataclasses import dataclass
 
 import numpy as np
@@ -20,6 +22,9 @@ OP_FIELDS = ("current", "vgs", "vds", "vsb", "gm", "gds", "gmb", "cgg", "cgd", "
 
 class NetworkError(ToolError):
     pass
+
+
+_PLACES = {}
 
 
 @dataclass(frozen=True)
@@ -51,6 +56,35 @@ def op_values(block, device, op):
     return values
 
 
+def op_table(block, names, op):
+    """OP_FIELDS of many devices, one row each, refused as op_values refuses them."""
+    entries = op.get("devices", {}) if isinstance(op, dict) else {}
+    try:
+        rows = [_FIELDS_OF(entries[name]) for name in names]
+    except (KeyError, TypeError):
+        rows = None
+    if rows is None or set(map(type, itertools.chain.from_iterable(rows))) - {float}:
+        rows = [[op_values(block, name, op)[key] for key in OP_FIELDS] for name in names]
+    table = np.array(rows, dtype=float).reshape(len(names), len(OP_FIELDS))
+    if not np.all(np.isfinite(table)) or np.any(table[:, _MAGNITUDES] < 0):
+        for name in names:
+            op_values(block, name, op)
+    return table
+
+
+_FIELDS_OF = operator.itemgetter(*OP_FIELDS)
+_MAGNITUDES = [OP_FIELDS.index(key) for key in ("current", "gm", "gds", "gmb", "cgg", "cgb", "cdd")]
+_FIELD = {key: position for position, key in enumerate(OP_FIELDS)}
+
+# stamps of one transistor in the order of Network.mos: (row, column) of G, then of C
+_G_STAMPS = (("drain", "gate"), ("drain", "source"), ("drain", "drain"), ("drain", "bulk"),
+             ("source", "gate"), ("source", "source"), ("source", "drain"), ("source", "bulk"))
+_C_BRANCHES = (("gate", "drain"), ("gate", "source"), ("gate", "bulk"), ("drain", GROUND))
+_C_STAMPS = tuple(stamp for first, second in _C_BRANCHES
+                  for stamp in ((first, first), (first, second), (second, second), (second, first))) + \
+    (("drain", "gate"), ("drain", "source"), ("source", "gate"), ("source", "source"))
+
+
 class Network:
     """Nodal equations C dv/dt + G v = b0 u + b1 du/dt of node deviations.
 
@@ -69,7 +103,8 @@ class Network:
         self.b0 = np.zeros(size)
         self.b1 = np.zeros(size)
         self.alias = dict(alias or {})
-        self.devices = []
+        self._devices = []
+        self._pending = []
         self._names = {}
 
     def name(self, node):
@@ -125,6 +160,80 @@ class Network:
                                    (source, gate, excess), (source, source, -excess)):
             self._stamp(self.c, self.b1, row, column, value)
         self.devices.append(device)
+
+    def transistors(self, devices, values):
+        """Stamps of many transistors, the same as mos() on each in turn.
+
+        devices holds (name, kind, drain, gate, source, bulk) rows and values
+        their OP_FIELDS rows (op_table). The entries of each matrix are
+        summed in the order mos() adds them, so the sums are the same to
+        the last bit.
+        """
+        places = self._places(tuple(devices))
+        field = _FIELD
+        gm, gds, gmb = values[:, field["gm"]], values[:, field["gds"]], values[:, field["gmb"]]
+        conductances = np.stack((gm, -gm - gds - gmb, gds, gmb, -gm, gm + gds + gmb, -gds, -gmb), axis=1)
+        gate_drain, gate_bulk = values[:, field["cgd"]], values[:, field["cgb"]]
+        capacitances = [gate_drain, np.maximum(values[:, field["cgg"]] - gate_drain - gate_bulk, 0.0), gate_bulk,
+                        np.maximum(values[:, field["cdd"]] - gate_drain, 0.0)]
+        excess = values[:, field["cdg"]] - gate_drain
+        columns = [part for value in capacitances for part in (value, -value, value, -value)]
+        columns += [-excess, excess, excess, -excess]
+        capacitive = np.stack(columns, axis=1)
+        size = len(self.nodes)
+        for matrix, vector, coefficients, (inside, into, driven, onto) in (
+                (self.g, self.b0, conductances, places[0]), (self.c, self.b1, capacitive, places[1])):
+            flat = coefficients.reshape(-1)
+            matrix += np.bincount(into, flat[inside], size * size).reshape(size, size)
+            if len(driven):
+                vector -= np.bincount(onto, flat[driven], size)
+        self._pending.append((tuple(devices), values))
+
+    def _places(self, devices):
+        """Where each stamp of transistors() lands: (taken, flat place) in the matrix and in the vector."""
+        key = (tuple(self.nodes), tuple(sorted(self.alias.items())), devices)
+        found = _PLACES.get(key)
+        if found is not None:
+            return found
+        size = len(self.nodes)
+        found = []
+        for stamps in (_G_STAMPS, _C_STAMPS):
+            inside, into, driven, onto = [], [], [], []
+            for position, (_, _, drain, gate, source, bulk) in enumerate(devices):
+                ends = {"drain": drain, "gate": gate, "source": source, "bulk": bulk, GROUND: GROUND}
+                for offset, (row, column) in enumerate(stamps):
+                    row, column = self.name(ends[row]), self.name(ends[column])
+                    if row not in self.index:
+                        continue
+                    taken = position * len(stamps) + offset
+                    if column in self.index:
+                        inside.append(taken)
+                        into.append(self.index[row] * size + self.index[column])
+                    elif column == DRIVEN:
+                        driven.append(taken)
+                        onto.append(self.index[row])
+            found.append(tuple(np.array(part, dtype=int) for part in (inside, into, driven, onto)))
+        if len(_PLACES) > 256:
+            _PLACES.clear()
+        _PLACES[key] = found
+        return found
+
+    @property
+    def devices(self):
+        """Every transistor stamped, in order, those of transistors() as Mos."""
+        for rows, values in self._pending:
+            for (name, kind, drain, gate, source, bulk), row in zip(rows, values):
+                self._devices.append(Mos(name, kind, drain, gate, source,
+                                         dict(zip(OP_FIELDS, (float(value) for value in row))), bulk))
+        self._pending = []
+        return self._devices
+
+    def copy(self):
+        """A network of the same nodes and stamps, to which more can be added."""
+        twin = Network(self.nodes, self.alias)
+        twin.g, twin.c, twin.b0, twin.b1 = self.g.copy(), self.c.copy(), self.b0.copy(), self.b1.copy()
+        twin._devices, twin._pending = list(self._devices), list(self._pending)
+        return twin
 
     def inject(self, node):
         """Unit current into a node, as a right-hand side."""

@@ -111,7 +111,7 @@ def build(topology, params, table, max_finger_um):
     rows = sorted(topology.devices, key=lambda row: row[0] in topologies.REPLICAS)
     for name, kind, role, drain, gate, source, bulk, branch in rows:
         gm_id, length = params.role(role)
-        if not np.any(np.isclose(table.grid["l_um"], length, rtol=0, atol=1e-9)):
+        if not np.any(np.abs(table.grid["l_um"] - length) <= 1e-9):
             raise FollowerError(f"{name}: L = {length:g} um is not on the table's grid")
         current = topology.branch(branch, values)
         if name in topologies.REPLICAS:
@@ -243,31 +243,45 @@ class WritePath:
         self.split = len(self.write.nodes)
         self.size = self.split + (len(self.ret.nodes) if ret is not None else 1)
 
+        # both blocks' devices on one vector: the nodes, then VDD, VSS, VIN and VRET
+        total = len(nodes)
+        self.length = total + 4
+        fixed = {"VDD": total, "VSS": total + 1}
+        ends = {"drain": [], "gate": [], "source": [], "bulk": []}
+        for circuit, offset, source in ((self.write, 0, total + 2), (self.ret, self.split, total + 3)):
+            if circuit is None:
+                continue
+            inputs = len(circuit.nodes) + 2
+            for name in ends:
+                ends[name] += [offset + place if place < len(circuit.nodes) else
+                               (source if place == inputs else total + place - len(circuit.nodes))
+                               for place in getattr(circuit, name)]
+        for name, places in ends.items():
+            setattr(self, name, np.array(places, dtype=int))
+        self.sign = np.concatenate([circuit.sign for circuit in (self.write, self.ret) if circuit is not None])
+        self.injection = np.zeros(self.size)
+        self.injection[:self.split] = self.write.injection
+        if self.ret is not None:
+            self.injection[self.split:] = self.ret.injection
+        self.rows = np.concatenate([terminal for terminal in (self.drain, self.source) for _ in range(4)]) * self.length
+
     def residual(self, state, vin, vret, vdd, joined):
         """Current leaving every node through devices and switches, and its Jacobian.
 
         Both blocks' devices are evaluated in one call.
         """
-        split, size, count = self.split, self.size, self.count
-        write = self.write.terminals(self.write.voltages(state[:split], vin, vdd))
-        parts = [write]
-        if self.ret is not None:
-            parts.append(self.ret.terminals(self.ret.voltages(state[split:size], vret, vdd)))
-        values = self.evaluator.evaluate(*(np.concatenate([part[position] for part in parts])
-                                           for position in range(3)))
+        split, size = self.split, self.size
+        vgs, vds, vsb, turned = dcop.terminals(self, np.concatenate([state, [vdd, 0.0, vin, vret]]))
+        values = self.evaluator.newton(vgs, vds, vsb)
         matrix = self.switches.copy() if joined else np.zeros_like(self.switches)
         flow = matrix @ state
-        blocks = [(self.write, slice(0, count), write[3], slice(0, split))]
-        if self.ret is not None:
-            blocks.append((self.ret, slice(count, None), parts[1][3], slice(split, size)))
-        else:
+        if self.ret is None:
             # the ideal source holds the return bus through a conductance of 1 S
             flow[split] += state[split] - self.ideal_v
             matrix[split, split] += 1.0
-        for circuit, lanes, turned, rows in blocks:
-            out, jacobian = circuit.assemble({key: value[lanes] for key, value in values.items()}, turned)
-            flow[rows] += out
-            matrix[rows, rows] += jacobian
+        out, jacobian = dcop.assemble(self, values, turned, size, self.length)
+        flow[:size] += out
+        matrix[:size, :size] += jacobian
         return flow, matrix
 
 
@@ -382,7 +396,7 @@ class FollowerSearch(searchmod.Search):
         roles = tuple((role, choice[f"gm_id:{role}"], choice[f"l_um:{role}"]) for role in topology.roles)
         return Params(currents, roles, choice["ratio"], choice["cap:cg"], choice["cap:cd"], choice["cc_pf"])
 
-    def _evaluate(self, topology, params):
+    def _evaluate(self, topology, params, bar=None):
         problem = self.problem
         refusals = self.refusals
         design = build(topology, params, problem.tables["tt"], problem.max_finger_um)
@@ -397,6 +411,16 @@ class FollowerSearch(searchmod.Search):
             reason = missed[0] if missed else reason
             return searchmod.Outcome(params, refusals.index(reason), score, reason, design, figures)
 
+        def beaten():
+            """A partial outcome where the design is refused already and cannot come below the bar."""
+            missed = [name for name in refusals if excess.get(name, 0.0) > 0]
+            if bar is None or not missed or 1.0 + sum(excess.values()) < bar:
+                return None
+            return searchmod.Outcome(params, refusals.index(missed[0]), 1.0 + sum(excess.values()), missed[0],
+                                     design, figures, partial=True)
+
+        if beaten():
+            return beaten()
         try:
             ops = self.operating_points(design)
         except dcop.OperatingPointError:
@@ -419,6 +443,8 @@ class FollowerSearch(searchmod.Search):
         figures["vret_at"] = farthest
         figures["vret_sigma_mv"] = sigma * 1e3
         excess["vret"] = max(abs(offsets[farthest]) / problem.vret_v - 1, 0.0)
+        if beaten():
+            return beaten()
 
         margins = {}
         for corner in STEP_CORNERS:
@@ -444,6 +470,11 @@ class FollowerSearch(searchmod.Search):
             excess["settling"] = UNSCREENED
             return searchmod.Outcome(params, refusals.index(missed[0]), 1.0 + sum(excess.values()), missed[0],
                                      design, figures)
+        if beaten():
+            return beaten()
+        if self.postponed(bar, excess, supplies[heaviest]):
+            return searchmod.Outcome(params, len(refusals), supplies[heaviest] / problem.supply_a, None, design,
+                                     figures, partial=True)
         steps = {}
         for corner in ("ss", "tt", "ff"):
             for direction in DIRECTIONS:

@@ -35,6 +35,15 @@ PASSES = 4
 # after the descent, moves of two or three variables at once by one option, from a fixed seed
 JUMPS = 200
 SEED = 16
+
+# A move must lower the score by more than this. Warm starts of the
+# operating points move a score by parts in 1e8, so a smaller gain, such as
+# that of a variable that leaves the supply current as it is, would be taken
+# or left by the history of the starts.
+LEAST_GAIN = 1e-6
+
+# feasible designs of least current that the ranking offers
+RANKED = 6
 STEP_UM = 0.05
 
 MARGIN_V = amp.MARGIN_V
@@ -53,6 +62,9 @@ HARD = {"sizing": 100.0, "operating point": 50.0, "phase margin": 20.0}
 TIMES_NS = (15.0, 19.0, 23.0)
 END_NS = 60.0
 SAMPLE_NS = 0.25
+
+# states of the settling screen taken one step at a time before the powers of the step take over
+BLOCK = 16
 FREQUENCIES = np.logspace(3, 10.5, 121)
 
 
@@ -109,6 +121,7 @@ class Outcome:
     refused_by: str = None
     design: object = None
     figures: dict = field(default_factory=dict)
+    partial: bool = False     # left before its last figures, its score a bound from below
 
     @property
     def score(self):
@@ -174,7 +187,7 @@ def build(topology, params, table, max_finger_um):
     design = amp.Design("write_amp", {**values, "ref": topologies.IB_A}, params.cc_pf * 1e-12, topology=topology)
     for name, kind, role, drain, gate, source, bulk, branch in topology.devices:
         gm_id, length = params.role(role)
-        if not np.any(np.isclose(table.grid["l_um"], length, rtol=0, atol=1e-9)):
+        if not np.any(np.abs(table.grid["l_um"] - length) <= 1e-9):
             raise SearchError(f"{name}: L = {length:g} um is not on the table's grid")
         if role in topologies.RESISTOR_ROLES:
             width = params.lead_w_um
@@ -247,9 +260,14 @@ def cell_network(design, op, cell, mim, ron1, connected):
     net.capacitance("RB", network.GROUND, cell["return_bus_f"])
     net.conductance("RB", network.GROUND, 1 / cell["rout_ohm"])
     if connected:
-        net.conductance("OUT", "SIG", 1 / ron1)
-        net.conductance("REF", "RB", 1 / cell["s2_ohm"])
+        connect(net, cell, ron1)
     return net
+
+
+def connect(net, cell, ron1):
+    """S1 and S2 closed: the cell joined to both buses."""
+    net.conductance("OUT", "SIG", 1 / ron1)
+    net.conductance("REF", "RB", 1 / cell["s2_ohm"])
 
 
 def screen_step(design, op, cell, mim, level, change, slew_v_per_s, tau_s, blank_s):
@@ -261,7 +279,8 @@ def screen_step(design, op, cell, mim, level, change, slew_v_per_s, tau_s, blank
     levels, ohms = cell["s1_curve"]
     ron1 = float(np.interp(level, levels, ohms))
     free = cell_network(design, op, cell, mim, ron1, False)
-    joined = cell_network(design, op, cell, mim, ron1, True)
+    joined = free.copy()
+    connect(joined, cell, ron1)
     inverse = joined.inverse_c()
     old = -change * np.linalg.solve(joined.g, joined.b0)
     jump = inverse @ joined.b1 * change
@@ -278,27 +297,53 @@ def screen_step(design, op, cell, mim, level, change, slew_v_per_s, tau_s, blank
     sig, ref = joined.index["SIG"], joined.index["REF"]
     count = int(round(END_NS / SAMPLE_NS)) + 1
     times = np.arange(count) * SAMPLE_NS * 1e-9
-    errors = np.zeros(count)
-    for index, moment in enumerate(times):
-        if moment < offset:
-            errors[index] = old[sig] - old[ref]
-            continue
-        errors[index] = state[sig] - state[ref]
-        state = step @ state
+    errors = np.full(count, old[sig] - old[ref])
+    first = int(np.count_nonzero(times < offset))
+    states = propagate(step, state, count - first)
+    errors[first:] = states[:, sig] - states[:, ref]
     at = {moment: float(np.interp(moment * 1e-9, times, errors)) for moment in TIMES_NS}
     after = np.abs(errors[times >= TIMES_NS[-1] * 1e-9 - 1e-15])
     return {"error_v": at, "envelope_v": float(after.max()), "delay_s": delay}
 
 
-def output_limits(design, op, table):
-    """Largest current of each output device with its gate driven 0.3 V past its rest."""
-    limits = {}
-    for name in (design.topology.output_p, design.topology.output_n):
-        device = design.devices[name]
-        values = op["devices"][name]
-        evaluator = dcop.GridDevices(table, [device])
-        limits[name] = float(evaluator.evaluate(np.array([values["vgs"] + 0.3]), np.array([values["vds"]]),
-                                                np.array([values["vsb"]]), ("id",))["id"][0])
+def propagate(step, state, count, block=BLOCK):
+    """The state and count - 1 steps of it, a row each.
+
+    The first block of states takes one step at a time, then each block
+    is the one before it moved by the step's power of the block's length,
+    so that a long run costs few products.
+    """
+    found = np.empty((count, len(state)))
+    if count == 0:
+        return found
+    head = min(block, count)
+    found[0] = state
+    for index in range(1, head):
+        found[index] = step @ found[index - 1]
+    power = np.linalg.matrix_power(step, block)
+    for start in range(block, count, block):
+        stop = min(start + block, count)
+        found[start:stop] = (found[start - block:stop - block] @ power.T)
+    return found
+
+
+def output_limits(design, op, table, evaluator=None):
+    """Largest current of each output device with its gate driven 0.3 V past its rest.
+
+    evaluator, a dcop.GridDevices of the design's devices on the same table,
+    saves making one for the two devices.
+    """
+    names = (design.topology.output_p, design.topology.output_n)
+    devices = list(design.devices)
+    if evaluator is None:
+        evaluator = dcop.GridDevices(table, [design.devices[name] for name in names])
+    else:
+        evaluator = evaluator.subset([devices.index(name) for name in names])
+    values = [op["devices"][name] for name in names]
+    found = evaluator.evaluate(np.array([entry["vgs"] + 0.3 for entry in values]),
+                               np.array([entry["vds"] for entry in values]),
+                               np.array([entry["vsb"] for entry in values]), ("id",))["id"]
+    limits = {name: float(value) for name, value in zip(names, found)}
     if design.topology.name == "C":
         # the modulated source carries at most twice its rest, with the whole tail on its side
         limits[design.topology.output_p] = 2 * op["devices"][design.topology.output_p]["current"]
@@ -317,39 +362,95 @@ class Search:
     def summary(self, outcome):
         return summary(outcome)
 
+    # stop judging a design once it is refused and its score cannot beat the bar
+    prune = True
+
+    # least fall of the score that the descent takes as a move, and whether it takes level moves
+    least_gain = LEAST_GAIN
+    level_moves = True
+
+    def bar(self, current, level):
+        """Score below which a trial is taken."""
+        if self.level_moves:
+            return level + self.least_gain
+        return current.score - self.least_gain
+
     def __init__(self, problem, evaluator=dcop.GridDevices):
         self.problem = problem
         self.evaluator = evaluator
         self.warm = {}
         self.seen = {}
+        self.grids = {}
+        self.solved = {}
 
     def levels(self):
         """Input levels of the operating points: both ends of the range."""
         return self.problem.low, self.problem.high
 
-    def operating_points(self, design):
+    def operating_points(self, design, fields=dcop.FIELDS):
+        """Operating points at every corner and level, each from the last design's at the same.
+
+        The circuits are solved side by side, but a failure stops the design
+        as it would in turn: the starts of the circuits after it stay. fields
+        limits the quantities of each device until complete() adds the rest.
+        """
         problem = self.problem
-        ops = {}
         devices = list(design.devices.values())
+        self.grids = {}
+        circuits, keys = [], []
+        evaluator = None
         for corner in CORNERS:
-            circuit = dcop.Circuit(design.topology, devices, self.evaluator(problem.tables[corner], devices),
-                                   design.cc_f, design.caps)
+            table = problem.tables[corner]
+            try:
+                evaluator = evaluator.on(table) if isinstance(evaluator, dcop.GridDevices) else None
+            except dcop.OperatingPointError:
+                evaluator = None
+            evaluator = evaluator or self.evaluator(table, devices)
+            circuit = dcop.Circuit(design.topology, devices, evaluator, design.cc_f, design.caps)
+            if isinstance(circuit.evaluator, dcop.GridDevices):
+                self.grids[corner] = circuit.evaluator
             for level in self.levels():
-                key = (design.topology.name, corner, level)
-                state = circuit.solve(level, problem.vdd, self.warm.get(key))
-                self.warm[key] = state
-                ops[(corner, level)] = circuit.point(state, level, problem.vdd)
+                circuits.append(circuit)
+                keys.append((design.topology.name, corner, level))
+        states = dcop.solve_many(circuits, [key[2] for key in keys], problem.vdd,
+                                 [self.warm.get(key) for key in keys])
+        for key, state in zip(keys, states):
+            if isinstance(state, dcop.OperatingPointError):
+                raise state
+            self.warm[key] = state
+        self.solved = {key[1:]: (circuit, state) for key, circuit, state in zip(keys, circuits, states)}
+        return self.complete(CORNERS, fields)
+
+    def complete(self, corners, fields=dcop.FIELDS, ops=None):
+        """Operating points of the last design solved at some corners, those of one corner together."""
+        ops = dict(ops or {})
+        for corner in corners:
+            chosen = [(key, circuit, state) for key, (circuit, state) in self.solved.items() if key[0] == corner]
+            found = chosen[0][1].points([state for _, _, state in chosen], [key[1] for key, _, _ in chosen],
+                                        self.problem.vdd, fields)
+            ops.update({key: op for (key, _, _), op in zip(chosen, found)})
         return ops
 
-    def evaluate(self, topology, params):
+    def evaluate(self, topology, params, bar=None):
+        """Outcome of a design, judged once.
+
+        With a bar, a design refused by an earlier constraint is left as
+        soon as its score cannot come below the bar, and one within every
+        budget so far whose current alone keeps it from the bar is left
+        before its loops and steps (postponed). Its outcome is then partial,
+        refused by the same constraint or by none yet, with its score bounded
+        from below, and it is judged again where a later bar asks for more
+        or the ranking needs it.
+        """
         key = (topology.name, params)
-        if key in self.seen:
-            return self.seen[key]
-        outcome = self._evaluate(topology, params)
+        known = self.seen.get(key)
+        if known is not None and (not known.partial or (bar is not None and known.score >= bar)):
+            return known
+        outcome = self._evaluate(topology, params, bar if self.prune else None)
         self.seen[key] = outcome
         return outcome
 
-    def _evaluate(self, topology, params):
+    def _evaluate(self, topology, params, bar=None):
         problem = self.problem
         design = build(topology, params, problem.tables["tt"], problem.max_finger_um)
         if design is None:
@@ -361,8 +462,18 @@ class Search:
             missed = [reason for reason in REFUSALS if excess.get(reason, 0.0) > 0]
             return missed[0] if missed else fallback
 
+        def beaten():
+            """A partial outcome where the design is refused already and cannot come below the bar."""
+            missed = first_missed(None)
+            if bar is None or missed is None or 1.0 + sum(excess.values()) < bar:
+                return None
+            return Outcome(params, REFUSALS.index(missed), 1.0 + sum(excess.values()), missed, design, figures,
+                           partial=True)
+
+        if beaten():
+            return beaten()
         try:
-            ops = self.operating_points(design)
+            ops = self.operating_points(design, dcop.MARGINS)
         except dcop.OperatingPointError:
             reason = first_missed("operating point")
             return Outcome(params, REFUSALS.index(reason), HARD["operating point"] + excess["finger budget"], reason,
@@ -378,35 +489,46 @@ class Search:
         figures["supply_ua"] = supplies[heaviest] * 1e6
         figures["supply_at"] = {"corner": heaviest[0], "level_v": heaviest[1]}
         excess["current budget"] = max(supplies[heaviest] / problem.supply_a - 1, 0.0)
+        if beaten():
+            return beaten()
+        if self.postponed(bar, excess, supplies[heaviest]):
+            return Outcome(params, len(REFUSALS), supplies[heaviest] / problem.supply_a, None, design, figures,
+                           partial=True)
+        ops = self.complete(STEP_CORNERS, ops=ops)
 
         # loop and step at each sign-off corner, the new level of each direction
+        cases = [(corner, direction, level, change) for corner in STEP_CORNERS
+                 for direction, level, change in (("up", problem.high, problem.high - problem.low),
+                                                  ("down", problem.low, problem.low - problem.high))]
         margins, steps = {}, {}
-        for corner in STEP_CORNERS:
-            for direction, level, change in (("up", problem.high, problem.high - problem.low),
-                                             ("down", problem.low, problem.low - problem.high)):
-                op = ops[(corner, level)]
-                load = problem.loads[corner]
-                try:
-                    margin = loop_margin(design, op, load)
-                except loopgain.LoopGainError:
-                    reason = first_missed("phase margin")
-                    return Outcome(params, REFUSALS.index(reason), HARD["phase margin"] + sum(excess.values()),
-                                   reason, design, figures)
-                margins[(corner, direction)] = margin
-                cc_f = load.mim_scale * design.cc_f
-                limits = output_limits(design, op, problem.tables[corner])
-                output = limits[topology.output_p if change > 0 else topology.output_n]
-                cell = problem.cells[corner]
-                load_f = cell["write_bus_f"] + cell["cs_f"] + cc_f
-                slew = min(op["devices"][topology.tail]["current"] / cc_f, output / load_f)
-                tau = 1 / (2 * math.pi * margin.ugf_hz)
-                steps[(corner, direction)] = screen_step(design, op, cell, load.mim_scale, level, change, slew, tau,
-                                                         problem.blank_s)
+        for corner, direction, level, change in cases:
+            try:
+                margins[(corner, direction)] = loop_margin(design, ops[(corner, level)], problem.loads[corner])
+            except loopgain.LoopGainError:
+                reason = first_missed("phase margin")
+                return Outcome(params, REFUSALS.index(reason), HARD["phase margin"] + sum(excess.values()),
+                               reason, design, figures)
         least_pm = min(margins, key=lambda key: margins[key].pm_deg)
         figures["pm_deg"] = margins[least_pm].pm_deg
         figures["pm_at"] = "/".join(least_pm)
         figures["ugf_mhz"] = min(margin.ugf_hz for margin in margins.values()) / 1e6
         excess["phase margin"] = max(problem.pm_deg - figures["pm_deg"], 0.0) / problem.pm_deg
+        if beaten():
+            return beaten()
+
+        for corner, direction, level, change in cases:
+            op = ops[(corner, level)]
+            load = problem.loads[corner]
+            margin = margins[(corner, direction)]
+            cc_f = load.mim_scale * design.cc_f
+            limits = output_limits(design, op, problem.tables[corner], self.grids.get(corner))
+            output = limits[topology.output_p if change > 0 else topology.output_n]
+            cell = problem.cells[corner]
+            load_f = cell["write_bus_f"] + cell["cs_f"] + cc_f
+            slew = min(op["devices"][topology.tail]["current"] / cc_f, output / load_f)
+            tau = 1 / (2 * math.pi * margin.ugf_hz)
+            steps[(corner, direction)] = screen_step(design, op, cell, load.mim_scale, level, change, slew, tau,
+                                                     problem.blank_s)
 
         slowest = max(steps, key=lambda key: steps[key]["envelope_v"])
         figures["settle_mv"] = steps[slowest]["envelope_v"] * 1e3
@@ -450,12 +572,19 @@ class Search:
         return choice
 
     def descend(self, topology):
-        """Best outcome of the candidate, and the count of designs refused by each constraint."""
+        """Best outcome of the candidate, and the count of designs refused by each constraint.
+
+        A move is taken where it lowers the score, or leaves it within
+        least_gain of the lowest score of the start, so that the descent
+        crosses a level stretch, such as that of a capacitor that leaves
+        the supply current as it is. Passes end when one lowers nothing.
+        """
         best = None
         variables = self.variables(topology)
         for start in self.starts:
             choice = self.start(topology, start)
             current = self.evaluate(topology, self.params(topology, choice))
+            level = current.score
             for _ in range(self.passes):
                 moved = False
                 for name, options in variables:
@@ -463,9 +592,10 @@ class Search:
                         if option == choice[name]:
                             continue
                         trial = dict(choice, **{name: option})
-                        outcome = self.evaluate(topology, self.params(topology, trial))
-                        if outcome.score < current.score - 1e-12:
-                            choice, current, moved = trial, outcome, True
+                        outcome = self.evaluate(topology, self.params(topology, trial), self.bar(current, level))
+                        if outcome.score < self.bar(current, level):
+                            moved = moved or outcome.score < level - self.least_gain
+                            choice, current, level = trial, outcome, min(level, outcome.score)
                 if not moved:
                     break
 
@@ -477,21 +607,50 @@ class Search:
                     name, options = variables[position]
                     index = options.index(trial[name]) + int(generator.choice((-1, 1)))
                     trial[name] = options[min(max(index, 0), len(options) - 1)]
-                outcome = self.evaluate(topology, self.params(topology, trial))
-                if outcome.score < current.score - 1e-12:
-                    choice, current = trial, outcome
+                outcome = self.evaluate(topology, self.params(topology, trial), self.bar(current, level))
+                if outcome.score < self.bar(current, level):
+                    choice, current, level = trial, outcome, min(level, outcome.score)
             if best is None or current.score < best.score:
                 best = current
+        counts, feasible, _ = self.tally(topology)
+        return best, counts, feasible
+
+    def tally(self, topology):
+        """Designs of a candidate refused by each constraint, those feasible, and those left unjudged."""
         counts = {reason: 0 for reason in self.refusals}
-        feasible = 0
+        feasible = unjudged = 0
         for (name, _), outcome in self.seen.items():
             if name != topology.name:
                 continue
-            if outcome.refused_by is None:
-                feasible += 1
-            else:
+            if outcome.refused_by is not None:
                 counts[outcome.refused_by] += 1
-        return best, counts, feasible
+            elif outcome.partial:
+                unjudged += 1
+            else:
+                feasible += 1
+        return counts, feasible, unjudged
+
+    def postponed(self, bar, excess, supply_a):
+        """Whether a design within every budget so far is left unjudged, because it costs more current
+        than the bar allows and so can only enter the ranking."""
+        return (bar is not None and bar <= 1.0 and not any(value > 0 for value in excess.values())
+                and supply_a / self.problem.supply_a >= bar)
+
+    def settle_ranking(self, count=RANKED):
+        """Judge the designs left unjudged, least current first, until they can change no place among
+        the count feasible designs of least current."""
+        def key(outcome):
+            return outcome.figures["supply_ua"], outcome.params.cc_pf
+
+        while True:
+            feasible = sorted((outcome for outcome in self.seen.values()
+                               if outcome.refused_by is None and not outcome.partial), key=key)
+            waiting = sorted(((name, outcome) for (name, _), outcome in self.seen.items()
+                              if outcome.refused_by is None and outcome.partial), key=lambda item: key(item[1]))
+            if not waiting or (len(feasible) >= count and key(waiting[0][1]) >= key(feasible[count - 1])):
+                return
+            name, outcome = waiting[0]
+            self.evaluate(self.candidates[name], outcome.params)
 
 
 def choose(outcomes):
@@ -527,29 +686,35 @@ def run(problem, candidates=None, evaluator=dcop.GridDevices, kind=Search):
     search = kind(problem, evaluator)
     result = {"candidates": {}}
     outcomes = {}
+    seconds = {}
     for name in candidates or search.candidates:
-        topology = search.candidates[name]
         begun = time.monotonic()
-        best, counts, feasible = search.descend(topology)
-        outcomes[name] = best
+        outcomes[name] = search.descend(search.candidates[name])[0]
+        seconds[name] = time.monotonic() - begun
+    search.settle_ranking()
+    for name, best in outcomes.items():
+        topology = search.candidates[name]
+        counts, feasible, unjudged = search.tally(topology)
         result["candidates"][name] = {
             "about": topology.about,
-            "evaluated": sum(counts.values()) + feasible,
+            "evaluated": sum(counts.values()) + feasible + unjudged,
             "feasible": feasible,
+            "unjudged": unjudged,
             "refused": counts,
             "best": search.summary(best) if best is not None else None,
-            "seconds": time.monotonic() - begun,
+            "seconds": seconds[name],
         }
     result["chosen"] = choose(outcomes)
     result["seconds"] = time.monotonic() - start
     return result, outcomes, ranking(search.seen.values())
 
 
-def ranking(outcomes, feasible_count=6):
+def ranking(outcomes, feasible_count=RANKED):
     """Feasible outcomes by supply current, then the outcome of least shortfall."""
     outcomes = list(outcomes)
-    feasible = sorted((outcome for outcome in outcomes if outcome.refused_by is None),
+    feasible = sorted((outcome for outcome in outcomes if outcome.refused_by is None and not outcome.partial),
                       key=lambda outcome: (outcome.figures["supply_ua"], outcome.params.cc_pf))
-    refused = [outcome for outcome in outcomes if outcome.refused_by is not None and outcome.design is not None]
+    refused = [outcome for outcome in outcomes
+               if outcome.refused_by is not None and outcome.design is not None and not outcome.partial]
     fallback = [min(refused, key=lambda outcome: outcome.score)] if refused else []
     return feasible[:feasible_count] + fallback

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # topology.py: candidate topologies of the write amplifier and the follower
 # ------------------------------------------------------------------------------
+import functools
 from dataclasses import dataclass
 
 # current into IB from the bias block, as the write bench supplies it
@@ -42,7 +43,7 @@ class Topology:
     low_exempt: tuple = ()
     compensation_node: str = "OUT"
 
-    @property
+    @functools.cached_property
     def nodes(self):
         """Every node of the block that moves, the supplies and inputs aside."""
         fixed = {"VDD", "VSS", "INP", "INN"}
@@ -58,7 +59,7 @@ class Topology:
             found.remove("OUT")
         return tuple(found) + ("OUT",)
 
-    @property
+    @functools.cached_property
     def roles(self):
         found = []
         for row in self.devices:

@@ -69,3 +69,58 @@ def test_unknown_node_fails():
     net = network.Network(["D"])
     with pytest.raises(NetworkError, match="node X"):
         net.conductance("D", "X", 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# many transistors at once
+# ------------------------------------------------------------------------------
+ROWS = [("M1", "nmos", "D", "U", "S", "GND"), ("M2", "pmos", "S", "D", "VDD", "VDD"),
+        ("M3", "nmos", "G", "G", "GND", "GND"), ("M4", "pmos", "D", "S", "G", "B")]
+
+
+def spread(position):
+    """Operating-point values that differ between devices in every field."""
+    return {key: value * (1 + 0.37 * position) + (3e-15 * position if key == "cdg" else 0.0)
+            for key, value in VALUES.items()}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_transistors_stamp_as_one_device_after_another(order):
+    rows = ROWS[::order]
+    op = {"devices": {row[0]: spread(position) for position, row in enumerate(ROWS)}}
+    single = network.Network(["D", "G", "S", "B"], {"INP": network.DRIVEN})
+    for name, kind, drain, gate, source, bulk in rows:
+        single.mos(network.Mos(name, kind, drain, gate, source, network.op_values("b", name, op), bulk))
+    many = network.Network(["D", "G", "S", "B"], {"INP": network.DRIVEN})
+    many.transistors(rows, network.op_table("b", [row[0] for row in rows], op))
+    for name in ("g", "c", "b0", "b1"):
+        assert np.array_equal(getattr(single, name), getattr(many, name)), name
+    assert [(device.name, device.values) for device in single.devices] == \
+        [(device.name, device.values) for device in many.devices]
+
+
+def test_copy_takes_later_stamps_alone():
+    net = network.Network(["D", "G", "S", "B"])
+    net.transistors(ROWS[:2], network.op_table("b", ["M1", "M2"], {"devices": {"M1": VALUES, "M2": VALUES}}))
+    twin = net.copy()
+    twin.conductance("D", "S", 1e-3)
+    assert twin.g[0, 0] == net.g[0, 0] + 1e-3
+    assert len(twin.devices) == len(net.devices) == 2
+
+
+@pytest.mark.parametrize("value, text", [(True, "gm"), ("0.1", "gm"), (math.nan, "gm"), (-1e-6, "gm"),
+                                         (None, "gm")])
+def test_garbled_field_in_a_table_fails_by_name(value, text):
+    op = {"devices": {"M1": dict(VALUES), "M2": dict(VALUES, gm=value)}}
+    with pytest.raises(NetworkError, match=f"M2: operating-point {text}"):
+        network.op_table("write_amp", ["M1", "M2"], op)
+
+
+def test_missing_device_in_a_table_fails_by_name():
+    with pytest.raises(NetworkError, match="no device M2"):
+        network.op_table("write_amp", ["M1", "M2"], {"devices": {"M1": dict(VALUES)}})
+
+
+def test_whole_number_field_in_a_table_is_taken():
+    table = network.op_table("write_amp", ["M1"], {"devices": {"M1": dict(VALUES, gm=1)}})
+    assert table[0, network.OP_FIELDS.index("gm")] == 1.0

@@ -5,8 +5,10 @@ import dataclasses
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from llascasizer import dcop
 from llascasizer import search
 from llascasizer import spec as specmod
 from llascasizer import tables
@@ -195,14 +197,22 @@ def test_design_over_budget_is_refused(problem, found, reason, budget):
     assert outcome.score > 1.0
 
 
-# Each budget is set from a fresh search, because warm starts move the
-# supply current by parts in 1e10 and would cross a budget set exactly.
+def heaviest_supply_a(problem, params):
+    """The design's supply current at its worst corner and level, in A as the search compares it."""
+    judge = search.Search(problem)
+    ops = judge.operating_points(search.build(C, params, problem.tables["tt"], problem.max_finger_um))
+    return max(dcop.supply_current(C, op) for op in ops.values())
+
+
+# Each budget is set from a fresh search, whose operating points start from
+# the same guesses. The current is taken in A, because supply_ua * 1e-6
+# can land one part in 1e16 above it.
 @pytest.mark.parametrize("budget", [
-    lambda figures: {"supply_a": figures["supply_ua"] * 1e-6},
-    lambda figures: {"max_fingers": figures["fingers"]},
+    lambda problem, found: {"supply_a": heaviest_supply_a(problem, found.params)},
+    lambda problem, found: {"max_fingers": found.figures["fingers"]},
 ], ids=["current budget", "finger budget"])
 def test_design_at_budget_passes(problem, found, budget):
-    exact = dataclasses.replace(problem, **budget(found.figures))
+    exact = dataclasses.replace(problem, **budget(problem, found))
     outcome = search.Search(exact).evaluate(C, found.params)
     assert outcome.refused_by is None
     assert outcome.score <= 1.0
@@ -271,3 +281,209 @@ def test_length_off_grid_fails(problem, role):
 def test_unknown_role_fails():
     with pytest.raises(SearchError, match="no role cascode_n"):
         PARAMS.role("cascode_n")
+
+
+# ------------------------------------------------------------------------------
+# the settling screen
+# ------------------------------------------------------------------------------
+def screen_by_steps(design, op, cell, mim, level, change, slew_v_per_s, tau_s, blank_s):
+    """The screen's cell error one step of the sampled response after another."""
+    import scipy.linalg
+    levels, ohms = cell["s1_curve"]
+    ron1 = float(np.interp(level, levels, ohms))
+    free = search.cell_network(design, op, cell, mim, ron1, False)
+    joined = search.cell_network(design, op, cell, mim, ron1, True)
+    inverse = np.linalg.inv(joined.c)
+    old = -change * np.linalg.solve(joined.g, joined.b0)
+    state = old + inverse @ joined.b1 * change
+    start = max(0.0, abs(change) / slew_v_per_s - tau_s) - blank_s
+    offset = max(start, 0.0)
+    if start < 0:
+        state = scipy.linalg.expm(-inverse @ free.g * (-start)) @ state
+    step = scipy.linalg.expm(-inverse @ joined.g * search.SAMPLE_NS * 1e-9)
+    sig, ref = joined.index["SIG"], joined.index["REF"]
+    times = np.arange(int(round(search.END_NS / search.SAMPLE_NS)) + 1) * search.SAMPLE_NS * 1e-9
+    errors = []
+    for moment in times:
+        if moment < offset:
+            errors.append(old[sig] - old[ref])
+            continue
+        errors.append(state[sig] - state[ref])
+        state = step @ state
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("slew", [1e9, 4e7, 1e6], ids=["fast", "slewing", "past the end"])
+def test_screen_against_one_step_after_another(problem, design, slew):
+    ops = search.Search(problem).operating_points(design)
+    cell = problem.cells["ss"]
+    change = problem.low - problem.high
+    found = search.screen_step(design, ops[("ss", problem.low)], cell, problem.loads["ss"].mim_scale, problem.low,
+                               change, slew, 2e-9, problem.blank_s)
+    errors = screen_by_steps(design, ops[("ss", problem.low)], cell, problem.loads["ss"].mim_scale, problem.low,
+                             change, slew, 2e-9, problem.blank_s)
+    times = np.arange(len(errors)) * search.SAMPLE_NS
+    after = np.abs(errors[times >= search.TIMES_NS[-1] - 1e-6])
+    assert found["envelope_v"] == pytest.approx(float(after.max()), rel=1e-9, abs=1e-15)
+    for moment, value in found["error_v"].items():
+        assert value == pytest.approx(float(np.interp(moment, times, errors)), rel=1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("count", [0, 1, 15, 16, 17, 241])
+def test_propagated_states_equal_single_steps(count):
+    generator = np.random.default_rng(count)
+    step = np.eye(5) * 0.9 + generator.uniform(-0.02, 0.02, (5, 5))
+    state = generator.uniform(-1, 1, 5)
+    expected = [state]
+    for _ in range(count - 1):
+        expected.append(step @ expected[-1])
+    found = search.propagate(step, state, count)
+    assert found.shape == (count, 5)
+    assert np.allclose(found, np.array(expected[:count]).reshape(count, 5), rtol=1e-12, atol=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# moves of the descent and designs left early
+# ------------------------------------------------------------------------------
+class Scored(search.Search):
+    """A descent over one variable x whose scores are given."""
+
+    starts = ({},)
+    passes = 1
+    jumps = 0
+
+    def __init__(self, scores):
+        super().__init__(problem=None)
+        self.scores = scores
+
+    def variables(self, topology):
+        return [("x", tuple(self.scores))]
+
+    def start(self, topology, start):
+        return {"x": 0}
+
+    @staticmethod
+    def params(topology, choice):
+        return choice["x"]
+
+    def evaluate(self, topology, params, bar=None):
+        outcome = search.Outcome(params, len(search.REFUSALS), self.scores[params], None, object(),
+                                 {"supply_ua": self.scores[params]})
+        self.seen[(topology.name, params)] = outcome
+        return outcome
+
+
+TOPOLOGY = dataclasses.make_dataclass("Topology", ["name"])("T")
+
+
+@pytest.mark.parametrize("rise, taken", [(0.99e-6, True), (1.01e-6, False), (-0.5e-6, True)])
+def test_move_within_the_least_gain_of_the_level_is_taken(rise, taken):
+    best, _, _ = Scored({0: 0.5, 1: 0.5 + rise}).descend(TOPOLOGY)
+    assert best.params == (1 if taken else 0)
+
+
+def test_level_moves_do_not_climb():
+    best, _, _ = Scored({0: 0.5, 1: 0.5 + 0.9e-6, 2: 0.5 + 1.8e-6}).descend(TOPOLOGY)
+    assert best.params == 1
+
+
+def test_without_level_moves_only_a_gain_is_taken():
+    scored = Scored({0: 0.5, 1: 0.5 - 0.99e-6, 2: 0.5 + 0.5e-6})
+    scored.level_moves = False
+    assert scored.descend(TOPOLOGY)[0].params == 0
+    scored = Scored({0: 0.5, 1: 0.5 - 1.01e-6})
+    scored.level_moves = False
+    assert scored.descend(TOPOLOGY)[0].params == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lower_of_two_moves_is_taken_in_either_order(order):
+    scores = dict(zip((1, 2)[::order], (0.4, 0.3)))
+    best, _, _ = Scored({0: 0.5, **scores}).descend(TOPOLOGY)
+    assert best.score == 0.3
+
+
+def test_design_refused_early_is_left_partial_and_judged_again(problem, found):
+    tight = dataclasses.replace(problem, max_fingers=found.figures["fingers"] - 1)
+    judge = search.Search(tight)
+    partial = judge.evaluate(C, found.params, bar=0.5)
+    assert partial.partial and partial.refused_by == "finger budget"
+    assert "pm_deg" not in partial.figures
+    assert judge.evaluate(C, found.params, bar=0.4) is partial
+    whole = judge.evaluate(C, found.params, bar=10.0)
+    assert not whole.partial and whole.refused_by == "finger budget" and "pm_deg" in whole.figures
+    assert whole.score >= partial.score
+
+
+def test_partial_design_is_no_fallback_of_the_ranking():
+    lower = dataclasses.replace(refused(1.1), partial=True)
+    ranked = search.ranking([lower, refused(1.3)])
+    assert [outcome.score for outcome in ranked] == [1.3]
+
+
+def test_search_left_early_finds_the_same_designs(problem):
+    def record(prune):
+        with pytest.MonkeyPatch.context() as patch:
+            for name, value in SMALL.items():
+                patch.setattr(search, name, value)
+            patch.setattr(search.Search, "prune", prune)
+            found, _, ranked = search.run(problem, ["C"])
+        entry = found["candidates"]["C"]
+        return ({key: entry[key] for key in ("evaluated", "feasible", "refused")}, entry["best"]["currents_ua"],
+                entry["best"]["roles"], [outcome.params for outcome in ranked])
+    assert record(True) == record(False)
+
+
+def test_design_within_budgets_but_dearer_than_the_bar_is_postponed(problem, found):
+    judge = search.Search(problem)
+    postponed = judge.evaluate(C, found.params, bar=found.score - 0.01)
+    assert postponed.partial and postponed.refused_by is None and "pm_deg" not in postponed.figures
+    assert postponed.score == pytest.approx(found.score, rel=1e-9)
+    assert not search.Search(problem).evaluate(C, found.params, bar=found.score + 0.01).partial
+
+
+def test_design_is_not_postponed_while_the_bar_lies_past_the_budgets(problem, found):
+    assert not search.Search(problem).evaluate(C, found.params, bar=1.01).partial
+
+
+class Waiting(search.Search):
+    """Outcomes of given supply currents, some judged and some postponed; judging reveals the verdict."""
+
+    candidates = {"T": TOPOLOGY}
+
+    def __init__(self, judged, waiting, refused=()):
+        super().__init__(problem=None)
+        self.verdicts = {supply: supply not in refused for supply in waiting}
+        self.judged = []
+        for supply in judged:
+            self.seen[("T", supply)] = self.outcome(supply, False)
+        for supply in waiting:
+            self.seen[("T", supply)] = self.outcome(supply, True)
+
+    @staticmethod
+    def outcome(supply, partial, feasible=True):
+        params = search.Params((), 0.1, ())
+        params = dataclasses.replace(params, currents=(("tail", supply),))
+        return search.Outcome(params, 7, supply / 250, None if feasible else "settling", object(),
+                              {"supply_ua": supply}, partial=partial)
+
+    def evaluate(self, topology, params, bar=None):
+        supply = dict(params.currents)["tail"]
+        self.judged.append(supply)
+        self.seen[("T", supply)] = self.outcome(supply, False, self.verdicts[supply])
+        return self.seen[("T", supply)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ranking_judges_the_postponed_designs_it_needs(order):
+    waiting = Waiting([100.0, 140.0][::order], [90.0, 120.0, 150.0][::order], refused=[90.0])
+    waiting.settle_ranking(count=2)
+    assert waiting.judged == [90.0, 120.0]
+    ranked = search.ranking(waiting.seen.values(), feasible_count=2)
+    assert [outcome.figures["supply_ua"] for outcome in ranked] == [100.0, 120.0, 90.0]
+
+
+def test_ranking_with_too_few_feasible_designs_judges_every_postponed_one():
+    waiting = Waiting([100.0], [130.0, 110.0])
+    waiting.settle_ranking(count=6)
+    assert waiting.judged == [110.0, 130.0]
