@@ -424,13 +424,11 @@ class Circuit:
             values = self.evaluator.evaluate(vgs, vds, vsb, fields)
         node = {name: float(volts[position]) for name, position in self.index.items()}
         node.update({"VDD": vdd, "VSS": 0.0, "INP": vin, "INN": node[self.topology.feedback]})
-        devices = {}
-        for position, device in enumerate(self.devices):
-            entry = {key: float(values[key][position]) for key in fields}
-            entry.update({"current": entry.pop("id"), "vgs": float(vgs[position]), "vds": float(vds[position]),
-                          "vsb": float(vsb[position]), "vdsat": entry["vdss"],
-                          "margin": float(vds[position]) - entry["vdss"]})
-            devices[device.name] = entry
+        # every device's entry from one table of rows, the keys in the order of the entries before
+        names = [key for key in fields if key != "id"] + ["current", "vgs", "vds", "vsb", "vdsat", "margin"]
+        rows = np.array([values[key] for key in fields if key != "id"] +
+                        [values["id"], vgs, vds, vsb, values["vdss"], vds - values["vdss"]]).T.tolist()
+        devices = {device.name: dict(zip(names, row)) for device, row in zip(self.devices, rows)}
         return {"node": node, "devices": devices}
 
 

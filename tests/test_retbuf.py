@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from llascasizer import amplifier as amp
+from llascasizer import dcop
 from llascasizer import loopgain
 from llascasizer import retbuf
 from llascasizer import search
@@ -315,3 +316,45 @@ def test_vret_sigma_without_a_device_fails():
     with pytest.raises(KeyError):
         retbuf.vret_sigma(hand_design(), point, {"nmos": (4e-3, 5e-3), "pmos": (2e-3, 3e-3)})
 
+
+
+# ------------------------------------------------------------------------------
+# the write path's equations
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def path_at_rest(problem, chosen):
+    """The write path at tt with both followers at rest and the cell at the new level."""
+    ret = amp.design_from("ret_buf", chosen["blocks"]["ret_buf"])
+    op = dcop.operating_point(ret, problem.tables["tt"], problem.vret, problem.vdd, dcop.GridDevices)
+    write_op = problem.write_rest["tt"][problem.high]
+    path = retbuf.WritePath(problem.write, write_op, ret, op, problem.tables["tt"], problem.cells["tt"], 1.0, 900.0)
+    state = np.array([write_op["node"][node] for node in path.write.nodes] +
+                     [op["node"][node] for node in path.ret.nodes] + [problem.high, op["node"]["OUT"]])
+    return path, state
+
+
+def test_write_path_jacobian_is_the_slope_of_its_currents(problem, path_at_rest):
+    path, state = path_at_rest
+    flow, matrix = path.residual(state, problem.high, problem.vret, problem.vdd, True)
+    step = 1e-7
+    for column in range(len(state)):
+        moved = state.copy()
+        moved[column] += step
+        slope = (path.residual(moved, problem.high, problem.vret, problem.vdd, True)[0] - flow) / step
+        assert np.linalg.norm(slope - matrix[:, column]) <= 1e-3 * np.linalg.norm(matrix[:, column]) + 1e-9, \
+            list(path.index)[column]
+
+
+def test_write_path_rows_hold_each_block_alone(problem, path_at_rest):
+    path, state = path_at_rest
+    flow, matrix = path.residual(state, problem.high, problem.vret, problem.vdd, False)
+    split = path.split
+    values = path.evaluator.newton(*dcop.terminals(path, np.concatenate(
+        [state, [problem.vdd, 0.0, problem.high, problem.vret]]))[:3])
+    write = path.write
+    volts = write.voltages(state[:split], problem.high, problem.vdd)
+    alone = write.assemble({key: value[:len(write.devices)] for key, value in values.items()},
+                           write.terminals(volts)[3])
+    assert np.array_equal(flow[:split], alone[0])
+    assert np.array_equal(matrix[:split, :split], alone[1])
+    assert not matrix[:split, split:path.size].any()
