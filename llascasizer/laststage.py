@@ -31,6 +31,14 @@ FIGURES = {
 UNITS = {"write_settle": "mV", "vret": "mV", "write_supply": "uA", "write_amp_pm": "deg",
          "ret_buf_closed_pm": "deg", "ret_buf_open_pm": "deg"}
 
+# The error at the end of the track has a part of each block: the write
+# amplifier's, from the same bench with an ideal return bus, and the rest,
+# which the follower adds. Each part rescales its own block's target.
+PARTS = {"write_part": "write_amp", "return_part": "ret_buf"}
+
+# searches of the follower again after its part missed, at most
+MOST_SEARCHES = 2
+
 # printed figures of the write bench, each printed exactly once
 WRITE_PRINTED = ("settle_up_mv", "settle_down_mv", "vret_up_mv", "vret_down_mv", "supply_ua")
 
@@ -118,10 +126,29 @@ def corner_deck(text, model_lines, temp_c, source):
     return "\n".join(out) + "\n"
 
 
+def ideal_return(text, source):
+    """The write bench with the follower replaced by an ideal source of VREFW on the return bus.
+
+    The follower's bias input keeps a resistor to ground, because a current
+    source into a floating node stops ngspice.
+    """
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if re.match(r"x\S*\s.*\sret_buf\s*$", line.strip(), re.I)]
+    if len(found) != 1:
+        raise StageError(f"{source} has {len(found)} instances of ret_buf, not one")
+    fields = lines[found[0]].split()
+    if len(fields) != 9:
+        raise StageError(f"{source}: the ret_buf instance has {len(fields) - 2} ports, not 7")
+    inp, out, bias = fields[1], fields[4], fields[5]
+    lines[found[0]:found[0] + 1] = [f"ereturn_ideal {out} 0 {inp} 0 1", f"rreturn_ideal {bias} 0 10k"]
+    return "\n".join(lines) + "\n"
+
+
 class Simulator:
     """Runs the write and loop benches of one design at the sign-off corners, in parallel."""
 
-    def __init__(self, spec, kit, benches, folder, jobs=1):
+    def __init__(self, spec, kit, benches, folder, jobs=1, fixed=None):
+        self.fixed = dict(fixed or {})      # netlists every design shares, such as sca_cell
         self.spec = spec
         self.kit = kit
         self.benches = benches          # bench name: rendered text
@@ -135,7 +162,7 @@ class Simulator:
         folder.mkdir(parents=True, exist_ok=True)
         for stale in (*folder.glob("*.txt"), *folder.glob("*.log")):
             stale.unlink()
-        for name, text in netlists.items():
+        for name, text in {**self.fixed, **netlists}.items():
             (folder / f"{name}.spice").write_text(text)
         model_lines = [f".lib {self.kit.mos_lib} {self.kit.mos_corner(corner.process)}",
                        f".lib {self.kit.cap_lib} cap_{corner.cap}"]
@@ -149,6 +176,17 @@ class Simulator:
             raise StageError(f"{where}: ngspice exited with {status}")
         figures = write_figures(log, where) if bench == "write" else loop_figures(log, folder, where)
         return corner_name, figures, time.monotonic() - start
+
+    def split(self, netlists, label, corner):
+        """Settling error of the write bench at one corner with an ideal return bus."""
+        text = self.benches["write"]
+        saved = self.benches
+        self.benches = dict(saved, write=ideal_return(text, "write.sp"))
+        try:
+            _, figures, wall = self._one(netlists, f"{label}/ideal", corner, "write")
+        finally:
+            self.benches = saved
+        return figures["write_settle"], wall
 
     def __call__(self, netlists, label, corners):
         """Figures of every bench at each corner, merged a corner."""
@@ -181,15 +219,23 @@ class Option:
 
 @dataclass
 class Stage:
-    """Targets of the last stage, and the model's targets that the misses rescale."""
+    """Targets of the last stage, and the model's targets that the misses rescale.
+
+    bounds holds the benches' bounds. parts holds the model's bound on each
+    block's part of the settling error, in mV, as the searches held it.
+    """
     bounds: dict                              # figure: bound
-    model: dict = field(default_factory=dict)  # figure: bound on the pair's prediction
+    parts: dict = field(default_factory=dict)  # part: bound of the search
+    model: dict = field(default_factory=dict)  # figure or part: target of the model
 
     def __post_init__(self):
         for figure in self.bounds:
             if figure not in FIGURES:
                 raise StageError(f"no figure {figure} in the last stage")
-        self.model = dict(self.bounds, **self.model)
+        for part in self.parts:
+            if part not in PARTS:
+                raise StageError(f"no part {part} of the settling error")
+        self.model = dict(self.bounds, **self.parts, **self.model)
 
     def misses(self, figures):
         """Figures that miss their bound, with their excess relative to it."""
@@ -209,16 +255,20 @@ class Stage:
     def meets_model(self, predicted):
         for figure, target in self.model.items():
             value = predicted[figure]
-            if FIGURES[figure][0] == "max" and value > target:
+            side = FIGURES[figure][0] if figure in FIGURES else "max"
+            if side == "max" and value > target:
                 return False
-            if FIGURES[figure][0] == "min" and value < target:
+            if side == "min" and value < target:
                 return False
         return True
 
     def rescale(self, figure, predicted, simulated):
-        """The model's target of a missed figure, scaled by the ratio of simulated to predicted."""
-        bound = self.bounds[figure]
-        if FIGURES[figure][0] == "max":
+        """The model's target of a missed figure, scaled by the ratio of simulated to predicted.
+
+        A target is never loosened by a later ratio.
+        """
+        bound = self.bounds[figure] if figure in self.bounds else self.parts[figure]
+        if figure in PARTS or FIGURES[figure][0] == "max":
             ratio = simulated / max(predicted, FLOOR_SHARE * bound)
             self.model[figure] = min(self.model[figure], bound / ratio)
         else:
@@ -228,14 +278,16 @@ class Stage:
 
 
 def pair_prediction(write, ret):
-    """Model figures of a write path of two designs, in the bench's terms."""
-    predicted = {}
+    """Model figures of a write path of two designs, in the bench's terms.
+
+    The settling error is the sum of the write amplifier's part and the
+    follower's part, and the supply current the sum of both blocks'.
+    """
+    predicted = {"write_part": write.predicted["write_part"], "return_part": ret.predicted["return_part"]}
+    predicted["write_settle"] = predicted["write_part"] + predicted["return_part"]
+    predicted["write_supply"] = write.predicted["write_supply"] + ret.predicted["write_supply"]
     for figure, (_, blocks) in FIGURES.items():
-        if figure == "write_supply":
-            predicted[figure] = write.predicted[figure] + ret.predicted[figure]
-        elif blocks == ("write_amp", "ret_buf"):
-            predicted[figure] = write.predicted[figure]
-        else:
+        if len(blocks) == 1:
             predicted[figure] = (write if blocks == ("write_amp",) else ret).predicted[figure]
     return predicted
 
@@ -260,7 +312,7 @@ def _text(option):
     return option.netlist() if callable(option.netlist) else option.netlist
 
 
-def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print):
+def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print, split=None, more=None):
     """The first write path whose simulated figures meet every bound, and the record of every run.
 
     writes and rets are the ranked options of both blocks. Pairs are tried
@@ -268,14 +320,20 @@ def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print)
     figures meet the model's targets. Each pair runs FIRST_CORNER first and
     is dropped at its first miss; every missed figure rescales its target.
     simulate(netlists, label, corners) returns the figures of each corner
-    and the seconds spent. Returns (chosen pair or None, record).
+    and the seconds spent. A missed settling error is split by
+    split(netlists, label, corner), the write amplifier's error with an
+    ideal return bus, and each part rescales its block's target. Where no
+    pair meets the targets, more(write, target) may search the follower
+    again against its rescaled part and return new options. Returns
+    (chosen pair or None, record).
     """
     others = [corner for corner in corners if corner != FIRST_CORNER]
     if FIRST_CORNER not in corners:
         raise StageError(f"the last stage needs the corner {FIRST_CORNER}")
-    tried, runs = set(), []
+    tried, runs, searches = set(), [], []
+    rets = list(rets)
     start = time.monotonic()
-    chosen = None
+    chosen, last = None, None
     while len(runs) < most:
         pairs = sorted(((write, ret) for write in writes for ret in rets
                         if (write.label, ret.label) not in tried),
@@ -283,8 +341,21 @@ def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print)
         pair = next((pair for pair in pairs
                      if stage.meets_model(pair_prediction(*pair)) and _usable(pair[0]) and _usable(pair[1])), None)
         if pair is None:
-            break
+            target = stage.model.get("return_part")
+            if more is None or last is None or len(searches) >= MOST_SEARCHES or target is None \
+                    or target >= stage.parts.get("return_part", math.inf):
+                break
+            found = more(last, target)
+            searches.append({"after": runs[-1]["design"], "write_amp": last.label, "target_mv": target,
+                             "options": [option.label for option in found]})
+            log(f"last stage: ret_buf searched again against {target:.4g} mV with {last.label}, "
+                f"{len(found)} feasible designs")
+            if not found:
+                break
+            rets += found
+            continue
         write, ret = pair
+        last = write
         tried.add((write.label, ret.label))
         predicted = pair_prediction(write, ret)
         label = f"design{len(runs) + 1}"
@@ -292,8 +363,8 @@ def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print)
         found, seconds = simulate(netlists, label, [FIRST_CORNER])
         missed = stage.misses(found[FIRST_CORNER])
         if not missed and others:
-            more, extra = simulate(netlists, label, others)
-            found.update(more)
+            more_found, extra = simulate(netlists, label, others)
+            found.update(more_found)
             seconds += extra
             missed = {}
             for corner in corners:
@@ -306,6 +377,17 @@ def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print)
         ratios = {}
         for figure in missed:
             ratios[figure] = stage.rescale(figure, predicted[figure], worst(found, figure))
+        if "write_settle" in missed and split is not None:
+            corner = max((corner for corner in found if "write_settle" in found[corner]),
+                         key=lambda corner: found[corner]["write_settle"])
+            ideal, extra = split(netlists, label, corner)
+            seconds += extra
+            parts = {"write_part": ideal, "return_part": max(found[corner]["write_settle"] - ideal, 0.0)}
+            entry["parts"] = {"corner": corner, **parts}
+            for part, value in parts.items():
+                if value > stage.model[part]:
+                    ratios[part] = stage.rescale(part, predicted[part], value)
+        entry["seconds"] = seconds
         entry["ratios"] = ratios
         entry["model_targets"] = dict(stage.model)
         runs.append(entry)
@@ -318,9 +400,11 @@ def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print)
             break
     record = {
         "bounds": dict(stage.bounds),
+        "parts": dict(stage.parts),
         "most_designs": most,
         "corners": [FIRST_CORNER, *others],
         "designs": runs,
+        "searches": searches,
         "chosen": runs[-1]["design"] if chosen is not None else None,
         "refused_options": {option.label: option.refused for option in (*writes, *rets)
                             if option.checked and option.refused is not None},

@@ -321,12 +321,7 @@ def simulator(spec, kit, cell, folder, jobs):
     """The last stage's runs of the variant's write and loop benches, with its own cell."""
     from . import laststage, netlist
     benches = {name: netlist.bench(name, spec) for name in laststage.BENCHES}
-    cell_text = netlist.sca_cell(cell, kit, "last stage")
-    run = laststage.Simulator(spec, kit, benches, folder, jobs)
-
-    def simulate(netlists, label, corners):
-        return run(dict(netlists, sca_cell=cell_text), label, corners)
-    return simulate
+    return laststage.Simulator(spec, kit, benches, folder, jobs, {"sca_cell": netlist.sca_cell(cell, kit, "last stage")})
 
 
 def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None, candidates=None, vin_low=None,
@@ -342,7 +337,8 @@ def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None,
     figures = sizer.predict(cell)
     corners = tuple(corner.name for corner in spec.corners)
     simulate = None if model_only else simulator(spec, kit, cell, Path(build) / spec.variant / "stage", jobs)
-    blocks = writepath.size_blocks(spec, figures, kit, table_dir, corners, candidates, simulate, listed)
+    blocks = writepath.size_blocks(spec, figures, kit, table_dir, corners, candidates, simulate, listed,
+                                   record_path=Path(build) / spec.variant / "stage" / "record.json")
     blocks["ret_buf"]["switches_again"] = resize(spec, kit, table_dir, cell, blocks["ret_buf"])
     designs = {name: amp.design_from(name, blocks[name]) for name in ("write_amp", "ret_buf")}
     tables = {name: tablemod.load(name, table_dir, kit) for name in corners}

@@ -2,7 +2,9 @@
 # writepath.py: sizes and predictions of write_amp and ret_buf
 # ------------------------------------------------------------------------------
 import dataclasses
+import json
 import math
+from pathlib import Path
 
 from . import ToolError
 from . import amplifier as amp
@@ -58,7 +60,7 @@ class MissError(ToolError):
 
 
 def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("tt", "ss", "ff"), candidates=None,
-                simulate=None, listed=frozenset(), log=print):
+                simulate=None, listed=frozenset(), log=print, record_path=None):
     """Sizes, operating points and predicted figures of both blocks, and the record of the last stage.
 
     The write amplifier comes from the search among the candidates, and the
@@ -98,9 +100,27 @@ def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("
         if pair is None:
             raise MissError(f"{spec.variant}: no pair of ranked designs keeps its margins with the table's lookups")
     else:
-        stage = laststage.Stage(stage_bounds(spec))
-        pair, stage_record = laststage.choose(stage, writes, rets, simulate, list(signoff_corners), log=log)
+        stage = laststage.Stage(stage_bounds(spec), {"write_part": write_problem.settle_v * 1e3,
+                                                     "return_part": ret_problem.settle_v * 1e3})
+        count = iter(range(2, 2 + laststage.MOST_SEARCHES))
+
+        def more(write, target_mv):
+            again = dataclasses.replace(problem_ret(spec, figures, tables, write.design, signoff_corners),
+                                        settle_v=target_mv * 1e-3)
+            _, _, ranked = retbuf.run(again)
+            feasible = [outcome for outcome in ranked if outcome.refused_by is None]
+            found = _options("ret_buf", feasible, tables, (vret,), vret, spec, kit, listed, log,
+                             f"S{next(count)}.") if feasible else []
+            for option in found:
+                option.searched_with = write.label
+            return found
+
+        pair, stage_record = laststage.choose(stage, writes, rets, simulate, list(signoff_corners), log=log,
+                                              split=simulate.split, more=more)
         stage_record["run"] = True
+        if record_path is not None:
+            Path(record_path).parent.mkdir(parents=True, exist_ok=True)
+            Path(record_path).write_text(json.dumps(stage_record, indent=2) + "\n")
         if pair is None:
             pair = _listed_best(spec, stage_record, writes, rets, listed)
 
@@ -110,7 +130,7 @@ def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("
     chosen_problem = ret_problem if write is first else problem_ret(spec, figures, tables, write.design,
                                                                      signoff_corners)
     result["ret_buf"] = ret_entry(spec, figures, tables, signoff_corners, ret, chosen_problem, ret_record)
-    result["ret_buf"]["searched_with"] = first.label
+    result["ret_buf"]["searched_with"] = getattr(ret, "searched_with", first.label)
     result["last_stage"] = stage_record
     return result
 
@@ -136,7 +156,7 @@ def _refusal(block, outcome):
     return f"{block}_{outcome.refused_by.replace(' ', '_')}"
 
 
-def _options(block, ranked, tables, levels, low, spec, kit, listed, log):
+def _options(block, ranked, tables, levels, low, spec, kit, listed, log, prefix=""):
     """Last-stage options of a block's ranked designs.
 
     The feasible designs are the options. Where none is feasible, the one
@@ -161,7 +181,7 @@ def _options(block, ranked, tables, levels, low, spec, kit, listed, log):
     options = []
     for rank, outcome in enumerate(feasible, 1):
         design = outcome.design
-        label = f"{block} {design.topology.name}{rank}"
+        label = f"{block} {prefix or design.topology.name}{rank}"
         option = laststage.Option(block, label, outcome.figures["supply_ua"], _predicted(block, outcome),
                                   netlist=lambda design=design: netlist.amplifier(
                                       block, dict(_design_entry(design), topology=design.topology.name), kit,
@@ -174,12 +194,15 @@ def _options(block, ranked, tables, levels, low, spec, kit, listed, log):
 
 
 def _predicted(block, outcome):
+    """Model figures of a design in the last stage's terms: its part of the settling error, its
+    supply current and the figures of its own block."""
     figures = outcome.figures
     if block == "write_amp":
-        return {"write_settle": figures.get("settle_mv", math.inf), "write_supply": figures["supply_ua"],
+        return {"write_part": figures.get("settle_mv", math.inf), "write_supply": figures["supply_ua"],
                 "write_amp_pm": figures.get("pm_deg", 0.0)}
-    return {"vret": abs(figures.get("vret_mv", math.inf)), "write_supply": figures["supply_ua"],
-            "ret_buf_closed_pm": figures.get("pm_deg", 0.0), "ret_buf_open_pm": figures.get("pm_deg", 0.0)}
+    return {"return_part": figures.get("settle_mv", math.inf), "vret": abs(figures.get("vret_mv", math.inf)),
+            "write_supply": figures["supply_ua"], "ret_buf_closed_pm": figures.get("pm_deg", 0.0),
+            "ret_buf_open_pm": figures.get("pm_deg", 0.0)}
 
 
 def _margins(block, outcome, tables, levels, low, vdd):

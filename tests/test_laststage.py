@@ -24,9 +24,10 @@ def met(**changes):
 
 def option(block, label, supply, **predicted):
     if block == "write_amp":
-        values = {"write_settle": 0.2, "write_supply": supply, "write_amp_pm": 70.0}
+        values = {"write_part": 0.2, "write_supply": supply, "write_amp_pm": 70.0}
     else:
-        values = {"vret": 1.0, "write_supply": supply, "ret_buf_closed_pm": 55.0, "ret_buf_open_pm": 55.0}
+        values = {"return_part": 0.0, "vret": 1.0, "write_supply": supply, "ret_buf_closed_pm": 55.0,
+                  "ret_buf_open_pm": 55.0}
     values.update(predicted)
     return laststage.Option(block, label, supply, values, netlist=f"* {label}")
 
@@ -52,8 +53,8 @@ def quiet(*_):
 # choice
 # ------------------------------------------------------------------------------
 def test_first_design_just_past_and_second_just_within_takes_the_second():
-    writes = [option("write_amp", "cheap", 100.0, write_settle=0.20),
-              option("write_amp", "dear", 120.0, write_settle=0.10)]
+    writes = [option("write_amp", "cheap", 100.0, write_part=0.20),
+              option("write_amp", "dear", 120.0, write_part=0.10)]
     rets = [option("ret_buf", "follower", 100.0)]
     bench = Bench({"* cheap": {"all": met(write_settle=0.2501)}, "* dear": {"all": met(write_settle=0.2499)}})
     pair, record = laststage.choose(laststage.Stage(dict(BOUNDS)), writes, rets, bench, CORNERS, log=quiet)
@@ -69,8 +70,8 @@ def test_first_design_just_past_and_second_just_within_takes_the_second():
 
 
 def test_first_design_just_within_and_second_just_past_takes_the_first():
-    writes = [option("write_amp", "cheap", 100.0, write_settle=0.20),
-              option("write_amp", "dear", 120.0, write_settle=0.10)]
+    writes = [option("write_amp", "cheap", 100.0, write_part=0.20),
+              option("write_amp", "dear", 120.0, write_part=0.10)]
     rets = [option("ret_buf", "follower", 100.0)]
     bench = Bench({"* cheap": {"all": met(write_settle=0.2499)}, "* dear": {"all": met(write_settle=0.2501)}})
     pair, record = laststage.choose(laststage.Stage(dict(BOUNDS)), writes, rets, bench, CORNERS, log=quiet)
@@ -93,9 +94,9 @@ def test_a_miss_at_a_later_corner_drops_the_design():
 
 
 def test_a_rescaled_target_skips_the_designs_that_sit_on_the_old_one():
-    writes = [option("write_amp", "first", 100.0, write_settle=0.20),
-              option("write_amp", "same", 101.0, write_settle=0.19),
-              option("write_amp", "better", 130.0, write_settle=0.05)]
+    writes = [option("write_amp", "first", 100.0, write_part=0.20),
+              option("write_amp", "same", 101.0, write_part=0.19),
+              option("write_amp", "better", 130.0, write_part=0.05)]
     rets = [option("ret_buf", "follower", 100.0)]
     bench = Bench({"* first": {"all": met(write_settle=0.4)}, "* same": {"all": met()},
                    "* better": {"all": met()}})
@@ -105,7 +106,7 @@ def test_a_rescaled_target_skips_the_designs_that_sit_on_the_old_one():
 
 
 def test_the_count_of_simulated_designs_is_limited():
-    writes = [option("write_amp", f"w{index}", 100.0 + index, write_settle=0.2) for index in range(12)]
+    writes = [option("write_amp", f"w{index}", 100.0 + index, write_part=0.2) for index in range(12)]
     rets = [option("ret_buf", "follower", 100.0, vret=1.0)]
     bench = Bench({f"* w{index}": {"all": met(vret=5.5)} for index in range(12)})
     stage = laststage.Stage(dict(BOUNDS))
@@ -241,3 +242,101 @@ def test_an_unlisted_miss_of_the_last_stage_stops_the_tool():
     writes, rets = [SimpleNamespace(label="w")], [SimpleNamespace(label="r")]
     assert writepath._listed_best(SPEC, record, writes, rets, frozenset({"write_settle"})) == (writes[0], rets[0])
     assert record["taken_as_listed"] == "design1"
+
+
+# ------------------------------------------------------------------------------
+# parts of the settling error
+# ------------------------------------------------------------------------------
+PARTS = {"write_part": 0.25, "return_part": 0.125}
+
+
+def split_by(values):
+    """split() that gives the write amplifier's error of each design with an ideal return bus."""
+    calls = []
+
+    def split(netlists, label, corner):
+        calls.append((netlists["write_amp"], netlists["ret_buf"], corner))
+        return values[netlists["ret_buf"]], 1.0
+    split.calls = calls
+    return split
+
+
+def test_a_miss_of_the_return_part_rescales_the_follower_alone():
+    writes = [option("write_amp", "amp", 100.0, write_part=0.10)]
+    rets = [option("ret_buf", "weak", 100.0, return_part=0.10), option("ret_buf", "strong", 150.0, return_part=0.02)]
+    bench = RetBench({"* weak": {"ss": met(), "tt": met(write_settle=0.30), "ff": met()}, "* strong": {"all": met()}})
+    split = split_by({"* weak": 0.05, "* strong": 0.05})
+    stage = laststage.Stage(dict(BOUNDS), dict(PARTS))
+    pair, record = laststage.choose(stage, writes, rets, bench, CORNERS, log=quiet, split=split)
+    assert pair == (writes[0], rets[1])
+    first = record["designs"][0]
+    assert first["parts"] == {"corner": "tt", "write_part": 0.05, "return_part": pytest.approx(0.25)}
+
+    # 0.25 mV simulated against 0.10 mV predicted: the follower's target falls to 0.125 / 2.5
+    assert first["model_targets"]["return_part"] == pytest.approx(0.05)
+    assert first["model_targets"]["write_part"] == 0.25
+    assert split.calls == [("* amp", "* weak", "tt")]
+
+
+def test_the_follower_is_searched_again_when_no_option_meets_its_part():
+    writes = [option("write_amp", "amp", 100.0, write_part=0.10)]
+    rets = [option("ret_buf", "weak", 100.0, return_part=0.10)]
+    bench = RetBench({"* weak": {"all": met(write_settle=0.30)}, "* found": {"all": met()}})
+    asked = []
+
+    def more(write, target):
+        asked.append((write.label, target))
+        return [option("ret_buf", "found", 160.0, return_part=0.01)]
+    stage = laststage.Stage(dict(BOUNDS), dict(PARTS))
+    pair, record = laststage.choose(stage, writes, rets, bench, CORNERS, log=quiet,
+                                    split=split_by({"* weak": 0.05}), more=more)
+    assert pair[1].label == "found"
+    assert asked == [("amp", pytest.approx(0.05))]
+    assert record["searches"][0]["options"] == ["found"]
+
+
+def test_searches_of_the_follower_are_limited_by_count():
+    writes = [option("write_amp", "amp", 100.0, write_part=0.10)]
+    rets = [option("ret_buf", "weak", 100.0, return_part=0.10)]
+    figures = {"* weak": {"all": met(write_settle=0.30)}}
+    for index in range(5):
+        figures[f"* again{index}"] = {"all": met(write_settle=0.30)}
+    bench = RetBench(figures)
+    counter = iter(range(5))
+
+    def more(write, target):
+        return [option("ret_buf", f"again{next(counter)}", 160.0, return_part=target / 2)]
+    pair, record = laststage.choose(laststage.Stage(dict(BOUNDS), dict(PARTS)), writes, rets, bench, CORNERS,
+                                    log=quiet, split=split_by({f"* {name}": 0.05 for name in
+                                                               ["weak", *(f"again{i}" for i in range(5))]}),
+                                    more=more)
+    assert pair is None
+    assert len(record["searches"]) == laststage.MOST_SEARCHES
+    assert record["why"] == "no untried design meets the model's targets"
+
+
+class RetBench(Bench):
+    """Bench figures by the follower's netlist."""
+
+    def __call__(self, netlists, label, corners):
+        self.calls.append((netlists["ret_buf"], tuple(corners)))
+        figures = self.by_design[netlists["ret_buf"]]
+        return {corner: dict(figures.get(corner, figures.get("all"))) for corner in corners}, 1.0
+
+
+BENCH_LINES = ["title", "xwrite  vin   wb  wb      ib_write  vddwp 0 write_amp",
+               "xreturn vrefw rep rep ret ib_return vddwp 0 ret_buf", ".end"]
+
+
+def test_ideal_return_replaces_the_follower():
+    deck = laststage.ideal_return("\n".join(BENCH_LINES), "write.sp").splitlines()
+    assert "ereturn_ideal ret 0 vrefw 0 1" in deck
+    assert "rreturn_ideal ib_return 0 10k" in deck
+    assert not any(line.endswith("ret_buf") for line in deck)
+    assert BENCH_LINES[1] in deck
+
+
+@pytest.mark.parametrize("lines", [BENCH_LINES[:2] + BENCH_LINES[3:], BENCH_LINES[:3] + BENCH_LINES[2:]])
+def test_ideal_return_needs_exactly_one_follower(lines):
+    with pytest.raises(laststage.StageError, match="instances of ret_buf"):
+        laststage.ideal_return("\n".join(lines), "write.sp")
