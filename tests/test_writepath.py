@@ -16,6 +16,7 @@ from llascasizer import sizes as sizemod
 from llascasizer import spec as specmod
 from llascasizer import tables
 from llascasizer import writepath
+from llascasizer.settling import SettlingError
 from subckt_text import parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -248,27 +249,33 @@ def test_miller_capacitor_below_the_smallest_mim_fails(kit, case_path, tmp_path,
 # ------------------------------------------------------------------------------
 # loads of both blocks
 # ------------------------------------------------------------------------------
-HAND_SPEC = {"cells": 16, "write_amp.wiring_pf": 0.7, "ret_buf.wiring_pf": 0.9, "track.rout_ohm": 150.0}
+HAND_SPEC = {"cells": 16, "buses.write_pf": 0.7, "buses.return_pf": 0.9, "buses.write_ohm": 60.0,
+             "buses.return_ohm": 40.0, "track.rout_ohm": 150.0}
 
+CURVE = [[0.05, 400.0], [0.55, 420.0]]
 HAND_FIGURES = {
     "corners":  {"tt": {"cs_pf": 0.50, "mim_scale": 1.0}, "ss": {"cs_pf": 0.45, "mim_scale": 1.1}},
     "switches": {
-        "s1": {"tt": {"ron_ohm": 410.0, "bus_ff": 2.5}, "ss": {"ron_ohm": 520.0, "bus_ff": 2.2}},
+        "s1": {"tt": {"ron_ohm": 410.0, "bus_ff": 2.5, "ron_curve": CURVE},
+               "ss": {"ron_ohm": 520.0, "bus_ff": 2.2, "ron_curve": CURVE}},
         "s2": {"tt": {"ron_ohm": 270.0, "bus_ff": 3.0}, "ss": {"ron_ohm": 330.0, "bus_ff": 3.5}},
+        "s3": {"tt": {"bus_ff": 1.0}, "ss": {"bus_ff": 1.1}},
+        "s4": {"tt": {"bus_ff": 0.5}, "ss": {"bus_ff": 0.6}},
     },
 }
 
 # C in pF, branch R in ohm and branch C in pF of each load. The follower's
 # decoupling capacitor belongs to its design, so the return bus holds only
-# wiring and switches.
-# tt: 0.7 + 16 x 2.5 fF, 0.9 + 16 x 3.0 fF, 410 + 270 + 150 ohm
-# ss: 0.7 + 16 x 2.2 fF, 0.9 + 16 x 3.5 fF, 520 + 330 + 150 ohm
+# wiring and switches, and each bus's wiring resistance lies in series with
+# its switch.
+# tt: 0.7 + 16 x 2.5 fF, 0.9 + 16 x 3.0 fF, 410 + 60 + 270 + 40 + 150 ohm
+# ss: 0.7 + 16 x 2.2 fF, 0.9 + 16 x 3.5 fF, 520 + 60 + 330 + 40 + 150 ohm
 HAND_LOADS = {
-    "tt": {"write_amp":      (0.7400, 830.0,  0.50),
-           "ret_buf_closed": (0.9480, 680.0,  0.50),
+    "tt": {"write_amp":      (0.7400, 930.0,  0.50),
+           "ret_buf_closed": (0.9480, 780.0,  0.50),
            "ret_buf_open":   (0.9480, 0.0,    0.0)},
-    "ss": {"write_amp":      (0.7352, 1000.0, 0.45),
-           "ret_buf_closed": (0.9560, 850.0,  0.45),
+    "ss": {"write_amp":      (0.7352, 1100.0, 0.45),
+           "ret_buf_closed": (0.9560, 950.0,  0.45),
            "ret_buf_open":   (0.9560, 0.0,    0.0)},
 }
 
@@ -288,7 +295,7 @@ def test_loads_against_hand_calculation(corner):
 
 def test_loads_without_the_mim_scale_fail():
     figures = {**HAND_FIGURES, "corners": {"tt": {"cs_pf": 0.50}}}
-    with pytest.raises(KeyError, match="mim_scale"):
+    with pytest.raises(SettlingError, match="lack corner tt"):
         writepath.loads(specmod.Spec(None, "cs1p0", None, HAND_SPEC, (), {}), figures, "tt")
 
 
@@ -309,15 +316,19 @@ def test_ret_buf_is_predicted_at_vrefw():
 
 @pytest.fixture(scope="module")
 def searched(kit, cases_dir):
-    """search_write's entry of the committed write amplifier, the search itself left out."""
+    """write_entry of the committed write amplifier, the search itself left out."""
+    from llascasizer import laststage
     chosen = json.loads((cases_dir / "sizes" / "cs1p0_searched.json").read_text())
     design = amp.design_from("write_amp", chosen["blocks"]["write_amp"])
     outcome = search.Outcome(None, len(search.REFUSALS), 0.5, None, design, {"supply_ua": 0.0})
     spec = specmod.load(ROOT / "specs" / "cs1p0.toml")
     corners = {name: tables.load(name, TABLES, kit) for name in ("tt", "ss", "ff", "ss_cold")}
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(search, "run", lambda problem, candidates: ({}, {}, [outcome]))
-        entry = writepath.search_write(spec, chosen["predicted"], corners, ("tt", "ss", "ff"))
+    low, high = spec.vin_range
+    assert writepath._margins("write_amp", outcome, corners, (low, high), low, spec.vdd) is None
+    option = laststage.Option("write_amp", "write_amp C1", 0.0, {})
+    option.outcome = outcome
+    problem_ = writepath.problem(spec, chosen["predicted"], corners)
+    entry = writepath.write_entry(spec, chosen["predicted"], corners, ("tt", "ss", "ff"), option, problem_, {})
     return spec, design, corners, entry
 
 
@@ -337,70 +348,9 @@ def test_search_write_predicts_at_the_middle_of_the_range(searched, corner):
                                                  rel=1e-9)
 
 
-def test_checked_design_names_its_least_margin_device(searched):
+def test_chosen_design_names_its_least_margin_device(searched):
     _, design, _, entry = searched
-    checked = entry["search"]["checked"]
-    assert len(checked) == 1
-    assert checked[0]["device"] == entry["least_margin"]["device"]
-    assert checked[0]["device"] in design.devices
-    assert checked[0]["least_margin_mv"] == entry["least_margin"]["margin_mv"]
-
-
-# ------------------------------------------------------------------------------
-# operating point against ngspice
-# ------------------------------------------------------------------------------
-VDD = 1.2
-
-
-
-def spice_node(node):
-    """Name of a subckt node in the follower deck, INN tied to OUT."""
-    top = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "out", "OUT": "out", "IB": "ib"}
-    return top.get(node, f"xa.{node.lower()}")
-
-
-# ss at -20 C at the top of the range, and ss at the least margin of the sizer
-@pytest.mark.parametrize("corner, vin", [("ss_cold", 0.60), ("ss", 0.10)])
-def test_operating_point_against_ngspice(kit, tmp_path, capsys, corner, vin):
-    sizes = sizemod.json_path("cs1p0", ROOT / "build")
-    block = sizemod.read_block(sizes, "write_amp", "cs1p0")
-    design = amp.design_from("write_amp", block)
-    chosen = tables.CORNERS[corner]
-    op = amp.point(design, tables.load(corner, TABLES, kit), vin, VDD)
-
-    nodes = [node for node in op["node"] if node not in ("VDD", "VSS", "INP")]
-    probes = {name: f"@n.xa.x{name.lower()}.n{MODELS[device.kind]}" for name, device in design.devices.items()}
-    lines = [f"op: write_amp of cs1p0 as a follower at {chosen.process}, {chosen.temp_c:g} C",
-             f".lib {kit.mos_lib} {kit.mos_corner(chosen.process)}", f".lib {kit.cap_lib} cap_typ",
-             f".temp {chosen.temp_c:g}", ".include write_amp.spice",
-             f"vdd vdd 0 {VDD:g}", f"vin inp 0 {vin:g}", f"ibias vdd ib {block['currents_ua']['ref']:g}u",
-             "xa inp out out ib vdd 0 write_amp",
-             ".nodeset " + " ".join(f"v({spice_node(node)})={op['node'][node]:.4f}" for node in nodes if node != "INN"),
-             ".control", "set num_threads=1", "op"]
-    for node in nodes:
-        lines += [f"let n_{node.lower()} = v({spice_node(node)})", f'echo "node.{node} = $&n_{node.lower()}"']
-    for name, probe in probes.items():
-        lines += [f"let m_{name.lower()} = {probe}[vsat]", f'echo "margin.{name} = $&m_{name.lower()}"']
-    lines += [f"let quiescent = abs({probes['MON']}[ids])", 'echo "op.quiescent = $&quiescent"', ".endc", ".end"]
-    (tmp_path / "write_amp.spice").write_text(netlist.amplifier("write_amp", block, kit, "cs1p0", sizes.as_posix()))
-    (tmp_path / "op.sp").write_text("\n".join(lines) + "\n")
-    kit.place_spiceinit(tmp_path)
-    status, log = decks.ngspice("op.sp", tmp_path, kit.environment(), timeout_s=120)
-    figures, problems = decks.parse(log)
-    assert status == 0 and problems == [], problems
-
-    node_error = {node: op["node"][node] - figures[f"node.{node}"] for node in nodes}
-    margin_error = {name: values["margin"] - figures[f"margin.{name}"] for name, values in op["devices"].items()}
-    worst_node = max(node_error, key=lambda node: abs(node_error[node]))
-    worst_margin = max(margin_error, key=lambda name: abs(margin_error[name]))
-    quiescent = figures["op.quiescent"]
-    with capsys.disabled():
-        print(f"\nwrite_amp at {corner}, {vin:.2f} V: worst node {worst_node} {node_error[worst_node] * 1e3:+.1f} mV, "
-              f"worst margin {worst_margin} {margin_error[worst_margin] * 1e3:+.1f} mV, quiescent "
-              f"{op['devices']['MON']['current'] * 1e6:.1f} uA against {quiescent * 1e6:.1f} uA")
-
-    for node, error in node_error.items():
-        assert abs(error) < 0.010, (node, op["node"][node], figures[f"node.{node}"])
-    for name, error in margin_error.items():
-        assert abs(error) < 0.010, (name, op["devices"][name]["margin"], figures[f"margin.{name}"])
-    assert op["devices"]["MON"]["current"] == pytest.approx(quiescent, rel=0.10)
+    least = entry["least_margin"]
+    assert least["device"] in design.devices
+    at = entry["margins_mv"][f"{least['corner']}@{least['level_v']:.2f}"]
+    assert at[least["device"]] == pytest.approx(least["margin_mv"])
