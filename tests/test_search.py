@@ -230,7 +230,7 @@ def test_design_at_budget_passes(problem, found, budget):
 # refused designs in order of how far they got
 # ------------------------------------------------------------------------------
 def without_operating_point(problem):
-    def fail(self, design):
+    def fail(self, design, *_):
         raise OperatingPointError("no convergence")
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(search.Search, "operating_points", fail)
