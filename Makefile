@@ -1,7 +1,11 @@
 # ------------------------------------------------------------------------------
-# Makefile: build, test and sign off both variants
+# Makefile: build, test and sign off every variant
 # ------------------------------------------------------------------------------
-VARIANTS := cs1p0 cs0p5
+# A variant is a specification file, specs/VARIANT.toml; specs/hand/ holds the
+# hand sizes of the hand and review decks and is no variant. VARIANTS is the
+# one list that make builds and that make signoff signs off; name others on the
+# command line, such as make check VARIANTS=cs0p5.
+VARIANTS ?= $(sort $(basename $(notdir $(wildcard specs/*.toml))))
 PYTHON3  ?= python3.11
 VENV     := .venv
 PY       := $(VENV)/bin/python
@@ -18,7 +22,9 @@ SIZES    := $(foreach v,$(VARIANTS),build/$(v)/sizes.json)
 .PHONY: all sizes check test hand review rate prediction switchcheck writecheck figures signoff pending clean study
 
 BLOCKS   := sca_cell write_amp ret_buf
-NETLISTS := $(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/$(v)/$(b).spice) build/$(v)/benches/write.sp build/$(v)/benches/loop.sp)
+BENCHES  := write loop vret powerup
+NETLISTS := $(foreach v,$(VARIANTS),$(foreach b,$(BLOCKS),build/$(v)/$(b).spice) \
+                $(foreach b,$(BENCHES),build/$(v)/benches/$(b).sp))
 
 all: $(TABLES) $(SIZES) $(NETLISTS) $(foreach v,$(VARIANTS),build/$(v)/gds/sca_cell.gds)
 
@@ -36,9 +42,10 @@ sizes: $(SIZES)
 build/%/sizes.json: specs/%.toml signoff/sca_channel.limits.toml $(TABLES) $(SOURCES) $(VENV)/.installed
 	$(PY) -m llascasizer size specs/$*.toml
 
-# netlist and layout from build/VARIANT/sizes.json; the hand sizes in
-# specs/hand/ serve only the hand and review decks
-build/%/sca_cell.spice build/%/write_amp.spice build/%/ret_buf.spice build/%/benches/write.sp build/%/benches/loop.sp &: build/%/sizes.json specs/%.toml benches/write/write.sp benches/loop/loop.sp $(SOURCES) $(VENV)/.installed
+# netlists from build/VARIANT/sizes.json, and every bench at the levels and
+# bus wiring of specs/VARIANT.toml; the hand sizes in specs/hand/ serve only
+# the hand and review decks
+build/%/sca_cell.spice build/%/write_amp.spice build/%/ret_buf.spice $(foreach b,$(BENCHES),build/%/benches/$(b).sp) &: build/%/sizes.json specs/%.toml $(foreach b,$(BENCHES),benches/$(b)/$(b).sp) $(SOURCES) $(VENV)/.installed
 	$(PY) -m llascasizer netlist --variant $*
 
 build/%/gds/sca_cell.gds: build/%/sizes.json $(SOURCES) $(VENV)/.installed
@@ -57,7 +64,7 @@ prediction: $(TABLES)
 
 # switch model against a simulation of the cell at ss, also run by pytest
 switchcheck: all
-	$(PY) -m llascasizer switchcheck
+	$(PY) -m llascasizer switchcheck $(addprefix --variant ,$(VARIANTS))
 
 # the rejected design of the settling comparison: the search's best of
 # candidate A alone, from the variant's own specification file
@@ -83,7 +90,7 @@ build/study/vin0.10/%/sizes.json: specs/%.toml signoff/sca_channel.limits.toml $
 # write-path predictions at ss, and the settling model against the write
 # bench with a 60 ns track on every design at tt, ss and ff
 writecheck: all $(CASE_NETLISTS)
-	$(PY) -m llascasizer writecheck --jobs $(JOBS)
+	$(PY) -m llascasizer writecheck --jobs $(JOBS) $(addprefix --variant ,$(VARIANTS))
 
 # figure of doc/gmid_tables.rst, committed
 figures: $(TABLES)
@@ -99,11 +106,15 @@ review: all
 
 # cost of a transient of 16 extracted cells, doc/simulation_rate.rst
 rate: all
-	PYTHON=$(PY) bash benches/rate/run
+	PYTHON=$(PY) bash benches/rate/run $(VARIANTS)
 
+# one signoff run a variant of VARIANTS, each a recipe line of its own
+define signoff_run
+	signoff run signoff/sca_channel.toml -D variant=$(1) -j $(JOBS)
+
+endef
 signoff: all
-	signoff run signoff/sca_channel.toml -D variant=cs1p0 -j $(JOBS)
-	signoff run signoff/sca_channel.toml -D variant=cs0p5 -j $(JOBS)
+	$(foreach v,$(VARIANTS),$(call signoff_run,$(v)))
 
 pending:
 	@echo "---- signoff/pending"

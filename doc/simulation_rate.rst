@@ -171,7 +171,7 @@ The bench is run from the top of the repository with ``PDK_ROOT`` set:
 
 .. code-block:: sh
 
-   benches/rate/run              # both variants
+   benches/rate/run              # every variant of specs/
    benches/rate/run cs0p5        # one variant
 
 For each variant the runner renders the netlist and the layout, extracts

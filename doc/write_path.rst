@@ -222,8 +222,9 @@ tracking for ``write_amp``, and for ``ret_buf`` the return bus with that cell's
 S2 closed and with every S2 open. The write bench (benches/write/write.sp)
 steps VIN over the full range in both directions into a cell that holds the
 other end, with the gates from bench sources. ``llascasizer netlist`` writes
-both benches into build/VARIANT/benches/ at the levels of the specification
-file, and ``signoff run`` runs them there. Both benches ran inside
+both benches, and the vret and powerup benches of section 9.5, into
+build/VARIANT/benches/ at the levels and bus wiring of the specification file
+(section 9.2), and ``signoff run`` runs them there. Both benches ran inside
 ``signoff run`` on 2026-12-20 at commit f3225e4, on the netlists of the two
 blocks, with the first ``ret_buf`` of section 6, and the extracted
 ``sca_cell``; section 9.4 gives the runs with the servoed follower. The table gives the phase margins in
@@ -620,8 +621,17 @@ A leftover current, capacitance, gm/ID or L of a role stops the tool, as for
    pm_deg         45     servo loop, with one cell tracking and with every S2 open
    vret_mv        5      VRET − VREFW at the operating point, every margin corner
    settle_share   0.5    share of the write amplifier's settling target
-   wiring_pf      0.1    return bus wiring
    =============  =====  ==============================================================
+
+The wiring of both buses stands in a section of its own, ``[buses]``:
+``write_pf`` and ``write_ohm`` for the write bus, ``return_pf`` and
+``return_ohm`` for the return bus, 0.1 pF and 100 Ω each to start with (about
+16 cells of Metal3 at 0.4 µm). The model adds the capacitance to its bus. The
+write, loop, vret and powerup benches carry each bus as four equal RC sections
+between the cell instances, the tracking cells at the far tap, from ``.param``
+lines that ``llascasizer netlist`` sets from the specification file; the
+wiring leaves them when they instantiate the extracted ``sca_channel``
+(step 9).
 
 The search (``llascasizer/retbuf.py``) is the coordinate descent of section 2
 from the same two starts, followed by 100 seeded moves of two or three

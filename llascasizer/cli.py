@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import VARIANTS, ToolError
+from . import ToolError
 
 
 def _sizes_path(args):
@@ -14,22 +14,32 @@ def _sizes_path(args):
     return Path(args.sizes) if args.sizes else sizes.json_path(args.variant, args.build)
 
 
+def _variant(text):
+    """A variant's name from the command line; any name that a specification file may carry."""
+    from . import spec as specmod
+    if not specmod.VARIANT_NAME.fullmatch(text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a name of letters, digits, '_' and '-'")
+    return text
+
+
 def _netlist(args):
     from . import netlist
     sizes_path = _sizes_path(args)
-    path = netlist.write(args.variant, Path(args.build) / args.variant, sizes_path=sizes_path)
-    print(f"wrote {path}")
 
-    # the hand sizes of specs/hand/ hold the cell only
+    # the hand sizes of specs/hand/ hold the cell only; a sizes.json holds the
+    # blocks too, and its benches take the specification file's levels and wiring
+    spec = None
     if sizes_path.suffix == ".json":
-        for path in netlist.write_blocks(args.variant, Path(args.build) / args.variant, sizes_path=sizes_path):
-            print(f"wrote {path}")
-
-        # the write and loop benches at the levels of the specification file
         from . import spec as specmod
         spec = specmod.load(args.spec or Path("specs") / f"{args.variant}.toml", netlist.ROOT)
         if spec.variant != args.variant:
             raise ToolError(f"{spec.path} is the specification of {spec.variant}, not of {args.variant}")
+
+    path = netlist.write(args.variant, Path(args.build) / args.variant, sizes_path=sizes_path)
+    print(f"wrote {path}")
+    if spec is not None:
+        for path in netlist.write_blocks(args.variant, Path(args.build) / args.variant, sizes_path=sizes_path):
+            print(f"wrote {path}")
         for path in netlist.write_benches(spec, Path(args.build) / args.variant):
             print(f"wrote {path}")
 
@@ -76,13 +86,14 @@ def main(argv=None):
         ("layout", _layout, "draw the layout of sca_cell"),
     ):
         command = commands.add_parser(name, help=about)
-        command.add_argument("--variant", choices=VARIANTS, required=True)
+        command.add_argument("--variant", type=_variant, required=True,
+                             help="any variant that has a specification file, specs/VARIANT.toml or --spec")
         command.add_argument("--sizes", metavar="PATH",
                              help="sizes.json or hand TOML file (default: BUILD/VARIANT/sizes.json)")
         command.add_argument("--build", default="build", metavar="BUILD",
                              help="output folder, VARIANT/ below it (default: build)")
         command.add_argument("--spec", metavar="PATH",
-                             help="specification file of the benches' levels (default: specs/VARIANT.toml)")
+                             help="specification file of the benches' levels and wiring (default: specs/VARIANT.toml)")
         command.set_defaults(action=action)
     args = parser.parse_args(argv)
     try:

@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 import dataclasses
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import VARIANTS, ToolError
+from . import ToolError
 
 
 class SpecError(ToolError):
@@ -45,7 +46,6 @@ FIELDS.update({
     "write_amp.max_finger_um": (float, 0.3,  10.0,   "um"),
     "write_amp.pm_deg":        (float, 0.0,  90.0,   "deg"),
     "write_amp.settle_margin": (float, 1.0,  20.0,   ""),
-    "write_amp.wiring_pf":     (float, 0.0,  10.0,   "pF"),
 })
 
 # The sizer searches every current, capacitance, gm/ID and L of the write
@@ -61,9 +61,25 @@ FIELDS.update({
     "ret_buf.pm_deg":        (float, 0.0,  90.0,   "deg"),
     "ret_buf.vret_mv":       (float, 0.01, 100.0,  "mV"),
     "ret_buf.settle_share":  (float, 0.01, 1.0,    ""),
-    "ret_buf.wiring_pf":     (float, 0.0,  10.0,   "pF"),
 })
+
+# wiring of the write and return buses along the row: the sizer's model adds
+# the capacitance to each bus, and the write, loop, vret and powerup benches
+# carry both as an RC ladder until they instantiate the extracted channel; a
+# bus of metal has some resistance, and ngspice refuses a resistor of 0 ohm
+FIELDS.update({
+    "buses.write_pf":   (float, 0.0,  10.0,   "pF"),
+    "buses.write_ohm":  (float, 0.01, 1e4,    "ohm"),
+    "buses.return_pf":  (float, 0.0,  10.0,   "pF"),
+    "buses.return_ohm": (float, 0.01, 1e4,    "ohm"),
+})
+
+# fields of earlier specification files, refused with where they went
+MOVED = {"write_amp.wiring_pf": "buses.write_pf", "ret_buf.wiring_pf": "buses.return_pf"}
 TEXT_FIELDS = ("variant", "limits")
+
+# a variant's name goes into folders, make targets and the keys of open items
+VARIANT_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_-]*")
 GRID_UM = 0.005
 ON_GRID = ("cs.unit_um", "switches.l_um", "switches.max_finger_um", "switches.step_um",
            "write_amp.max_finger_um", "ret_buf.max_finger_um")
@@ -206,6 +222,12 @@ def limits(path):
     return tuple(corners), params
 
 
+def variants(folder="specs"):
+    """Names of the variants: the stems of the specification files in folder,
+    its subfolders such as hand/ left out."""
+    return sorted(path.stem for path in Path(folder).glob("*.toml") if path.is_file())
+
+
 def load(path, root=None):
     """Validated specification of one variant, with the corners of its limits file."""
     path = Path(path)
@@ -213,6 +235,9 @@ def load(path, root=None):
     flat = _flatten(data)
     unknown = sorted(set(flat) - set(FIELDS) - set(TEXT_FIELDS))
     for field in unknown:
+        if field in MOVED:
+            raise SpecError(f"{path}: field '{field}' is now '{MOVED[field]}', with the bus's "
+                            f"resistance beside it")
         what = next((what for ending, what in SEARCHED.items() if field.endswith(ending)), None)
         if field.startswith(("write_amp.", "ret_buf.")) and what:
             raise SpecError(f"{path}: field '{field}' names {what} of a device role, which the sizer "
@@ -224,8 +249,12 @@ def load(path, root=None):
             raise SpecError(f"{path}: field '{field}' is missing")
         if not isinstance(flat[field], str) or not flat[field]:
             raise SpecError(f"{path}: field '{field}' = {flat[field]!r} is not a name")
-    if flat["variant"] not in VARIANTS:
-        raise SpecError(f"{path}: field 'variant' = {flat['variant']!r} is not one of {', '.join(VARIANTS)}")
+    if not VARIANT_NAME.fullmatch(flat["variant"]):
+        raise SpecError(f"{path}: field 'variant' = {flat['variant']!r} is not a name of letters, digits, "
+                        f"'_' and '-'")
+    if flat["variant"] != path.stem:
+        raise SpecError(f"{path}: field 'variant' = {flat['variant']!r} differs from the file's name "
+                        f"{path.stem!r}; a variant is named by its specification file")
     values = {}
     for field, (kind, least, greatest, unit) in FIELDS.items():
         if field not in flat:

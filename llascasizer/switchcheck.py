@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import VARIANTS, ToolError, decks
+from . import ToolError, decks
 from . import kit as kitmod
 from . import pending as pendingmod
 from . import netlist
@@ -352,10 +352,20 @@ def misses(found):
     return [figure for figure in FIGURES if abs(found[figure]) > LIMITS[figure]]
 
 
-def listed(pending):
-    """(variant, figure) of every row llascasizer:switch_model:VARIANT:FIGURE."""
-    return pendingmod.rows(pending, PENDING_PREFIX, (VARIANTS, FIGURES),
-                           f"a variant of {', '.join(VARIANTS)}, a figure of {', '.join(FIGURES)}",
+def variants(specs=ROOT / "specs"):
+    """The variants of the specification files in specs, the default of every list of variants."""
+    found = specmod.variants(specs)
+    if not found:
+        raise SwitchCheckError(f"{specs} holds no specification file")
+    return found
+
+
+def listed(pending, known=None):
+    """(variant, figure) of every row llascasizer:switch_model:VARIANT:FIGURE; known holds the
+    variants a row may name, by default those of specs/."""
+    known = known or variants()
+    return pendingmod.rows(pending, PENDING_PREFIX, (known, FIGURES),
+                           f"a variant of {', '.join(known)}, a figure of {', '.join(FIGURES)}",
                            SwitchCheckError)
 
 
@@ -491,8 +501,8 @@ def report(results):
 def main(argv):
     import argparse
     parser = argparse.ArgumentParser(prog="llascasizer switchcheck")
-    parser.add_argument("--variant", action="append", choices=VARIANTS,
-                        help="one variant (repeatable); default: both")
+    parser.add_argument("--variant", action="append",
+                        help="one variant (repeatable); default: every specification file of --specs")
     parser.add_argument("--build", default="build", help="folder of VARIANT/sizes.json (default: build)")
     parser.add_argument("--out", help="run folder, VARIANT/ below it (default: BUILD/switchcheck)")
     parser.add_argument("--specs", default="specs", help="folder of the specification files")
@@ -500,10 +510,14 @@ def main(argv):
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
 
-    rows = listed(args.pending)
+    known = variants(args.specs)
+    chosen = list(dict.fromkeys(args.variant or known))
+    unknown = [variant for variant in chosen if variant not in known]
+    if unknown:
+        parser.error(f"no specification file {Path(args.specs) / (unknown[0] + '.toml')}")
+    rows = listed(args.pending, known)
     kit = kitmod.load()
-    variants = list(dict.fromkeys(args.variant or VARIANTS))
-    results = [check(variant, args.build, args.out, args.specs, args.tables, kit) for variant in variants]
+    results = [check(variant, args.build, args.out, args.specs, args.tables, kit) for variant in chosen]
     print(report(results))
     unlisted, stale = judge({result["variant"]: misses(result["errors"]) for result in results}, rows)
     for variant, figure in unlisted:

@@ -11,10 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import VARIANTS, ToolError, decks
+from . import ToolError, decks
 from . import kit as kitmod
 from . import amplifier as amp
 from . import loopgain
+from . import netlist
 from . import tables
 from . import pending as pendingmod
 from . import sizes as sizemod
@@ -78,7 +79,7 @@ TIMING = ("settle.up_start_s", "settle.up_end_s", "settle.blank_s", "settle.sett
 # Lines of write.sp that the long-track variant follows with its own, each
 # found exactly once after blanks are collapsed.
 ANCHORS = {
-    "meas tran ret_down_v find v(ret) at=$&down_end": [
+    "meas tran ret_down_v find v(ret4) at=$&down_end": [
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -261,9 +262,20 @@ def misses(found_errors, limit=LIMIT):
     return sorted(figure for figure, error in found_errors.items() if not abs(error) <= limit)
 
 
-def listed(path):
-    return pendingmod.rows(path, PENDING_PREFIX, (VARIANTS, (*FIGURES, POWER_FIGURE)),
-                           "a variant and a figure", WriteCheckError)
+def variants(specs=ROOT / "specs"):
+    """The variants of the specification files in specs, the default of every list of variants."""
+    found = specmod.variants(specs)
+    if not found:
+        raise WriteCheckError(f"{specs} holds no specification file")
+    return found
+
+
+def listed(path, known=None):
+    """(variant, figure) of every row of the write model; known holds the variants a row may name,
+    by default those of specs/."""
+    known = known or variants()
+    return pendingmod.rows(path, PENDING_PREFIX, (known, (*FIGURES, POWER_FIGURE)),
+                           f"a variant of {', '.join(known)} and a figure", WriteCheckError)
 
 
 def result_misses(result):
@@ -524,9 +536,11 @@ def settle_misses(points):
     return missed
 
 
-def settle_listed(path):
-    return pendingmod.rows(path, SETTLE_PREFIX, (VARIANTS, DESIGNS, KINDS),
-                           f"a variant, a design of {', '.join(DESIGNS)}, error or slew", WriteCheckError)
+def settle_listed(path, known=None):
+    known = known or variants()
+    return pendingmod.rows(path, SETTLE_PREFIX, (known, DESIGNS, KINDS),
+                           f"a variant of {', '.join(known)}, a design of {', '.join(DESIGNS)}, "
+                           f"error, slew or path", WriteCheckError)
 
 
 def settle_judge(points, rows):
@@ -549,9 +563,9 @@ class Design:
     sizes: Path
 
 
-def designs(variants=VARIANTS, names=DESIGNS, build="build", designs_root=None, specs="specs"):
+def designs(variant_names, names=DESIGNS, build="build", designs_root=None, specs="specs"):
     found = []
-    for variant in variants:
+    for variant in variant_names:
         for name in names:
             spec = Path(specs) / f"{variant}.toml"
             if name == "design":
@@ -654,7 +668,8 @@ def settle_plan(chosen, corners=SETTLE_CORNERS, kit=None, bench=BENCH):
         blank_ns = spec["timing.blank_ns"]
         params = {"vdd": spec.vdd, "range_v": spec.params["range_v"],
                   "period_ns": SETTLE_TRACK_NS + blank_ns, "track_ns": SETTLE_TRACK_NS,
-                  "level_low": spec.vin_range[0], "vrefw_v": spec["levels.vret_v"], "vcmr_v": spec["levels.vcmr_v"]}
+                  "level_low": spec.vin_range[0], "vrefw_v": spec["levels.vret_v"], "vcmr_v": spec["levels.vcmr_v"],
+                  **netlist.bench_wiring(spec)}
         for name in corners:
             corner = next((entry for entry in spec.corners if entry.name == name), None)
             if corner is None:
@@ -877,8 +892,8 @@ def _finite(value):
 def main(argv):
     import argparse
     parser = argparse.ArgumentParser(prog="llascasizer writecheck")
-    parser.add_argument("--variant", action="append", choices=VARIANTS,
-                        help="one variant (repeatable); default: both")
+    parser.add_argument("--variant", action="append",
+                        help="one variant (repeatable); default: every specification file of --specs")
     parser.add_argument("--design", action="append", choices=DESIGNS,
                         help="one design of the settling runs (repeatable); default: both")
     parser.add_argument("--build", default="build")
@@ -893,17 +908,21 @@ def main(argv):
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
-    rows = listed(args.pending)
-    settle_rows = settle_listed(args.pending)
+    known = variants(args.specs)
+    chosen_variants = list(dict.fromkeys(args.variant or known))
+    unknown = [variant for variant in chosen_variants if variant not in known]
+    if unknown:
+        parser.error(f"no specification file {Path(args.specs) / (unknown[0] + '.toml')}")
+    rows = listed(args.pending, known)
+    settle_rows = settle_listed(args.pending, known)
     kit = kitmod.load()
-    variants = list(dict.fromkeys(args.variant or VARIANTS))
     out = Path(args.out or Path(args.build) / "writecheck")
-    chosen = designs(variants, list(dict.fromkeys(args.design or DESIGNS)), args.build, args.designs,
+    chosen = designs(chosen_variants, list(dict.fromkeys(args.design or DESIGNS)), args.build, args.designs,
                      args.specs)
     plan = settle_plan(chosen, kit=kit)
 
     start = time.monotonic()
-    results = [check(variant, args.build, out, args.specs, args.tables, kit) for variant in variants]
+    results = [check(variant, args.build, out, args.specs, args.tables, kit) for variant in chosen_variants]
     print(report(results))
     runs, points = settle(plan, out, args.jobs, kit)
     print(settle_report(runs, points))

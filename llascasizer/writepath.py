@@ -35,8 +35,8 @@ def buses(spec, figures, corner):
     cells = spec["cells"]
     switches = figures["switches"]
     mim = figures["corners"][corner]["mim_scale"]
-    write_bus = spec["write_amp.wiring_pf"] * 1e-12 + cells * switches["s1"][corner]["bus_ff"] * 1e-15
-    return_bus = spec["ret_buf.wiring_pf"] * 1e-12 + cells * switches["s2"][corner]["bus_ff"] * 1e-15
+    write_bus = spec["buses.write_pf"] * 1e-12 + cells * switches["s1"][corner]["bus_ff"] * 1e-15
+    return_bus = spec["buses.return_pf"] * 1e-12 + cells * switches["s2"][corner]["bus_ff"] * 1e-15
     return write_bus, return_bus, mim
 
 

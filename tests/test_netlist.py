@@ -7,10 +7,10 @@ import tomllib
 
 import pytest
 
-from llascasizer import VARIANTS
 from llascasizer import cli
 from llascasizer import netlist
 from llascasizer import sizes as sizemod
+from llascasizer import spec as specmod
 from subckt_text import parse as parse_text
 
 PORTS = "WB RET RO RB P1 P1B P2 P3 P3B P4 VDD VSS".split()
@@ -45,15 +45,17 @@ def sizes_table(path):
     return json.loads(path.read_text())["cell"]
 
 
-# the sizes of each variant: build/VARIANT/sizes.json, and the hand sizes
+# the sizes of each variant: build/VARIANT/sizes.json of every specification
+# file, and the hand sizes of specs/hand/
 SOURCES = {
     "json": lambda variant: sizemod.json_path(variant, sizemod.ROOT / "build"),
     "hand": lambda variant: sizemod.SIZES_DIR / f"{variant}.toml",
 }
+SIZED = [(variant, "json") for variant in specmod.variants(sizemod.ROOT / "specs")] + \
+        [(path.stem, "hand") for path in sorted(sizemod.SIZES_DIR.glob("*.toml"))]
 
 
-@pytest.fixture(scope="module", params=[(v, s) for v in VARIANTS for s in SOURCES],
-                ids=lambda param: "-".join(param))
+@pytest.fixture(scope="module", params=SIZED, ids=lambda param: "-".join(param))
 def rendered(request, kit, tmp_path_factory):
     variant, source = request.param
     sizes_path = SOURCES[source](variant)
@@ -62,7 +64,7 @@ def rendered(request, kit, tmp_path_factory):
 
 
 # ------------------------------------------------------------------------------
-# both variants, from build/VARIANT/sizes.json and from the hand sizes
+# every variant, from build/VARIANT/sizes.json and from the hand sizes
 # ------------------------------------------------------------------------------
 def test_subckt_ports_in_order(rendered):
     _, path, *_ = rendered
@@ -254,3 +256,228 @@ def test_bench_without_its_level_line_fails(tmp_path):
     (root / "benches" / "loop" / "loop.sp").write_text(re.sub(r"(?m)^\.param\s+vcmr_v.*\n", "", source))
     with pytest.raises(sizemod.SizeError, match="0 lines '.param vcmr_v'"):
         netlist.bench("loop", _spec_at(tmp_path, 0.10, 0.40), root)
+
+
+# ------------------------------------------------------------------------------
+# a made-up variant from its specification file alone
+# ------------------------------------------------------------------------------
+MADE_UP = "cs0p7"
+
+
+def _made_up_spec(folder, name=MADE_UP, variant=None, **fields):
+    """specs/cs1p0.toml as NAME.toml, with its variant field and some others set."""
+    text = (netlist.ROOT / "specs" / "cs1p0.toml").read_text()
+    text = re.sub(r"(?m)^variant\s*=.*$", f'variant = "{variant or name}"', text)
+    for field, value in fields.items():
+        text, count = re.subn(rf"(?m)^{field}\s*=[^#\n]*", f"{field} = {value} ", text)
+        assert count == 1, field
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.toml"
+    path.write_text(text)
+    return path
+
+
+def _made_up_sizes(cases_dir, path, variant=MADE_UP):
+    """The committed sizes of tests/cases/sizes/ as the sizes.json of another variant."""
+    data = json.loads((cases_dir / "sizes" / "cs1p0_blocks.json").read_text())
+    data["variant"] = variant
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.fixture
+def no_search(monkeypatch):
+    """The searches of the sizer, refused, so that a render that reaches one fails."""
+    from llascasizer import writepath
+
+    def refused(*args, **kwargs):
+        raise AssertionError("a render ran a search")
+    for name in ("size_blocks", "search_write", "search_ret"):
+        monkeypatch.setattr(writepath, name, refused)
+
+
+def test_made_up_variant_renders_every_bench_and_the_layout(tmp_path, cases_dir, command_kit, no_search,
+                                                            monkeypatch):
+    """From a folder of its own, with no gm/ID tables: specs/NAME.toml and build/NAME/sizes.json are enough."""
+    monkeypatch.chdir(tmp_path)
+    _made_up_spec(tmp_path / "specs")
+    _made_up_sizes(cases_dir, tmp_path / "build" / MADE_UP / "sizes.json")
+    assert cli.main(["netlist", "--variant", MADE_UP]) == 0
+    assert cli.main(["layout", "--variant", MADE_UP]) == 0
+
+    out = tmp_path / "build" / MADE_UP
+    assert f"storage cell of the {MADE_UP} variant" in (out / "sca_cell.spice").read_text()
+    for name in ("write_amp", "ret_buf"):
+        assert f".subckt {name} " in (out / f"{name}.spice").read_text(), name
+    assert sorted(path.name for path in (out / "benches").iterdir()) == \
+        sorted(f"{name}.sp" for name in ("write", "loop", "vret", "powerup"))
+    for path in (out / "benches").iterdir():
+        text = path.read_text()
+        assert f"bus wiring of {MADE_UP}.toml" in text.splitlines()[1], path.name
+        assert "build/" not in "\n".join(line for line in text.splitlines() if line.startswith(".include"))
+    assert (out / "gds" / "sca_cell.gds").stat().st_size > 0
+
+
+def test_made_up_variant_takes_a_spec_from_anywhere(tmp_path, cases_dir, command_kit, no_search):
+    spec = _made_up_spec(tmp_path / "elsewhere")
+    sizes = _made_up_sizes(cases_dir, tmp_path / "sizes.json")
+    argv = ["netlist", "--variant", MADE_UP, "--sizes", str(sizes), "--spec", str(spec), "--build", str(tmp_path)]
+    assert cli.main(argv) == 0
+    assert len(list((tmp_path / MADE_UP / "benches").glob("*.sp"))) == len(netlist.BENCHES)
+
+
+def test_variant_other_than_its_file_stops_the_command(tmp_path, cases_dir, capsys, command_kit):
+    spec = _made_up_spec(tmp_path / "specs", variant="cs0p8")
+    sizes = _made_up_sizes(cases_dir, tmp_path / "sizes.json")
+    argv = ["netlist", "--variant", MADE_UP, "--sizes", str(sizes), "--spec", str(spec), "--build", str(tmp_path)]
+    assert cli.main(argv) == 1
+    assert "field 'variant' = 'cs0p8' differs from the file's name 'cs0p7'" in capsys.readouterr().err
+    assert not (tmp_path / MADE_UP).exists()
+
+
+def test_variant_without_a_specification_file_stops_the_command(tmp_path, cases_dir, capsys, command_kit,
+                                                                 monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    _made_up_sizes(cases_dir, tmp_path / "build" / MADE_UP / "sizes.json")
+    assert cli.main(["netlist", "--variant", MADE_UP]) == 1
+    assert f"specification file specs/{MADE_UP}.toml is missing" in capsys.readouterr().err
+    assert not (tmp_path / "build" / MADE_UP / "sca_cell.spice").exists()
+
+
+@pytest.mark.parametrize("name", ["cs 0p7", "../cs1p0", "cs0p7:x"])
+def test_variant_that_is_no_name_is_refused(tmp_path, capsys, command_kit, name):
+    with pytest.raises(SystemExit):
+        cli.main(["layout", "--variant", name, "--build", str(tmp_path)])
+    assert "is not a name" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# bus wiring of the benches
+# ------------------------------------------------------------------------------
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def _number(text, params):
+    """A SPICE value: a number with a scale suffix, or {expression} of .params and such numbers."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        expression = re.sub(r"\b(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|[fpnumkg])\b",
+                            lambda m: f"({m.group(1)}*{SCALE[m.group(2).lower()]!r})", text[1:-1], flags=re.I)
+        return eval(expression, {"__builtins__": {}}, dict(params))
+    match = re.fullmatch(r"([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text, re.I)
+    assert match, f"value {text!r}"
+    return float(match.group(1)) * (SCALE[match.group(2).lower()] if match.group(2) else 1)
+
+
+def _elements(text):
+    """.params with plain values, and the resistors, capacitors and sca_cell instances of a deck."""
+    params, parts = {}, {"r": [], "c": [], "cell": []}
+    control = False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] in ([".control"], [".endc"]):
+            control = fields[0] == ".control"
+        if not fields or control:
+            continue
+        match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and not match.group(2).startswith("{"):
+            params[match.group(1)] = _number(match.group(2), {})
+        elif re.match(r"^[rc]\w*\s", line, re.I):
+            name, a, b, value = re.match(r"^(\S+)\s+(\S+)\s+(\S+)\s+(.+?)\s*$", line).groups()
+            parts[name[0].lower()].append((name, a, b, value))
+        elif fields[0][0].lower() == "x" and fields[-1] == "sca_cell":
+            parts["cell"].append(fields)
+    return params, parts
+
+
+def _ladder(text, start):
+    """The taps of the RC ladder from node START, in order, with each section's R and each tap's C."""
+    params, parts = _elements(text)
+    resistors = [(a, b, _number(value, params)) for _, a, b, value in parts["r"]]
+    taps, sections, node = [], [], start
+    while True:
+        onward = [(b if a == node else a, value) for a, b, value in resistors
+                  if node in (a, b) and (b if a == node else a) not in [start, *taps]]
+        if not onward:
+            break
+        assert len(onward) == 1, f"the bus forks at {node}"
+        node, value = onward[0]
+        taps.append(node)
+        sections.append(value)
+    caps = {tap: [_number(value, params) for _, a, b, value in parts["c"] if {a, b} == {tap, "0"}]
+            for tap in taps}
+    return params, parts, taps, sections, caps
+
+
+BUS_PORT = {"write": ("wb", 1), "return": ("ret", 2)}     # amplifier node, node index of a cell
+
+
+@pytest.fixture
+def wired(tmp_path):
+    """A specification of 0.2 pF and 150 ohm on the write bus, 0.3 pF and 80 ohm on the return bus."""
+    return specmod.load(_made_up_spec(tmp_path, write_pf=0.2, write_ohm=150, return_pf=0.3, return_ohm=80),
+                        netlist.ROOT)
+
+
+@pytest.mark.parametrize("bench, bus", [(bench, bus) for bench, (_, _, buses) in netlist.BENCHES.items()
+                                        for bus in buses])
+def test_bench_carries_the_wiring_of_the_spec(wired, bench, bus):
+    text = netlist.bench(bench, wired)
+    start, index = BUS_PORT[bus]
+    params, parts, taps, sections, caps = _ladder(text, start)
+    assert params[f"{bus}_pf"] == wired[f"buses.{bus}_pf"]
+    assert params[f"{bus}_ohm"] == wired[f"buses.{bus}_ohm"]
+
+    # four equal sections or more, R/4 in series and C/4 at each tap
+    assert len(sections) >= 4
+    assert sections == pytest.approx([sections[0]] * len(sections))
+    assert sum(sections) == pytest.approx(wired[f"buses.{bus}_ohm"], rel=1e-12)
+    assert all(len(values) == 1 for values in caps.values()), caps
+    assert [values[0] for values in caps.values()] == pytest.approx([caps[taps[0]][0]] * len(taps))
+    assert sum(values[0] for values in caps.values()) == pytest.approx(wired[f"buses.{bus}_pf"] * 1e-12,
+                                                                        rel=1e-12)
+
+    # every cell on a tap, none on the amplifier's node, those that switch on the far tap
+    cells = parts["cell"]
+    assert all(cell[index] in taps for cell in cells), [cell[index] for cell in cells]
+    switched = [cell for cell in cells if cell[5] != "0"]
+    assert all(cell[index] == taps[-1] for cell in switched)
+    if cells:
+        assert {cell[index] for cell in cells} == set(taps)
+
+
+def test_write_bench_of_0p2_pf_carries_0p2_pf(tmp_path):
+    spec = specmod.load(_made_up_spec(tmp_path, write_pf=0.2), netlist.ROOT)
+    _, _, taps, _, caps = _ladder(netlist.bench("write", spec), "wb")
+    assert sum(values[0] for values in caps.values()) == pytest.approx(0.2e-12, rel=1e-12)
+    _, _, _, _, caps = _ladder(netlist.bench("write", spec), "ret")
+    assert sum(values[0] for values in caps.values()) == pytest.approx(0.1e-12, rel=1e-12)
+
+
+def test_switched_cells_of_the_write_bench_sit_at_the_far_tap(tmp_path):
+    text = netlist.bench("write", specmod.load(_made_up_spec(tmp_path), netlist.ROOT))
+    _, parts, taps, _, _ = _ladder(text, "wb")
+    far = [cell[0] for cell in parts["cell"] if cell[1] == taps[-1]]
+    assert {"xcell0", "xcell1", "xcell2"} <= set(far)
+
+
+@pytest.mark.parametrize("param", ["write_pf", "write_ohm", "return_pf", "return_ohm"])
+@pytest.mark.parametrize("change", ["missing", "doubled"])
+def test_bench_without_one_wiring_line_fails(tmp_path, param, change):
+    root = tmp_path / "root"
+    (root / "benches" / "write").mkdir(parents=True)
+    source = (netlist.ROOT / "benches/write/write.sp").read_text()
+    line = re.search(rf"(?m)^\.param\s+{param}\s*=.*\n", source).group(0)
+    edited = source.replace(line, "" if change == "missing" else line + line)
+    (root / "benches" / "write" / "write.sp").write_text(edited)
+    count = 0 if change == "missing" else 2
+    with pytest.raises(sizemod.SizeError, match=re.escape(f"{count} lines '.param {param}', not one")):
+        netlist.bench("write", specmod.load(_made_up_spec(tmp_path), netlist.ROOT), root)
+
+
+def test_no_bench_names_a_variant_folder():
+    for bench, (source, _, _) in netlist.BENCHES.items():
+        includes = [line for line in (netlist.ROOT / source).read_text().splitlines()
+                    if line.lower().startswith(".include")]
+        assert includes and all("build/" not in line for line in includes), bench

@@ -10,6 +10,7 @@ import pytest
 
 from llascasizer import amplifier as amp
 from llascasizer import network, settling
+from llascasizer import spec as specmod
 from llascasizer import topology as topologies
 from llascasizer.network import NetworkError
 from llascasizer.settling import SettlingError
@@ -280,9 +281,9 @@ def test_envelope_past_the_response_fails():
 
 
 # ------------------------------------------------------------------------------
-# sizes.json of both variants
+# sizes.json of every variant
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("variant", ["cs1p0", "cs0p5"])
+@pytest.mark.parametrize("variant", specmod.variants(ROOT / "specs"))
 def test_sizes_hold_the_settling_figures(variant):
     data = json.loads((ROOT / "build" / variant / "sizes.json").read_text())
     for corner in ("tt", "ss", "ff"):

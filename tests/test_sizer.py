@@ -7,7 +7,6 @@ from pathlib import Path
 
 import pytest
 
-from llascasizer import VARIANTS
 from llascasizer import sizer as sizermod
 from llascasizer import sizes as sizemod
 from llascasizer import spec as specmod
@@ -16,6 +15,9 @@ from llascasizer.sizes import Mos, SizeError
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
+
+# every specification file of specs/, sized by make into build/VARIANT/
+VARIANTS = specmod.variants(ROOT / "specs")
 
 
 @pytest.fixture(scope="module")
@@ -100,7 +102,8 @@ def test_built_sizes_meet_every_share(sizers, built, variant):
         assert figures["read"][corner.name]["switch_tau_ns"] <= spec["read.switch_tau_ns"]
         s2 = figures["switches"]["s2"][corner.name]["ron_ohm"]
         assert s2 * corner.cs_f <= spec["track.s2_share"] * spec["track.tau_ns"] * 1e-9
-    assert cell.units == {"cs1p0": 8, "cs0p5": 4}[variant]
+    assert cell.units == sizer.units
+    assert sizer.typical_cs_f == pytest.approx(spec["cs.value_pf"] * 1e-12, rel=0.1)
 
 
 @pytest.mark.parametrize("variant", VARIANTS)

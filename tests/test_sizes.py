@@ -9,12 +9,16 @@ import tomllib
 
 import pytest
 
-from llascasizer import VARIANTS
 from llascasizer import sizes as sizemod
+from llascasizer import spec as specmod
 
 from conftest import edited
 
 SizeError = sizemod.SizeError
+
+# the hand sizes of specs/hand/, and every variant of specs/ as make builds it
+HAND = sorted(path.stem for path in sizemod.SIZES_DIR.glob("*.toml"))
+VARIANTS = specmod.variants(sizemod.ROOT / "specs")
 
 MOS_FIELDS = ("w_finger_um", "fingers", "l_um")
 
@@ -22,7 +26,7 @@ MOS_FIELDS = ("w_finger_um", "fingers", "l_um")
 # ------------------------------------------------------------------------------
 # committed sizes
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("variant", VARIANTS)
+@pytest.mark.parametrize("variant", HAND)
 def test_committed_sizes_load(variant):
     data = tomllib.loads((sizemod.SIZES_DIR / f"{variant}.toml").read_text())
     cell = sizemod.load(variant)

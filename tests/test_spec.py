@@ -7,13 +7,15 @@ from pathlib import Path
 
 import pytest
 
-from llascasizer import VARIANTS
 from llascasizer import spec as specmod
 
 from conftest import edited
 
 ROOT = Path(__file__).resolve().parent.parent
 SpecError = specmod.SpecError
+
+# the variants are the specification files of specs/
+VARIANTS = specmod.variants(ROOT / "specs")
 
 
 def toml_value(value):
@@ -60,14 +62,63 @@ def test_committed_specification_loads(variant):
     spec = specmod.load(ROOT / "specs" / f"{variant}.toml", ROOT)
     assert spec.variant == variant
     assert spec.vdd == 1.2
-    assert spec.vin_range == pytest.approx((0.05, 0.55))
-    assert spec.vout_range == pytest.approx((0.20, 0.70))
+    assert spec.vin_range[1] - spec.vin_range[0] == pytest.approx(0.5)
     assert [corner.name for corner in spec.corners] == ["tt", "ff", "ss"]
     assert spec.params["track_ns"] == 23
 
 
+def test_reference_specification_levels():
+    """The range from 0.05 V and the read output from 0.20 V of design review D1."""
+    spec = specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
+    assert spec.vin_range == pytest.approx((0.05, 0.55))
+    assert spec.vout_range == pytest.approx((0.20, 0.70))
+
+
 def test_copy_loads(spec_case):
     assert specmod.load(spec_case()).values == specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT).values
+
+
+def test_variants_are_the_specification_files(tmp_path):
+    """Every TOML file of the folder is a variant, and the files of its subfolders are not."""
+    assert "cs1p0" in VARIANTS and "cs0p5" in VARIANTS
+    (tmp_path / "hand").mkdir()
+    for name in ("zz9", "cs2p0", "hand/cs1p0", "notes"):
+        (tmp_path / f"{name}.toml").write_text("")
+    (tmp_path / "notes.txt").write_text("")
+    assert specmod.variants(tmp_path) == ["cs2p0", "notes", "zz9"]
+    assert specmod.variants(tmp_path / "absent") == []
+
+
+# ------------------------------------------------------------------------------
+# a variant is a file
+# ------------------------------------------------------------------------------
+def made_up(tmp_path, name, variant=None):
+    """specs/cs1p0.toml copied to NAME.toml with its variant field set to VARIANT (default NAME)."""
+    text = (ROOT / "specs" / "cs1p0.toml").read_text()
+    text = re.sub(r'(?m)^variant\s*=.*$', f'variant = "{variant or name}"', text)
+    path = tmp_path / f"{name}.toml"
+    path.write_text(text)
+    return path
+
+
+def test_made_up_variant_loads(tmp_path):
+    spec = specmod.load(made_up(tmp_path, "cs0p7"), ROOT)
+    assert spec.variant == "cs0p7"
+    assert spec.values == specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT).values
+
+
+@pytest.mark.parametrize("name, variant", [("cs0p7", "cs1p0"), ("cs1p0", "cs0p7"), ("cs1p0", "CS1P0")])
+def test_variant_other_than_the_file_is_refused(tmp_path, name, variant):
+    with pytest.raises(SpecError, match=re.escape(f"field 'variant' = {variant!r} differs from the file's "
+                                                  f"name {name!r}")):
+        specmod.load(made_up(tmp_path, name, variant), ROOT)
+
+
+@pytest.mark.parametrize("name", ["cs 1p0", "cs1p0:a", "-cs1p0", "cs/1p0", "cs1.0"])
+def test_variant_that_is_not_a_name_is_refused(tmp_path, name):
+    path = made_up(tmp_path, "cs1p0", name)
+    with pytest.raises(SpecError, match=re.escape(f"field 'variant' = {name!r} is not a name")):
+        specmod.load(path, ROOT)
 
 
 # ------------------------------------------------------------------------------
@@ -87,7 +138,7 @@ def test_missing_field_is_named(spec_case, field):
     ("track.rout_ohm", True, "is not a number"),
     ("cells", 16.0, "is not a whole number"),
     ("switches.max_fingers", "8", "is not a whole number"),
-    ("variant", "cs2p0", "is not one of"),
+    ("variant", "cs2p0", "differs from the file's name 'cs1p0'"),
     ("limits", 3, "is not a name"),
 ])
 def test_garbled_value_is_named(spec_case, field, value, message):
@@ -151,18 +202,27 @@ def test_blanking_must_fill_the_period(spec_case):
 # write amplifier and return-bus follower
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("variant", VARIANTS)
-def test_committed_blocks_load(variant):
+def test_committed_blocks_hold_their_fields(variant):
     spec = specmod.load(ROOT / "specs" / f"{variant}.toml", ROOT)
+    for block in ("write_amp", "ret_buf", "buses"):
+        assert set(spec.block(block)) == {field.split(".", 1)[1] for field in specmod.FIELDS
+                                          if field.startswith(f"{block}.")}, block
+
+
+def test_reference_blocks_load():
+    spec = specmod.load(ROOT / "specs" / "cs1p0.toml", ROOT)
     assert spec.block("write_amp") == {"supply_ua": 250, "max_fingers": 40, "max_finger_um": 10,
-                                       "pm_deg": 60, "settle_margin": 2, "wiring_pf": 0.1}
+                                       "pm_deg": 60, "settle_margin": 2}
     assert spec.block("ret_buf") == {"supply_ua": 180, "max_fingers": 20, "max_finger_um": 10, "pm_deg": 45,
-                                     "vret_mv": 5, "settle_share": 0.5, "wiring_pf": 0.1}
+                                     "vret_mv": 5, "settle_share": 0.5}
+    assert spec.block("buses") == {"write_pf": 0.1, "write_ohm": 100, "return_pf": 0.1, "return_ohm": 100}
 
 
 @pytest.mark.parametrize("field", [
-    "write_amp.supply_ua", "write_amp.max_fingers", "write_amp.settle_margin", "write_amp.wiring_pf",
+    "write_amp.supply_ua", "write_amp.max_fingers", "write_amp.settle_margin",
     "ret_buf.supply_ua", "ret_buf.max_fingers", "ret_buf.max_finger_um", "ret_buf.pm_deg",
-    "ret_buf.vret_mv", "ret_buf.settle_share", "ret_buf.wiring_pf",
+    "ret_buf.vret_mv", "ret_buf.settle_share",
+    "buses.write_pf", "buses.write_ohm", "buses.return_pf", "buses.return_ohm",
 ])
 def test_missing_block_field_is_named(spec_case, field):
     with pytest.raises(SpecError, match=re.escape(f"'{field}' is missing")):
@@ -173,7 +233,9 @@ def test_missing_block_field_is_named(spec_case, field):
     ("write_amp.supply_ua", "250 uA", "is not a number"),
     ("write_amp.settle_margin", True, "is not a number"),
     ("write_amp.max_fingers", 2.5, "is not a whole number"),
-    ("write_amp.wiring_pf", -0.1, "is outside 0 to 10 pF"),
+    ("buses.write_pf", -0.1, "is outside 0 to 10 pF"),
+    ("buses.write_ohm", "100 ohm", "is not a number"),
+    ("buses.return_pf", True, "is not a number"),
     ("write_amp.max_finger_um", 5.002, "is off the 0.005 um grid"),
     ("ret_buf.supply_ua", "180 uA", "is not a number"),
     ("ret_buf.pm_deg", True, "is not a number"),
@@ -211,8 +273,10 @@ def test_nan_budget_is_not_a_number(spec_case, key, field):
     ("ret_buf.vret_mv", 100.5, "is outside 0.01 to 100 mV"),
     ("ret_buf.settle_share", 0.009, "is outside 0.01 to 1"),
     ("ret_buf.settle_share", 1.01, "is outside 0.01 to 1"),
-    ("ret_buf.wiring_pf", -0.01, "is outside 0 to 10 pF"),
-    ("ret_buf.wiring_pf", 10.05, "is outside 0 to 10 pF"),
+    ("buses.return_pf", -0.01, "is outside 0 to 10 pF"),
+    ("buses.return_pf", 10.05, "is outside 0 to 10 pF"),
+    ("buses.write_ohm", 0.0, "is outside 0.01 to 10000 ohm"),
+    ("buses.return_ohm", 10000.5, "is outside 0.01 to 10000 ohm"),
 ])
 def test_budget_just_outside_its_range_fails(spec_case, field, value, message):
     with pytest.raises(SpecError, match=re.escape(f"'{field}'") + ".*" + re.escape(message)):
@@ -223,7 +287,7 @@ def test_budget_just_outside_its_range_fails(spec_case, field, value, message):
     ("write_amp.max_fingers", 1000), ("write_amp.settle_margin", 1.0), ("write_amp.max_finger_um", 0.3),
     ("ret_buf.supply_ua", 1.0), ("ret_buf.max_fingers", 1000), ("ret_buf.max_finger_um", 0.3),
     ("ret_buf.pm_deg", 90.0), ("ret_buf.vret_mv", 0.01), ("ret_buf.settle_share", 1.0),
-    ("ret_buf.wiring_pf", 0.0),
+    ("buses.return_pf", 0.0), ("buses.write_pf", 10.0), ("buses.write_ohm", 0.01), ("buses.return_ohm", 1e4),
 ])
 def test_block_value_at_its_bound_loads(spec_case, field, value):
     assert specmod.load(spec_case(field, value))[field] == value
@@ -250,7 +314,14 @@ def test_searched_block_field_is_refused(spec_case, field, value, what):
         specmod.load(spec_case(field, value))
 
 
-@pytest.mark.parametrize("field", ["write_amp.slew_ns", "ret_buf.slew_ns", "ret_buf.tau_ns"])
+@pytest.mark.parametrize("field, moved", [("write_amp.wiring_pf", "buses.write_pf"),
+                                          ("ret_buf.wiring_pf", "buses.return_pf")])
+def test_wiring_of_a_block_names_its_section(spec_case, field, moved):
+    with pytest.raises(SpecError, match=re.escape(f"field '{field}' is now '{moved}'")):
+        specmod.load(spec_case(field, 0.1))
+
+
+@pytest.mark.parametrize("field", ["write_amp.slew_ns", "ret_buf.slew_ns", "ret_buf.tau_ns", "buses.read_pf"])
 def test_other_leftover_block_field_is_unknown(spec_case, field):
     with pytest.raises(SpecError, match=re.escape(f"unknown field '{field}'")):
         specmod.load(spec_case(field, 3.0))

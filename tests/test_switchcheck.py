@@ -461,6 +461,19 @@ def test_missing_pending_file_fails(tmp_path):
         switchcheck.listed(tmp_path / "pending")
 
 
+def test_rows_name_the_variants_of_the_specification_files(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("llascasizer:switch_model:cs0p7:tau  a made-up variant\n")
+    assert switchcheck.listed(pending, ["cs0p7"]) == {("cs0p7", "tau")}
+    with pytest.raises(SwitchCheckError, match="a variant of cs0p5, cs1p0, a figure"):
+        switchcheck.listed(pending, ["cs0p5", "cs1p0"])
+    known = switchcheck.specmod.variants(ROOT / "specs")
+    assert switchcheck.variants() == known
+    if "cs0p7" not in known:
+        with pytest.raises(SwitchCheckError, match=f"a variant of {', '.join(known)}, a figure"):
+            switchcheck.listed(pending)
+
+
 def test_unlisted_miss_is_reported():
     assert switchcheck.judge({"cs1p0": ["tau"], "cs0p5": []}, set()) == ([("cs1p0", "tau")], [])
 
@@ -523,7 +536,7 @@ def test_garbled_run_fails(kit, tmp_path, monkeypatch, name):
 
 def test_switch_model_against_simulation(kit, tmp_path, capsys):
     results = [switchcheck.check(variant, BUILD, tmp_path, ROOT / "specs", TABLES, kit)
-               for variant in ("cs1p0", "cs0p5")]
+               for variant in switchcheck.specmod.variants(ROOT / "specs")]
     with capsys.disabled():
         print("\n" + switchcheck.report(results))
     for result in results:

@@ -191,7 +191,7 @@ def test_doubled_anchor_fails():
 
 
 @pytest.mark.parametrize("start, name", [(".lib cornerCAP.lib", ".lib cornerCAP.lib"),
-                                         (".include ../../build/cs1p0/ret_buf.spice", ".include ret_buf.spice"),
+                                         (".include ../ret_buf.spice", ".include ret_buf.spice"),
                                          (".param track_ns", ".param track_ns")])
 def test_missing_replaced_line_fails_naming_it(start, name):
     lines = [line for line in bench_text().splitlines() if not line.startswith(start)]
@@ -660,6 +660,52 @@ def test_settle_run_of_one_design_at_tt(tmp_path, kit):
         assert item["mark"] in ("", "MISS", "beyond", "below resolution")
     assert writecheck.worst(points) is not None
     assert "settling, cs1p0 design" in writecheck.settle_report(runs, points)
+
+
+def test_settle_deck_carries_the_wiring_of_the_spec(tmp_path, kit):
+    build = ROOT / "build" / "cs1p0"
+    data = json.loads((build / "sizes.json").read_text())
+    data["settling"] = hand_settling()
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(json.dumps(data))
+    text = (ROOT / "specs" / "cs1p0.toml").read_text()
+    for field, value in (("write_pf", 0.2), ("write_ohm", 150), ("return_pf", 0.3), ("return_ohm", 80)):
+        text = re.sub(rf"(?m)^{field}\s*=[^#\n]*", f"{field} = {value} ", text)
+    spec = tmp_path / "cs1p0.toml"
+    spec.write_text(text)
+    design = writecheck.Design("design", "cs1p0", spec, build, sizes)
+
+    (work, _) = writecheck.settle_plan([design], ("tt",), kit)
+    lines = [" ".join(line.split()) for line in work[0][3].splitlines()]
+    for line in (".param write_pf = 0.2", ".param write_ohm = 150", ".param return_pf = 0.3",
+                 ".param return_ohm = 80"):
+        assert lines.count(line) == 1, line
+
+
+def test_default_variants_are_the_specification_files(tmp_path):
+    assert writecheck.variants() == writecheck.specmod.variants(ROOT / "specs")
+    (tmp_path / "cs0p7.toml").write_text("")
+    (tmp_path / "hand").mkdir()
+    (tmp_path / "hand" / "cs1p0.toml").write_text("")
+    assert writecheck.variants(tmp_path) == ["cs0p7"]
+    with pytest.raises(WriteCheckError, match="holds no specification file"):
+        writecheck.variants(tmp_path / "hand" / "none")
+
+
+def test_rows_may_name_any_variant_of_a_specification_file(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("llascasizer:write_model:cs0p7:write_tau  a reason\n"
+                    "llascasizer:settle_model:cs0p7:design:path  a reason\n")
+    assert writecheck.listed(path, ["cs0p7"]) == {("cs0p7", "write_tau")}
+    assert writecheck.settle_listed(path, ["cs0p7"]) == {("cs0p7", "design", "path")}
+    with pytest.raises(WriteCheckError, match="a variant of cs0p5, cs1p0"):
+        writecheck.listed(path, ["cs0p5", "cs1p0"])
+
+
+def test_variant_without_a_specification_file_is_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        writecheck.main(["--variant", "cs0p7", "--specs", str(ROOT / "specs")])
+    assert "no specification file" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("order", [1, -1])

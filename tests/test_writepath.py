@@ -246,7 +246,7 @@ def test_miller_capacitor_below_the_smallest_mim_fails(kit, case_path, tmp_path,
 # ------------------------------------------------------------------------------
 # loads of both blocks
 # ------------------------------------------------------------------------------
-HAND_SPEC = {"cells": 16, "write_amp.wiring_pf": 0.7, "ret_buf.wiring_pf": 0.9, "track.rout_ohm": 150.0}
+HAND_SPEC = {"cells": 16, "buses.write_pf": 0.7, "buses.return_pf": 0.9, "track.rout_ohm": 150.0}
 
 HAND_FIGURES = {
     "corners":  {"tt": {"cs_pf": 0.50, "mim_scale": 1.0}, "ss": {"cs_pf": 0.45, "mim_scale": 1.1}},

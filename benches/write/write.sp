@@ -2,16 +2,18 @@ write: full-range step into a row of 16 sca_cell through write_amp and ret_buf
 * ------------------------------------------------------------------------------
 * write.sp: track settling and return-bus level of the write path
 * ------------------------------------------------------------------------------
-* signoff drops the model and cell lines below and supplies its own, with the
-* corner's parameters after the deck. They serve a run by hand at tt on cs1p0,
-* from the project's root:
-*   SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 \
-*   ngspice -b benches/write/write.sp
+* llascasizer netlist renders this deck into build/VARIANT/benches/write.sp
+* with the levels and bus wiring of specs/VARIANT.toml, and the rendered deck
+* is the one that runs. signoff drops its model and cell lines and supplies its
+* own, with the corner's parameters after the deck. They serve a run by hand at
+* tt of the rendered deck, beside the kit's .spiceinit:
+*   cd build/VARIANT/benches && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . &&
+*   PDK=ihp-sg13g2 ngspice -b write.sp
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../../build/cs1p0/sca_cell.spice
-.include ../../build/cs1p0/write_amp.spice
-.include ../../build/cs1p0/ret_buf.spice
+.include ../sca_cell.spice
+.include ../write_amp.spice
+.include ../ret_buf.spice
 .param vdd       = 1.2
 .param range_v   = 0.5
 .param period_ns = 25
@@ -93,25 +95,57 @@ vp1_2  p1_2  0 pwl(0 0 {up_end + blank} 0 {up_end + blank + edge} {vdd})
 vp1b_2 p1b_2 0 pwl(0 {vdd} {up_end + blank} {vdd} {up_end + blank + edge} 0)
 
 * ------------------------------------------------------------------------------
+* bus wiring
+* ------------------------------------------------------------------------------
+* Each bus runs from its amplifier's output, wb or ret, to the far cell as four
+* equal sections, R/4 in series and C/4 to VSS at each tap, with the wiring of
+* the specification file. The wiring leaves the bench when it instantiates the
+* extracted sca_channel (step 9), whose buses are extracted with their RC.
+.param write_pf   = 0.1
+.param write_ohm  = 100
+.param return_pf  = 0.1
+.param return_ohm = 100
+
+rwb1  wb   wb1  {write_ohm / 4}
+rwb2  wb1  wb2  {write_ohm / 4}
+rwb3  wb2  wb3  {write_ohm / 4}
+rwb4  wb3  wb4  {write_ohm / 4}
+cwb1  wb1  0    {write_pf * 1p / 4}
+cwb2  wb2  0    {write_pf * 1p / 4}
+cwb3  wb3  0    {write_pf * 1p / 4}
+cwb4  wb4  0    {write_pf * 1p / 4}
+
+rret1 ret  ret1 {return_ohm / 4}
+rret2 ret1 ret2 {return_ohm / 4}
+rret3 ret2 ret3 {return_ohm / 4}
+rret4 ret3 ret4 {return_ohm / 4}
+cret1 ret1 0    {return_pf * 1p / 4}
+cret2 ret2 0    {return_pf * 1p / 4}
+cret3 ret3 0    {return_pf * 1p / 4}
+cret4 ret4 0    {return_pf * 1p / 4}
+
+* ------------------------------------------------------------------------------
 * row
 * ------------------------------------------------------------------------------
-* The read switches stay open, with both read buses at VCMR.
-xcell0  wb ret cmr cmr p1_0 p1b_0 p2_0 0 vdd 0 vdd 0 sca_cell
-xcell1  wb ret cmr cmr p1_1 p1b_1 p2_1 0 vdd 0 vdd 0 sca_cell
-xcell2  wb ret cmr cmr p1_2 p1b_2 p2_2 0 vdd 0 vdd 0 sca_cell
-xcell3  wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell4  wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell5  wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell6  wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell7  wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell8  wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell9  wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell10 wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell11 wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell12 wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell13 wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell14 wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
-xcell15 wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+* The read switches stay open, with both read buses at VCMR. The three cells
+* that switch sit at the far tap with one idle cell, and the other idle cells
+* four to a tap.
+xcell0  wb4 ret4 cmr cmr p1_0 p1b_0 p2_0 0 vdd 0 vdd 0 sca_cell
+xcell1  wb4 ret4 cmr cmr p1_1 p1b_1 p2_1 0 vdd 0 vdd 0 sca_cell
+xcell2  wb4 ret4 cmr cmr p1_2 p1b_2 p2_2 0 vdd 0 vdd 0 sca_cell
+xcell3  wb4 ret4 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell4  wb3 ret3 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell5  wb3 ret3 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell6  wb3 ret3 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell7  wb3 ret3 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell8  wb2 ret2 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell9  wb2 ret2 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell10 wb2 ret2 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell11 wb2 ret2 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell12 wb1 ret1 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell13 wb1 ret1 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell14 wb1 ret1 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
+xcell15 wb1 ret1 cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
 
 * ------------------------------------------------------------------------------
 * held samples
@@ -138,7 +172,7 @@ xcell15 wb ret cmr cmr 0    vdd   0    0 vdd 0 vdd 0 sca_cell
 .control
 set num_threads=1
 set noinit
-save vin wb ret vrefw xcell1.sig xcell1.ref xcell2.sig xcell2.ref vddwp#branch
+save vin wb wb4 ret ret4 vrefw xcell1.sig xcell1.ref xcell2.sig xcell2.ref vddwp#branch
 
 * A vector belongs to the plot that was current when it was made, and reset
 * and tran change that plot, so the stop times are kept as variables.
@@ -155,10 +189,11 @@ tran 1n $clocked_stop 0 0.2n
 set clocked = $curplot
 let cs1 = v(xcell1.sig) - v(xcell1.ref)
 let cs2 = v(xcell2.sig) - v(xcell2.ref)
-meas tran held_up_v   find cs1    at=$&up_end
-meas tran held_down_v find cs2    at=$&down_end
-meas tran ret_up_v    find v(ret) at=$&up_end
-meas tran ret_down_v  find v(ret) at=$&down_end
+* VRET is taken at the far tap, where the tracking cells sit.
+meas tran held_up_v   find cs1     at=$&up_end
+meas tran held_down_v find cs2     at=$&down_end
+meas tran ret_up_v    find v(ret4) at=$&up_end
+meas tran ret_down_v  find v(ret4) at=$&down_end
 meas tran supply_a    avg  i(vddwp) from=0 to=$&down_end
 
 * ------------------------------------------------------------------------------
