@@ -97,7 +97,8 @@ build/study/vin0.10/%/sizes.json: specs/%.toml signoff/sca_channel.limits.toml $
 # write-path predictions at ss, and the settling model against the write
 # bench with a 60 ns track on every design at tt, ss and ff
 writecheck: all $(CASE_NETLISTS)
-	$(PY) -m llascasizer writecheck --jobs $(JOBS) $(addprefix --variant ,$(VARIANTS))
+	$(PY) -m llascasizer writecheck --jobs $(JOBS) $(addprefix --variant ,$(VARIANTS)) \
+	  $(addprefix --rejected ,$(CASE_VARIANTS))
 
 # figure of doc/gmid_tables.rst, committed
 figures: $(TABLES)

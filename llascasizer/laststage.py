@@ -235,7 +235,9 @@ class Stage:
         for part in self.parts:
             if part not in PARTS:
                 raise StageError(f"no part {part} of the settling error")
-        self.model = dict(self.bounds, **self.parts, **self.model)
+        # The searches have held every option to these bounds, so the model
+        # has a target of its own only once a miss rescales one.
+        self.model = dict(self.model)
 
     def misses(self, figures):
         """Figures that miss their bound, with their excess relative to it."""
@@ -270,10 +272,10 @@ class Stage:
         bound = self.bounds[figure] if figure in self.bounds else self.parts[figure]
         if figure in PARTS or FIGURES[figure][0] == "max":
             ratio = simulated / max(predicted, FLOOR_SHARE * bound)
-            self.model[figure] = min(self.model[figure], bound / ratio)
+            self.model[figure] = min(self.model.get(figure, math.inf), bound / ratio)
         else:
             ratio = simulated / predicted
-            self.model[figure] = max(self.model[figure], bound / ratio)
+            self.model[figure] = max(self.model.get(figure, -math.inf), bound / ratio)
         return ratio
 
 
@@ -342,8 +344,7 @@ def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print,
                      if stage.meets_model(pair_prediction(*pair)) and _usable(pair[0]) and _usable(pair[1])), None)
         if pair is None:
             target = stage.model.get("return_part")
-            if more is None or last is None or len(searches) >= MOST_SEARCHES or target is None \
-                    or target >= stage.parts.get("return_part", math.inf):
+            if more is None or last is None or len(searches) >= MOST_SEARCHES or target is None:
                 break
             found = more(last, target)
             searches.append({"after": runs[-1]["design"], "write_amp": last.label, "target_mv": target,
@@ -385,7 +386,7 @@ def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print,
             parts = {"write_part": ideal, "return_part": max(found[corner]["write_settle"] - ideal, 0.0)}
             entry["parts"] = {"corner": corner, **parts}
             for part, value in parts.items():
-                if value > stage.model[part]:
+                if value > stage.model.get(part, stage.parts[part]):
                     ratios[part] = stage.rescale(part, predicted[part], value)
         entry["seconds"] = seconds
         entry["ratios"] = ratios

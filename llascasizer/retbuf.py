@@ -24,9 +24,9 @@ RATIOS = (2, 3, 4, 6)
 CC_PF = (0.1, 0.2, 0.4, 0.8, 1.6)
 CAPS_PF = {"cg": (0.0, 0.25, 0.5, 1.0, 2.0, 4.0), "cd": (0.0, 0.25, 0.5, 1.0, 2.0)}
 
-# starts of the descent, as for the write amplifier, and fewer moves after it,
+# the first two starts of the write amplifier's descent, and fewer moves after it,
 # because a design near its bounds runs the write path's screen
-STARTS = searchmod.STARTS
+STARTS = searchmod.STARTS[:2]
 JUMPS = 100
 
 # constraints in the order the search applies them; a design is refused by the first it misses

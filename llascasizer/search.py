@@ -28,8 +28,12 @@ CURRENTS_UA = {
 CC_PF = (0.05, 0.08, 0.12, 0.18, 0.27, 0.4, 0.6, 0.9)
 LEAD_W_UM = (0.3, 0.6, 1.2, 2.5, 5.0, 10.0)
 
-# starts of the descent: every option list at its middle, then at weak inversion and long devices
-STARTS = ({"gm_id": 15.0, "l_um": 0.38}, {"gm_id": 21.0, "l_um": 0.8})
+# Starts of the descent: every option list at its middle, then at weak
+# inversion and long devices, then at moderate inversion and short devices.
+# With the bus wiring in the model, the first two alone found no feasible
+# design of cs1p0, although a design of 170 uA that they had found without
+# the wiring stayed feasible with it.
+STARTS = ({"gm_id": 15.0, "l_um": 0.38}, {"gm_id": 21.0, "l_um": 0.8}, {"gm_id": 12.0, "l_um": 0.26})
 PASSES = 4
 
 # after the descent, moves of two or three variables at once by one option, from a fixed seed

@@ -896,6 +896,8 @@ def main(argv):
                         help="one variant (repeatable); default: every specification file of --specs")
     parser.add_argument("--design", action="append", choices=DESIGNS,
                         help="one design of the settling runs (repeatable); default: both")
+    parser.add_argument("--rejected", action="append", metavar="VARIANT",
+                        help="a variant whose rejected design is compared (repeatable); default: every --variant")
     parser.add_argument("--build", default="build")
     parser.add_argument("--designs", help="folder of the case designs, DESIGN/VARIANT/ below it "
                                           "(default: BUILD/designs)")
@@ -910,15 +912,18 @@ def main(argv):
 
     known = variants(args.specs)
     chosen_variants = list(dict.fromkeys(args.variant or known))
-    unknown = [variant for variant in chosen_variants if variant not in known]
+    rejected_variants = list(dict.fromkeys(args.rejected or chosen_variants))
+    unknown = [variant for variant in chosen_variants + rejected_variants if variant not in known]
     if unknown:
         parser.error(f"no specification file {Path(args.specs) / (unknown[0] + '.toml')}")
     rows = listed(args.pending, known)
     settle_rows = settle_listed(args.pending, known)
     kit = kitmod.load()
     out = Path(args.out or Path(args.build) / "writecheck")
-    chosen = designs(chosen_variants, list(dict.fromkeys(args.design or DESIGNS)), args.build, args.designs,
-                     args.specs)
+    names = list(dict.fromkeys(args.design or DESIGNS))
+    chosen = [design for name in names
+              for design in designs(rejected_variants if name == "rejected" else chosen_variants, [name],
+                                    args.build, args.designs, args.specs)]
     plan = settle_plan(chosen, kit=kit)
 
     start = time.monotonic()

@@ -274,7 +274,7 @@ def test_a_miss_of_the_return_part_rescales_the_follower_alone():
 
     # 0.25 mV simulated against 0.10 mV predicted: the follower's target falls to 0.125 / 2.5
     assert first["model_targets"]["return_part"] == pytest.approx(0.05)
-    assert first["model_targets"]["write_part"] == 0.25
+    assert "write_part" not in first["model_targets"]
     assert split.calls == [("* amp", "* weak", "tt")]
 
 

@@ -2,7 +2,7 @@
 
 llascasizer sizes, draws and signs off a 40 MHz switched-capacitor analog memory channel (SCA) on IHP SG13G2 at 1.2 V. The channel writes the input into a ring of 16 storage capacitors with bottom-plate sampling and reads a chosen sample back with the capacitor in the feedback loop of the read amplifier. A variant is a specification file in specs/, and every variant must meet the same specification; the project holds two, `cs1p0` (Cs = 1 pF) and `cs0p5` (Cs = 0.5 pF).
 
-The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its switches are sized by `llascasizer size` from a specification file in specs/ and the gm/ID tables of the lv devices at the MOS corners. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The write amplifier `write_amp` is chosen by the same command, by a search among three candidate topologies from the budgets and targets of the specification file, and the return-bus follower `ret_buf` is sized from the currents of its section; both exist as netlists, and their layouts are not drawn yet. The rest of the channel is not built yet, and signoff/pending lists every open item.
+The first cell is the storage cell `sca_cell`: Cs from unit MIM capacitors, S1 and S3 transmission gates, S2 and S4 NMOS switches. Its switches are sized by `llascasizer size` from a specification file in specs/ and the gm/ID tables of the lv devices at the MOS corners. Its netlist is rendered from a Jinja2 template and its layout is drawn by klayout.db scripts from the project's own primitives (MOS finger, MIM unit, via stack, guard ring). The write amplifier `write_amp` is chosen by the same command, by a search among three candidate topologies from the budgets and targets of the specification file, and the return-bus follower `ret_buf` by a search of its own on a large-signal model of the write path. The cheapest designs of both searches are then run in the write and loop benches with ngspice, and the first write path whose simulated figures meet their targets is taken. Both blocks exist as netlists, and their layouts are not drawn yet. The rest of the channel is not built yet, and signoff/pending lists every open item.
 
 ## 1. Set-up
 
@@ -44,10 +44,10 @@ The kit is selected with `PDK=ihp-sg13g2`, which the Makefile sets, and found un
 
 | command | output |
 |---|---|
-| `llascasizer size specs/V.toml [--build DIR] [--candidates A,B,C] [--vin-low V]` | DIR/V/sizes.json, the switch sizes of the cell, write_amp chosen by the search with the record of every candidate, ret_buf chosen by its own search on the large-signal model of the write path, their predicted figures, the switch sizes tried again with ret_buf's output impedance, and the predicted settling of one cell after a full-range step at tt, ss and ff (`make sizes` for every variant); a design that misses the VDS - VDSsat margin of design review R1 is refused; `--vin-low` sizes with the input range moved, VCMR with it (`make study`) |
+| `llascasizer size specs/V.toml [--build DIR] [--candidates A,B,C] [--vin-low V] [--jobs N] [--model-only] [--pending PATH]` | DIR/V/sizes.json, the switch sizes of the cell, write_amp chosen by the search with the record of every candidate, ret_buf chosen by its own search on the large-signal model of the write path, and the last stage: the cheapest pairs of both searches run in the write and loop benches of the variant at ss, then tt and ff, N runs at once, at most 8 designs, and the first whose figures meet their targets taken (`last_stage` in sizes.json, DIR/V/stage/ for the runs); their predicted figures, the switch sizes tried again with ret_buf's output impedance, and the predicted settling of one cell at tt, ss and ff (`make sizes` for every variant). The tool stops with an error that names the variant, the block and the figure when a block has no feasible design or no simulated design meets its targets, unless signoff/pending (or PATH) lists `llascasizer:size:V:FIGURE`. `--model-only` keeps the first usable designs of the model without the benches, for case designs that never reach sign-off (`make rejected`); `--vin-low` sizes with the input range moved, VCMR with it (`make study`) |
 | `llascasizer switchcheck [--variant V]` | the switch model against a transient of the sized cell at ss, for every variant of specs/ unless one is named; fails on an unlisted miss (`make switchcheck`) |
 | `llascasizer netlist --variant V [--sizes PATH] [--build DIR] [--spec PATH]` | DIR/V/sca_cell.spice, write_amp.spice and ret_buf.spice from DIR/V/sizes.json, and the write, loop, vret and powerup benches in DIR/V/benches/ at the levels and bus wiring of specs/V.toml or of the file given with `--spec`, or sca_cell.spice alone from a hand TOML file given as PATH; V is any variant with a specification file, and DIR is build by default |
-| `llascasizer writecheck [--variant V] [--design D] [--jobs N]` | bandwidth and phase margin of write_amp, output impedance and phase margins of ret_buf, predicted against AC runs at ss, the write path's supply current of the write bench at ss against the sum of the two blocks' predictions, and the predicted settling against the write bench with a 60 ns track on the chosen design and a rejected one at tt, ss and ff, for every variant of specs/ unless one is named; fails on an unlisted miss (`make writecheck`, which sizes the rejected design, candidate A alone, into build/designs/rejected/) |
+| `llascasizer writecheck [--variant V] [--design D] [--rejected V] [--jobs N]` | bandwidth and phase margin of write_amp, output impedance and phase margins of ret_buf, predicted against AC runs at ss, the write path's supply current of the write bench at ss against the sum of the two blocks' predictions, and the predicted settling against the write bench with a 60 ns track on the chosen design and a rejected one at tt, ss and ff, for every variant of specs/ unless one is named; fails on an unlisted miss (`make writecheck`, whose rejected designs, candidate A alone, are the committed sizes files of tests/cases/designs/rejected/, written again by `make rejected`) |
 | `python -m llascasizer.samples DIR [--bench B --figure F --corner C --count N]` | worst sample, mean and sigma of a figure over the mismatch samples of a `signoff sim ... --samples N` run, such as VRET − VREFW from the vret bench; fails on a missing or garbled sample or a wrong count |
 | `llascasizer loopgain --pair FILE NAME` | phase margin, crossover and low-frequency gain of an ngspice `wrdata` loop-gain file, as printed figures |
 | `llascasizer layout --variant V [--sizes PATH] [--build DIR]` | DIR/V/gds/sca_cell.gds from the same sizes |
