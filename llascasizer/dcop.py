@@ -520,19 +520,27 @@ class _Batch:
         self._parts = {}
 
     def _part(self, active):
-        """The evaluator of the active circuits' devices."""
+        """The evaluator of the active circuits' devices, their fixed voltages and the blocks of their sums."""
         key = tuple(active)
         if key not in self._parts:
+            first, count, length = self.first, len(active), self.size + 3
             lanes = (np.array(active)[:, None] * self.devices + np.arange(self.devices)[None, :]).reshape(-1)
-            self._parts = {key: self.evaluator.subset(lanes)}
+            block = np.arange(count)[:, None]
+            fixed = np.stack([np.full(count, self.vdd), np.zeros(count), self.levels[active]], axis=1)
+            self._parts = {key: (self.evaluator.subset(lanes), fixed,
+                                 (first.drain[None, :] + block * length).reshape(-1),
+                                 (first.source[None, :] + block * length).reshape(-1),
+                                 np.broadcast_to(first.gate, (count, self.devices)),
+                                 np.broadcast_to(first.bulk, (count, self.devices)),
+                                 first.rows + block * (length * length))}
         return self._parts[key]
 
     def residual(self, states, active):
         """Currents leaving the nodes of the active circuits, and their Jacobians."""
         first, count, size = self.first, len(active), self.size
         length = size + 3
-        volts = np.concatenate([states, np.stack([np.full(count, self.vdd), np.zeros(count),
-                                                  self.levels[active]], axis=1)], axis=1)
+        evaluator, fixed, drains, sources, gate, bulk, rows = self._part(active)
+        volts = np.concatenate([states, fixed], axis=1)
         drain, source = volts[:, first.drain], volts[:, first.source]
         turned = first.sign * (drain - source) < 0
         high = np.where(turned, source, drain)
@@ -540,26 +548,22 @@ class _Batch:
         vgs = first.sign * (volts[:, first.gate] - low)
         vds = first.sign * (high - low)
         vsb = first.sign * (low - volts[:, first.bulk])
-        values = self._part(active).newton(vgs.reshape(-1), vds.reshape(-1), vsb.reshape(-1))
+        values = evaluator.newton(vgs.reshape(-1), vds.reshape(-1), vsb.reshape(-1))
         current, gm, gds, gmb = (values[key].reshape(count, -1) for key in NEWTON)
 
         # every circuit's sums in the order of Circuit.assemble, each in its own block
-        block = np.arange(count)[:, None]
-        flow = np.where(turned, -1.0, 1.0) * first.sign * current
-        out = (np.bincount((first.drain[None, :] + block * length).reshape(-1), flow.reshape(-1), count * length)
-               - np.bincount((first.source[None, :] + block * length).reshape(-1), flow.reshape(-1),
-                             count * length)).reshape(count, length)
-        out = out[:, :size] - first.injection
+        direction = np.where(turned, -1.0, 1.0)
+        flow = (direction * first.sign * current).reshape(-1)
+        out = (np.bincount(drains, flow, count * length) - np.bincount(sources, flow, count * length))
+        out = out.reshape(count, length)[:, :size] - first.injection
         low = np.where(turned, first.drain, first.source)
         high = np.where(turned, first.source, first.drain)
-        direction = np.where(turned, -1.0, 1.0)
-        gate, bulk = np.broadcast_to(first.gate, low.shape), np.broadcast_to(first.bulk, low.shape)
         columns = np.concatenate((gate, high, low, bulk), axis=1)
         parts = []
         for sign in (1.0, -1.0):
             weight = sign * direction
             parts += [weight * gm, weight * gds, weight * (-gm - gds - gmb), weight * gmb]
-        place = first.rows + np.concatenate((columns, columns), axis=1) + block * (length * length)
+        place = rows + np.concatenate((columns, columns), axis=1)
         matrix = np.bincount(place.reshape(-1), np.concatenate(parts, axis=1).reshape(-1),
                              count * length * length).reshape(count, length, length)
         return out, matrix[:, :size, :size]
@@ -575,13 +579,14 @@ class _Batch:
             if not active:
                 break
             out, matrix = self.residual(states[active], active)
-            largest = np.max(np.abs(out), axis=1)
+            largest = np.max(np.abs(out), axis=1).tolist()
             moving = []
             for row, position in enumerate(active):
-                norm = float(np.linalg.norm(out[row]))
+                # the norm as np.linalg.norm takes it, the square root of the dot product
+                norm = math.sqrt(float(out[row] @ out[row]))
                 if not math.isfinite(norm):
                     continue
-                if float(largest[row]) < RESIDUAL_A:
+                if largest[row] < RESIDUAL_A:
                     found[position] = states[position].copy()
                     continue
                 if previous[position] is not None:
@@ -597,7 +602,8 @@ class _Batch:
                 moves = np.linalg.solve(systems, out[rows][..., None])[..., 0]
             except np.linalg.LinAlgError:
                 moves = np.array([_move(system, rhs) for system, rhs in zip(systems, out[rows])])
-            states[active] = np.clip(states[active] + np.clip(moves, -MAX_MOVE_V, MAX_MOVE_V), -0.2, self.vdd + 0.2)
+            moved = states[active] + np.minimum(np.maximum(moves, -MAX_MOVE_V), MAX_MOVE_V)
+            states[active] = np.minimum(np.maximum(moved, -0.2), self.vdd + 0.2)
         return found
 
 
