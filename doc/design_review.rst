@@ -615,3 +615,116 @@ them.
        feasible in both variants and A and B refused by their finger
        budget (doc/write_path.rst section 3). The switches of the read
        amplifier are not built.
+
+5. Review of the sizer's choice
+===============================
+
+The write path sized by search met write_settle on its benches, but trials
+outside those benches showed that the search had chosen against a model that
+left out the bus wiring, INL and mismatch, and that nothing simulated its
+choice. The plan was revised and reviewed once more, and no limit was eased.
+E4, E5 and F1 (INL and mismatch in the search) belong to the next repair of
+the sizer and are not built here.
+
+The table lists the findings with their fix and the test or run that covers
+them. The runs named ``size of 2026-12-21`` are ``llascasizer size`` of both
+variants on the merged work of this repair (sizes.json ``last_stage``,
+doc/write_path.rst section 10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - E1
+     - high
+     - A specification file of another Cs was refused because the code held a
+       list of two variants, two benches included build/cs1p0/, and with the
+       list extended a variant whose follower had no feasible design left
+       ``llascasizer size`` with exit 0 and missed write_settle on the bench.
+     - A variant is its specification file, whose ``variant`` field must equal
+       its stem. Every bench is rendered into build/VARIANT/benches/. The tool
+       stops with an error that names the variant, the block and the figure
+       when a block has no feasible design or no simulated design meets its
+       targets, unless signoff/pending lists ``llascasizer:size:VARIANT:FIGURE``.
+     - tests/test_netlist.py renders every bench and the layout of a made-up
+       variant from a committed sizes file without a search, and refuses a
+       file whose variant differs from its stem. tests/test_laststage.py stops
+       the tool on a block without a feasible design and on an unlisted miss
+       of the last stage, and lets a listed one go on.
+   * - E2
+     - high
+     - The sizer assumed 0.1 pF of wiring a bus and the write bench carried
+       none. cs0p5's 0.446 mV at tt became 0.73 mV with 0.1 pF on each bus.
+     - ``[buses]`` of the specification file holds a capacitance and a
+       resistance a bus (0.1 pF and 100 ohm). The model carries the
+       capacitance on each amplifier's output and the resistance in series
+       with the far cell, and the write, loop, vret and powerup benches carry
+       both as a ladder of four RC sections with the switched cells on the far
+       tap.
+     - tests/test_netlist.py sums the ladder of every rendered bench against
+       the specification file (0.2 pF in, 0.2 pF out) and refuses a missing
+       or doubled wiring line; tests/test_writepath.py holds the model's loads
+       with the wiring against a hand calculation. The last stage runs the
+       write and loop benches with the wiring at tt, ss and ff.
+   * - E3
+     - high
+     - The linear screen that chooses the write amplifier underestimated the
+       bench by up to 9.1 times, and cs0p5 sat at 0.446 mV, 11 % under the
+       limit, before wiring and layout.
+     - The search's last stage is ngspice. The cheapest pairs of both
+       searches run in the write and loop benches with the wiring, ss first,
+       and the first whose figures meet every target is taken.
+     - tests/test_laststage.py: a first design just past and a second just
+       within (the second is taken), the same in the other order, a miss at a
+       later corner, and a missing, garbled or doubled figure (refused). Size
+       of 2026-12-21: both variants took their first simulated design, with
+       at most 0.091 mV (cs0p5) and 0.034 mV (cs1p0) at the end of the track.
+   * - F2
+     - high
+     - A last stage held to the limit over a margin that grows with the
+       model's worst ratio would ask the bench for 0.06 mV to 0.17 mV, and the
+       cheapest designs, which sit on the model's target, would all miss.
+     - The simulated error is held to the limit over the fixed settle_margin
+       of 2. After a miss, the ratio of simulated to predicted figure rescales
+       the model's target, and the next pair is the cheapest that meets it. A
+       missed settling error is split with a run on an ideal return bus, so
+       that each block's part rescales its own target, and the follower is
+       searched again against its part where no option meets it.
+     - tests/test_laststage.py: the rescaled target skips designs that sit on
+       the old one, the split rescales the follower alone, and the searches
+       of the follower and the simulated designs are limited by count. The
+       record of every simulated design is in sizes.json.
+   * - F3
+     - high
+     - Eight designs and a 9 to 14 minute search did not fit a sizer of
+       minutes, and the whole CI came to 72 to 76 min on 2 cores.
+     - Search on the model at most 2 min a variant on one core, the last
+       stage priced at about 50 core-seconds a design, and the CI time
+       measured on 2 cores.
+     - doc/simulation_rate.rst section 7 and the CI-time row of
+       signoff/pending.
+   * - F4
+     - medium
+     - If ``make`` built every specification file but ``make check`` signed
+       off two named variants, a new variant would land green without
+       sign-off.
+     - The Makefile's VARIANTS, every stem of specs/*.toml unless the command
+       line names others, is the one list that is built and signed off.
+     - tests/test_makefile.py runs ``make -n`` of the build and the sign-off
+       loop with a made-up list and finds the same variants in both.
+   * - F5
+     - medium
+     - Lumped wiring in decks shared with sign-off would be counted twice once
+       the benches run the extracted channel, and inside a block it would fail
+       LVS.
+     - The wiring sits at the bench level between the cell instances and
+       leaves the benches when they instantiate the extracted
+       ``sca_channel`` (step 9).
+     - The ladders are lines of the rendered benches, outside the netlists of
+       the blocks that LVS compares, and tests/test_netlist.py reads them from
+       the benches. Their removal belongs to step 9, not built.

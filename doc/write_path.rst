@@ -16,8 +16,13 @@ reference plate through S2. The input range runs from 0.05 V to 0.55 V, and
 VCMR is 0.45 V, so the read output still starts at 0.20 V (design review D1).
 
 ``write_amp`` is chosen by ``llascasizer size`` among three candidate
-topologies from targets and budgets alone (section 2). In both variants the
-search chose candidate C: a PMOS pair, its well on the common source, into an
+topologies from targets and budgets alone (section 2), and the cheapest
+designs are then simulated before one is taken (section 10). With the bus
+wiring in the model, the runs of 2026-12-21 took candidate B in both
+variants: a folded cascode with its mirror at the NMOS fold, fixed PMOS
+sources at the top and a class-AB output with Miller compensation. The runs
+of commit fb8da92 had chosen candidate C, and sections 4 to 9 describe those
+designs. Candidate C is a PMOS pair, its well on the common source, into an
 NMOS mirror, a common-source NMOS output (MON) and a PMOS output source (MOP)
 that mirrors the current of the pair's other half (M5, M8), as in the pseudo
 class A amplifier of the HAMAC design note (section 2.2.3, figure 4). On a
@@ -100,13 +105,17 @@ its linear range (the step over the lesser of the two stages' slew rates,
 less the loop's time constant). Its largest error from 23 ns on must be at
 most the limit over the design margin, 0.25 mV.
 
-The search is a coordinate descent over the options, from two fixed starts,
+The search is a coordinate descent over the options, from three fixed starts,
 followed by 200 moves of two or three variables at once drawn from a fixed
 seed, so two runs give the same design. A feasible design scores its current
 over the budget, and a refused one 1 plus the sum of its shortfalls, each
 relative to its bound, so the descent can cross a region that misses one
-constraint. The feasible designs of least current are checked again with the
-tables' lookups, and the first whose margins hold is chosen. sizes.json
+constraint. The third start, at gm/ID 12 and L 0.26 um, was added when the
+bus wiring entered the model: from the first two the search of cs1p0 found no
+feasible design, although the design of 170 uA that it had chosen without the
+wiring stayed feasible with it (hand runs of 2026-12-21). The feasible
+designs of least current are checked again with the tables' lookups and go
+to the last stage of section 10, which simulates them. sizes.json
 records for every candidate the count of designs refused by each
 constraint, its best design with its figures, and the chosen design
 (``blocks.write_amp.search``).
@@ -626,7 +635,8 @@ A leftover current, capacitance, gm/ID or L of a role stops the tool, as for
 The wiring of both buses stands in a section of its own, ``[buses]``:
 ``write_pf`` and ``write_ohm`` for the write bus, ``return_pf`` and
 ``return_ohm`` for the return bus, 0.1 pF and 100 Ω each to start with (about
-16 cells of Metal3 at 0.4 µm). The model adds the capacitance to its bus. The
+16 cells of Metal3 at 0.4 µm). The model adds the capacitance to its bus and
+the resistance in series with the far cell's switch. The
 write, loop, vret and powerup benches carry each bus as four equal RC sections
 between the cell instances, the tracking cells at the far tap, from ``.param``
 lines that ``llascasizer netlist`` sets from the specification file; the
@@ -634,7 +644,7 @@ wiring leaves them when they instantiate the extracted ``sca_channel``
 (step 9).
 
 The search (``llascasizer/retbuf.py``) is the coordinate descent of section 2
-from the same two starts, followed by 100 seeded moves of two or three
+from its first two starts, followed by 100 seeded moves of two or three
 variables. It varies the bias leg, the servo's tail and gate-stage currents,
 the follower's current, the ratio (2, 3, 4 or 6), CC, CG and CD, and gm/ID and
 L of the five roles (sink_n, mirror_p, pair, load_n, follower). A design is
@@ -893,7 +903,80 @@ and 2.2 times (cs0p5) at tt. It misses 10 and 12 of the 18 points, against
 signoff/pending as ``llascasizer:settle_model:VARIANT:design:path``. The
 rejected designs, each with its own follower, miss 6 and 1 of 18.
 
-10. Open items
+10. Last stage
+==============
+
+The model ranks the designs, but the bench decides. ``llascasizer size``
+renders the cheapest feasible designs of both searches, the write amplifier's
+twelve of least current and the follower's, into the variant's own write and
+loop benches with the bus wiring of ``[buses]``, and runs them in ngspice with
+the corner's models in build/VARIANT/stage/. Pairs are tried in order of
+their predicted supply current at the worst corner. Each pair runs ss first
+and is dropped at its first miss, then tt and ff, and the first pair whose
+simulated figures meet every target at the three corners is taken. At most
+eight pairs a variant are simulated, and ``--jobs`` runs the benches of a
+corner side by side. The table lists the targets.
+
+.. table::
+
+   ==================  =========================================  ===================
+   figure              bench and measure                          target
+   ==================  =========================================  ===================
+   write_settle        write, error at the end of the track       0.5 mV / 2
+   vret                write, VRET − VREFW at the far tap         ``vret_mv``, 5 mV
+   write_supply        write, current of both blocks and IB       250 + 180 uA
+   write_amp_pm        loop, write_amp with one cell tracking     60°
+   ret_buf_closed_pm   loop, ret_buf with one cell tracking       45°
+   ret_buf_open_pm     loop, ret_buf with every S2 open           45°
+   ==================  =========================================  ===================
+
+The design margin of 2 on settling is fixed by the specification file as an
+allowance for layout and extraction, and no ratio of model to bench raises
+it. After a miss, the ratio of the simulated to the predicted figure
+rescales the model's target of that figure, and the next pair tried is the
+cheapest whose predictions meet the rescaled targets, so the stage does not
+walk through designs that sit on the old target. A missed settling error is
+split between the blocks: the same write bench with an ideal source of VREFW
+on the return bus gives the write amplifier's part, and the rest is the
+follower's. Each part rescales its own block's target. Where no option of the
+follower meets its rescaled part, the follower is searched again against it
+with the write amplifier of the last pair, at most twice. A hand run of
+cs0p5's earlier design at tt (2026-12-20 on main 285d651 with the stage of
+this section) showed why the split is needed: 0.287 mV with the follower and
+0.025 mV with an ideal return bus, so a rescaled target of the write
+amplifier alone led the stage to dearer write amplifiers whose errors were
+larger.
+
+When no pair meets its targets, or a block has no feasible design, the tool
+stops with an error that names the variant, the block, the figure and the
+best simulated value, unless signoff/pending lists the miss as
+``llascasizer:size:VARIANT:FIGURE``, where FIGURE is a figure of the table or
+the refusal of a block (``ret_buf_settling``). The stage's record, every
+simulated pair with its predicted and simulated figures at each corner, the
+ratios and the rescaled targets, is ``blocks.last_stage`` of sizes.json, and
+build/VARIANT/stage/record.json where the tool stops.
+
+The table gives the record of both variants (``llascasizer size``, runs of
+2026-12-21 at commit SIZECOMMIT). Both took the first pair they simulated,
+candidate B in both, so the model's ranking stood. Each design is named by its
+rank among its block's options, with its drawn fingers in parentheses.
+
+.. table::
+
+   =======  ==========  ==========  ============  ==========  ============  ========  ========
+   variant  write_amp   ret_buf     write_settle  vret        write_supply  write pm  ret pm
+   =======  ==========  ==========  ============  ==========  ============  ========  ========
+   cs1p0    B1 (37)     S1 (20)     0.034 mV ss   3.31 mV ss  206 uA ff     68.0° ff  80.4° ss
+   cs0p5    B1 (34)     S2 (20)     0.091 mV ss   2.09 mV ss  176 uA ff     64.4° ff  66.8° ss
+   =======  ==========  ==========  ============  ==========  ============  ========  ========
+
+Each figure is the worst of tt, ss and ff, at the corner named. The model
+predicted 0.142 mV and 0.289 mV of settling for the two pairs, the sum of the
+write amplifier's screen and the follower's share, so at these designs it
+lay over the bench. The benches of one pair at three corners took about 28 s
+of ngspice, and the whole stage 16 s of wall time with two runs at once.
+
+11. Open items
 ==============
 
 signoff/pending holds the rows of this document. The two blocks have no

@@ -11,9 +11,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-pytestmark = pytest.mark.skipif(shutil.which("make") is None, reason="make is not installed")
-
-
 @pytest.fixture
 def project(tmp_path):
     """The Makefile in a folder of its own, beside the sources it names and a specs/ folder of made-up
