@@ -272,7 +272,8 @@ class WritePath:
         """
         split, size = self.split, self.size
         vgs, vds, vsb, turned = dcop.terminals(self, np.concatenate([state, [vdd, 0.0, vin, vret]]))
-        values = self.evaluator.newton(vgs, vds, vsb)
+        slopes = getattr(self.evaluator, "newton", None)
+        values = slopes(vgs, vds, vsb) if slopes else self.evaluator.evaluate(vgs, vds, vsb)
         matrix = self.switches.copy() if joined else np.zeros_like(self.switches)
         flow = matrix @ state
         if self.ret is None:
