@@ -300,60 +300,104 @@ measured (order of work step 5).
 7. Run time of the sizer
 ========================
 
-``llascasizer size`` runs on one thread. With the search of the write
-amplifier it sized cs1p0 in 489 s and cs0p5 in 495 s in the ``make`` run of
-2026-12-20 at commit f3225e4, four sizings sharing four cores. A run of cs1p0
-alone pinned to 2 cores with ``taskset -c 6,7`` took 480 s, 8 min 2 s of wall time (commit
-8d3892f). The goal of the write amplifier's search is 2 minutes a variant,
-so it stands in signoff/pending (``llascasizer:search:run_time``).
+``llascasizer size`` runs on one thread. The search of one variant on the
+model, that of the write amplifier among candidates A, B and C and then that
+of the return-bus follower, has a goal of 2 minutes on one core. The table
+gives two runs of each variant at commit 5d7fd44 on 2026-12-21, both
+variants at once, each pinned to its own core with ``taskset -c 2`` and
+``taskset -c 3``, while three to five jobs of other sessions ran on the
+other cores (load average 3 to 5). The second runs wrote to another build
+folder, and their sizes.json equal the first runs' apart from the times.
 
-The table gives the search of each candidate in the run of cs1p0: the designs
-judged, the time, and the time a design.
+.. table::
+
+   =======  ====  =========  ===============  ==============  ==========  ========
+   variant  run   whole (s)  write_amp        ret_buf search  search (s)  peak
+                             search (s)       (s)                         memory
+   =======  ====  =========  ===============  ==============  ==========  ========
+   cs1p0    1     263        111.0            56.9            167.9       2.2 GB
+   cs0p5    1     278        108.8            58.4            167.2       2.2 GB
+   cs1p0    2     246        103.5            47.2            150.8       2.2 GB
+   cs0p5    2     265        100.6            52.0            152.6       2.2 GB
+   =======  ====  =========  ===============  ==============  ==========  ========
+
+The same searches at commit bbbd591, run from a script that calls
+``writepath.size_blocks`` on the two cores with less other load, took 113 s
+(cs1p0, 75 s and 38 s) and 114 s (cs0p5, 73 s and 41 s). The time rises with
+the load of the other cores by up to half, because most of it is spent in
+small gathers from about 0.5 GB of stacked tables. The goal therefore holds on a quiet
+machine but not under that load, and it stays in signoff/pending
+(``llascasizer:search:run_time``). Before these changes the ``make`` run of
+2026-12-20 at commit 285d651, both variants at once, took 621 s and 708 s
+for the whole sizing, of which the write amplifier's search took 394 s and
+444 s and the follower's 131 s and 174 s.
+
+The table gives the search of each candidate in run 1 of cs1p0: the designs
+judged, the time and the time a design.
 
 .. table::
 
    =========  =======  ========  ==========
    candidate  designs  time (s)  a design
    =========  =======  ========  ==========
-   A          1479     167       113 ms
-   B          1549     142       92 ms
-   C          1287     70        54 ms
+   A          1849     56.6      31 ms
+   B          1716     36.7      21 ms
+   C          1246     17.4      14 ms
+   ret_buf    615      56.9      93 ms
    =========  =======  ========  ==========
 
-A design costs eight operating points (tt, ss, ff and ss at −20 °C at both
-ends of the range), six loop-gain sweeps and six step screens, and the cost
-grows with the devices of the candidate (29 in A and B, 13 in C). The rest
-of the sizing, about 110 s, is the switch sizing, the check of the chosen
-design with the tables' lookups and the large-signal settling model at three
-corners. The rejected design of the settling comparison (candidate A alone)
-takes 251 s a variant, and the range study at 0.10 V (``make study``, not in
-``.ci/run``) 557 s and 572 s.
+A design of the write amplifier still costs eight operating points, and one
+that reaches them six loop-gain sweeps and six step screens. The time was
+cut as follows, each step checked against the one before it on the same
+inputs.
 
-The search of the return-bus follower (doc/write_path.rst section 9) runs
-after the write amplifier's, and each design that reaches its screen costs up
-to six large-signal runs of the whole write path, about 0.35 s each. The
-table gives the ``make`` run of 2026-12-20 at commit fb8da92, four sizings
-sharing four cores.
+- The eight circuits of a design are solved side by side in one Newton
+  (``dcop.solve_many``): their devices are evaluated in one call and their
+  equations solved in one call, with the same states, steps and failures as
+  one circuit after another to the last bit.
+- Newton's Jacobian holds the slopes of the grid's own interpolation in place
+  of the table's gm, gds and gmb, so a warm start converges in about five
+  steps instead of eight and to about one part in 1e15 of the current.
+- Every field of both kinds is stacked once a table, so one gather reads the
+  points of every device. This costs about 0.5 GB of memory: a sizing now
+  peaks at 2.2 GB (``/usr/bin/time``), against 1.7 GB resident during the run
+  of 285d651 (``ps``).
+- The small-signal networks stamp all transistors in one sum per matrix, in
+  the order of one device after another, with the same matrices to the last
+  bit. The settling screen takes its states from powers of its step in
+  blocks of 16, within 3e-13 V of one step after another.
+- A design is left as soon as a constraint refuses it and its score cannot
+  come below the design in hand, and one within every budget whose current
+  alone keeps it out is judged only where the ranking needs it
+  (doc/write_path.rst section 2).
+- The follower's screen assembles both blocks in one sum and takes the same
+  slopes in its Newton steps, about 0.1 s a run against 0.35 s. The return
+  bus's share of the chosen design of cs1p0 moved by at most 0.00004 mV.
+
+The descent now takes level moves (doc/write_path.rst section 2), so its
+designs differ from those of the run of 285d651. The table gives the chosen
+designs of run 1 and of that run, with the feasible designs of each search,
+judged and unjudged.
 
 .. table::
 
-   ================  ==============  ===============  ================  ===========
-   sizing            whole (s)       write_amp        ret_buf search    ret_buf
-                                     search (s)       (s)               designs
-   ================  ==============  ===============  ================  ===========
-   cs1p0             586             400              103               618
-   cs0p5             646             424              135               600
-   rejected, cs1p0   396             166              129               526
-   rejected, cs0p5   613             165              358               653
-   ================  ==============  ===============  ================  ===========
+   =======  =========  ======================  ======================  ==========================
+   variant  block      285d651                 5d7fd44                 feasible (unjudged),
+                                                                       285d651 / 5d7fd44
+   =======  =========  ======================  ======================  ==========================
+   cs1p0    write_amp  C, 170.1 uA, 0.098 mV   C, 139.9 uA, 0.140 mV   24 / 7 (30)
+   cs0p5    write_amp  C, 95.4 uA, 0.153 mV    C, 95.4 uA, 0.153 mV    35 and 34 / 15 and 15 (65)
+   cs1p0    ret_buf    119.0 uA, 0.102 mV      121.3 uA, 0.058 mV      9 / 6 (16)
+   cs0p5    ret_buf    none, 0.126 mV          135.9 uA, 0.114 mV      0 / 18 (84)
+   =======  =========  ======================  ======================  ==========================
 
-The follower's search takes longest where many designs come close to their
-bounds, because each of them runs the screen. In ``.ci/run`` on 2 cores the
-four sizings took about 6.5 minutes longer than before it (section 6).
+The current is the supply at the worst corner and the settling figure that of
+the search's screen (``settle_mv``). In cs0p5 the write amplifier's feasible
+designs are those of B and C.
 
 The search first kept the grid planes of every finger width it met, and a
 search of candidate A alone on cs1p0 grew to 2.7 GB. The evaluator now reads
 the table's own arrays at each device's two neighbouring finger widths, with
-the same figures to the last bit, and the same search peaks at 0.87 GB in
+the same figures to the last bit, and the same search peaked at 0.87 GB in
 2 min 26 s (``/usr/bin/time``, hand runs of 2026-12-20 before and after the
 change, most of the 0.87 GB being the four tables themselves).

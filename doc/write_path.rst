@@ -87,29 +87,65 @@ Every design is judged in a fixed order, and the first constraint it misses
 is counted as its refusal: its sizes (a gm/ID that the role cannot reach),
 the finger budget, an operating point, the margin rule, the current budget,
 the phase margin and settling. The operating point of every node comes from
-one Newton solver over the tables (llascasizer/dcop.py), at tt, ss, ff and
-ss at −20 °C at both ends of the range, with INN tied to OUT. The search
+one Newton solver over the tables (llascasizer/dcop.py), at tt, ss, ff and ss
+at −20 °C at both ends of the range, with INN tied to OUT. The search
 interpolates the tables' own grid points, and the final check uses their
-lookups. The margin rule of design review R1 applies by role: MC is exempt
-as a resistor, and MON at the bottom of the range, both named in sizes.json
-(``exempt``). The phase margin comes from the loop broken at INN with the
-real load at tt, ss and ff at the new level of each step. Settling is a
-screen: the linear closed loop with the cell, free for the 2 ns before the
-track starts and then joined to both buses, is delayed by the slew beyond
-its linear range (the step over the lesser of the two stages' slew rates,
-less the loop's time constant). Its largest error from 23 ns on must be at
-most the limit over the design margin, 0.25 mV.
+lookups. In the search the eight circuits of a design are solved side by
+side, each from the last design's solution at the same corner and level. The
+Newton steps take the slopes of the interpolation itself and converge
+quadratically, so the last step leaves about 1e-15 A at a node, where the
+table's own slopes left up to the 1e-11 A of the test. The margin rule of
+design review R1 applies by role: MC is exempt as a resistor, and MON at the
+bottom of the range, both named in sizes.json (``exempt``). The phase margin
+comes from the loop broken at INN with the real load at tt, ss and ff at the
+new level of each step. Settling is a screen: the linear closed loop with the
+cell, free for the 2 ns before the track starts and then joined to both
+buses, is delayed by the slew beyond its linear range (the step over the
+lesser of the two stages' slew rates, less the loop's time constant). Its
+largest error from 23 ns on must be at most the limit over the design margin,
+0.25 mV.
 
 The search is a coordinate descent over the options, from two fixed starts,
 followed by 200 moves of two or three variables at once drawn from a fixed
 seed, so two runs give the same design. A feasible design scores its current
 over the budget, and a refused one 1 plus the sum of its shortfalls, each
 relative to its bound, so the descent can cross a region that misses one
-constraint. The feasible designs of least current are checked again with the
-tables' lookups, and the first whose margins hold is chosen. sizes.json
-records for every candidate the count of designs refused by each
-constraint, its best design with its figures, and the chosen design
-(``blocks.write_amp.search``).
+constraint. The table gives the settings of the descent
+(llascasizer/search.py).
+
+.. table::
+
+   ==========  =====  ===================================================================
+   setting     value  meaning
+   ==========  =====  ===================================================================
+   STARTS      2      gm/ID 15 and L 0.38 um, then 21 and 0.8 um, other options mid-list
+   PASSES      4      passes over every variable from each start
+   JUMPS       200    seeded moves of two or three variables (100 for ret_buf)
+   SEED        16     seed of the moves
+   LEAST_GAIN  1e-6   fall of the score that counts as a gain
+   RANKED      6      feasible designs of least current in the ranking
+   ==========  =====  ===================================================================
+
+A move is taken where its score lies below the lowest score of the start
+plus LEAST_GAIN. A move that leaves the score level is therefore taken too,
+so the descent crosses a stretch where a variable leaves the score as it is,
+such as a capacitor at the same supply current, but it never climbs by more
+than LEAST_GAIN in all. A pass ends the descent when none of its moves lowers
+the score by more than LEAST_GAIN. Before the Newton steps took the slopes
+of the interpolation, such level moves were taken or left by the parts in 1e8
+of the supply current that the warm starts left in it.
+
+A design is left as soon as it is refused by a constraint and its score
+cannot come below that of a move, and it is counted as refused by that
+constraint. A design within every budget so far whose current alone keeps
+it from being a move is left before its loops and steps and counted as
+unjudged. After the descent, the unjudged designs are judged in order of
+current until the ranked feasible designs of least current are known, so the
+ranking is the one that judging every design would give. The ranked designs
+are checked again with the tables' lookups, and the first whose margins hold
+is chosen. sizes.json records for every candidate the count of designs
+refused by each constraint, the feasible and the unjudged ones, its best
+design with its figures, and the chosen design (``blocks.write_amp.search``).
 
 3. Candidates and the input range
 =================================
@@ -153,9 +189,11 @@ the range moves down to 0.05 V, so the specification files keep 0.05 V, and
 VCMR moves to 0.45 V with it. The read amplifier's margin at the new VCMR is
 checked when it is sized (signoff/pending, ``llascasizer:review:d1_read_amp``).
 
-The search of the three candidates takes 379 s (cs1p0) and 382 s (cs0p5) on
-one core, of which C takes 70 s, and the whole sizing of a variant 489 s and
-495 s (doc/simulation_rate.rst section 7), against a goal of 2 minutes.
+The search of the three candidates took 111 s (cs1p0) and 109 s (cs0p5) on
+one core, of which C took 17 s and 22 s, and the whole sizing of a variant
+263 s and 278 s (``llascasizer size`` at commit 5d7fd44, under the load of
+doc/simulation_rate.rst section 7), against a goal of 2 minutes for both
+searches of a variant.
 
 4. Chosen design
 ================
@@ -625,9 +663,10 @@ A leftover current, capacitance, gm/ID or L of a role stops the tool, as for
 
 The search (``llascasizer/retbuf.py``) is the coordinate descent of section 2
 from the same two starts, followed by 100 seeded moves of two or three
-variables. It varies the bias leg, the servo's tail and gate-stage currents,
-the follower's current, the ratio (2, 3, 4 or 6), CC, CG and CD, and gm/ID and
-L of the five roles (sink_n, mirror_p, pair, load_n, follower). A design is
+variables, with the same level moves, designs left early and ranking. It
+varies the bias leg, the servo's tail and gate-stage currents, the
+follower's current, the ratio (2, 3, 4 or 6), CC, CG and CD, and gm/ID and L
+of the five roles (sink_n, mirror_p, pair, load_n, follower). A design is
 refused by the first constraint it misses in the order sizing, finger budget,
 operating point, margin rule, current budget, VRET, phase margin and settling.
 The operating point is that of section 2, with INN on REP and CG and CD on
@@ -637,17 +676,20 @@ Settling is judged on a large-signal model of the whole write path. The
 chosen ``write_amp``, the follower and the tracking cell form one network,
 and every device follows the table at each step, backward Euler with Newton.
 The capacitances are those of every device at its operating point, with the
-Miller, gate and decoupling capacitors, both buses and the cell. VIN steps
-2 ns ahead of the track, and the cell, holding the other end of the range,
-joins both buses at the track start. The same run with an ideal return bus at
-VREFW gives the write amplifier's own error, and the return bus's share is
-what the follower adds to the largest error from 23 ns on. It must not exceed
+Miller, gate and decoupling capacitors, both buses and the cell. The Newton
+steps take the slopes of the tables' interpolation, as those of the
+operating points do (section 2). VIN steps 2 ns ahead of the track, and the
+cell, holding the other end of the range, joins both buses at the track
+start. The same run with an ideal return bus at VREFW gives the write
+amplifier's own error, and the return bus's share is what the follower adds
+to the largest error from 23 ns on. It must not exceed
 settle_share of the write amplifier's target, 0.125 mV, at tt, ss and ff in
 both directions. The model holds the follower's gate node with the servo's
 devices, Cgs and CG (design review D4).
 
-The screen runs on steps of 0.1 ns for 6 ns, then 0.2 ns, about 0.35 s a
-run in hand runs of 2026-12-20. It runs only for a design that meets every other constraint or misses
+The screen runs on steps of 0.1 ns for 6 ns, then 0.2 ns, about 0.1 s a run
+(hand run of 2026-12-21 at commit 5d7fd44, cs1p0 at ss on the rising step).
+It runs only for a design that meets every other constraint or misses
 them by at most 0.1 in total, relative to each bound, and stops at the first
 corner and direction that misses. Any other design scores as a tenfold miss
 of settling, so that the descent never prefers a design far over a budget to
