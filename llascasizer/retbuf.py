@@ -521,7 +521,7 @@ def summary(outcome):
     }
 
 
-def run(problem, evaluator=dcop.GridDevices):
+def run(problem, evaluator=dcop.GridDevices, fallbacks=1):
     """Best design of the follower, the refusal counts, and the ranked designs."""
-    record, outcomes, ranked = searchmod.run(problem, evaluator=evaluator, kind=FollowerSearch)
+    record, outcomes, ranked = searchmod.run(problem, evaluator=evaluator, kind=FollowerSearch, fallbacks=fallbacks)
     return record, outcomes[topologies.FOLLOWER.name], ranked

@@ -684,7 +684,7 @@ def summary(outcome):
     return entry
 
 
-def run(problem, candidates=None, evaluator=dcop.GridDevices, kind=Search):
+def run(problem, candidates=None, evaluator=dcop.GridDevices, kind=Search, fallbacks=1):
     """Best design of every candidate, the refusal counts and the chosen candidate."""
     start = time.monotonic()
     search = kind(problem, evaluator)
@@ -710,15 +710,20 @@ def run(problem, candidates=None, evaluator=dcop.GridDevices, kind=Search):
         }
     result["chosen"] = choose(outcomes)
     result["seconds"] = time.monotonic() - start
-    return result, outcomes, ranking(search.seen.values())
+    return result, outcomes, ranking(search.seen.values(), fallbacks=fallbacks)
 
 
-def ranking(outcomes, feasible_count=RANKED):
-    """Feasible outcomes by supply current, then the outcome of least shortfall."""
+def ranking(outcomes, feasible_count=RANKED, fallbacks=1):
+    """Feasible outcomes by supply current, then the refused outcomes of least shortfall.
+
+    One refused outcome follows the feasible ones. Where none is feasible,
+    up to fallbacks do, least shortfall first, so that a fallback without an
+    operating point from a cold start leaves the next one.
+    """
     outcomes = list(outcomes)
     feasible = sorted((outcome for outcome in outcomes if outcome.refused_by is None and not outcome.partial),
                       key=lambda outcome: (outcome.figures["supply_ua"], outcome.params.cc_pf))
-    refused = [outcome for outcome in outcomes
-               if outcome.refused_by is not None and outcome.design is not None and not outcome.partial]
-    fallback = [min(refused, key=lambda outcome: outcome.score)] if refused else []
-    return feasible[:feasible_count] + fallback
+    refused = sorted((outcome for outcome in outcomes
+                      if outcome.refused_by is not None and outcome.design is not None and not outcome.partial),
+                     key=lambda outcome: outcome.score)
+    return feasible[:feasible_count] + refused[:1 if feasible else fallbacks]

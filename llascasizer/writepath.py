@@ -80,7 +80,7 @@ def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("
 
     # the write amplifier's search
     write_problem = problem(spec, figures, tables, signoff_corners)
-    write_record, _, write_ranked = search.run(write_problem, candidates)
+    write_record, _, write_ranked = search.run(write_problem, candidates, fallbacks=search.RANKED)
     writes = _options("write_amp", write_ranked, tables, (low, high), low, spec, kit, listed, log)
 
     # the follower's search, with the first usable write amplifier
@@ -89,7 +89,7 @@ def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("
         raise MissError(f"{spec.variant}: write_amp: none of the {len(writes)} ranked designs keeps its margins "
                         f"with the table's lookups, nor has an operating point with them")
     ret_problem = problem_ret(spec, figures, tables, first.design, signoff_corners)
-    ret_record, _, ret_ranked = retbuf.run(ret_problem)
+    ret_record, _, ret_ranked = retbuf.run(ret_problem, fallbacks=search.RANKED)
     rets = _options("ret_buf", ret_ranked, tables, (vret,), vret, spec, kit, listed, log)
 
     # the last stage
@@ -168,7 +168,7 @@ def _options(block, ranked, tables, levels, low, spec, kit, listed, log, prefix=
     if not feasible:
         if not ranked:
             raise MissError(f"{spec.variant}: {block}: the search evaluated no design with an operating point")
-        fallback = ranked[-1]
+        fallback = ranked[0]
         figure = _refusal(block, fallback)
         shown = {key: value for key, value in fallback.figures.items() if isinstance(value, (int, float))}
         message = (f"{spec.variant}: {block}: no feasible design; the one of least shortfall is refused by "
@@ -176,7 +176,7 @@ def _options(block, ranked, tables, levels, low, spec, kit, listed, log, prefix=
         if figure not in listed:
             raise MissError(f"{message} (not listed as {listed_key(spec.variant, figure)} in signoff/pending)")
         log(f"{message}; listed as {listed_key(spec.variant, figure)}, so it goes on")
-        feasible = [fallback]
+        feasible = list(ranked)
 
     options = []
     for rank, outcome in enumerate(feasible, 1):

@@ -38,7 +38,7 @@ def planned(folder, *arguments):
 def built(plan):
     """Variants whose sizes, netlists and layout the plan builds."""
     found = {}
-    for kind, pattern in (("size", r"llascasizer size specs/(\S+)\.toml$"),
+    for kind, pattern in (("size", r"llascasizer size specs/(\S+)\.toml(?: --jobs \d+)?$"),
                           ("netlist", r"llascasizer netlist --variant (\S+)$"),
                           ("layout", r"llascasizer layout --variant (\S+)$")):
         found[kind] = sorted(re.findall(pattern, plan, re.M))

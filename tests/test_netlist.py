@@ -293,8 +293,10 @@ def no_search(monkeypatch):
 
     def refused(*args, **kwargs):
         raise AssertionError("a render ran a search")
-    for name in ("size_blocks", "search_write", "search_ret"):
-        monkeypatch.setattr(writepath, name, refused)
+    from llascasizer import laststage, retbuf, search
+    monkeypatch.setattr(writepath, "size_blocks", refused)
+    for module, name in ((search, "run"), (retbuf, "run"), (laststage, "choose")):
+        monkeypatch.setattr(module, name, refused)
 
 
 def test_made_up_variant_renders_every_bench_and_the_layout(tmp_path, cases_dir, command_kit, no_search,

@@ -46,8 +46,15 @@ def corners(kit):
 
 @pytest.fixture(scope="module")
 def problem(chosen, corners):
-    """The follower's problem with the budgets the chosen design was searched for."""
+    """The follower's problem with the budgets and bus wiring the chosen design was searched for.
+
+    The committed search ran before the wiring's resistance entered the
+    model, so the problem takes the least resistance a bus may have.
+    """
     spec = specmod.load(ROOT / "specs" / "cs1p0.toml")
+    least = specmod.FIELDS["buses.write_ohm"][1]
+    spec = dataclasses.replace(spec, values=dict(spec.values, **{"buses.write_ohm": least,
+                                                                 "buses.return_ohm": least}))
     write = amp.design_from("write_amp", chosen["blocks"]["write_amp"])
     found = writepath.problem_ret(spec, chosen["predicted"], corners, write, ("tt", "ss", "ff"))
     targets = chosen["blocks"]["ret_buf"]["targets"]

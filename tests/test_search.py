@@ -107,6 +107,20 @@ def test_ranking_by_supply_then_best_refused(reverse):
     assert len(ranked) == 3
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ranking_without_a_feasible_design_offers_the_least_shortfalls_first(reverse):
+    scores = (1.7, 1.2, 1.5, 1.3)
+    outcomes = [refused(score) for score in scores] + [refused(1.1, design=False)]
+    if reverse:
+        outcomes.reverse()
+    assert [outcome.score for outcome in search.ranking(outcomes, fallbacks=3)] == [1.2, 1.3, 1.5]
+    assert [outcome.score for outcome in search.ranking(outcomes)] == [1.2]
+
+    # with a feasible design, one refused outcome follows it, however many are asked
+    ranked = search.ranking(outcomes + [feasible(150.0)], fallbacks=3)
+    assert [outcome.score for outcome in ranked[1:]] == [1.2]
+
+
 # ------------------------------------------------------------------------------
 # margin rule by role
 # ------------------------------------------------------------------------------
