@@ -70,7 +70,9 @@ switchcheck: all
 # The rejected design of the settling comparison is the search's best of
 # candidate A alone, from the variant's own specification file. Its sizes are
 # committed in tests/cases/designs/rejected/ and `make rejected` writes them
-# again, so CI renders them without a search.
+# again, so CI renders them without a search. cs0p5 is the one case: for cs1p0
+# none of the twelve best designs of candidate A had an operating point with
+# the tables' lookups from a cold start (make rejected of 2026-12-21).
 CASES         := tests/cases/designs/rejected
 CASE_VARIANTS := $(patsubst $(CASES)/%/sizes.json,%,$(wildcard $(CASES)/*/sizes.json))
 CASE_NETLISTS := $(foreach v,$(CASE_VARIANTS),$(foreach b,$(BLOCKS),build/designs/rejected/$(v)/$(b).spice))
@@ -81,7 +83,7 @@ build/designs/rejected/%/sca_cell.spice build/designs/rejected/%/write_amp.spice
 	$(PY) -m llascasizer netlist --variant $* --build build/designs/rejected
 
 rejected: $(TABLES) $(VENV)/.installed
-	for v in $(VARIANTS); do \
+	for v in $(CASE_VARIANTS); do \
 	  $(PY) -m llascasizer size specs/$$v.toml --build build/designs/rejected --candidates A --model-only \
 	    --pending $(CASES)/pending && \
 	  mkdir -p $(CASES)/$$v && cp build/designs/rejected/$$v/sizes.json $(CASES)/$$v/sizes.json || exit 1; \

@@ -344,7 +344,8 @@ def run(spec_path, build="build", table_dir="build/tables", root=None, kit=None,
     tables = {name: tablemod.load(name, table_dir, kit) for name in corners}
     steps = settling.predict(spec, figures, designs, tables, corners)
     generator = f"llascasizer size {spec_path}" + ("" if vin_low is None else f" --vin-low {vin_low:g}") \
-        + (" --model-only" if model_only else "")
+        + ("" if candidates is None or list(candidates) == list(topologies.CANDIDATES)
+           else f" --candidates {','.join(candidates)}") + (" --model-only" if model_only else "")
     path = sizemod.write_json(sizemod.json_path(spec.variant, build), cell, generator, figures, blocks, steps)
     return path, cell, figures, blocks, steps
 
