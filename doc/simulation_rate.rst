@@ -281,6 +281,27 @@ took longer than before.
 Sizing one variant now takes 575 s to 611 s, of which the follower's search
 takes 107 s and 129 s.
 
+The last stage of the sizer, the bus wiring in the benches, the faster
+search and the committed rejected design (doc/write_path.rst sections 2 and
+10) came next. The run of commit e5a6c35 on 2026-12-21 took 12 min 38 s with
+1533 tests, both ``signoff run`` ending SIGNOFF OPEN with only listed items.
+The table lists its parts that the log times.
+
+.. table::
+
+   ==============================================================  ==========
+   part                                                            e5a6c35
+   ==============================================================  ==========
+   gm/ID tables, two at a time                                      163.2 s
+   sizing of cs1p0 and cs0p5 at the same time, last stage included  278.2 s
+   pytest                                                           62.0 s
+   settling runs of ``llascasizer writecheck``, two at a time       67.1 s
+   whole ``.ci/run``                                                12 min 38 s
+   ==============================================================  ==========
+
+The rejected design of the comparison is now the committed sizes file of
+cs0p5 (``make rejected``), so CI renders it without a search.
+
 The runs hold the builds, pytest (393, 659, 667, 900 and 900 tests), the hand
 and review decks, the rate bench and both ``signoff run``, of ``sca_cell``
 alone in the first three runs. The rate
@@ -394,6 +415,31 @@ judged and unjudged.
 The current is the supply at the worst corner and the settling figure that of
 the search's screen (``settle_mv``). In cs0p5 the write amplifier's feasible
 designs are those of B and C.
+
+The runs above searched on a model without the bus wiring's resistance and
+from two starts. With the wiring in the model and the third start of the
+write amplifier's descent (doc/write_path.rst section 2), and with the last
+stage of doc/write_path.rst section 10 after the searches, the table gives
+the sizing of the ``.ci/run`` of 2026-12-21 at commit e5a6c35, both variants
+at once on 2 cores (``taskset -c 0,1``).
+
+.. table::
+
+   =======  =========  ================  ==============  ==========  ==========
+   variant  whole (s)  write_amp         ret_buf search  search (s)  last stage
+                       search (s)        (s)                         (s)
+   =======  =========  ================  ==============  ==========  ==========
+   cs1p0    278        119.0             45.7            164.7       14.5
+   cs0p5    274        109.3             31.8            141.1       18.5
+   =======  =========  ================  ==============  ==========  ==========
+
+The search misses its goal of 2 minutes by 21 s and 45 s, and it stays in
+signoff/pending (``llascasizer:search:run_time``). The whole sizing stays
+within 6 minutes. The last stage simulated one pair a variant, whose write
+and loop benches at three corners took 26 s and 33 s of ngspice with two
+runs at once. The rest of the sizing is the switches, the tables' loading,
+the predictions of the chosen designs and the settling model of section 8 of
+doc/write_path.rst.
 
 The search first kept the grid planes of every finger width it met, and a
 search of candidate A alone on cs1p0 grew to 2.7 GB. The evaluator now reads

@@ -1000,7 +1000,7 @@ ratios and the rescaled targets, is ``blocks.last_stage`` of sizes.json, and
 build/VARIANT/stage/record.json where the tool stops.
 
 The table gives the record of both variants (``llascasizer size``, runs of
-2026-12-21 at commit SIZECOMMIT). Both took the first pair they simulated,
+2026-12-21 at commit e5a6c35, in make and in .ci/run alike). Both took the first pair they simulated,
 candidate B in both, so the model's ranking stood. Each design is named by its
 rank among its block's options, with its drawn fingers in parentheses.
 
