@@ -20,6 +20,12 @@ MAX_STEPS = 200
 
 # a gate held by a grounded capacitor settles slowly in the pseudo-transient
 GROUNDED_STEPS = 4 * MAX_STEPS
+
+# Below this residual the steps are Newton's own. The pseudo-transient's
+# step shrinks whenever the residual rises, and near the solution, where a
+# device may sit on a grid line of the table, it shrank for good and left
+# the residual above RESIDUAL_A until the steps ran out.
+NEAR_A = 1e-8
 MAX_MOVE_V = 0.1
 
 # Far from the solution the search follows a transient, with a small
@@ -386,10 +392,10 @@ class Circuit:
             norm = float(np.linalg.norm(out))
             if not math.isfinite(norm):
                 break
-            if float(np.max(np.abs(out))) < RESIDUAL_A:
+            largest = float(np.max(np.abs(out)))
+            if largest < RESIDUAL_A:
                 return state
-            if previous is not None:
-                step = min(max(step * min(previous / norm, 4.0), 1e-12), 1.0)
+            step = next_step(step, previous, norm, largest)
             previous = norm
             system = -matrix - self.capacitance / step
             try:
@@ -589,8 +595,7 @@ class _Batch:
                 if largest[row] < RESIDUAL_A:
                     found[position] = states[position].copy()
                     continue
-                if previous[position] is not None:
-                    steps[position] = min(max(steps[position] * min(previous[position] / norm, 4.0), 1e-12), 1.0)
+                steps[position] = next_step(steps[position], previous[position], norm, largest[row])
                 previous[position] = norm
                 moving.append(row)
             rows = np.array(moving, dtype=int)
@@ -612,6 +617,19 @@ def _move(system, rhs):
         return np.linalg.solve(system, rhs)
     except np.linalg.LinAlgError:
         return np.linalg.lstsq(system, rhs, rcond=None)[0]
+
+
+def next_step(step, previous, norm, largest):
+    """Time step of the pseudo-transient after a residual of this norm and largest current.
+
+    The step follows the fall of the residual's norm, at most fourfold, and
+    is Newton's own (1 s) once the largest current lies below NEAR_A.
+    """
+    if largest < NEAR_A:
+        return 1.0
+    if previous is None:
+        return step
+    return min(max(step * min(previous / norm, 4.0), 1e-12), 1.0)
 
 
 def supply_current(topology, op, ib_a=IB_A):

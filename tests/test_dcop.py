@@ -198,3 +198,27 @@ def test_tables_of_other_axes_are_not_batched(corners, devices):
                                      "corner": "ss"})()
     with pytest.raises(dcop.OperatingPointError, match="differ in their axes"):
         dcop.GridBatch([first, other])
+
+
+# ------------------------------------------------------------------------------
+# the pseudo-transient's step
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("largest, expected", [(0.99e-8, 1.0), (1.01e-8, 2e-4)])
+def test_step_is_newtons_own_below_the_near_residual(largest, expected):
+    assert dcop.next_step(1e-4, 2e-6, 1e-6, largest) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("previous, norm, expected", [(2e-6, 1e-6, 2e-4), (1e-6, 2e-6, 0.5e-4), (1e-5, 1e-6, 4e-4)],
+                         ids=["falls", "rises", "falls tenfold"])
+def test_step_follows_the_fall_of_the_residual_at_most_fourfold(previous, norm, expected):
+    assert dcop.next_step(1e-4, previous, norm, 1e-6) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("step, previous, norm, expected", [(0.5, 1e-5, 1e-6, 1.0), (2e-12, 1e-6, 1e-5, 1e-12)],
+                         ids=["at most 1 s", "at least 1 ps"])
+def test_step_stays_within_its_bounds(step, previous, norm, expected):
+    assert dcop.next_step(step, previous, norm, 1e-6) == expected
+
+
+def test_first_step_keeps_its_start():
+    assert dcop.next_step(1e-3, None, 1e-6, 1e-6) == 1e-3
