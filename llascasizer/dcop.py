@@ -60,6 +60,7 @@ class GridDevices:
         self.points = np.concatenate(axes)
         self.spans = np.concatenate([np.append(np.diff(axis), 1.0) for axis in axes])
         self.rates = 1 / self.spans
+        self.cells = np.stack((self.points, self.spans, self.rates))
         self.start = np.cumsum([0] + [len(axis) for axis in axes[:-1]])[:, None]
         self.last = np.array([len(axis) - 2 for axis in axes])[:, None]
         self.floors = np.array([0.0, self.vds_axis[1], 0.0])[:, None]
@@ -138,16 +139,16 @@ class GridDevices:
         values = np.minimum(np.maximum(given, self.floors), self.tops)
 
         # the three axes side by side, so that each step runs once for all of them; a value held
-        # within its axis lies within its cell, so its share needs no bounds
+        # within its axis lies within its cell, so neither its cell nor its share needs more bounds
         index = np.empty((3, self.count), dtype=np.intp)
         index[0] = np.searchsorted(self.vsb_axis, values[0], side="right")
         index[1] = np.searchsorted(self.vds_axis, values[1], side="right")
         index[2] = np.searchsorted(self.vgs_axis, values[2], side="right")
         index -= 1
-        np.maximum(index, 0, out=index)
         np.minimum(index, self.last, out=index)
         place = index + self.start
-        share = (values - self.points[place]) / self.spans[place]
+        cells = self.cells[:, place]
+        share = (values - cells[0]) / cells[1]
         factors = np.empty((2, 3, self.count, 2))
         np.subtract(1.0, share, out=factors[0, :, :, 0])
         factors[0, :, :, 1] = share
@@ -158,7 +159,7 @@ class GridDevices:
             return corner, weights.reshape(self.count, 8), low_vds, np.maximum(given[1], 0.0)
 
         # the weights and their derivatives, the derivative of one factor in each row after the first
-        rate = np.where((given >= self.floors) & (given <= self.tops), self.rates[place], 0.0)
+        rate = np.where((given >= self.floors) & (given <= self.tops), cells[2], 0.0)
         factors[1, :, :, 1] = rate
         np.negative(rate, out=factors[1, :, :, 0])
         chosen = factors[self.picks, self.axis_rows]

@@ -264,6 +264,7 @@ class WritePath:
         if self.ret is not None:
             self.injection[self.split:] = self.ret.injection
         self.rows = np.concatenate([terminal for terminal in (self.drain, self.source) for _ in range(4)]) * self.length
+        self.volts = np.empty(self.length)
 
     def residual(self, state, vin, vret, vdd, joined):
         """Current leaving every node through devices and switches, and its Jacobian.
@@ -271,7 +272,10 @@ class WritePath:
         Both blocks' devices are evaluated in one call.
         """
         split, size = self.split, self.size
-        vgs, vds, vsb, turned = dcop.terminals(self, np.concatenate([state, [vdd, 0.0, vin, vret]]))
+        volts = self.volts
+        volts[:-4] = state
+        volts[-4:] = vdd, 0.0, vin, vret
+        vgs, vds, vsb, turned = dcop.terminals(self, volts)
         slopes = getattr(self.evaluator, "newton", None)
         values = slopes(vgs, vds, vsb) if slopes else self.evaluator.evaluate(vgs, vds, vsb)
         matrix = self.switches.copy() if joined else np.zeros_like(self.switches)
@@ -338,6 +342,7 @@ def _path_run(write, write_rest, ret, ret_op, table, cell, vret, old, new, blank
     grid = times(blank, steps)
     errors, track = [], []
     lowest = state[bus]
+    rates = {}
     for index in range(1, len(grid)):
         moment, step = grid[index], grid[index] - grid[index - 1]
         joined = moment > 1e-15
@@ -347,11 +352,13 @@ def _path_run(write, write_rest, ret, ret_op, table, cell, vret, old, new, blank
             # the last step's change predicts this one's
             state = state + (state - before) * min(step / (grid[index - 1] - grid[index - 2]), 1.0)
         before = previous
+        if step not in rates:
+            rates[step] = path.c / step
         for _ in range(NEWTON_STEPS):
             flow, matrix = path.residual(state, vin, vret, vdd, joined)
             residual = path.c @ (state - previous) / step + flow
-            move = np.linalg.solve(path.c / step + matrix, -residual)
-            state = state + np.clip(move, -0.1, 0.1)
+            move = np.linalg.solve(rates[step] + matrix, -residual)
+            state = state + np.minimum(np.maximum(move, -0.1), 0.1)
             if np.max(np.abs(move)) < NEWTON_V:
                 break
         else:
