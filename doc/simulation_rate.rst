@@ -303,11 +303,12 @@ measured (order of work step 5).
 ``llascasizer size`` runs on one thread. The search of one variant on the
 model, that of the write amplifier among candidates A, B and C and then that
 of the return-bus follower, has a goal of 2 minutes on one core. The table
-gives two runs of each variant at commit 5d7fd44 on 2026-12-21, both
+gives two runs of each variant at commit c14e4ea on 2026-12-21, both
 variants at once, each pinned to its own core with ``taskset -c 2`` and
-``taskset -c 3``, while three to five jobs of other sessions ran on the
-other cores (load average 3 to 5). The second runs wrote to another build
-folder, and their sizes.json equal the first runs' apart from the times.
+``taskset -c 3``. Jobs of other sessions ran on the other cores all the
+while (load average about 3), and during run 2 they built gm/ID tables with
+ngspice and sized variants of their own. Run 2 wrote to another build folder,
+and its sizes.json equal run 1's apart from the times.
 
 .. table::
 
@@ -315,22 +316,20 @@ folder, and their sizes.json equal the first runs' apart from the times.
    variant  run   whole (s)  write_amp        ret_buf search  search (s)  peak
                              search (s)       (s)                         memory
    =======  ====  =========  ===============  ==============  ==========  ========
-   cs1p0    1     263        111.0            56.9            167.9       2.2 GB
-   cs0p5    1     278        108.8            58.4            167.2       2.2 GB
-   cs1p0    2     246        103.5            47.2            150.8       2.2 GB
-   cs0p5    2     265        100.6            52.0            152.6       2.2 GB
+   cs1p0    1     172        58.9             30.3            89.2        2.2 GB
+   cs0p5    1     198        61.6             32.7            94.3        2.2 GB
+   cs1p0    2     264        101.4            49.6            150.9       2.2 GB
+   cs0p5    2     271        100.8            51.8            152.6       2.2 GB
    =======  ====  =========  ===============  ==============  ==========  ========
 
-The same searches at commit bbbd591, run from a script that calls
-``writepath.size_blocks`` on the two cores with less other load, took 113 s
-(cs1p0, 75 s and 38 s) and 114 s (cs0p5, 73 s and 41 s). The time rises with
-the load of the other cores by up to half, because most of it is spent in
-small gathers from about 0.5 GB of stacked tables. The goal therefore holds on a quiet
-machine but not under that load, and it stays in signoff/pending
-(``llascasizer:search:run_time``). Before these changes the ``make`` run of
-2026-12-20 at commit 285d651, both variants at once, took 621 s and 708 s
-for the whole sizing, of which the write amplifier's search took 394 s and
-444 s and the follower's 131 s and 174 s.
+The same design costs up to 70 % more time in run 2, because most of the
+time goes into small gathers from about 0.5 GB of stacked tables, which the
+other jobs evict from the shared cache. The goal is therefore met on a
+machine with light load and missed under heavy load, and it stays in
+signoff/pending (``llascasizer:search:run_time``). Before these changes the
+``make`` run of 2026-12-20 at commit 285d651, both variants at once, took
+621 s and 708 s for the whole sizing, of which the write amplifier's search
+took 394 s and 444 s and the follower's 131 s and 174 s.
 
 The table gives the search of each candidate in run 1 of cs1p0: the designs
 judged, the time and the time a design.
@@ -340,10 +339,10 @@ judged, the time and the time a design.
    =========  =======  ========  ==========
    candidate  designs  time (s)  a design
    =========  =======  ========  ==========
-   A          1849     56.6      31 ms
-   B          1716     36.7      21 ms
-   C          1246     17.4      14 ms
-   ret_buf    615      56.9      93 ms
+   A          1852     26.4      14 ms
+   B          1716     22.9      13 ms
+   C          1246     9.5       8 ms
+   ret_buf    615      30.3      49 ms
    =========  =======  ========  ==========
 
 A design of the write amplifier still costs eight operating points, and one
@@ -357,7 +356,12 @@ inputs.
   one circuit after another to the last bit.
 - Newton's Jacobian holds the slopes of the grid's own interpolation in place
   of the table's gm, gds and gmb, so a warm start converges in about five
-  steps instead of eight and to about one part in 1e15 of the current.
+  steps instead of eight.
+- Once the largest residual lies below 1e-8 A the steps are Newton's own.
+  The pseudo-transient's step had shrunk for good near some solutions, and in
+  the search of candidate A on cs1p0 the warm starts that ran out of steps
+  fell from 134 to 19 and the restarts from the guess from 142 to 27 (hand
+  runs of 2026-12-21).
 - Every field of both kinds is stacked once a table, so one gather reads the
   points of every device. This costs about 0.5 GB of memory: a sizing now
   peaks at 2.2 GB (``/usr/bin/time``), against 1.7 GB resident during the run
@@ -382,8 +386,8 @@ judged and unjudged.
 .. table::
 
    =======  =========  ======================  ======================  ==========================
-   variant  block      285d651                 5d7fd44                 feasible (unjudged),
-                                                                       285d651 / 5d7fd44
+   variant  block      285d651                 c14e4ea                 feasible (unjudged),
+                                                                       285d651 / c14e4ea
    =======  =========  ======================  ======================  ==========================
    cs1p0    write_amp  C, 170.1 uA, 0.098 mV   C, 139.9 uA, 0.140 mV   24 / 7 (30)
    cs0p5    write_amp  C, 95.4 uA, 0.153 mV    C, 95.4 uA, 0.153 mV    35 and 34 / 15 and 15 (65)

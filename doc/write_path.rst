@@ -189,11 +189,12 @@ the range moves down to 0.05 V, so the specification files keep 0.05 V, and
 VCMR moves to 0.45 V with it. The read amplifier's margin at the new VCMR is
 checked when it is sized (signoff/pending, ``llascasizer:review:d1_read_amp``).
 
-The search of the three candidates took 111 s (cs1p0) and 109 s (cs0p5) on
-one core, of which C took 17 s and 22 s, and the whole sizing of a variant
-263 s and 278 s (``llascasizer size`` at commit 5d7fd44, under the load of
-doc/simulation_rate.rst section 7), against a goal of 2 minutes for both
-searches of a variant.
+The search of the three candidates took 59 s (cs1p0) and 62 s (cs0p5) on
+one core, of which C took 9.5 s and 11 s, and the whole sizing of a variant
+172 s and 198 s (run 1 of ``llascasizer size`` at commit c14e4ea,
+doc/simulation_rate.rst section 7). Under the heavier load of run 2 the
+search took 101 s in both variants. The goal of 2 minutes is for both
+searches of a variant together, with the follower's (section 9.2).
 
 4. Chosen design
 ================
@@ -663,14 +664,16 @@ A leftover current, capacitance, gm/ID or L of a role stops the tool, as for
 
 The search (``llascasizer/retbuf.py``) is the coordinate descent of section 2
 from the same two starts, followed by 100 seeded moves of two or three
-variables, with the same level moves, designs left early and ranking. It
-varies the bias leg, the servo's tail and gate-stage currents, the
-follower's current, the ratio (2, 3, 4 or 6), CC, CG and CD, and gm/ID and L
-of the five roles (sink_n, mirror_p, pair, load_n, follower). A design is
-refused by the first constraint it misses in the order sizing, finger budget,
-operating point, margin rule, current budget, VRET, phase margin and settling.
-The operating point is that of section 2, with INN on REP and CG and CD on
-their nodes, at ss, ff, ss −20 °C and tt with the input at VREFW.
+variables, with the same level moves, designs left early and ranking. A design
+within every other budget whose current keeps it from being a move is left
+before its screen. It varies the bias leg, the servo's tail and gate-stage
+currents, the follower's current, the ratio (2, 3, 4 or 6), CC, CG and CD, and
+gm/ID and L of the five roles (sink_n, mirror_p, pair, load_n, follower). A
+design is refused by the first constraint it misses in the order sizing,
+finger budget, operating point, margin rule, current budget, VRET, phase
+margin and settling. The operating point is that of section 2, with INN on REP
+and CG and CD on their nodes, at ss, ff, ss −20 °C and tt with the input at
+VREFW.
 
 Settling is judged on a large-signal model of the whole write path. The
 chosen ``write_amp``, the follower and the tracking cell form one network,
