@@ -36,14 +36,13 @@ PASSES = 4
 JUMPS = 200
 SEED = 16
 
-# A move must lower the score by more than this. Warm starts of the
-# operating points move a score by parts in 1e8, so a smaller gain, such as
-# that of a variable that leaves the supply current as it is, would be taken
-# or left by the history of the starts.
+# A fall of the score beyond LEAST_GAIN is a gain, and a move that stays
+# within LEAST_GAIN of the lowest score of its start is taken as a level move.
 LEAST_GAIN = 1e-6
 
 # feasible designs of least current that the ranking offers
 RANKED = 6
+
 STEP_UM = 0.05
 
 MARGIN_V = amp.MARGIN_V
@@ -362,7 +361,7 @@ class Search:
     def summary(self, outcome):
         return summary(outcome)
 
-    # stop judging a design once it is refused and its score cannot beat the bar
+    # leave a design early where it cannot come below the bar: refused already, or dearer than it
     prune = True
 
     # least fall of the score that the descent takes as a move, and whether it takes level moves
