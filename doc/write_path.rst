@@ -199,11 +199,12 @@ the range moves down to 0.05 V, so the specification files keep 0.05 V, and
 VCMR moves to 0.45 V with it. The read amplifier's margin at the new VCMR is
 checked when it is sized (signoff/pending, ``llascasizer:review:d1_read_amp``).
 
-The search of the three candidates took 111 s (cs1p0) and 109 s (cs0p5) on
-one core, of which C took 17 s and 22 s, and the whole sizing of a variant
-263 s and 278 s (``llascasizer size`` at commit 5d7fd44, under the load of
-doc/simulation_rate.rst section 7), against a goal of 2 minutes for both
-searches of a variant.
+The search of the three candidates took 59 s (cs1p0) and 62 s (cs0p5) on
+one core, of which C took 9.5 s and 11 s, and the whole sizing of a variant
+172 s and 198 s (run 1 of ``llascasizer size`` at commit c14e4ea,
+doc/simulation_rate.rst section 7). Under the heavier load of run 2 the
+search took 101 s in both variants. The goal of 2 minutes is for both
+searches of a variant together, with the follower's (section 9.2).
 
 4. Chosen design
 ================

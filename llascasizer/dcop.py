@@ -20,6 +20,12 @@ MAX_STEPS = 200
 
 # a gate held by a grounded capacitor settles slowly in the pseudo-transient
 GROUNDED_STEPS = 4 * MAX_STEPS
+
+# Below this residual the steps are Newton's own. The pseudo-transient's
+# step shrinks whenever the residual rises, and near the solution, where a
+# device may sit on a grid line of the table, it shrank for good and left
+# the residual above RESIDUAL_A until the steps ran out.
+NEAR_A = 1e-8
 MAX_MOVE_V = 0.1
 
 # Far from the solution the search follows a transient, with a small
@@ -54,6 +60,7 @@ class GridDevices:
         self.points = np.concatenate(axes)
         self.spans = np.concatenate([np.append(np.diff(axis), 1.0) for axis in axes])
         self.rates = 1 / self.spans
+        self.cells = np.stack((self.points, self.spans, self.rates))
         self.start = np.cumsum([0] + [len(axis) for axis in axes[:-1]])[:, None]
         self.last = np.array([len(axis) - 2 for axis in axes])[:, None]
         self.floors = np.array([0.0, self.vds_axis[1], 0.0])[:, None]
@@ -132,16 +139,16 @@ class GridDevices:
         values = np.minimum(np.maximum(given, self.floors), self.tops)
 
         # the three axes side by side, so that each step runs once for all of them; a value held
-        # within its axis lies within its cell, so its share needs no bounds
+        # within its axis lies within its cell, so neither its cell nor its share needs more bounds
         index = np.empty((3, self.count), dtype=np.intp)
         index[0] = np.searchsorted(self.vsb_axis, values[0], side="right")
         index[1] = np.searchsorted(self.vds_axis, values[1], side="right")
         index[2] = np.searchsorted(self.vgs_axis, values[2], side="right")
         index -= 1
-        np.maximum(index, 0, out=index)
         np.minimum(index, self.last, out=index)
         place = index + self.start
-        share = (values - self.points[place]) / self.spans[place]
+        cells = self.cells[:, place]
+        share = (values - cells[0]) / cells[1]
         factors = np.empty((2, 3, self.count, 2))
         np.subtract(1.0, share, out=factors[0, :, :, 0])
         factors[0, :, :, 1] = share
@@ -152,7 +159,7 @@ class GridDevices:
             return corner, weights.reshape(self.count, 8), low_vds, np.maximum(given[1], 0.0)
 
         # the weights and their derivatives, the derivative of one factor in each row after the first
-        rate = np.where((given >= self.floors) & (given <= self.tops), self.rates[place], 0.0)
+        rate = np.where((given >= self.floors) & (given <= self.tops), cells[2], 0.0)
         factors[1, :, :, 1] = rate
         np.negative(rate, out=factors[1, :, :, 0])
         chosen = factors[self.picks, self.axis_rows]
@@ -386,10 +393,10 @@ class Circuit:
             norm = float(np.linalg.norm(out))
             if not math.isfinite(norm):
                 break
-            if float(np.max(np.abs(out))) < RESIDUAL_A:
+            largest = float(np.max(np.abs(out)))
+            if largest < RESIDUAL_A:
                 return state
-            if previous is not None:
-                step = min(max(step * min(previous / norm, 4.0), 1e-12), 1.0)
+            step = next_step(step, previous, norm, largest)
             previous = norm
             system = -matrix - self.capacitance / step
             try:
@@ -589,8 +596,7 @@ class _Batch:
                 if largest[row] < RESIDUAL_A:
                     found[position] = states[position].copy()
                     continue
-                if previous[position] is not None:
-                    steps[position] = min(max(steps[position] * min(previous[position] / norm, 4.0), 1e-12), 1.0)
+                steps[position] = next_step(steps[position], previous[position], norm, largest[row])
                 previous[position] = norm
                 moving.append(row)
             rows = np.array(moving, dtype=int)
@@ -612,6 +618,19 @@ def _move(system, rhs):
         return np.linalg.solve(system, rhs)
     except np.linalg.LinAlgError:
         return np.linalg.lstsq(system, rhs, rcond=None)[0]
+
+
+def next_step(step, previous, norm, largest):
+    """Time step of the pseudo-transient after a residual of this norm and largest current.
+
+    The step follows the fall of the residual's norm, at most fourfold, and
+    is Newton's own (1 s) once the largest current lies below NEAR_A.
+    """
+    if largest < NEAR_A:
+        return 1.0
+    if previous is None:
+        return step
+    return min(max(step * min(previous / norm, 4.0), 1e-12), 1.0)
 
 
 def supply_current(topology, op, ib_a=IB_A):
