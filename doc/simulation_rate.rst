@@ -283,20 +283,22 @@ takes 107 s and 129 s.
 
 The last stage of the sizer, the bus wiring in the benches, the faster
 search and the committed rejected design (doc/write_path.rst sections 2 and
-10) came next. The run of commit e5a6c35 on 2026-12-21 took 12 min 38 s with
-1533 tests, both ``signoff run`` ending SIGNOFF OPEN with only listed items.
-The table lists its parts that the log times.
+10) came next. The run of commit facb381 on 2026-12-21 took 12 min 58 s with
+1541 tests, both ``signoff run`` ending SIGNOFF OPEN with only listed items.
+The table lists its parts that the log times. A run of commit e5a6c35 the
+same day, with the same designs and the solver before Newton's own steps,
+took 12 min 38 s.
 
 .. table::
 
    ==============================================================  ==========
-   part                                                            e5a6c35
+   part                                                            facb381
    ==============================================================  ==========
-   gm/ID tables, two at a time                                      163.2 s
-   sizing of cs1p0 and cs0p5 at the same time, last stage included  278.2 s
-   pytest                                                           62.0 s
-   settling runs of ``llascasizer writecheck``, two at a time       67.1 s
-   whole ``.ci/run``                                                12 min 38 s
+   gm/ID tables, two at a time                                      156.4 s
+   sizing of cs1p0 and cs0p5 at the same time, last stage included  313.3 s
+   pytest                                                           80.8 s
+   settling runs of ``llascasizer writecheck``, two at a time       49.3 s
+   whole ``.ci/run``                                                12 min 58 s
    ==============================================================  ==========
 
 The rejected design of the comparison is now the committed sizes file of
@@ -424,7 +426,7 @@ The runs above searched on a model without the bus wiring's resistance and
 from two starts. With the wiring in the model and the third start of the
 write amplifier's descent (doc/write_path.rst section 2), and with the last
 stage of doc/write_path.rst section 10 after the searches, the table gives
-the sizing of the ``.ci/run`` of 2026-12-21 at commit e5a6c35, both variants
+the sizing of the ``.ci/run`` of 2026-12-21 at commit facb381, both variants
 at once on 2 cores (``taskset -c 0,1``).
 
 .. table::
@@ -433,17 +435,18 @@ at once on 2 cores (``taskset -c 0,1``).
    variant  whole (s)  write_amp         ret_buf search  search (s)  last stage
                        search (s)        (s)                         (s)
    =======  =========  ================  ==============  ==========  ==========
-   cs1p0    278        119.0             45.7            164.7       14.5
-   cs0p5    274        109.3             31.8            141.1       18.5
+   cs1p0    313        115.5             62.4            177.9       24.5
+   cs0p5    292        97.0              44.3            141.3       23.5
    =======  =========  ================  ==============  ==========  ==========
 
-The search misses its goal of 2 minutes by 21 s and 45 s, and it stays in
-signoff/pending (``llascasizer:search:run_time``). The whole sizing stays
-within 6 minutes. The last stage simulated one pair a variant, whose write
-and loop benches at three corners took 26 s and 33 s of ngspice with two
-runs at once. The rest of the sizing is the switches, the tables' loading,
-the predictions of the chosen designs and the settling model of section 8 of
-doc/write_path.rst.
+The search misses its goal of 2 minutes by 58 s and 21 s, and it stays in
+signoff/pending (``llascasizer:search:run_time``). The same code sized both
+variants in 125 s and 107 s of search in a hand run with less load on the
+other cores. The whole sizing stays within 6 minutes. The last stage
+simulated one pair a variant, whose write and loop benches at three corners
+took 44 s and 39 s of ngspice with two runs at once. The rest of the sizing
+is the switches, the tables' loading, the predictions of the chosen designs
+and the settling model of section 8 of doc/write_path.rst.
 
 The search first kept the grid planes of every finger width it met, and a
 search of candidate A alone on cs1p0 grew to 2.7 GB. The evaluator now reads
