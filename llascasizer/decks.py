@@ -79,6 +79,46 @@ def printed_once(text, name, where, error=DeckError):
     return value
 
 
+def _one(lines, match, what, source, error):
+    found = [index for index, line in enumerate(lines) if match(line)]
+    if not found:
+        raise error(f"{source} has no line {what}")
+    if len(found) > 1:
+        raise error(f"{source} has {len(found)} lines {what}, not one")
+    return found[0]
+
+
+def at_corner(text, model_lines, temp_c, netlists, source, runner, params=None, anchors=None, error=DeckError):
+    """A bench with the corner's models and temperature, its netlists read from its own folder.
+
+    The bench's .lib lines of the MOS and capacitor corners are replaced, as
+    signoff does. params maps each .param that changes to its value, and
+    anchors each line that gets lines of its own after it; each line edited
+    must be found exactly once.
+    """
+    lines = [line for line in text.splitlines() if not re.match(r"\.temp\b", line.strip(), re.I)]
+    replace = [
+        (r"\.lib\s+\S*cornerMOSlv\.lib\s", "'.lib cornerMOSlv.lib'", [model_lines[0]]),
+        (r"\.lib\s+\S*cornerCAP\.lib\s", "'.lib cornerCAP.lib'", [model_lines[1], f".temp {temp_c:g}"]),
+        *[(rf"\.include\s+\S*\b{name}\.spice\s*$", f"'.include {name}.spice'", [f".include {name}.spice"])
+          for name in netlists],
+        *[(rf"\.param\s+{name}\s*=", f"'.param {name}'", [f".param {name} = {value:g}"])
+          for name, value in (params or {}).items()],
+    ]
+    edits = {}
+    for pattern, what, new in replace:
+        index = _one(lines, lambda line: re.match(pattern, line.strip(), re.I), what, source, error)
+        edits[index] = new
+    for anchor, new in (anchors or {}).items():
+        index = _one(lines, lambda line: " ".join(line.split()) == anchor, f"'{anchor}'", source, error)
+        edits[index] = [lines[index], *new]
+
+    out = [lines[0], f"* {source} as {runner} runs it"]
+    for index, line in enumerate(lines[1:], 1):
+        out += edits.get(index, [line])
+    return "\n".join(out) + "\n"
+
+
 def _run_one(deck, folder, environment):
     if not (folder / deck).is_file():
         return deck, {}, [f"deck {deck} is missing"]

@@ -104,26 +104,9 @@ def loop_figures(log, folder, where):
 # decks at a corner
 # ------------------------------------------------------------------------------
 def corner_deck(text, model_lines, temp_c, source):
-    """A rendered bench with the corner's models and temperature, and its netlists beside it.
-
-    The bench's own .lib lines of the MOS and capacitor corners are
-    replaced, as signoff does, and its includes read the netlists from the
-    run folder.
-    """
-    lines = [line for line in text.splitlines() if not re.match(r"\.temp\b", line.strip(), re.I)]
-    replace = [(r"\.lib\s+\S*cornerMOSlv\.lib\s", [model_lines[0]]),
-               (r"\.lib\s+\S*cornerCAP\.lib\s", [model_lines[1], f".temp {temp_c:g}"])]
-    replace += [(rf"\.include\s+\S*\b{name}\.spice\s*$", [f".include {name}.spice"]) for name in NETLISTS]
-    edits = {}
-    for pattern, new in replace:
-        found = [index for index, line in enumerate(lines) if re.match(pattern, line.strip(), re.I)]
-        if len(found) != 1:
-            raise StageError(f"{source} has {len(found)} lines matching '{pattern}', not one")
-        edits[found[0]] = new
-    out = [lines[0], f"* {source} as the last stage of llascasizer size runs it"]
-    for index, line in enumerate(lines[1:], 1):
-        out += edits.get(index, [line])
-    return "\n".join(out) + "\n"
+    """A rendered bench with the corner's models and temperature, and its netlists beside it."""
+    return decks.at_corner(text, model_lines, temp_c, NETLISTS, source, "the last stage of llascasizer size",
+                           error=StageError)
 
 
 def ideal_return(text, source):
@@ -156,7 +139,7 @@ class Simulator:
         self.jobs = max(1, jobs)
         self.corners = {corner.name: corner for corner in spec.corners}
 
-    def _one(self, netlists, label, corner_name, bench):
+    def _one(self, netlists, label, corner_name, bench, text=None):
         corner = self.corners[corner_name]
         folder = self.folder / label / corner_name / bench
         folder.mkdir(parents=True, exist_ok=True)
@@ -167,7 +150,7 @@ class Simulator:
         model_lines = [f".lib {self.kit.mos_lib} {self.kit.mos_corner(corner.process)}",
                        f".lib {self.kit.cap_lib} cap_{corner.cap}"]
         deck = f"{bench}.sp"
-        (folder / deck).write_text(corner_deck(self.benches[bench], model_lines, corner.temp_c, deck))
+        (folder / deck).write_text(corner_deck(text or self.benches[bench], model_lines, corner.temp_c, deck))
         self.kit.place_spiceinit(folder)
         start = time.monotonic()
         status, log = decks.ngspice(deck, folder, self.kit.environment(), TIMEOUT_S)
@@ -179,13 +162,8 @@ class Simulator:
 
     def split(self, netlists, label, corner):
         """Settling error of the write bench at one corner with an ideal return bus."""
-        text = self.benches["write"]
-        saved = self.benches
-        self.benches = dict(saved, write=ideal_return(text, "write.sp"))
-        try:
-            _, figures, wall = self._one(netlists, f"{label}/ideal", corner, "write")
-        finally:
-            self.benches = saved
+        text = ideal_return(self.benches["write"], "write.sp")
+        _, figures, wall = self._one(netlists, f"{label}/ideal", corner, "write", text)
         return figures["write_settle"], wall
 
     def __call__(self, netlists, label, corners):
@@ -302,7 +280,8 @@ def worst(found, figure):
     return max(values) if FIGURES[figure][0] == "max" else min(values)
 
 
-def _usable(option):
+def usable(option):
+    """Whether an option may run, its check made once."""
     if not option.checked:
         option.checked = True
         if option.usable is not None:
@@ -341,7 +320,7 @@ def choose(stage, writes, rets, simulate, corners, most=MOST_DESIGNS, log=print,
                         if (write.label, ret.label) not in tried),
                        key=lambda pair: (pair[0].supply_ua + pair[1].supply_ua, pair[0].label, pair[1].label))
         pair = next((pair for pair in pairs
-                     if stage.meets_model(pair_prediction(*pair)) and _usable(pair[0]) and _usable(pair[1])), None)
+                     if stage.meets_model(pair_prediction(*pair)) and usable(pair[0]) and usable(pair[1])), None)
         if pair is None:
             target = stage.model.get("return_part")
             if more is None or last is None or len(searches) >= MOST_SEARCHES or target is None:

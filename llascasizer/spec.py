@@ -228,6 +228,14 @@ def variants(folder="specs"):
     return sorted(path.stem for path in Path(folder).glob("*.toml") if path.is_file())
 
 
+def required_variants(folder, error):
+    """The variants of folder, the default list of a check; none raises error."""
+    found = variants(folder)
+    if not found:
+        raise error(f"{folder} holds no specification file")
+    return found
+
+
 def load(path, root=None):
     """Validated specification of one variant, with the corners of its limits file."""
     path = Path(path)

@@ -354,10 +354,7 @@ def misses(found):
 
 def variants(specs=ROOT / "specs"):
     """The variants of the specification files in specs, the default of every list of variants."""
-    found = specmod.variants(specs)
-    if not found:
-        raise SwitchCheckError(f"{specs} holds no specification file")
-    return found
+    return specmod.required_variants(specs, SwitchCheckError)
 
 
 def listed(pending, known=None):

@@ -264,10 +264,7 @@ def misses(found_errors, limit=LIMIT):
 
 def variants(specs=ROOT / "specs"):
     """The variants of the specification files in specs, the default of every list of variants."""
-    found = specmod.variants(specs)
-    if not found:
-        raise WriteCheckError(f"{specs} holds no specification file")
-    return found
+    return specmod.required_variants(specs, WriteCheckError)
 
 
 def listed(path, known=None):
@@ -292,42 +289,10 @@ judge = pendingmod.judge
 # ------------------------------------------------------------------------------
 # long-track write bench
 # ------------------------------------------------------------------------------
-def _one(lines, match, what, source):
-    found = [index for index, line in enumerate(lines) if match(line)]
-    if not found:
-        raise WriteCheckError(f"{source} has no line {what}")
-    if len(found) > 1:
-        raise WriteCheckError(f"{source} has {len(found)} lines {what}, not one")
-    return found[0]
-
-
 def settle_deck(text, model_lines, temp_c, params, source=BENCH.name, anchors=ANCHORS):
-    """write.sp with the corner's models, local netlists, new parameters and saved waveforms.
-
-    params maps each .param of the bench that changes to its value, and
-    anchors each line that gets lines of its own after it.
-    """
-    lines = [line for line in text.splitlines() if not re.match(r"\.temp\b", line.strip(), re.I)]
-    replace = [
-        (r"\.lib\s+\S*cornerMOSlv\.lib\s", "'.lib cornerMOSlv.lib'", [model_lines[0]]),
-        (r"\.lib\s+\S*cornerCAP\.lib\s", "'.lib cornerCAP.lib'", [model_lines[1], f".temp {temp_c:g}"]),
-        *[(rf"\.include\s+\S*\b{name}\.spice\s*$", f"'.include {name}.spice'", [f".include {name}.spice"])
-          for name in NETLISTS],
-        *[(rf"\.param\s+{name}\s*=", f"'.param {name}'", [f".param {name} = {value:g}"])
-          for name, value in params.items()],
-    ]
-    edits = {}
-    for pattern, what, new in replace:
-        index = _one(lines, lambda line: re.match(pattern, line.strip(), re.I), what, source)
-        edits[index] = new
-    for anchor, new in anchors.items():
-        index = _one(lines, lambda line: " ".join(line.split()) == anchor, f"'{anchor}'", source)
-        edits[index] = [lines[index], *new]
-
-    out = [lines[0], f"* {source} as llascasizer writecheck runs it"]
-    for index, line in enumerate(lines[1:], 1):
-        out += edits.get(index, [line])
-    return "\n".join(out) + "\n"
+    """write.sp with the corner's models, local netlists, new parameters and saved waveforms."""
+    return decks.at_corner(text, model_lines, temp_c, NETLISTS, source, "llascasizer writecheck", params, anchors,
+                           WriteCheckError)
 
 
 # ------------------------------------------------------------------------------

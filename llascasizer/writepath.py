@@ -84,7 +84,7 @@ def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("
     writes = _options("write_amp", write_ranked, tables, (low, high), low, spec, kit, listed, log)
 
     # the follower's search, with the first usable write amplifier
-    first = next((option for option in writes if laststage._usable(option)), None)
+    first = next((option for option in writes if laststage.usable(option)), None)
     if first is None:
         raise MissError(f"{spec.variant}: write_amp: none of the {len(writes)} ranked designs keeps its margins "
                         f"with the table's lookups, nor has an operating point with them")
@@ -95,7 +95,7 @@ def size_blocks(spec, figures, kit, table_dir="build/tables", signoff_corners=("
     # the last stage
     if simulate is None:
         pair = next(((write, ret) for write in writes for ret in rets
-                     if laststage._usable(write) and laststage._usable(ret)), None)
+                     if laststage.usable(write) and laststage.usable(ret)), None)
         stage_record = {"run": False, "why": "llascasizer size --model-only"}
         if pair is None:
             raise MissError(f"{spec.variant}: no pair of ranked designs keeps its margins with the table's lookups")
