@@ -145,8 +145,8 @@ class Simulator:
         folder.mkdir(parents=True, exist_ok=True)
         for stale in (*folder.glob("*.txt"), *folder.glob("*.log")):
             stale.unlink()
-        for name, text in {**self.fixed, **netlists}.items():
-            (folder / f"{name}.spice").write_text(text)
+        for name, netlist in {**self.fixed, **netlists}.items():
+            (folder / f"{name}.spice").write_text(netlist)
         model_lines = [f".lib {self.kit.mos_lib} {self.kit.mos_corner(corner.process)}",
                        f".lib {self.kit.cap_lib} cap_{corner.cap}"]
         deck = f"{bench}.sp"

@@ -340,3 +340,31 @@ def test_ideal_return_replaces_the_follower():
 def test_ideal_return_needs_exactly_one_follower(lines):
     with pytest.raises(laststage.StageError, match="instances of ret_buf"):
         laststage.ideal_return("\n".join(lines), "write.sp")
+
+
+# ------------------------------------------------------------------------------
+# runs of the simulator
+# ------------------------------------------------------------------------------
+BENCH_TEXT = "\n".join(["write bench", ".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ",
+                        ".include ../sca_cell.spice", ".include ../write_amp.spice", ".include ../ret_buf.spice",
+                        *BENCH_LINES[1:3], ".end"])
+
+
+@pytest.mark.parametrize("split", [False, True])
+def test_simulator_writes_the_bench_of_its_run_beside_every_netlist(tmp_path, monkeypatch, kit, split):
+    spec = SimpleNamespace(corners=[SimpleNamespace(name="ss", process="ss", temp_c=85.0, cap="wcs")])
+    run = laststage.Simulator(spec, kit, {"write": BENCH_TEXT}, tmp_path, fixed={"sca_cell": "* cell"})
+    monkeypatch.setattr(laststage.decks, "ngspice", lambda deck, folder, environment, timeout: (0, WRITE_LOG))
+    netlists = {"write_amp": "* amp", "ret_buf": "* follower"}
+    if split:
+        assert run.split(netlists, "design1", "ss")[0] == 0.12
+        folder = tmp_path / "design1" / "ideal" / "ss" / "write"
+    else:
+        assert run._one(netlists, "design1", "ss", "write")[1]["write_settle"] == 0.12
+        folder = tmp_path / "design1" / "ss" / "write"
+    deck = (folder / "write.sp").read_text().splitlines()
+    assert deck[0] == "write bench"
+    assert ".temp 85" in deck and ".include write_amp.spice" in deck
+    assert ("ereturn_ideal ret 0 vrefw 0 1" in deck) is split
+    assert {path.name: path.read_text() for path in folder.glob("*.spice")} == {
+        "sca_cell.spice": "* cell", "write_amp.spice": "* amp", "ret_buf.spice": "* follower"}
