@@ -146,8 +146,7 @@ them.
    * - R8
      - low
      - With a shielded bottom read bus of about 0.12 pF the reset term
-       sqrt(kT Cp)/Cs is 44 uV to 46 uV for 0.5 pF instead of 30 uV, although
-       the total of 151 uV still closes.
+       sqrt(kT Cp)/Cs is 44 uV to 46 uV for 0.5 pF instead of 30 uV.
      - Noise budget corrected. Cp is taken from the extracted netlist and
        recorded with the sizes (9).
      - ``.noise`` of the read configuration against the budget term (10).
@@ -728,3 +727,9 @@ doc/write_path.rst section 10).
      - The ladders are lines of the rendered benches, outside the netlists of
        the blocks that LVS compares, and tests/test_netlist.py reads them from
        the benches. Their removal belongs to step 9, not built.
+   * - F6
+     - high
+     - The write path as built leaves more than the 250 uV rms of spec:noise
+       across Cs at the sampling edge, before any read noise.
+     - Not fixed. Neither search weighs the noise of its block.
+     - Nothing yet. sca_channel:spec:noise stays in signoff/pending.

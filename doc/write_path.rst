@@ -14,6 +14,10 @@ buffers VIN onto the write bus, which carries the signal plate through S1,
 and ``ret_buf`` holds the return bus at VREFW (0.30 V), which carries the
 reference plate through S2. The input range runs from 0.05 V to 0.55 V, and
 VCMR is 0.45 V, so the read output still starts at 0.20 V (design review D1).
+The rows of the write path are met at tt 27 °C, ss 85 °C and ff −20 °C, at
+1.2 V with 10 uA into each IB. At ss a write step of 0.5 V at the start of the
+track fails spec:write_settle at −20 °C, with VDD 5 % low, with IB 20 % low,
+and in most mismatch samples (cs1p0).
 
 ``write_amp`` is chosen by ``llascasizer size`` among three candidate
 topologies from targets and budgets alone (section 2), and the cheapest
@@ -899,10 +903,12 @@ The spread of VRET therefore stands in signoff/pending.
 
 The switch sizes rest on a return-bus resistance of 100 ohm (``track.rout_ohm``
 of the specification files). ``llascasizer size`` sizes the switches again
-with the follower's own output impedance, 1188 ohm (cs1p0) and 1722 ohm
-(cs0p5) at 100 MHz at ss, and finds no size: S1 cannot bring the cell time
-constant (Ron(S1) + Ron(S2) + Rout) × Cs under 0.95 ns, because Rout × Cs
-alone is 1.31 ns and 0.95 ns. A follower within 180 uA has a gm near 1 mS, so
+with the follower's own output impedance at 100 MHz at ss, 1032 ohm (cs1p0)
+and 1014 ohm (cs0p5) for the followers taken at commit e5a6c35. For cs1p0 it
+finds no size, because S1 cannot bring the cell time constant
+(Ron(S1) + Ron(S2) + Rout) × Cs under 0.95 ns when Rout × Cs alone is about
+1.0 ns. For cs0p5 it finds S1 of 5 fingers of 4.6 um against 1 finger of
+4.7 um. A follower within 180 uA has a gm near 1 mS, so
 the term of architecture section 4.1 cannot hold with a resistive Rout. The
 return bus's capacitance carries the cell's charge at the cell's time
 constant, and the write bench with the follower meets spec:write_settle, so
@@ -1003,7 +1009,11 @@ build/VARIANT/stage/record.json where the tool stops.
 The table gives the record of both variants (``llascasizer size``, runs of
 2026-12-21 at commit e5a6c35, in make and in .ci/run alike). Both took the first pair they simulated,
 candidate B in both, so the model's ranking stood. Each design is named by its
-rank among its block's options, with its drawn fingers in parentheses.
+rank among its block's options, with its drawn fingers in parentheses. The
+write_settle figure is for the write bench's step, which VIN takes at the
+previous cell's sampling edge, 2 ns before the track starts. A step at the
+start of the track, which spec:write_settle also covers, leaves much less
+margin at ss.
 
 .. table::
 
@@ -1026,12 +1036,13 @@ of ngspice, and the whole stage 16 s of wall time with two runs at once.
 signoff/pending holds the rows of this document. The two blocks have no
 layout (step 7), so every row of the write path is held to their netlists,
 where spec:write_settle, VRET, the write path's current and the phase margins
-are met. The goals on VRET and on the phase margins are written, but signoff
-reads only the figures of its own rows, so rows of the same bounds run the
-benches. The write bench prints no sample delay until the column driver
-exists (step 5). The settling model and the write path's model miss their
-bounds at the points of sections 8.2 and 9.7, the screen's ratio to the bench
-exceeds 2 (section 8.3), and the sizer takes about 9 minutes a variant
-against the 2 minute goal. The follower's search finds no feasible design for
-cs0p5, VRET spreads by 10 mV to 19 mV with mismatch, and the switches cannot
-be sized with the follower's own output impedance (section 9.6).
+are met at the conditions of section 1. The goals on VRET and on the phase
+margins are written, but signoff reads only the figures of its own rows, so
+rows of the same bounds run the benches. The write bench prints no sample
+delay until the column driver exists (step 5). The settling model and the
+write path's model miss their bounds at the points of sections 8.2 and 9.7,
+and the search of a variant takes longer than its 2 minute goal. VRET spread
+by 10 mV to 19 mV with mismatch on the followers of commit fb8da92, the
+searches bound neither INL nor mismatch yet, and the switch sizes rest on a
+return bus of 100 ohm instead of the follower's own output impedance
+(section 9.6).
