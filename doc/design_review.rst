@@ -712,7 +712,7 @@ doc/write_path.rst section 10).
      - If ``make`` built every specification file but ``make check`` signed
        off two named variants, a new variant would land green without
        sign-off.
-     - The Makefile's VARIANTS, every stem of specs/*.toml unless the command
+     - The Makefile's VARIANTS, every stem of ``specs/*.toml`` unless the command
        line names others, is the one list that is built and signed off.
      - tests/test_makefile.py runs ``make -n`` of the build and the sign-off
        loop with a made-up list and finds the same variants in both.

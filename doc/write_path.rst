@@ -16,8 +16,10 @@ reference plate through S2. The input range runs from 0.05 V to 0.55 V, and
 VCMR is 0.45 V, so the read output still starts at 0.20 V (design review D1).
 The rows of the write path are met at tt 27 °C, ss 85 °C and ff −20 °C, at
 1.2 V with 10 uA into each IB. At ss a write step of 0.5 V at the start of the
-track fails spec:write_settle at −20 °C, with VDD 5 % low, with IB 20 % low,
-and in most mismatch samples (cs1p0).
+track fails spec:write_settle at −20 °C, with VDD 5 % low and with IB 20 % low
+in both variants (hand runs of the write bench of 2026-12-21 on the designs
+built at commit 9d37f1a, with the schematic cell), and in most mismatch
+samples of cs1p0.
 
 ``write_amp`` is chosen by ``llascasizer size`` among three candidate
 topologies from targets and budgets alone (section 2), and the cheapest
@@ -904,17 +906,17 @@ The spread of VRET therefore stands in signoff/pending.
 The switch sizes rest on a return-bus resistance of 100 ohm (``track.rout_ohm``
 of the specification files). ``llascasizer size`` sizes the switches again
 with the follower's own output impedance at 100 MHz at ss, 1032 ohm (cs1p0)
-and 1014 ohm (cs0p5) for the followers taken at commit e5a6c35. For cs1p0 it
-finds no size, because S1 cannot bring the cell time constant
+and 1014 ohm (cs0p5), and records the attempt in sizes.json
+(``switches_again``, runs of 2026-12-21 at commit e5a6c35). For cs1p0 it finds
+no size, because S1 cannot bring the cell time constant
 (Ron(S1) + Ron(S2) + Rout) × Cs under 0.95 ns when Rout × Cs alone is about
 1.0 ns. For cs0p5 it finds S1 of 5 fingers of 4.6 um against 1 finger of
-4.7 um. A follower within 180 uA has a gm near 1 mS, so
-the term of architecture section 4.1 cannot hold with a resistive Rout. The
-return bus's capacitance carries the cell's charge at the cell's time
-constant, and the write bench with the follower meets spec:write_settle, so
-the switches keep their sizes and the finding stands in signoff/pending
-(``llascasizer:stage:size_inputs``). sizes.json records the attempt
-(``switches_again``).
+4.7 um. A follower within 180 uA has a gm near 1 mS, so the term of
+architecture section 4.1 cannot hold with a resistive Rout. The return bus's
+capacitance carries the cell's charge at the cell's time constant, and the
+write bench with the follower meets spec:write_settle, so the switches keep
+their sizes and the finding stands in signoff/pending
+(``llascasizer:stage:size_inputs``).
 
 9.7 Model against the 60 ns bench
 ---------------------------------
@@ -1013,7 +1015,7 @@ rank among its block's options, with its drawn fingers in parentheses. The
 write_settle figure is for the write bench's step, which VIN takes at the
 previous cell's sampling edge, 2 ns before the track starts. A step at the
 start of the track, which spec:write_settle also covers, leaves much less
-margin at ss.
+margin at ss in both variants (the hand runs of section 1).
 
 .. table::
 
